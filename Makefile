@@ -8,3 +8,26 @@ build/gmid/nmos_27.csv: sizing/gmid.py sizing/spice.py
 
 block-%: gmid
 	$(PYTHON) -m sizing.sim benches/blocks/$*.spice --corner $(or $(CORNER),tt)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff hold blocks
+test: gmid unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole; the open list is printed even when one fails, and any
+# failure fails the target.
+signoff: gmid
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+hold: gmid
+	signoff sim signoff/sha.toml hold --corner tt
+
+blocks: gmid
+	@set -e; for deck in benches/blocks/*.spice; do \
+	  name=$$(basename $$deck .spice); echo "== $$name"; \
+	  $(PYTHON) -m sizing.sim $$deck --corner $(or $(CORNER),tt); done

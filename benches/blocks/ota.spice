@@ -1,0 +1,184 @@
+OTA block bench: open loop, operating point, DFC codes and a closed-loop step
+
+.param code=3
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.option method=gear reltol=1e-4
+
+* supplies
+Vdd1 vdd1 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Vddb vddb 0 {vdd}
+Vcmo vcmo 0 {vdd/2}
+
+* Ideal stand-ins for the bias block, on their own supply: tail references; vref1 from
+* one finger of the stage-3 pull-up at 1/40 of its current; vcmi from one finger of the
+* input device at the same current density plus 0.12 V; vb1 and vb23 from load replicas.
+Iitail1a vddb itail1a 25u
+Iitail2a itail2a 0 30u
+Iitail1b vddb itail1b 25u
+Iitail2b itail2b 0 30u
+XMRV vref1 vref1 vddb vddb sg13_lv_pmos w=2.5u l=0.3u ng=1
+IRV vref1 0 25u
+XMRI vgs1 vgs1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+IRI vddb vgs1 12.5u
+Vshift vcmi vgs1 0.12
+XMRB1 vb1 vb1 vddb vddb sg13_lv_pmos w=7.5u l=1u ng=1
+IRB1 vb1 0 31.25u
+XMRB23 vb23 vb23 mid23 0 sg13_lv_nmos w=8u l=1u ng=1
+XMRB23S mid23 vb23 0 0 sg13_lv_nmos w=8u l=1u ng=1
+IRB23 vddb vb23 75u
+
+* DFC code bits, equalisers off (hold)
+Ven1 en1 0 {vdd*b0}
+Ven1b en1b 0 {vdd*(1-b0)}
+Ven2 en2 0 {vdd*b1}
+Ven2b en2b 0 {vdd*(1-b1)}
+Ven4 en4 0 {vdd*b2}
+Ven4b en4b 0 {vdd*(1-b2)}
+Veq eq 0 0
+Veqb eqb 0 {vdd}
+
+* open loop into 2.35 pF per side
+Vinp inp1 vcmi dc 0 ac 0.5
+Vinn inn1 vcmi dc 0 ac 0.5 180
+X1 inp1 inn1 outp1 outn1 o1p1 o1n1 cm1a cm23a vref1 itail1a itail2a en1 en1b en2 en2b en4 en4b eq eqb vdd1 0 ota
+CL1p outp1 0 2.35p
+CL1n outn1 0 2.35p
+
+* Ideal common-mode loops. cm1 follows the o1 common mode one to one, as the sense
+* capacitors of a switched-capacitor CMFB would, plus a slow integral part that pulls
+* it to vref1. cm23 falls when the output common mode rises above vcmo, which cuts the
+* stage-2 load current; it is filtered to 160 Hz, exact at DC and frozen in transients,
+* where its two poles would otherwise ring.
+Eerr1a err1a 0 vol='20*((v(o1p1)+v(o1n1))/2 - v(vref1))'
+Rerr1a err1a err1fa 1meg
+Cerr1a err1fa 0 1n
+Ecm1a cm1a 0 vol='v(vb1) + (v(o1p1)+v(o1n1))/2 - v(vref1) + v(err1fa)'
+Eerr23a err23a 0 vol='20*((v(outp1)+v(outn1))/2 - v(vcmo))'
+Rerr23a err23a err23fa 1meg
+Cerr23a err23fa 0 1n
+Ecm23a cm23a 0 vol='v(vb23) - v(err23fa)'
+
+* Closed loop like the flip-around hold: 1 pF feedback caps, 0.05 pF step caps in place
+* of the summing-node parasitics (beta about 0.84 with the OTA's own input capacitance),
+* 2 pF loads. A 5 V step on 0.05 pF moves each output by 0.25 V: -0.5 V differential at
+* 2 ns, then +0.5 V at 40 ns.
+X2 sumn sump outp2 outn2 o1p2 o1n2 cm1b cm23b vref1 itail1b itail2b en1 en1b en2 en2b en4 en4b eq eqb vdd2 0 ota
+CF2p outp2 sump 1p
+CF2n outn2 sumn 1p
+CS2p stepp sump 0.05p
+CS2n stepn sumn 0.05p
+RB2p sump vcmi 10meg
+RB2n sumn vcmi 10meg
+CL2p outp2 0 2p
+CL2n outn2 0 2p
+Vstepp stepp 0 pwl(0 0 2n 0 2.05n 5 40n 5 40.05n -5)
+Vstepn stepn 0 pwl(0 0 2n 0 2.05n -5 40n -5 40.05n 5)
+Eerr1b err1b 0 vol='20*((v(o1p2)+v(o1n2))/2 - v(vref1))'
+Rerr1b err1b err1fb 1meg
+Cerr1b err1fb 0 1n
+Ecm1b cm1b 0 vol='v(vb1) + (v(o1p2)+v(o1n2))/2 - v(vref1) + v(err1fb)'
+Eerr23b err23b 0 vol='20*((v(outp2)+v(outn2))/2 - v(vcmo))'
+Rerr23b err23b err23fb 1meg
+Cerr23b err23fb 0 1n
+Ecm23b cm23b 0 vol='v(vb23) - v(err23fb)'
+
+.control
+set noaskquit
+
+* operating point at code 3
+op
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]
+echo "vcmi = $&v(vcmi)"
+echo "vref1 = $&v(vref1)"
+echo "v1cm = $&v(o1p1)"
+echo "vo2 = $&v(x1.o2p)"
+echo "vout = $&v(outp1)"
+echo "vn4 = $&v(x1.n4p)"
+echo "vtail1 = $&v(x1.tail1)"
+echo "vtail2 = $&v(x1.tail2)"
+echo "cm1 = $&v(cm1a)"
+echo "cm23 = $&v(cm23a)"
+let gm4_ms = gm4*1e3
+let ro4_kohm = 1e-3/gds4
+let idd_ma = -i(vdd1)*1e3
+echo "gm4_code3_ms = $&gm4_ms"
+echo "ro4_code3_kohm = $&ro4_kohm"
+echo "idd_code3_ma = $&idd_ma"
+
+* open loop; the loop gain of the flip-around is taken as 0.87 times it
+ac dec 20 10 10g
+let vd = v(outp1) - v(outn1)
+let mag = db(vd)
+let ph = 180/pi*cph(vd)
+let a0 = -1
+let ugf = -1
+let ulg = -1
+meas ac a0 find mag at=10 > /dev/null
+meas ac ugf when mag=0 fall=1 > /dev/null
+meas ac ulg when mag=1.21 fall=1 > /dev/null
+if a0 > 0
+  echo "dc_gain_db = $&a0"
+end
+if ugf > 0
+  meas ac phu find ph at=ugf > /dev/null
+  let gbw_mhz = ugf/1e6
+  let pm_deg = 180 + phu
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "pm_deg = $&pm_deg"
+end
+if ulg > 0
+  meas ac phl find ph at=ulg > /dev/null
+  let loop_mhz = ulg/1e6
+  let pm_loop_deg = 180 + phl
+  echo "loop_crossover_mhz = $&loop_mhz"
+  echo "pm_loop_deg = $&pm_loop_deg"
+end
+
+* closed-loop step, 0.1% settling of the second step
+tran 5p 80n 0 20p
+let vd2 = v(outp2) - v(outn2)
+let vstart = 1
+let vfinal = -1
+let tlast = -1
+meas tran vstart find vd2 at=39.9n > /dev/null
+meas tran vfinal avg vd2 from=76n to=80n > /dev/null
+let err = abs(vd2 - vfinal)
+meas tran tlast when err=1m fall=last > /dev/null
+if vstart < 0
+  echo "step_start_v = $&vstart"
+end
+if vfinal > 0
+  echo "step_final_v = $&vfinal"
+end
+if tlast > 40n
+  let settle_ns = (tlast - 40n)*1e9
+  echo "settle_ns = $&settle_ns"
+end
+
+* gm4 at codes 0 and 7, supply current at code 7
+alterparam code = 0
+reset
+op
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]
+let gm4_ms = gm4*1e3
+let ro4_kohm = 1e-3/gds4
+echo "gm4_code0_ms = $&gm4_ms"
+echo "ro4_code0_kohm = $&ro4_kohm"
+echo "vn4_code0 = $&v(x1.n4p)"
+alterparam code = 7
+reset
+op
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]
+let gm4_ms = gm4*1e3
+let ro4_kohm = 1e-3/gds4
+let idd_ma = -i(vdd1)*1e3
+echo "gm4_code7_ms = $&gm4_ms"
+echo "ro4_code7_kohm = $&ro4_kohm"
+echo "vn4_code7 = $&v(x1.n4p)"
+echo "idd_code7_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,87 @@
+* Three-stage DFCFC OTA, fully differential
+
+* DFC unit: one finger of the stage-3 half circuit, so node 4 sits at the output level.
+* A unit is switched off by series switches in its supply legs. Its gates stay on o2 and
+* vref1 and its drain on node 4, so C2 and C4 do not change with the code, and the fixed
+* units carry the same switches held on, so every conducting unit is alike and node 4
+* stays put at every code.
+.subckt ota_dfc_unit o2 n4 vref1 en enb vdd vss
+XMN n4 o2 sourcen vss sg13_lv_nmos w=2.75u l=0.3u ng=1  ; one finger of XM10, 24 uA and 0.29 mS at gm/ID 12
+XMP n4 vref1 sourcep vdd sg13_lv_pmos w=2.5u l=0.3u ng=1  ; one finger of XM12, same current density
+XSN sourcen en vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 mV drop at 24 uA, a 4% current loss in every unit alike
+XSP sourcep enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 6 mV drop, degenerates XMP about as XSN does XMN
+.ends ota_dfc_unit
+
+.subckt ota inp inn outp outn o1p o1n cm1 cm23 vref1 itail1 itail2 en1 en1b en2 en2b en4 en4b eq eqb vdd vss
+
+* stage-1 tail
+* The reference sits under a 1/10 replica of the input pair, so its drain follows tail1
+* and the 1:10 ratio holds even where the tail runs out of Vds at a low input common mode.
+XMT1D ref1 itail1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1  ; 25 uA reference, one finger of XMT1
+XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 12 at L 0.5 um
+XMR1P itail1 inp ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; one finger of XM1 at the pair's current density
+XMR1N itail1 inn ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; as XMR1P
+
+* stage 1
+XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; gm1 1.2 mS at 125 uA, gm/ID 9.5 keeps Vdsat under Vds at ss_hot; 20 um2
+XM2 o1p inn tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; as XM1
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; 125 uA load, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
+XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; as XM3
+
+* stage-2 tail, reference under a 1/10 replica of the stage-2 pair
+XMT2D ref2 itail2 vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2  ; 30 uA reference, two fingers of XMT2
+XMT2 tail2 itail2 vdd vdd sg13_lv_pmos w=180u l=0.3u ng=20  ; 300 uA tail, gm/ID 14 for a 0.15 V Vsd
+XMR2P itail2 o1n ref2 ref2 sg13_lv_pmos w=7.8u l=0.4u ng=1  ; 1/10 of XM6, holds XMT2D's drain at tail2
+XMR2N itail2 o1p ref2 ref2 sg13_lv_pmos w=7.8u l=0.4u ng=1  ; as XMR2P
+
+* stage 2
+XM6 o2p o1n tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8  ; gm2 1.8 mS at 150 uA, gm/ID 12 for low Vsg, bulk on source, gm/gds 80
+XM7 o2n o1p tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8  ; as XM6
+XM8 o2p cm23 load2p vss sg13_lv_nmos w=16u l=1u ng=2  ; 150 uA load, gm/ID 8 at L 1 um, over XM8S
+XM8S load2p cm23 vss vss sg13_lv_nmos w=16u l=1u ng=2  ; the stack acts as a 2 um device and halves the load's gds
+XM9 o2n cm23 load2n vss sg13_lv_nmos w=16u l=1u ng=2  ; as XM8
+XM9S load2n cm23 vss vss sg13_lv_nmos w=16u l=1u ng=2  ; as XM8S
+
+* stage 3
+XM10 outn o2p vss vss sg13_lv_nmos w=110u l=0.3u ng=40  ; gm3 12 mS at 1 mA, gm/ID 12, L 0.3 um for gm/gds 22 at 0.16 pF
+XM11 outp o2n vss vss sg13_lv_nmos w=110u l=0.3u ng=40  ; as XM10
+XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6) + 0.15 V, gm/ID 7, gm/gds 42
+XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
+
+* Miller capacitors, top plate on the stage-1 output
+XCM1P o1n outp cap_cmim w=25.8u l=25.8u  ; Cm1 1.0 pF, gm1/(2 pi Cm1) = 190 MHz, PM 55 degrees held at ff_cold
+XCM1N o1p outn cap_cmim w=25.8u l=25.8u  ; as XCM1P
+
+* damping-factor control, gm4 = (4 + code) units per side
+XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP3 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP4 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP5 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP6 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP7 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP8 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP9 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP10 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUN0 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN1 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN2 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN3 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN4 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN5 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN6 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN7 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN8 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN9 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN10 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XCM2P o2p n4p cap_cmim w=14.1u l=14.1u  ; Cm2 0.3 pF, above C2 + C4 (0.24 pF)
+XCM2N o2n n4n cap_cmim w=14.1u l=14.1u  ; as XCM2P
+
+* track-phase equalisers
+XEQ1N o1p eq o1n vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a few kohm, enough against the stage-1 output resistance
+XEQ1P o1p eqb o1n vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as XEQ1N
+XEQ2N o2p eq o2n vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a few kohm, adds under 1 fF to C2
+XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as XEQ2N
+
+.ends ota

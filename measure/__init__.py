@@ -1,0 +1,1 @@
+"""Measurements that turn the benches' waveforms into figures."""

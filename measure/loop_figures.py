@@ -1,0 +1,62 @@
+"""Figures of the loop bench: phase margin at every code and the DFC stage's operating point."""
+
+from pathlib import Path
+
+from measure import loopgain
+from measure.opcheck import hold_check
+from measure.wave import MeasureError, figure, read, run_folder
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = range(8)
+
+
+def loop_gain(folder, code):
+    return loopgain.injected(folder / f"loop{code}_v.txt", folder / f"loop{code}_i.txt")
+
+
+def margins(folder):
+    return {code: loopgain.phase_margin(*loop_gain(folder, code)) for code in CODES}
+
+
+def dfc_points(folder):
+    table = read(folder / "dfc.txt", ["code", "gm4", "gds4", "margin", "n4p", "n4n", "outp", "outn"], rows=len(CODES))
+    if [int(code) for code in table["code"]] != list(CODES):
+        raise MeasureError(f"dfc.txt lists codes {table['code']}")
+    return table
+
+
+def loop_gain_margin(folder, deck, code):
+    """Phase margin at one code, from a run of the loop deck in its own folder (used by trim)."""
+    from sizing import spice
+
+    body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
+    run = Path(folder) / "loop"
+    spice.run(deck(body), run, name="loop", timeout=3600)
+    return loopgain.phase_margin(*loop_gain(run, code))[0]
+
+
+def main():
+    folder = run_folder()
+    difference, node = hold_check(folder)
+    figure("op_error_mv", difference)
+
+    found = margins(folder)
+    for code, (margin, crossing) in found.items():
+        figure(f"pm_code{code}_deg", margin)
+        figure(f"ugf_code{code}_mhz", crossing / 1e6)
+    figure("pm_min_deg", min(margin for margin, _ in found.values()))
+
+    table = dfc_points(folder)
+    gm4 = [value / 2 for value in table["gm4"]]
+    for code in CODES:
+        figure(f"gm4_code{code}_ms", 1000 * gm4[code])
+        figure(f"ro4_code{code}_kohm", 2 / table["gds4"][code] / 1000)
+        figure(f"n4_code{code}_mv", 1000 * max(abs(table["n4p"][code] - table["outp"][code]),
+                                               abs(table["n4n"][code] - table["outn"][code])))
+        figure(f"dfc_margin_code{code}_mv", 1000 * table["margin"][code])
+    figure("dfc_margin_min_mv", 1000 * min(table["margin"]))
+    figure("gm4_monotonic", 1 if loopgain.monotonic(gm4) else 0)
+
+
+if __name__ == "__main__":
+    main()

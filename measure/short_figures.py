@@ -1,0 +1,48 @@
+"""Figures of the startup, power and offset benches."""
+
+import os
+import sys
+
+from measure import edges, held, supply
+from measure.wave import MeasureError, figure, read, run_folder
+
+STEP = 0.5
+
+
+def vdd():
+    value = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not value > 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return value
+
+
+def startup(folder):
+    table = read(folder / "startup.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd() / 2)
+    if len(pairs) < 6:
+        raise MeasureError(f"only {len(pairs)} held samples after power-up")
+    error = held.held_errors(table["time"], table["vout"], table["vin"], pairs[5:6])
+    figure("error_pct", held.error_pct(error, STEP))
+
+
+def power(folder):
+    table = read(folder / "power.txt", ["time", "i(vdd)", "v(ph1)", "v(ph2)"])
+    starts = edges.crossings(table["time"], table["v(ph1)"], vdd() / 2, falling=False)
+    if len(starts) < 3:
+        raise MeasureError("fewer than two whole clock periods")
+    watts = supply.supply_power(table["time"], table["i(vdd)"], vdd(), starts[-3], starts[-1])
+    figure("supply_mw", 1000 * watts)
+
+
+def offset(folder):
+    table = read(folder / "offset.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd() / 2, after=250e-9)
+    errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
+    figure("offset_mv", 1000 * sum(errors) / len(errors))
+
+
+if __name__ == "__main__":
+    benches = {"startup": startup, "power": power, "offset": offset}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: python3 -m measure.short_figures {'|'.join(benches)}")
+    benches[sys.argv[1]](run_folder())
