@@ -8,8 +8,9 @@ xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
 .include $ROOT/benches/common/sha_track_state.spice
 
 * differential voltage across the sampling capacitors, which the flip carries to the output
-esamplep samplep 0 xdut.xfa.platep xdut.sump 1
-esample sample samplep xdut.xfa.platen xdut.sumn -1
+* The sensing is switched off in the hold state, where it stops the operating point converging.
+esamplep samplep 0 xdut.xfa.platep xdut.sump {track}
+esample sample samplep xdut.xfa.platen xdut.sumn {-track}
 .option method=gear reltol=1e-4
 
 .control

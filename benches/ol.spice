@@ -37,7 +37,7 @@ tran 20p 273.5n 0 100p
 wrdata hold_tran.txt v(xdut.o1p) v(xdut.o1n) v(xdut.xota.o2p) v(xdut.xota.o2n) v(outp) v(outn) v(xdut.cm1) v(xdut.cm23)
 destroy all
 
-ac dec 20 10 20g
+ac dec 20 100 20g
 let gain = v(outp) - v(outn)
 wrdata ol.txt gain
 .endc

@@ -29,14 +29,15 @@ def deck(body, **params):
     return f"* trim run\n{header}\n{cells}\n{body.replace('$ROOT', str(ROOT))}\n{overrides}.end\n"
 
 
-def settle_body(period, samples, max_step, table):
+def settle_body(period, samples, max_step, table, top="sha"):
     stop = WARMUP + (samples + 0.5) * period
     return f"""
 .include $ROOT/circuits/fa.spice
 .include $ROOT/circuits/sha.spice
+.include $ROOT/benches/common/sha_probed.spice
 .include $ROOT/benches/common/supply.spice
 .include $ROOT/benches/common/sha_fixture.spice
-xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
+xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 {top}
 .include $ROOT/benches/common/sha_state.spice
 .option method=gear reltol=1e-4
 .control
@@ -56,10 +57,15 @@ def held_errors(folder, table, vdd):
     return held.held_errors(data["time"], data["vout"], data["vin"], pairs)
 
 
-def settle(folder, name, code, period, max_step, vdd, samples=4):
+def settle(folder, name, code, period, max_step, vdd, samples=4, offset=None):
+    """Held errors of one run; with an offset, the amplifier input carries it through sha_probed."""
     table = f"{name}.txt"
-    spice.run(deck(settle_body(period, samples, max_step, table), code=code, period=period),
-              folder, name=name, timeout=3600)
+    params = {"code": code, "period": period}
+    top = "sha"
+    if offset is not None:
+        params["vos"] = offset
+        top = "sha_probed"
+    spice.run(deck(settle_body(period, samples, max_step, table, top), **params), folder, name=name, timeout=3600)
     return held_errors(folder, table, vdd)
 
 
@@ -78,6 +84,8 @@ def main():
     code = pick.pick(errors, resolution)
 
     fast = settle(folder, "rate40", code, 25e-9, MAX_STEP, vdd)
+    shifted = [settle(folder, f"offset{index}", code, 50e-9, MAX_STEP, vdd, offset=offset)
+               for index, offset in enumerate((15e-3, -15e-3))]
     margin = loop_gain_margin(folder, deck, code)
 
     for each in CODES:
@@ -88,6 +96,7 @@ def main():
     figure("error_pct", 100 * errors[code] / 1000 / STEP)
     figure("error_40_pct", held.error_pct(fast, STEP))
     figure("pm_deg", margin)
+    figure("offset_step_error_pct", max(held.step_error_pct(errors, STEP) for errors in shifted))
     figure("seconds", time.monotonic() - started)
 
 

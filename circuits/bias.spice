@@ -40,8 +40,8 @@ XP3 cascode mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA for the cascod
 XR1 vb23 vb23 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; 20 uA, the density cmfb23's inverter copies
 XR2 vref1 vref1 vdd vdd sg13_lv_pmos w=2.5u l=0.3u  ; one of the 40 fingers of the stage-3 pull-up at 1 mA/40
 XR3 vb1 vb1 vdd vdd sg13_lv_pmos w=7.5u l=1u  ; one of the 4 fingers of the stage-1 load at 125 uA/4
-XR4 vcmi vcmi shift vss sg13_lv_nmos w=1.4u l=1u  ; input device w=14u/10 at 125 uA/10, body on vss like the pair
-XR5 shift vss vss rppd w=0.5u l=31u  ; 16 kohm: 0.2 V under the replica, the tail's Vdsat 0.17 V plus margin
+XR4 vcmi vcmi shift vss sg13_lv_nmos w=2u l=1u  ; one 2 um finger of the input device at 125 uA/10, body on vss like the pair
+XR5 shift vss vss rppd w=0.5u l=18.6u  ; 9.6 kohm: 0.12 V under the replica; more takes the pair out of saturation at ss_hot
 
 * decoupling
 XC1 vref1 vdd cap_cmim w=18u l=18u  ; 0.5 pF: keeps the DFC gate and refresh kicks off vref1

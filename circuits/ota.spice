@@ -18,21 +18,21 @@ XSP sourcep enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 6 mV drop, degenerates
 * The reference sits under a 1/10 replica of the input pair, so its drain follows tail1
 * and the 1:10 ratio holds even where the tail runs out of Vds at a low input common mode.
 XMT1D ref1 itail1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1  ; 25 uA reference, one finger of XMT1
-XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 12 at L 0.5 um
+XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 10, may run below Vdsat: XMT1D follows it
 XMR1P itail1 inp ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; one finger of XM1 at the pair's current density
 XMR1N itail1 inn ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; as XMR1P
 
 * stage 1
-XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; gm1 1.2 mS at 125 uA, gm/ID 9.5 keeps Vdsat under Vds at ss_hot; 20 um2
+XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; gm1 1.17 mS at 125 uA, gm/ID 9.3 keeps Vdsat under Vds at ss_hot; 20 um2
 XM2 o1p inn tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; as XM1
 XM3 o1n cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; 125 uA load, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
 XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; as XM3
 
-* stage-2 tail, reference under a 1/10 replica of the stage-2 pair
-XMT2D ref2 itail2 vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2  ; 30 uA reference, two fingers of XMT2
+* stage-2 tail
+* A plain diode reference: one gated by stage 1, as stage 1's is by the inputs, has a DC state
+* with stage 2 off whenever o1 sits high, which the operating point and a slow power-up can find.
+XMT2D itail2 itail2 vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2  ; 30 uA diode, two fingers of XMT2
 XMT2 tail2 itail2 vdd vdd sg13_lv_pmos w=180u l=0.3u ng=20  ; 300 uA tail, gm/ID 14 for a 0.15 V Vsd
-XMR2P itail2 o1n ref2 ref2 sg13_lv_pmos w=7.8u l=0.4u ng=1  ; 1/10 of XM6, holds XMT2D's drain at tail2
-XMR2N itail2 o1p ref2 ref2 sg13_lv_pmos w=7.8u l=0.4u ng=1  ; as XMR2P
 
 * stage 2
 XM6 o2p o1n tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8  ; gm2 1.8 mS at 150 uA, gm/ID 12 for low Vsg, bulk on source, gm/gds 80
@@ -49,7 +49,7 @@ XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6)
 XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 
 * Miller capacitors, top plate on the stage-1 output
-XCM1P o1n outp cap_cmim w=25.8u l=25.8u  ; Cm1 1.0 pF, gm1/(2 pi Cm1) = 190 MHz, PM 55 degrees held at ff_cold
+XCM1P o1n outp cap_cmim w=25.8u l=25.8u  ; Cm1 1.0 pF, gm1/(2 pi Cm1) = 186 MHz, keeps PM near 59 degrees at ff_cold
 XCM1N o1p outn cap_cmim w=25.8u l=25.8u  ; as XCM1P
 
 * damping-factor control, gm4 = (4 + code) units per side

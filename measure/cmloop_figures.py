@@ -16,7 +16,7 @@ def main():
         margin, crossing = loopgain.phase_margin(freq, loop)
         figure(f"pm{label}_deg", margin)
         figure(f"ugf{label}_mhz", crossing / 1e6)
-        figure(f"dc_gain{label}_db", 20 * math.log10(abs(loop[0])))
+        figure(f"low_gain{label}_db", 20 * math.log10(abs(loop[0])))
 
 
 if __name__ == "__main__":

@@ -41,13 +41,16 @@ def crossover(freq, loop):
 
 
 def phase_margin(freq, loop):
-    """180 degrees plus the unwrapped phase of T at crossover, with T's low-frequency phase near 0."""
+    """180 degrees plus the phase of T at crossover, taken in (-360, 0]. The low-frequency end is not
+    used: in hold, below a few MHz the loops run through the benches' DC-state paths, not the circuit."""
     frequency, k = crossover(freq, loop)
-    phases = unwrapped_phase_deg(loop)
-    if abs(phases[0]) > 90:
-        raise MeasureError(f"loop gain phase {phases[0]:.1f} deg at the lowest frequency: the loop is not negative feedback")
     share = (math.log(frequency) - math.log(freq[k - 1])) / (math.log(freq[k]) - math.log(freq[k - 1]))
-    phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+    before, after = unwrapped_phase_deg([loop[k - 1], loop[k]])
+    phase = before + share * (after - before)
+    while phase > 0:
+        phase -= 360
+    while phase <= -360:
+        phase += 360
     return 180.0 + phase, frequency
 
 

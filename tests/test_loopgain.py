@@ -42,10 +42,17 @@ def test_phase_margin_tracks_the_second_pole():
     assert low < 55 < high
 
 
-def test_positive_feedback_is_refused():
+def test_positive_feedback_has_a_negative_margin():
     freq = sweep()
-    with pytest.raises(MeasureError):
-        phase_margin(freq, [-value for value in two_pole(freq)])
+    margin = phase_margin(freq, two_pole(freq))[0]
+    assert phase_margin(freq, [-value for value in two_pole(freq)])[0] == pytest.approx(margin - 180, abs=0.2)
+
+
+def test_margin_does_not_depend_on_the_low_frequency_phase():
+    freq = sweep()
+    loop = two_pole(freq)
+    shifted = [value * (1 + 1e3 / (1j * f)) for f, value in zip(freq, loop)]
+    assert phase_margin(freq, shifted)[0] == pytest.approx(phase_margin(freq, loop)[0], abs=0.5)
 
 
 def test_no_crossing_fails():

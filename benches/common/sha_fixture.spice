@@ -20,7 +20,7 @@ rph1a ph1asrc ph1a 50
 rph2 ph2src ph2 50
 
 * alternate levels of +-vstep/2 per side, moving at the start of each hold
-vinp inpsrc 0 pulse({vcm-vstep/2} {vcm+vstep/2} {period} {edge} {edge} {period-edge} {2*period})
+vinp inpsrc 0 ac 0 pulse({vcm-vstep/2} {vcm+vstep/2} {period} {edge} {edge} {period-edge} {2*period})
 vinn innsrc 0 pulse({vcm+vstep/2} {vcm-vstep/2} {period} {edge} {edge} {period-edge} {2*period})
 rinp inpsrc inp 50
 rinn innsrc inn 50
