@@ -1,27 +1,28 @@
 * hold-phase DC state of the floating nodes of xdut
 * Each node gets a resistor from the level its switched capacitors hold. The summing nodes take
 * 1 Gohm, so their pole stays at a fraction of a hertz, far below the noise band. The control
-* nodes and the bootstrapped gates take 10 Mohm, because the gate leakage of the devices on them
-* (about 0.2 nA on cm1) moves a node by hundreds of mV through 1 Gohm. Every time constant is
-* microseconds or more, so a transient of a few cycles runs on the real switched capacitors.
+* nodes and the bootstrapped gates take 3.3 Mohm, because the gate leakage of the devices on them
+* (0.2 nA on cm1 at tt, 0.7 nA at ff_hot) moves a node by hundreds of mV through 1 Gohm. Their
+* time constants are about 2 us, so a transient of a few cycles runs on the real switched
+* capacitors.
 
-* summing nodes: the plates' common mode less the charge sampled across Cs (input common mode
-* less vcmi). Both take the same level, so the differential loop stays open at DC.
-esumstate sumstate 0 vol='(v(xdut.xfa.platep)+v(xdut.xfa.platen))/2 - (v(inp)+v(inn))/2 + v(xdut.vcmi)'
-rsumpstate sumstate xdut.sump 1g
-rsumnstate sumstate xdut.sumn 1g
+* summing nodes, at their reset level
+* Tying them to the plates' common mode instead would close a common-mode loop through Cs at DC,
+* which a 24 ns hold never sees; it has a loop gain of -6600 here and loses the operating point.
+rsumpstate xdut.sump xdut.vcmi 1g
+rsumnstate xdut.sumn xdut.vcmi 1g
 
 * stage-1 control: sensed common mode plus vb1 - vref1
 ecm1state cm1state 0 vol='(v(xdut.o1p)+v(xdut.o1n))/2 + v(xdut.vb1) - v(xdut.vref1)'
-rcm1state cm1state xdut.cm1 10meg
+rcm1state cm1state xdut.cm1 3.3meg
 
 * output control: sensed common mode plus vb23 - vcmo
 ectlstate ctlstate 0 vol='(v(outp)+v(outn))/2 + v(xdut.vb23) - v(xdut.vcmo)'
-rctlstate ctlstate xdut.xcmfb23.ctl 10meg
+rctlstate ctlstate xdut.xcmfb23.ctl 3.3meg
 
 * flip switches, gates bootstrapped about 0.9 vdd above their plates
 * The path opens when the DC state is the track one (track=1).
 egatepstate gatepstate 0 vol='v(xdut.xfa.platep) + 0.9*vdd'
-rgatepstate gatepstate xdut.xfa.xflipp.gate {1e7+track*1e15}
+rgatepstate gatepstate xdut.xfa.xflipp.gate {3.3e6+track*1e15}
 egatenstate gatenstate 0 vol='v(xdut.xfa.platen) + 0.9*vdd'
-rgatenstate gatenstate xdut.xfa.xflipn.gate {1e7+track*1e15}
+rgatenstate gatenstate xdut.xfa.xflipn.gate {3.3e6+track*1e15}

@@ -1,10 +1,10 @@
 * track-phase DC state of the bootstrapped switches of xdut, for a .noise frozen in track
-* Their gates sit on the bootstrap capacitor alone, so each gets 10 Mohm from about 0.9 vdd
+* Their gates sit on the bootstrap capacitor alone, so each gets 3.3 Mohm from about 0.9 vdd
 * above its input, as in sha_state.spice. The path opens in the hold state (track=0), where the
 * keepers hold these gates at vss.
 egateinpstate gateinpstate 0 vol='v(inp) + 0.9*vdd'
-rgateinpstate gateinpstate xdut.xfa.xinputp.gate {1e7+(1-track)*1e15}
+rgateinpstate gateinpstate xdut.xfa.xinputp.gate {3.3e6+(1-track)*1e15}
 egateinnstate gateinnstate 0 vol='v(inn) + 0.9*vdd'
-rgateinnstate gateinnstate xdut.xfa.xinputn.gate {1e7+(1-track)*1e15}
+rgateinnstate gateinnstate xdut.xfa.xinputn.gate {3.3e6+(1-track)*1e15}
 egateeqstate gateeqstate 0 vol='v(outp) + 0.9*vdd'
-rgateeqstate gateeqstate xdut.xfa.xequal.gate {1e7+(1-track)*1e15}
+rgateeqstate gateeqstate xdut.xfa.xequal.gate {3.3e6+(1-track)*1e15}

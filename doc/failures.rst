@@ -1,0 +1,119 @@
+Design failures
+===============
+
+Each entry is a failure met while building the sample-and-hold, with its cause and the fix. The
+runs named are `signoff sim signoff/sha.toml BENCH --corner CORNER` on the schematic, or the block
+benches (`python3 -m sizing.sim benches/blocks/NAME.spice --corner CORNER`).
+
+Input common mode too high for ss_hot
+-------------------------------------
+
+What failed: with vcmi at the input replica's Vgs plus 0.2 V, the OTA block bench gave 71.9 dB of
+DC gain at ss_hot, under the 72 dB row.
+
+Cause: the stage-1 drains sit at vref1, so a higher input common mode leaves the input pair at
+its Vdsat edge when the NMOS threshold falls at 85 C.
+
+Fix: the level shift under the vcmi replica is 0.12 V (9.6 kohm at 12.5 uA). vcmi is now 0.57 V
+at tt, and the ol bench gives 83.6 dB at tt.
+
+Miller capacitor too small at ff_cold
+-------------------------------------
+
+What failed: with Cm1 at 0.8 pF and gm1 raised to 1.2 mS, the open-loop phase margin at ff_cold
+was 50 degrees in the OTA block bench.
+
+Cause: the unity-gain frequency rose with gm1 while the non-dominant poles did not move.
+
+Fix: Cm1 is 1.0 pF. The per-side slew rate falls from 156 to 125 V/us, and the hold bench still
+settles at tt (slewing_ns 1.6).
+
+One gigaohm lost to gate leakage
+--------------------------------
+
+What failed: the ol bench's operating point put o1 at 0.33 V while its hold transient settled at
+0.55 V, a difference of 213 mV against the 10 mV row.
+
+Cause: the DC state of cm1 came through 1 Gohm, and the gate leakage of the stage-1 loads (about
+0.2 nA) moved cm1 by 200 mV through it. The bootstrapped gates and the cmfb23 control node moved
+by 230 mV and 45 mV for the same reason.
+
+Fix: the control nodes and the bootstrapped gates take 10 Mohm (benches/common/sha_state.spice).
+The summing nodes keep 1 Gohm, because their pole must stay far below the 1 kHz edge of the noise
+band. The ol bench now agrees with its transient within 4.8 mV.
+
+Inductors in place of the DC-state resistors
+--------------------------------------------
+
+What failed: 1 GH inductors, which are exact at DC and noiseless, stopped every hold transient at
+its first step ("timestep too small", at node iref). The gate paths of the track state, left in
+the hold state, also forced the off switches on.
+
+Cause: the stiff inductors, and a bench error: a path that only holds in track was active in
+hold.
+
+Fix: resistors again, as above, and each bootstrapped-gate path is opened (1e15 ohm) in the state
+where its switch is off, by the fixture's track parameter.
+
+Stage 2 off in the operating point
+----------------------------------
+
+What failed: the cmloop bench's operating point had o1 at vdd, stage 2 off and the outputs at
+0 V, while its hold transient ran normally.
+
+Cause: the stage-2 tail reference sat under a replica of the stage-2 pair gated by o1. With o1
+high the replica is off, the reference carries nothing and stage 2 has no tail: a DC state of the
+circuit that the solver found, and that a slow power-up could find too.
+
+Fix: the stage-2 reference is a plain diode. cmloop now converges to the transient's state
+within 4.1 mV.
+
+Noise sensing that stopped the hold operating point
+---------------------------------------------------
+
+What failed: the noise bench's hold operating point did not converge (gmin and source stepping
+failed), and the transient operating point landed in a state with stage 1 starved.
+
+Cause: the two VCVS that sense the voltage across the sampling capacitors, although they draw no
+current, changed the solver's path enough to lose the hold state.
+
+Fix: their gain is the fixture's track parameter, so they are zero in the hold state and sense
+only in the track .noise.
+
+Common-mode loop phase at the low end of the sweep
+--------------------------------------------------
+
+What failed: the cmloop post-processing refused the output loop because its phase at 1 kHz was
+156 degrees, which read as positive feedback.
+
+Cause: below a few MHz the hold-phase loops run through the benches' DC-state paths and through
+the summing nodes' common mode, which a 24 ns hold never reaches. The sign at the sweep's low end
+says nothing about the loop in hold.
+
+Fix: the phase margin is 180 degrees plus the phase at crossover taken in (-360, 0], as a
+stability analysis takes it. tests/test_loopgain.py checks that a positive-feedback loop gives a
+negative margin and that a low-frequency pole leaves the margin alone.
+
+Hold noise over the limit at 85 C
+---------------------------------
+
+What failed: the noise bench gives 343 uVrms at tt and 85 C (hold 321, sampled 122) against the
+250 uVrms row. This is the first recorded attempt.
+
+Cause: the output noise density in hold is about 11 nV/sqrt(Hz) up to 100 MHz, with a rise near
+the loop's crossover, where the plan assumed the input pair alone. The decade from 100 MHz to
+1 GHz gives 285 uVrms of the 321.
+
+Fix: not yet found. The row stays in signoff/pending with its figure.
+
+Bootstrap keeper above vdd for tens of picoseconds
+--------------------------------------------------
+
+What failed: the bootsw block bench shows the keeper cascode (XMK) with 1.44 to 1.49 V from drain
+to source for 33 to 76 ps at each turn-off. Gate-to-channel voltages stay within a few percent of
+vdd.
+
+Cause: while XMK conducts its source is at most vdd less a threshold and its drain is at the input
+plus vdd.
+
+Fix: none yet. Moving the keeper to the bottom plate locked the switch on at 0.9 V input.

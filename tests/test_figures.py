@@ -1,0 +1,82 @@
+"""The benches' post-processing on synthetic run folders with known answers."""
+
+import math
+
+import pytest
+
+from measure import hold_figures, noise_figures
+from measure.wave import MeasureError
+
+VDD = 1.2
+PERIOD = 50e-9
+HIGH = 24e-9
+
+
+def clocks(t):
+    phase = t % PERIOD
+    hold = VDD if phase < HIGH else 0.0
+    track = VDD if PERIOD / 2 <= phase < PERIOD / 2 + HIGH else 0.0
+    return track, hold
+
+
+def write_hold_table(path, level_error, cycles=10, step=0.1e-9, extra=""):
+    """Input alternating +-0.5 V, changing at each hold start; outside track the output rises with a 1 ns
+    time constant to the sampled level plus level_error(level), and it is zero in track."""
+    rows = ["time vout vin v(ph1) v(ph2) o1" + extra]
+    held = 0.0
+    for k in range(int(cycles * PERIOD / step) + 1):
+        t = k * step
+        track, hold = clocks(t)
+        level = -0.5 if int(t // PERIOD) % 2 == 0 else 0.5
+        if track:
+            held = level
+        rise = 1 - math.exp(-(t % PERIOD) / 1e-9)
+        vout = (held + level_error(held)) * rise if not track and t > PERIOD else 0.0
+        rows.append(f"{t:.6e} {vout:.9e} {level:.6e} {track:.3f} {hold:.3f} 0.0" + (" 0.0" if extra else ""))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_hold_figures_report_the_worst_held_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["hold_figures"])
+    (tmp_path / "hold.setup").write_text("warmup = 100e-9\nwarmup_slow = 100e-9\n")
+    write_hold_table(tmp_path / "hold20.txt", lambda level: -0.0004 if level > 0 else 0.0002)
+    write_hold_table(tmp_path / "hold20_half.txt", lambda level: -0.0004 if level > 0 else 0.0001)
+    write_hold_table(tmp_path / "hold5.txt", lambda level: 0.0001)
+    hold_figures.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) == pytest.approx(0.08, rel=1e-3)
+    assert float(printed["settled_error_pct"]) == pytest.approx(0.02, rel=1e-3)
+    assert float(printed["resolution_mv"]) == pytest.approx(0.1, rel=1e-3)
+    assert float(printed["settling_ns"]) == pytest.approx(1e9 * 1e-9 * math.log(0.5 / 0.0001), rel=0.05)
+
+
+def test_hold_figures_fail_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["hold_figures"])
+    (tmp_path / "hold.setup").write_text("warmup = 100e-9\nwarmup_slow = 100e-9\n")
+    with pytest.raises(MeasureError):
+        hold_figures.main()
+
+
+def write_spectrum(path, white, pole):
+    freq = [10 ** (k / 20) for k in range(0, 201)]
+    rows = ["frequency onoise_spectrum"] + [f"{f:.6e} {white / math.sqrt(1 + (f / pole) ** 2):.6e}" for f in freq]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_noise_figures_add_both_parts_in_power(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "noise.setup").write_text("low_hz = 1e3\nhigh_hz = 1e10\n")
+    (tmp_path / "hold_op.txt").write_text("v(outp) = 0.6\n")
+    (tmp_path / "hold_tran.txt").write_text("time v(outp)\n0 0.6\n1e-9 0.6\n")
+    write_spectrum(tmp_path / "hold_noise.txt", 10e-9, 1e8)
+    write_spectrum(tmp_path / "track_noise.txt", 5e-9, 4e8)
+    noise_figures.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    hold = 10e-9 * math.sqrt(1e8 * (math.atan(1e2) - math.atan(1e-5)))
+    sampled = 5e-9 * math.sqrt(4e8 * (math.atan(25) - math.atan(2.5e-6)))
+    assert float(printed["hold_uvrms"]) == pytest.approx(1e6 * hold, rel=0.01)
+    assert float(printed["out_uvrms"]) == pytest.approx(1e6 * math.hypot(hold, sampled), rel=0.01)
