@@ -17,7 +17,7 @@ from sizing import spice  # noqa: E402
 CODES = range(8)
 STEP = 0.5
 WARMUP = 300e-9
-MAX_STEP = 50e-12
+MAX_STEP = 100e-12
 COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)"]
 
 

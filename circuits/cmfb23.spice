@@ -45,7 +45,7 @@ XM24 control_bn ph1 ctl vss sg13_lv_nmos w=1u l=0.13u  ; same as XM5
 * diode stack at the stage-2 load density, so the loads carry 150 uA. The loads are
 * stacks of two w=16u l=1u devices, 480 fF of gate on cm23 in all; 160 uA puts the
 * cm23 pole near 210 MHz (120 MHz at 80 uA).
-XM25 cm23 ctl vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  ; 160 uA: 8 fingers of the w=2u vb23 diode at 20 uA each
-XM26 cm23 cm23 replica vss sg13_lv_nmos w=17.06u l=1u ng=2  ; 160 uA: the load stack's upper device, 8 um fingers scaled by 16/15
-XM27 replica cm23 vss vss sg13_lv_nmos w=17.06u l=1u ng=2  ; lower device of the stack, as XM26
+XM25 cm23 ctl vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16  ; 320 uA: 16 fingers of the w=2u vb23 diode at 20 uA each
+XM26 cm23 cm23 replica vss sg13_lv_nmos w=34.12u l=1u ng=4  ; 320 uA: the load stack's upper device, 8 um fingers scaled by 16/15
+XM27 replica cm23 vss vss sg13_lv_nmos w=34.12u l=1u ng=4  ; lower device of the stack, as XM26
 .ends cmfb23
