@@ -9,10 +9,6 @@
 XCSP cm1 o1p cap_cmim w=8u l=8u  ; 97 fF: sense load on o1 kept under 0.15 pF with Cr
 XCSN cm1 o1n cap_cmim w=8u l=8u  ; 97 fF, matched to XCSP
 
-* cm1 to vdd slows this loop to under 10 MHz, below the output loop, which otherwise loses
-* phase to it (31 degrees at ff_hot without it, 44 with 2 pF). The refreshed level does not change.
-XCC cm1 vdd cap_cmim w=44.7u l=44.7u  ; 3 pF, against about 0.6 pF of sense, refresh and load gates
-
 * set a: refresh in ph1, share in ph2
 XCAP control_ap level_ap cap_cmim w=5.7u l=5.7u  ; 50 fF: one third of the Cs error removed per share
 XCAN control_an level_an cap_cmim w=5.7u l=5.7u  ; 50 fF, matched to XCAP

@@ -55,9 +55,11 @@ A row marked "not yet covered" belongs to a part that is not built; it stands in
      - Frozen in hold, the switched-capacitor control nodes see only capacitors, so the
        operating point is undefined, or with 1 Gohm to a fixed level the loop is open at DC.
      - medium
-     - Each floating node of a small-signal deck gets 1 Gohm from the sensed common mode in
-       series with vref - vb (benches/common/sha_state.spice). The summing nodes get 1 Gohm to
-       vcmi and the bootstrapped gates 1 Gohm to 0.9 vdd above their inputs.
+     - Each floating node of a small-signal deck gets a resistor from the level its refresh
+       converges to: the sensed common mode plus vb - vref on the control nodes and 0.9 vdd above
+       the input on the bootstrapped gates, through 3.3 Mohm because gate leakage moves a node by
+       hundreds of mV through 1 Gohm; the summing nodes get 1 Gohm to vcmi
+       (benches/common/sha_state.spice).
      - ol, loop, cmloop and noise print op_error_mv against a short hold transient, with
        rows of at most 10 mV; tests/test_opcheck.py feeds a garbled operating point, which fails.
    * - R7

@@ -40,7 +40,9 @@ by 230 mV and 45 mV for the same reason.
 
 Fix: the control nodes and the bootstrapped gates take 10 Mohm (benches/common/sha_state.spice).
 The summing nodes keep 1 Gohm, because their pole must stay far below the 1 kHz edge of the noise
-band. The ol bench now agrees with its transient within 4.8 mV.
+band. At ff_hot the leakage on cm1 is 0.7 nA, and 10 Mohm still left the ol bench 13.3 mV from its
+transient, so the control paths are now 3.3 Mohm. Their 2 us time constant is still eight times the
+273 ns check transient.
 
 Inductors in place of the DC-state resistors
 --------------------------------------------
@@ -117,3 +119,41 @@ Cause: while XMK conducts its source is at most vdd less a threshold and its dra
 plus vdd.
 
 Fix: none yet. Moving the keeper to the bottom plate locked the switch on at 0.9 V input.
+
+Output common-mode loop short of 45 degrees at ff_hot
+-----------------------------------------------------
+
+What failed: cmloop gives pm23_deg of 31 degrees at ff_hot (1.32 V, 85 C) against the 45 degree
+row; the other corners have 50 to 65.
+
+Cause: the output common-mode loop crosses near 60 to 70 MHz, close to the output common-mode
+pole, and the loop gain has an under-damped pair near 18 MHz (the phase turns by 180 degrees
+there), so lowering the crossover loses phase instead of gaining it.
+
+Attempts, each run with `signoff sim signoff/sha.toml cmloop --corner ff_hot`:
+
+1. 0.3 pF from the cmfb23 control node to vss, to halve the loop gain: 19.6 degrees, and tt fell
+   from 50 to 45. Withdrawn.
+2. Twice the current in the cmfb23 inverter (320 uA), for a higher cm23 pole: 35.0 degrees, tt
+   55.4. Kept.
+3. 1, 2 and 3 pF from cm1 to vdd on top of attempt 2, to move the stage-1 loop below the output
+   loop: 41.5, 44.0 and 45.4 degrees. With 3 pF the startup bench failed at every corner (error
+   of the sixth held sample 84 to 100%), because each refresh then moves cm1 by about 1.5% and the
+   stage-1 loop needs hundreds of cycles after power-up. Withdrawn.
+4. Four times the inverter current with 2 pF on cm1: 39.6 degrees. Withdrawn.
+
+The row stays in signoff/pending with its figure. The next step is to understand the 18 MHz pair,
+which looks like the summing-node common mode feeding the stage-1 tail through Cs.
+
+Summing nodes tied to the plates in the hold state
+--------------------------------------------------
+
+What failed: with the summing nodes' DC state taken from the plates' common mode less the sampled
+charge, the loop bench lost its operating point at tt, and the output common-mode loop read a gain
+of -6600 at 1 Hz.
+
+Cause: that path closes a common-mode loop through Cs at DC (output, plates, summing nodes, input
+pair, stage-1 tail), which is positive there. A 24 ns hold never reaches DC, so the real circuit
+does not see it.
+
+Fix: the summing nodes take 1 Gohm to vcmi, their reset level, as the plan had it.

@@ -1,0 +1,98 @@
+# Front sample-and-hold for a 10-bit, 20 MS/s pipelined ADC
+
+This is the front sample-and-hold (SHA) macro of a 10-bit, 20 MS/s pipelined ADC on IHP SG13G2,
+built from sg13_lv transistors and the kit's MIM capacitors and poly resistors. Each 1 pF sampling
+capacitor tracks the input in phase 1 and is flipped around a three-stage OTA in phase 2, so the
+held output equals the sampled input with a gain of one and no capacitor ratio. The OTA is
+compensated by damping-factor control (DFCFC): a small inverting gm4 stage with Cm2 sets the
+damping of the non-dominant poles. Because gm4 drifts with process, it is built of switched unit
+cells with a 3-bit trim, gm4 = (4 + code) units, default code 3.
+
+The main figure is the error at the end of hold for a 1 V differential step (from -0.5 V to
++0.5 V, each held level's error divided by 0.5 V), at most 0.1% at every corner after trim.
+
+Everything here is first-cut transistors simulated from the schematic. The OTA layout, the Python
+model and the tester trim procedure are not built yet; signoff/pending lists them.
+
+## Block diagram
+
+```
+          ph1 ph1a ph2 (non-overlapping, from the ADC)    iref 10 uA    trim[2:0]
+               |                                            |            |
+            clkbuf --- p1 p1a p2 and complements            +--- bias ---+
+               |                                                 | tails, vcmi, vref1, vcmo, vb1, vb23, DFC enables
+ inp -50R-> bootsw(p1) --+-- Cs 1p --+-- sump (PMOS reset to vcmi on p1a)
+                         |           |    \
+         bootsw(p2) flip to outp     |     ota (DFCFC, o1 and o2 equalised in track) --+-- outp --> 2 pF
+                         |           |    /                                           +-- outn --> 2 pF
+ inn -50R-> bootsw(p1) --+-- Cs 1p --+-- sumn       bootsw(p1) equalises outp and outn
+         bootsw(p2) flip to outn          cmfb1 (stage-1 outputs)   cmfb23 (outputs, stage-2 loads)
+```
+
+| Block | File | What it is |
+|---|---|---|
+| ota | circuits/ota.spice | NMOS input pair, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 1 pF, DFC of 4 fixed and 1, 2, 4 switched unit replicas of the stage-3 half circuit with Cm2 0.3 pF |
+| cmfb1 | circuits/cmfb1.spice | switched-capacitor CMFB of stage 1, two refresh sets that swap every phase |
+| cmfb23 | circuits/cmfb23.spice | switched-capacitor CMFB of the outputs acting on the stage-2 loads through one inversion |
+| bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
+| bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 40/0.13 um, 0.4 pF bootstrap capacitor |
+| clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
+| fa | circuits/fa.spice | flip-around network: five bootsw, two 1 pF cap_cmim, two PMOS summing-node resets |
+| sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
+
+Every size comes from the gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps of the kit's
+devices; the comment beside each device gives its reason.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
+| inp, inn | input | 1.2 Vpp differential full scale, common mode vdd/2, from 50 ohm per side |
+| outp, outn | output | held differential output into 2 pF per side, common mode vdd/2 |
+| ph1 | input | track phase, active high |
+| ph1a | input | advanced copy of ph1, falls 0.5 ns before ph1 (bottom-plate sampling) |
+| ph2 | input | hold phase, active high, at least 1 ns of non-overlap with ph1 on both edges |
+| iref | input | 10 uA into the pin |
+| trim0, trim1, trim2 | input | static gm4 trim code, CMOS levels |
+
+## Results
+
+All figures come from the schematic (no layout is extracted yet), from
+`signoff sim signoff/sha.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` run on the committed
+circuits. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C),
+ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C). signoff/pending lists every row that is not met.
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and
+pytest, GNU make, and `signoff`, the project's sign-off command. signoff judges the benches against
+the locked rows; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in signoff/pending.
+
+The main job, the 1 V step at the typical corner, which prints the held error (`error_pct`):
+
+    make hold
+
+The tests: gm/ID tables, unit tests of the measurements, `signoff run` whole on each configuration
+in signoff/, then the open list:
+
+    make test
+
+`make blocks` runs every block bench in benches/blocks at tt (`CORNER=ss_cold make blocks` for
+another corner).
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| circuits/ | the blocks, one hand-written subcircuit a file |
+| benches/ | signoff's benches: plain ngspice decks, the trim search (trim.py), and the shared fixtures in common/ |
+| benches/blocks/ | block testbenches, run by `python3 -m sizing.sim` |
+| measure/ | the measurements that turn the benches' waveforms into figures |
+| sizing/ | gm/ID sweeps and look-ups, and the block bench runner |
+| signoff/ | sha.toml, the locked limits and the open list |
+| doc/ | the design review table and the design failures met so far |
+| tests/ | unit tests of the measurements, with tests/cases/ for inputs we write |
