@@ -84,7 +84,7 @@ A row marked "not yet covered" belongs to a part that is not built; it stands in
      - The trim bench could take tens of minutes a corner.
      - medium
      - One maximum step of 50 ps, chosen by timing the bench.
-     - trim prints its run time; the time at ss_cold is kept in doc/failures.rst.
+     - trim prints its run time (seconds); the time at ss_cold is given in the README.
    * - R11
      - Integrating the hold .noise below the few-hertz pole of the open reset switch counts
        kT/C charge noise twice.

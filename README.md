@@ -63,7 +63,38 @@ All figures come from the schematic (no layout is extracted yet), from
 circuits. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C). signoff/pending lists every row that is not met.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Error at the end of hold, 1 V step, 20 MS/s, trimmed code (trim.error_pct) | at most 0.1% | 0.0013% (code 2) | 0.0058% at ss_cold (code 0) | met |
+| The same at code 3 (hold.error_pct, function_typical) | at most 0.1% at tt | 0.0053% | 0.027% at ss_cold | met |
+| The same at 5 MS/s, code 3 (hold.settled_error_pct) | at most 0.1% | 0.0088% | 0.024% at ss_hot | met |
+| Sixth held sample after power-up, 5 MS/s (startup.error_pct) | at most 0.1% | 0.0090% | 0.028% at ss_hot | met |
+| Open-loop DC gain (ol.dc_gain_db) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | met |
+| Loop phase margin at the trimmed code (trim.pm_deg) | at least 55 deg | 68.6 deg | 68.0 deg at ff_cold | met |
+| Loop phase margin, least over the eight codes (loop.pm_min_deg) | at least 35 deg | 63.6 deg | 59.6 deg at ff_cold | met |
+| Stage-1 common-mode loop phase margin (cmloop.pm1_deg) | at least 45 deg | 85.2 deg | 72.3 deg at ss_cold | met |
+| Output common-mode loop phase margin (cmloop.pm23_deg) | at least 45 deg | 55.4 deg | 35.0 deg at ff_hot | not met |
+| Input offset sigma, 30 fixed-seed samples (offset.offset_mv) | at most 5 mV | 1.67 mV | (tt only) | met |
+| Output noise in hold at 85 C, .noise estimate plus sampled noise (noise.out_uvrms) | at most 250 uVrms | 342 uVrms | 362 uVrms at ff | not met |
+| Supply power at 20 MS/s, code 7 (power.supply_mw) | at most 8 mW at tt | 4.20 mW | 5.07 mW at ff_hot | met |
+| Trim pick against the exhaustive sweep (trim.code_distance) | at most 1 code | | | tester procedure not built |
+| SFDR near Nyquist (model.sfdr_db) | at least 66 dB | | | model not built |
+| Model 0.1% settling time against the transistors (model.ts_error_pct) | at most 10% | | | model not built |
+| Stretch: 20 MS/s error at 0.05% (trim.error_pct) | at most 0.05% | 0.0013% | 0.0058% at ss_cold | met |
+| Stretch: 40 MS/s error (trim.error_40_pct) | at most 0.1% | 0.20% | 0.40% at ss_hot | not met (gates nothing) |
+
+Our own rows hold at every corner: each small-signal bench's operating point lies within 10 mV of
+its hold transient (worst 9.0 mV, ol at ff_hot), gm4 rises with every code step (1.13 to 3.10 mS
+per side at tt), the trim search resolves 0.00063 mV or better (bound 0.02 mV), and the 1 V step with
++15 mV and -15 mV at the amplifier input settles to 0.042% at code 3 (hold_offset, ss_cold) and to
+0.022% at the picked code (trim, ss_cold).
+
+The settling at 20 MS/s is far inside its row at every code, so the exhaustive sweep separates the
+codes by a few tens of microvolts only. The code of least error is 0 at ss_cold and ff_cold, the
+edge of the trim range. The 0.1% settling time of a held level after the start of hold is 12.9 ns at
+tt and 17.7 ns at ss_hot (hold.settling_ns), against the plan's 9.5 and 12.5 ns, which is why the
+40 MS/s stretch row is missed. The trim bench took 681 s at ss_cold with seven benches running at
+once on this 8-core machine.
 
 ## Running it
 
