@@ -103,7 +103,7 @@ What failed: the noise bench gives 343 uVrms at tt and 85 C (hold 321, sampled 1
 250 uVrms row. This is the first recorded attempt.
 
 Cause: the output noise density in hold is about 11 nV/sqrt(Hz) up to 100 MHz, with a rise near
-the loop's crossover, where the plan assumed the input pair alone. The decade from 100 MHz to
+the loop's crossover, where the noise budget counted the input pair alone. The decade from 100 MHz to
 1 GHz gives 285 uVrms of the 321.
 
 Fix: not yet found. The row stays in signoff/pending with its figure.
@@ -156,4 +156,4 @@ Cause: that path closes a common-mode loop through Cs at DC (output, plates, sum
 pair, stage-1 tail), which is positive there. A 24 ns hold never reaches DC, so the real circuit
 does not see it.
 
-Fix: the summing nodes take 1 Gohm to vcmi, their reset level, as the plan had it.
+Fix: the summing nodes take 1 Gohm to vcmi, their reset level, as first built.

@@ -1,11 +1,10 @@
 """Figures of the hold bench, from the tables it writes in its run folder."""
 
-import os
 import sys
 
 from measure import edges, held
 from measure.setup import read_setup
-from measure.wave import MeasureError, figure, read, run_folder
+from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
 STEP = 0.5
 COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)", "o1"]
@@ -36,13 +35,6 @@ def hold_timing(table, pairs, vdd, tolerance):
         slewing = max(slewing, held.slewing_time(time, table["vout"], start, end))
         settling = max(settling, held.settling_time(time, table["vout"], start, end, final, tolerance))
     return slewing, settling
-
-
-def supply_voltage():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return vdd
 
 
 def with_offset(folder):

@@ -1,24 +1,16 @@
 """Figures of the startup, power and offset benches."""
 
-import os
 import sys
 
 from measure import edges, held, supply
-from measure.wave import MeasureError, figure, read, run_folder
+from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
 STEP = 0.5
 
 
-def vdd():
-    value = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not value > 0:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return value
-
-
 def startup(folder):
     table = read(folder / "startup.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
-    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd() / 2)
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2)
     if len(pairs) < 6:
         raise MeasureError(f"only {len(pairs)} held samples after power-up")
     error = held.held_errors(table["time"], table["vout"], table["vin"], pairs[5:6])
@@ -27,16 +19,16 @@ def startup(folder):
 
 def power(folder):
     table = read(folder / "power.txt", ["time", "i(vdd)", "v(ph1)", "v(ph2)"])
-    starts = edges.crossings(table["time"], table["v(ph1)"], vdd() / 2, falling=False)
+    starts = edges.crossings(table["time"], table["v(ph1)"], supply_voltage() / 2, falling=False)
     if len(starts) < 3:
         raise MeasureError("fewer than two whole clock periods")
-    watts = supply.supply_power(table["time"], table["i(vdd)"], vdd(), starts[-3], starts[-1])
+    watts = supply.supply_power(table["time"], table["i(vdd)"], supply_voltage(), starts[-3], starts[-1])
     figure("supply_mw", 1000 * watts)
 
 
 def offset(folder):
     table = read(folder / "offset.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
-    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd() / 2, after=250e-9)
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=250e-9)
     errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
     figure("offset_mv", 1000 * sum(errors) / len(errors))
 

@@ -62,6 +62,17 @@ def read_values(path, names=None):
     return values
 
 
+def supply_voltage():
+    """The corner's vdd, which signoff gives every post script and command bench."""
+    try:
+        value = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    except ValueError:
+        value = math.nan
+    if not value > 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return value
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

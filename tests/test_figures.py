@@ -80,3 +80,15 @@ def test_noise_figures_add_both_parts_in_power(tmp_path, monkeypatch, capsys):
     sampled = 5e-9 * math.sqrt(4e8 * (math.atan(25) - math.atan(2.5e-6)))
     assert float(printed["hold_uvrms"]) == pytest.approx(1e6 * hold, rel=0.01)
     assert float(printed["out_uvrms"]) == pytest.approx(1e6 * math.hypot(hold, sampled), rel=0.01)
+
+
+@pytest.mark.parametrize("value", [None, "", "x", "-1.2"])
+def test_a_missing_or_garbled_supply_fails(monkeypatch, value):
+    from measure.wave import supply_voltage
+
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+    with pytest.raises(MeasureError):
+        supply_voltage()

@@ -92,7 +92,7 @@ per side at tt), the trim search resolves 0.00063 mV or better (bound 0.02 mV), 
 The settling at 20 MS/s is far inside its row at every code, so the exhaustive sweep separates the
 codes by a few tens of microvolts only. The code of least error is 0 at ss_cold and ff_cold, the
 edge of the trim range. The 0.1% settling time of a held level after the start of hold is 12.9 ns at
-tt and 17.7 ns at ss_hot (hold.settling_ns), against the plan's 9.5 and 12.5 ns, which is why the
+tt and 17.7 ns at ss_hot (hold.settling_ns), against a budget of 9.5 and 12.5 ns, which is why the
 40 MS/s stretch row is missed. The trim bench took 681 s at ss_cold with seven benches running at
 once on this 8-core machine.
 
