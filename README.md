@@ -118,7 +118,7 @@ another corner).
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of this commit's
 parent on this 8-core machine it took 16 min 26 s, of which `signoff run` took 965 s; its verdict was
 SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench (ten settling runs and one
-loop run per corner) sets that time, and a 2-core machine will need about three times as long.
+loop run per corner) sets that time. A 2-core machine was not tried; we expect it to take roughly three times as long.
 
 ## Layout of the repository
 
