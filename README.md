@@ -116,7 +116,7 @@ in signoff/, then the open list:
 another corner).
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit e7c7fed
-parent on this 8-core machine it took 16 min 26 s, of which `signoff run` took 965 s; its verdict was
+on this 8-core machine it took 16 min 26 s, of which `signoff run` took 965 s; its verdict was
 SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench (ten settling runs and one
 loop run per corner) sets that time. A 2-core machine was not tried; we expect it to take roughly three times as long.
 
