@@ -9,9 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, held, pick  # noqa: E402
+from measure import held, pick  # noqa: E402
+from measure.hold_figures import sample_errors  # noqa: E402
 from measure.loop_figures import loop_gain_margin  # noqa: E402
-from measure.wave import MeasureError, figure, read, run_folder  # noqa: E402
+from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
 
 CODES = range(8)
@@ -52,9 +53,7 @@ wrdata {table} vout vin v(ph1) v(ph2)
 
 
 def held_errors(folder, table, vdd):
-    data = read(folder / table, COLUMNS)
-    pairs = edges.samples(data["time"], data["v(ph1)"], data["v(ph2)"], vdd / 2, after=WARMUP)
-    return held.held_errors(data["time"], data["vout"], data["vin"], pairs)
+    return sample_errors(read(folder / table, COLUMNS), vdd, WARMUP)[1]
 
 
 def settle(folder, name, code, period, max_step, vdd, samples=4, offset=None):
@@ -71,7 +70,7 @@ def settle(folder, name, code, period, max_step, vdd, samples=4, offset=None):
 
 def main():
     folder = run_folder()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = supply_voltage()
     started = time.monotonic()
 
     runs = {code: settle(folder, f"code{code}", code, 50e-9, MAX_STEP, vdd) for code in CODES}
@@ -80,6 +79,8 @@ def main():
     # numerical resolution: the default code again at half the maximum step
     default = pick.DEFAULT_CODE
     finer = settle(folder, f"code{default}_half", default, 50e-9, MAX_STEP / 2, vdd)
+    if len(finer) != len(runs[default]):
+        raise MeasureError("the half-step run holds a different number of samples")
     resolution = 1000 * max(abs(a - b) for a, b in zip(runs[default], finer))
     code = pick.pick(errors, resolution)
 
@@ -96,7 +97,7 @@ def main():
     figure("error_pct", 100 * errors[code] / 1000 / STEP)
     figure("error_40_pct", held.error_pct(fast, STEP))
     figure("pm_deg", margin)
-    figure("offset_step_error_pct", max(held.step_error_pct(errors, STEP) for errors in shifted))
+    figure("offset_step_error_pct", max(held.step_error_pct(samples, STEP) for samples in shifted))
     figure("seconds", time.monotonic() - started)
 
 
