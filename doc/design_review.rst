@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the sample-and-hold was broken by reading and hand calculation before any design work,
-and again by a second reading of the plan against the requirements. Each row below is a failing
+and again by a second reading of the plan against the requirements. Figures in the failing cases are
+hand figures from those readings; figures in the last column come from the schematic runs named. Each row below is a failing
 case that held for the plan, with what we changed and the bench, row or test that now shows it.
 A row marked "not yet covered" belongs to a part that is not built; it stands in signoff/pending.
 
@@ -57,8 +58,8 @@ A row marked "not yet covered" belongs to a part that is not built; it stands in
      - medium
      - Each floating node of a small-signal deck gets a resistor from the level its refresh
        converges to: the sensed common mode plus vb - vref on the control nodes and 0.9 vdd above
-       the input on the bootstrapped gates, through 3.3 Mohm because gate leakage moves a node by
-       hundreds of mV through 1 Gohm; the summing nodes get 1 Gohm to vcmi
+       the input on the bootstrapped gates, through 3.3 Mohm because gate leakage moved cm1 by
+       213 mV through 1 Gohm (ol bench at tt, schematic); the summing nodes get 1 Gohm to vcmi
        (benches/common/sha_state.spice).
      - ol, loop, cmloop and noise print op_error_mv against a short hold transient, with
        rows of at most 10 mV; tests/test_opcheck.py feeds a garbled operating point, which fails.
@@ -94,7 +95,8 @@ A row marked "not yet covered" belongs to a part that is not built; it stands in
        single-pole spectrum.
    * - R12
      - A tester that compares single held samples lets noise pick the code: each difference
-       carries about 255 uVrms, more than what separates a well-damped code from a ringing one.
+       carries about 255 uVrms (hand figure from the noise budget), more than what separates a
+       well-damped code from a ringing one.
      - high
      - The tester procedure averages at least 1000 held samples per level, rate and code, and
        its tie band comes from their measured standard error. The noiseless simulation may use

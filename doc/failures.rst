@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the sample-and-hold, with its cause and the fix. The
-runs named are `signoff sim signoff/sha.toml BENCH --corner CORNER` on the schematic, or the block
-benches (`python3 -m sizing.sim benches/blocks/NAME.spice --corner CORNER`).
+Each entry is a failure met while building the sample-and-hold, with its cause and the fix. Every
+figure comes from the schematic (no layout is extracted yet). A bench named alone is
+`signoff sim signoff/sha.toml BENCH --corner CORNER`; a block bench is
+`python3 -m sizing.sim benches/blocks/NAME.spice --corner CORNER`. Figures given as the present
+state come from the whole run on commit e7c7fed, whose numbers the README gives.
 
 Input common mode too high for ss_hot
 -------------------------------------
@@ -15,7 +17,7 @@ Cause: the stage-1 drains sit at vref1, so a higher input common mode leaves the
 its Vdsat edge when the NMOS threshold falls at 85 C.
 
 Fix: the level shift under the vcmi replica is 0.12 V (9.6 kohm at 12.5 uA). vcmi is now 0.57 V
-at tt, and the ol bench gives 83.6 dB at tt.
+at tt (loop bench operating point), and the ol bench gives 83.6 dB at tt and 77.0 dB at ss_hot.
 
 Miller capacitor too small at ff_cold
 -------------------------------------
@@ -25,8 +27,8 @@ was 50 degrees in the OTA block bench.
 
 Cause: the unity-gain frequency rose with gm1 while the non-dominant poles did not move.
 
-Fix: Cm1 is 1.0 pF. The per-side slew rate falls from 156 to 125 V/us, and the hold bench still
-settles at tt (slewing_ns 1.6).
+Fix: Cm1 is 1.0 pF. The per-side slew rate falls from 156 to 125 V/us (hand figure, Itail1/(2 Cm1)),
+and the hold bench still settles at tt (slewing_ns 1.6). The ol bench gives 58.9 degrees at ff_cold.
 
 One gigaohm lost to gate leakage
 --------------------------------
@@ -40,9 +42,10 @@ by 230 mV and 45 mV for the same reason.
 
 Fix: the control nodes and the bootstrapped gates take 10 Mohm (benches/common/sha_state.spice).
 The summing nodes keep 1 Gohm, because their pole must stay far below the 1 kHz edge of the noise
-band. At ff_hot the leakage on cm1 is 0.7 nA, and 10 Mohm still left the ol bench 13.3 mV from its
-transient, so the control paths are now 3.3 Mohm. Their 2 us time constant is still eight times the
-273 ns check transient.
+band. At ff_hot the leakage on cm1 is 0.7 nA (operating point of the ol bench), and 10 Mohm still
+left the ol bench 13.3 mV from its transient, so the control paths are now 3.3 Mohm. Their 2 us time
+constant is still eight times the 273 ns check transient. The four op_error_mv rows now lie within
+9.0 mV at every corner (worst: ol at ff_hot).
 
 Inductors in place of the DC-state resistors
 --------------------------------------------
@@ -67,8 +70,8 @@ Cause: the stage-2 tail reference sat under a replica of the stage-2 pair gated 
 high the replica is off, the reference carries nothing and stage 2 has no tail: a DC state of the
 circuit that the solver found, and that a slow power-up could find too.
 
-Fix: the stage-2 reference is a plain diode. cmloop now converges to the transient's state
-within 4.1 mV.
+Fix: the stage-2 reference is a plain diode. The cmloop bench now converges to the transient's
+state within 3.0 mV at tt and 7.9 mV at ff_cold.
 
 Noise sensing that stopped the hold operating point
 ---------------------------------------------------
@@ -99,12 +102,13 @@ negative margin and that a low-frequency pole leaves the margin alone.
 Hold noise over the limit at 85 C
 ---------------------------------
 
-What failed: the noise bench gives 343 uVrms at tt and 85 C (hold 321, sampled 122) against the
-250 uVrms row. This is the first recorded attempt.
+What failed: the noise bench gives 342 uVrms at tt and 85 C (hold 319, sampled 122) against the
+250 uVrms row, and 328 to 362 uVrms at the other corners at 85 C. This is the first recorded
+attempt.
 
-Cause: the output noise density in hold is about 11 nV/sqrt(Hz) up to 100 MHz, with a rise near
-the loop's crossover, where the noise budget counted the input pair alone. The decade from 100 MHz to
-1 GHz gives 285 uVrms of the 321.
+Cause: in the hold spectrum of the noise bench at tt and 85 C the output density is about
+11 nV/sqrt(Hz) up to 100 MHz, with a rise near the loop's crossover, where the noise budget counted
+the input pair alone. The decade from 100 MHz to 1 GHz gives 285 uVrms of the hold part.
 
 Fix: not yet found. The row stays in signoff/pending with its figure.
 
