@@ -4,8 +4,8 @@ Design review
 The plan of the sample-and-hold was broken by reading and hand calculation before any design work,
 and again by a second reading of the plan against the requirements. Figures in the failing cases are
 hand figures from those readings; figures in the last two columns come from the schematic runs
-named. Each row below is a failing case that held for the plan, with what we changed and the bench, row or test that now shows it.
-A row marked "not yet covered" belongs to a part that is not built; it stands in signoff/pending.
+named. Each row below is a failing case that held for the plan, with what we changed and the
+bench, row or test that now shows it. A row marked "not yet covered" belongs to a part that is not built; it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
