@@ -32,7 +32,7 @@ XS0 vdd iref cascode vss sg13_lv_nmos w=0.5u l=1u  ; start-up, weak on purpose
 
 * PMOS sources
 XP0 mirror mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA diode, gm/ID 10, Vdsat 0.19 V, gm/gds 138
-XP1 itail1 mirror vdd vdd sg13_lv_pmos w=18.5u l=1u ng=10  ; 25 uA into the stage-1 tail diode
+XP1 itail1 mirror vdd vdd sg13_lv_pmos w=74u l=1u ng=40  ; 100 uA into the stage-1 tail reference, which must follow the input common mode fast
 XP2 vcmi mirror vdd vdd sg13_lv_pmos w=9.25u l=1u ng=5  ; 12.5 uA for the input-pair replica, 0.3 V of Vsd left at ss_cold
 XP3 cascode mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA for the cascode bias
 

@@ -15,12 +15,14 @@ XSP sourcep enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 6 mV drop, degenerates
 .subckt ota inp inn outp outn o1p o1n cm1 cm23 vref1 itail1 itail2 en1 en1b en2 en2b en4 en4b eq eqb vdd vss
 
 * stage-1 tail
-* The reference sits under a 1/10 replica of the input pair, so its drain follows tail1
-* and the 1:10 ratio holds even where the tail runs out of Vds at a low input common mode.
-XMT1D ref1 itail1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1  ; 25 uA reference, one finger of XMT1
+* The reference sits under a replica of four fingers of each input device, so its drain
+* follows tail1 and the 4:10 ratio holds even where the tail runs out of Vds at a low input
+* common mode. The replica loop must follow a common-mode step of the summing nodes within a
+* few ns: at 25 uA it rang near 18 MHz and held the output common-mode loop to 35 degrees.
+XMT1D ref1 itail1 vss vss sg13_lv_nmos w=16u l=0.5u ng=4  ; 100 uA reference, four fingers of XMT1
 XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 10, may run below Vdsat: XMT1D follows it
-XMR1P itail1 inp ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; one finger of XM1 at the pair's current density
-XMR1N itail1 inn ref1 vss sg13_lv_nmos w=2u l=1u ng=1  ; as XMR1P
+XMR1P itail1 inp ref1 vss sg13_lv_nmos w=8u l=1u ng=4  ; four fingers of XM1 at the pair's current density
+XMR1N itail1 inn ref1 vss sg13_lv_nmos w=8u l=1u ng=4  ; as XMR1P
 
 * stage 1
 XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; gm1 1.17 mS at 125 uA, gm/ID 9.3 keeps Vdsat under Vds at ss_hot; 20 um2
