@@ -29,9 +29,11 @@ wrdata hold_tran.txt v(xdut.o1p) v(xdut.o1n) v(xdut.xota.o2p) v(xdut.xota.o2n) v
 destroy all
 
 * hold: the amplifier and switches seen at the output
-noise v(outp,outn) vinp dec 20 1k 10g
+noise v(outp,outn) vinp dec 20 1k 10g 1
 setplot noise1
 wrdata hold_noise.txt onoise_spectrum
+set filetype=ascii
+write hold_devices.raw
 destroy all
 
 * track: the noise sampled onto the capacitors

@@ -3,15 +3,50 @@ Both are integrated over the band the deck states, above the bench's 1 Gohm DC-p
 
 import math
 
-from measure.noise import integrate_rms
+from measure.noise import device_totals, group_powers, integrate_rms, read_ascii_raw
 from measure.opcheck import hold_check
 from measure.setup import read_setup
-from measure.wave import figure, read, run_folder
+from measure.wave import MeasureError, figure, read, run_folder
+
+# device groups of the hold noise, first match wins
+GROUPS = [
+    ("stage1_pair", r"^xdut\.xota\.xm[12]\."),
+    ("stage1_loads", r"^xdut\.xota\.xm[34]\."),
+    ("stage1_tail", r"^xdut\.xota\.xm(t1|t1d|r1p|r1n)\."),
+    ("stage2_pair", r"^xdut\.xota\.xm[67]\."),
+    ("stage2_loads", r"^xdut\.xota\.xm[89]s?\."),
+    ("stage2_tail", r"^xdut\.xota\.xmt2d?\."),
+    ("stage3", r"^xdut\.xota\.xm1[0-3]\."),
+    ("dfc", r"^xdut\.xota\.xu[pn]\d+\."),
+    ("ota_other", r"^xdut\.xota\."),
+    ("switches", r"^xdut\.xfa\."),
+    ("cmfb", r"^xdut\.xcmfb(1|23)\."),
+    ("bias_clocks", r"^xdut\.x(bias|clock|wires)\."),
+    ("bench", r"^(?!xdut\.)"),
+]
+SUM_LIMIT_PCT = 5.0
 
 
 def band_rms(path, low, high):
     table = read(path, ["frequency", "onoise_spectrum"])
     return integrate_rms(table["frequency"], table["onoise_spectrum"], low, high)
+
+
+def breakdown(path, total, low, high):
+    """Group powers of the per-device spectra, and how far their sum lies from the total, in %."""
+    names, columns = read_ascii_raw(path)
+    if "frequency" not in columns:
+        raise MeasureError(f"{path}: no frequency vector")
+    devices = device_totals(names)
+    if not devices:
+        raise MeasureError(f"{path}: no per-device spectra")
+    powers = group_powers(columns["frequency"], columns, devices, GROUPS, low, high)
+    return powers, 100.0 * abs(math.sqrt(sum(powers.values())) - total) / total
+
+
+def largest(powers, count=5):
+    """The count largest groups, largest first."""
+    return sorted(powers.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
 def main():
@@ -22,11 +57,19 @@ def main():
     low, high = band["low_hz"], band["high_hz"]
     hold = band_rms(folder / "hold_noise.txt", low, high)
     sampled = band_rms(folder / "track_noise.txt", low, high)
+    powers, mismatch = breakdown(folder / "hold_devices.raw", hold, low, high)
+
     figure("hold_uvrms", 1e6 * hold)
     figure("sampled_uvrms", 1e6 * sampled)
     figure("out_uvrms", 1e6 * math.hypot(hold, sampled))
     figure("low_hz", low)
     figure("high_hz", high)
+
+    # largest contributors of the hold part first
+    for rank, (group, power) in enumerate(largest(powers), start=1):
+        print(f"contributor {rank}: {group}")
+        figure(f"hold_{group}_uvrms", 1e6 * math.sqrt(power))
+    figure("breakdown_error_pct", mismatch)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import pytest
 
 from measure import hold_figures, noise_figures
 from measure.wave import MeasureError
+from rawfile import ascii_raw
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -74,12 +75,22 @@ def test_noise_figures_add_both_parts_in_power(tmp_path, monkeypatch, capsys):
     (tmp_path / "hold_tran.txt").write_text("time v(outp)\n0 0.6\n1e-9 0.6\n")
     write_spectrum(tmp_path / "hold_noise.txt", 10e-9, 1e8)
     write_spectrum(tmp_path / "track_noise.txt", 5e-9, 4e8)
+    freq = [10 ** (k / 20) for k in range(0, 201)]
+    density = [10e-9 / math.sqrt(1 + (f / 1e8) ** 2) for f in freq]
+    (tmp_path / "hold_devices.raw").write_text(ascii_raw([
+        ("frequency", "frequency", freq),
+        ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos", "voltage-density", [0.6 * d for d in density]),
+        ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos", "voltage-density", [0.8 * d for d in density]),
+        ("onoise_spectrum", "voltage-density", density)]))
     noise_figures.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     hold = 10e-9 * math.sqrt(1e8 * (math.atan(1e2) - math.atan(1e-5)))
     sampled = 5e-9 * math.sqrt(4e8 * (math.atan(25) - math.atan(2.5e-6)))
     assert float(printed["hold_uvrms"]) == pytest.approx(1e6 * hold, rel=0.01)
     assert float(printed["out_uvrms"]) == pytest.approx(1e6 * math.hypot(hold, sampled), rel=0.01)
+    assert float(printed["hold_stage2_pair_uvrms"]) == pytest.approx(0.8e6 * hold, rel=0.01)
+    assert float(printed["hold_stage1_pair_uvrms"]) == pytest.approx(0.6e6 * hold, rel=0.01)
+    assert float(printed["breakdown_error_pct"]) < 0.01
 
 
 @pytest.mark.parametrize("value", [None, "", "x", "-1.2"])

@@ -28,3 +28,73 @@ def test_band_outside_sweep_fails():
     freq = [10 ** (k / 10) for k in range(30, 80)]
     with pytest.raises(MeasureError):
         integrate_rms(freq, single_pole(freq), 1e2, 1e7)
+
+
+# per-device breakdown from an ascii raw file
+
+from measure.noise import device_totals, group_powers, read_ascii_raw  # noqa: E402
+from measure.noise_figures import breakdown, largest  # noqa: E402
+from rawfile import ascii_raw  # noqa: E402
+
+GROUPS = [("pair", r"^xdut\.xota\.xm1\."), ("second", r"^xdut\.xota\.xm6\.")]
+
+
+@pytest.fixture
+def raw(tmp_path):
+    """Two devices with flat densities of 3 and 4 nV/sqrt(Hz) from 1 kHz to 1 MHz, each with a
+    part vector, a resistor part with a space in its name, and their total of 5 nV/sqrt(Hz)."""
+    vectors = [
+        ("frequency", "frequency", [1e3, 1e4, 1e5, 1e6]),
+        ("inoise_spectrum", "voltage-density", [1e-9] * 4),
+        ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos", "voltage-density", [3e-9] * 4),
+        ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos_idid", "voltage-density", [3e-9] * 4),
+        ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos", "voltage-density", [4e-9] * 4),
+        ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos_flicker", "voltage-density", [0.0] * 4),
+        ("onoise_n.xdut.xbias.xr5.nr1_body thermal noise", "voltage-density", [1e-9] * 4),
+        ("onoise_spectrum", "voltage-density", [5e-9] * 4),
+    ]
+    path = tmp_path / "devices.raw"
+    path.write_text(ascii_raw(vectors))
+    return path
+
+
+def test_raw_columns_and_device_totals(raw):
+    names, columns = read_ascii_raw(raw)
+    assert columns["frequency"] == [1e3, 1e4, 1e5, 1e6]
+    assert columns["onoise_n.xdut.xota.xm6.nsg13_lv_pmos"] == [4e-9] * 4
+    assert sorted(device_totals(names)) == ["onoise_n.xdut.xota.xm1.nsg13_lv_nmos",
+                                            "onoise_n.xdut.xota.xm6.nsg13_lv_pmos"]
+
+
+def test_group_powers_known_answer(raw):
+    names, columns = read_ascii_raw(raw)
+    powers = group_powers(columns["frequency"], columns, device_totals(names), GROUPS, 1e3, 1e6)
+    band = 1e6 - 1e3
+    assert powers["pair"] == pytest.approx(9e-18 * band, rel=1e-9)
+    assert powers["second"] == pytest.approx(16e-18 * band, rel=1e-9)
+
+
+def test_breakdown_adds_up_and_catches_a_wrong_total(raw):
+    total = 5e-9 * math.sqrt(1e6 - 1e3)
+    _, mismatch = breakdown(raw, total, 1e3, 1e6)
+    assert mismatch < 1e-6
+    _, mismatch = breakdown(raw, 2 * total, 1e3, 1e6)
+    assert mismatch == pytest.approx(50.0, rel=1e-6)
+
+
+def test_largest_first_in_either_order():
+    assert largest({"a": 1.0, "b": 3.0, "c": 2.0}, 2) == [("b", 3.0), ("c", 2.0)]
+    assert largest({"c": 2.0, "b": 3.0, "a": 1.0}, 2) == [("b", 3.0), ("c", 2.0)]
+
+
+def test_garbled_or_missing_raw_fails(raw, tmp_path):
+    with pytest.raises(MeasureError):
+        read_ascii_raw(tmp_path / "none.raw")
+    bad = tmp_path / "bad.raw"
+    bad.write_text(raw.read_text().replace("3.000000000000000e-09", "x", 1))
+    with pytest.raises(MeasureError):
+        read_ascii_raw(bad)
+    short = tmp_path / "short.raw"
+    short.write_text("\n".join(raw.read_text().splitlines()[:-3]) + "\n")
+    with pytest.raises(MeasureError):
+        read_ascii_raw(short)

@@ -3,8 +3,8 @@
 * above its input, as in sha_state.spice. The path opens in the hold state (track=0), where the
 * keepers hold these gates at vss.
 egateinpstate gateinpstate 0 vol='v(inp) + 0.9*vdd'
-rgateinpstate gateinpstate xdut.xfa.xinputp.gate {3.3e6+(1-track)*1e15}
+rgateinpstate gateinpstate xdut.xfa.xinputp.gate {3.3e6+(1-track)*1e15} noisy=0
 egateinnstate gateinnstate 0 vol='v(inn) + 0.9*vdd'
-rgateinnstate gateinnstate xdut.xfa.xinputn.gate {3.3e6+(1-track)*1e15}
+rgateinnstate gateinnstate xdut.xfa.xinputn.gate {3.3e6+(1-track)*1e15} noisy=0
 egateeqstate gateeqstate 0 vol='v(outp) + 0.9*vdd'
-rgateeqstate gateeqstate xdut.xfa.xequal.gate {3.3e6+(1-track)*1e15}
+rgateeqstate gateeqstate xdut.xfa.xequal.gate {3.3e6+(1-track)*1e15} noisy=0
