@@ -102,15 +102,75 @@ negative margin and that a low-frequency pole leaves the margin alone.
 Hold noise over the limit at 85 C
 ---------------------------------
 
-What failed: the noise bench gives 342 uVrms at tt and 85 C (hold 319, sampled 122) against the
-250 uVrms row, and 328 to 362 uVrms at the other corners at 85 C. This is the first recorded
-attempt.
+What failed: the noise bench gives 326 to 361 uVrms at 85 C against the 250 uVrms row (hold part
+304 to 338, sampled part 117 to 127; `signoff sim signoff/sha.toml noise --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=85`, schematic, commit of this note). The worst corners
+are ff_cold and ff_hot.
 
-Cause: in the hold spectrum of the noise bench at tt and 85 C the output density is about
-11 nV/sqrt(Hz) up to 100 MHz, with a rise near the loop's crossover, where the noise budget counted
-the input pair alone. The decade from 100 MHz to 1 GHz gives 285 uVrms of the hold part.
+Cause: the bench now splits the hold noise by device group. At tt and 85 C the DFC units give
+170 uVrms, the stage-2 pair 156, the stage-1 loads 129, the stage-1 pair 113 and stage 3 98. Most
+of it lies between 100 MHz and 1 GHz. An AC run with test currents in the same hold state shows
+why: the transimpedance from a differential current at o2 to the output rises with frequency and
+peaks at 1.55 kohm near 250 MHz, as high as the 2.5 kohm plateau from o1, because above the loop's
+crossover the only damping of o2 is gm4 Cm2/(Cm2 + C4) from the DFC stage. So every noise current
+at o2 (stage-2 pair and loads, both DFC devices) reaches the output almost as strongly as the input
+pair's. The kit's PSP card also scales the thermal noise of every sg13_lv_pmos by 1.85 (fnto in
+sg13g2_moslv_parm.lib), and the stage-2 pair, the stage-1 loads and the DFC loads are PMOS.
 
-Fix: not yet found. The row stays in signoff/pending with its figure.
+Attempts, each run with `signoff sim signoff/sha.toml noise --corner tt --at temp=85` and cmloop at
+ff_hot, schematic:
+
+1. The first circuit: 342 uVrms (hold 319, sampled 122).
+2. Stage 1 and stage 2 at twice the current and width, Cm1 2 pF so that the unit-gain frequency
+   stays: 310 uVrms (hold 287). The stage-2 noise did not fall, because the damping factor fell
+   with gm2 at a fixed gm4, and the output common-mode loop fell to 22.6 degrees at ff_hot.
+   Withdrawn.
+3. Stage 1 alone at twice the current and width with Cm1 2 pF: 307 uVrms (hold 283). Both
+   common-mode loops lost their margin at ff_hot (-38 and -28 degrees). Withdrawn.
+
+A scan on the same bench with the devices changed in the run folder only (tt, 85 C) gives the
+trend of the remaining levers: more damping lowers the noise (319, 293 uVrms hold at codes 3 and 7),
+twice the stage-2 current changes nothing (283 and 287 uVrms with and without it, on top of
+attempt 3), 15 DFC units with Cm1 2.5 pF (20% less bandwidth) reach 234 uVrms hold. With the
+sampled part that is still about 260 uVrms at tt and more at ff, with less settling margin at
+ss_hot. The row stays in signoff/pending with its figure. Closing it needs less noise current at
+o2 for the same damping (NMOS devices in place of the PMOS ones at o2, or a DFC load of low gm)
+rather than more current.
+
+Sampled noise above 2kT/Cs
+--------------------------
+
+What failed: the track .noise gives 122 uVrms at tt and 85 C, where 2kT/Cs is 99 uVrms.
+
+Cause: the summing-node reset switches give 78 uVrms each, the 50 ohm sources 29 each and the
+input switches about 20 each (per-device spectra of the track .noise). For resistors alone the
+voltage across Cs could not exceed kT/Cs per side whatever their values. The reset PMOS is 239 ohm
+of the roughly 320 ohm in the sampling loop and the kit scales its channel noise by 1.85, which
+gives about 1.28 times kT/Cs in voltage, or 127 uVrms for both sides, close to what the bench
+shows. The frozen track state also reports the voltage across Cs, while a sample holds the charge
+on the summing node at the instant p1a opens the reset switch, which includes the parasitic
+capacitance of the node. Both make the track .noise an upper estimate.
+
+Fix: none in the circuit. The bench's DC-state paths now carry noisy=0, so the estimate holds
+only noise that the circuit makes.
+
+Output common-mode loop: the stage-1 tail reference
+---------------------------------------------------
+
+What failed: see the next entry. The output common-mode loop had 35 degrees at ff_hot.
+
+Cause: breaking one path at a time in an AC copy of cmloop at ff_hot found it. Holding the summing
+nodes' common mode with a large capacitor gave 68.9 degrees, holding cm1 gave 49.3 degrees, and
+holding the stage-1 tail reference gate (itail1) gave -0.2 degrees. The stage-1 tail current is
+set by a replica loop (XMT1D under XMR1P and XMR1N, gated by the summing nodes) so that the tail
+follows the input common mode. With 25 uA into the large gate of XMT1 that loop rang near 18 MHz.
+In hold the output common mode moves the summing nodes through Cs, the ringing tail moves o1's
+common mode, and the stage-3 pull-ups (gated by o1) move the outputs.
+
+Fix: the reference is 100 uA (four fingers of XMT1D and of each replica, 4:10 to the tail), so the
+replica loop follows within a few ns. cmloop gives 53.8 degrees at ff_hot and 69 to 74 degrees at
+the other corners; every other row still holds at every corner (ol, loop, hold, startup and power
+at the five corners, schematic).
 
 Bootstrap keeper above vdd for tens of picoseconds
 --------------------------------------------------
@@ -146,8 +206,8 @@ Attempts, each run with `signoff sim signoff/sha.toml cmloop --corner ff_hot`:
    stage-1 loop needs hundreds of cycles after power-up. Withdrawn.
 4. Four times the inverter current with 2 pF on cm1: 39.6 degrees. Withdrawn.
 
-The row stays in signoff/pending with its figure. The next step is to understand the 18 MHz pair,
-which looks like the summing-node common mode feeding the stage-1 tail through Cs.
+These attempts tuned the loop itself. The cause lay in the stage-1 tail reference (previous entry),
+and the row is now met.
 
 Summing nodes tied to the plates in the hold state
 --------------------------------------------------
