@@ -19,6 +19,7 @@ reset
 tran 10p 1.3u 0 100p uic
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
-wrdata startup.txt vout vin v(ph1) v(ph2)
+let outcm = (v(outp) + v(outn))/2 - v(xdut.vcmo)
+wrdata startup.txt vout vin v(ph1) v(ph2) outcm
 .endc
 .end

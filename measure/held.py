@@ -27,6 +27,13 @@ def held_errors(time, output, source, samples):
     return [value_at(time, output, end) - value_at(time, source, taken) for taken, end in samples]
 
 
+def worst_at_ends(time, values, samples):
+    """Largest |value| at the end of each hold; samples as in held_errors."""
+    if not samples:
+        raise MeasureError("no samples to measure")
+    return max(abs(value_at(time, values, end)) for _, end in samples)
+
+
 def error_pct(errors, step=0.5):
     """Worst held error as a percentage of the held excursion (0.5 V for each level of the 1 V step)."""
     if not errors:

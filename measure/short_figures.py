@@ -6,15 +6,30 @@ from measure import edges, held, supply
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
 STEP = 0.5
+WARMUP = 300e-9
 
 
 def startup(folder):
-    table = read(folder / "startup.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
+    table = read(folder / "startup.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)", "outcm"])
     pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2)
     if len(pairs) < 6:
         raise MeasureError(f"only {len(pairs)} held samples after power-up")
+
+    # common mode first, so that a latched loop still leaves its figure
+    figure("out_cm_mv", 1000 * held.worst_at_ends(table["time"], table["outcm"], pairs[5:]))
     error = held.held_errors(table["time"], table["vout"], table["vin"], pairs[5:6])
     figure("error_pct", held.error_pct(error, STEP))
+
+
+def step(folder):
+    table = read(folder / "step.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=WARMUP)
+    if len(pairs) < 3:
+        raise MeasureError(f"only {len(pairs)} held samples after the warm-up")
+    errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
+    figure("step_error_pct", held.step_error_pct(errors, STEP))
+    figure("error_pct", held.error_pct(errors, STEP))
+    figure("samples", len(errors))
 
 
 def power(folder):
@@ -34,7 +49,7 @@ def offset(folder):
 
 
 if __name__ == "__main__":
-    benches = {"startup": startup, "power": power, "offset": offset}
+    benches = {"startup": startup, "power": power, "offset": offset, "step": step}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m measure.short_figures {'|'.join(benches)}")
     benches[sys.argv[1]](run_folder())
