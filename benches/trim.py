@@ -1,5 +1,5 @@
-"""Trim search: the 20 MS/s hold error of every code, the code picked from it, and the
-40 MS/s error and loop phase margin at that code. Run by signoff as a command bench."""
+"""Trim bench: the tester procedure on the transistors, the exhaustive 20 MS/s sweep it is judged
+against, and the settling figures at the picked code. Run by signoff as a command bench."""
 
 import os
 import sys
@@ -9,17 +9,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import trim  # noqa: E402
 from measure import held, pick  # noqa: E402
 from measure.hold_figures import sample_errors  # noqa: E402
 from measure.loop_figures import loop_gain_margin  # noqa: E402
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
+from trim import stimulus  # noqa: E402
 
-CODES = range(8)
 STEP = 0.5
-WARMUP = 300e-9
+FULL_SCALE = 0.6
 MAX_STEP = 100e-12
+SAMPLES = 4
 COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)"]
+
+TESTER = [(rate * 1e6, 2, FULL_SCALE) for rate in trim.RATES]
+REFERENCE = [(trim.REFERENCE_RATE * 1e6, 2, FULL_SCALE)]
+SETTLING = [(20e6, SAMPLES, STEP), (40e6, SAMPLES, STEP)]
+OFFSET = [(20e6, 2, STEP)]
 
 
 def deck(body, **params):
@@ -30,21 +37,21 @@ def deck(body, **params):
     return f"* trim run\n{header}\n{cells}\n{body.replace('$ROOT', str(ROOT))}\n{overrides}.end\n"
 
 
-def settle_body(period, samples, max_step, table, top="sha"):
-    stop = WARMUP + (samples + 0.5) * period
+def settle_body(sequence, code, vdd, max_step, table, top):
     return f"""
 .include $ROOT/circuits/fa.spice
 .include $ROOT/circuits/sha.spice
 .include $ROOT/benches/common/sha_probed.spice
 .include $ROOT/benches/common/supply.spice
-.include $ROOT/benches/common/sha_fixture.spice
+.param track=0
+{stimulus.fixture(sequence, vdd, code)}
 xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 {top}
 .include $ROOT/benches/common/sha_state.spice
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.4g} 0 {max_step:.4g}
+tran 10p {sequence.stop:.10g} 0 {max_step:.4g}
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata {table} vout vin v(ph1) v(ph2)
@@ -52,20 +59,44 @@ wrdata {table} vout vin v(ph1) v(ph2)
 """
 
 
-def held_errors(folder, table, vdd):
-    return sample_errors(read(folder / table, COLUMNS), vdd, WARMUP)[1]
-
-
-def settle(folder, name, code, period, max_step, vdd, samples=4, offset=None):
-    """Held errors of one run; with an offset, the amplifier input carries it through sha_probed."""
-    table = f"{name}.txt"
-    params = {"code": code, "period": period}
+def run(folder, name, steps, code, vdd, max_step=MAX_STEP, offset=None):
+    """One transient of a clock sequence; returns each sample with its held value and held error.
+    With an offset the amplifier input carries it through sha_probed."""
+    sequence = stimulus.sequence(steps)
+    table_name = f"{name}.txt"
+    params = {}
     top = "sha"
     if offset is not None:
         params["vos"] = offset
         top = "sha_probed"
-    spice.run(deck(settle_body(period, samples, max_step, table, top), **params), folder, name=name, timeout=3600)
-    return held_errors(folder, table, vdd)
+    body = settle_body(sequence, code, vdd, max_step, table_name, top)
+    spice.run(deck(body, **params), folder, name=name, timeout=3600)
+
+    table = read(folder / table_name, COLUMNS)
+    first = sequence.samples[0].taken - stimulus.MATCH
+    pairs, errors = sample_errors(table, vdd, first)
+    found = stimulus.match(sequence, pairs)
+    error_of = dict(zip(pairs, errors))
+    return [(sample, held.value_at(table["time"], table["vout"], pair[1]), error_of[pair])
+            for sample, pair in zip(sequence.samples, found)]
+
+
+def at_rate(measured, rate):
+    chosen = [entry for entry in measured if entry[0].rate == rate]
+    if not chosen:
+        raise MeasureError(f"no samples at {rate / 1e6:g} MS/s")
+    return chosen
+
+
+def tester_values(measured, code):
+    """{(code, rate, level): held value} of one tester run."""
+    values = {}
+    for sample, value, _ in measured:
+        key = (code, round(sample.rate / 1e6), sample.level)
+        if key in values:
+            raise MeasureError(f"two samples at {key}")
+        values[key] = value
+    return values
 
 
 def main():
@@ -73,31 +104,45 @@ def main():
     vdd = supply_voltage()
     started = time.monotonic()
 
-    runs = {code: settle(folder, f"code{code}", code, 50e-9, MAX_STEP, vdd) for code in CODES}
-    errors = {code: 1000 * max(abs(error) for error in samples) for code, samples in runs.items()}
+    # tester: 5 MS/s reference at the default code, then every code at 20, 26 and 32 MS/s
+    reference = {sample.level: value
+                 for sample, value, _ in run(folder, "reference", REFERENCE, trim.DEFAULT_CODE, vdd)}
+    runs = {code: run(folder, f"code{code}", TESTER, code, vdd) for code in trim.CODES}
+    tester = {}
+    for code, measured in runs.items():
+        tester.update(tester_values(measured, code))
 
     # numerical resolution: the default code again at half the maximum step
-    default = pick.DEFAULT_CODE
-    finer = settle(folder, f"code{default}_half", default, 50e-9, MAX_STEP / 2, vdd)
-    if len(finer) != len(runs[default]):
-        raise MeasureError("the half-step run holds a different number of samples")
-    resolution = 1000 * max(abs(a - b) for a, b in zip(runs[default], finer))
-    code = pick.pick(errors, resolution)
+    default = trim.DEFAULT_CODE
+    finer = run(folder, f"code{default}_half", TESTER, default, vdd, MAX_STEP / 2)
+    resolution = max(max(abs(a[1] - b[1]), abs(a[2] - b[2])) for a, b in zip(runs[default], finer))
+    code, differences = trim.simulated_pick(tester, reference, resolution)
 
-    fast = settle(folder, "rate40", code, 25e-9, MAX_STEP, vdd)
-    shifted = [settle(folder, f"offset{index}", code, 50e-9, MAX_STEP, vdd, offset=offset)
+    # exhaustive sweep: the same 20 MS/s samples against the ideal input
+    errors = {each: max(abs(error) for _, _, error in at_rate(measured, 20e6)) for each, measured in runs.items()}
+    best = trim.exhaustive_best(errors, resolution)
+
+    # settling figures at the picked code
+    settling = run(folder, "settling", SETTLING, code, vdd)
+    shifted = [run(folder, f"offset{index}", OFFSET, code, vdd, offset=offset)
                for index, offset in enumerate((15e-3, -15e-3))]
     margin = loop_gain_margin(folder, deck, code)
 
-    for each in CODES:
-        figure(f"error_code{each}_mv", errors[each])
-    figure("resolution_mv", resolution)
+    for each in trim.CODES:
+        figure(f"diff_code{each}_mv", 1000 * differences[each])
+    for each in trim.CODES:
+        figure(f"error_code{each}_mv", 1000 * errors[each])
+    figure("resolution_mv", 1000 * resolution)
     figure("code", code)
-    figure("tied_codes", len(pick.tied(errors, resolution)))
-    figure("error_pct", 100 * errors[code] / 1000 / STEP)
-    figure("error_40_pct", held.error_pct(fast, STEP))
+    figure("best_code", best)
+    figure("code_distance", trim.code_distance(code, errors, resolution))
+    figure("edge_pick", trim.edge_pick(code))
+    figure("tied_codes", len(pick.tied(differences, resolution)))
+    figure("error_pct", held.error_pct([error for _, _, error in at_rate(settling, 20e6)], STEP))
+    figure("error_40_pct", held.error_pct([error for _, _, error in at_rate(settling, 40e6)], STEP))
     figure("pm_deg", margin)
-    figure("offset_step_error_pct", max(held.step_error_pct(samples, STEP) for samples in shifted))
+    figure("offset_step_error_pct",
+           max(held.step_error_pct([error for _, _, error in measured], STEP) for measured in shifted))
     figure("seconds", time.monotonic() - started)
 
 

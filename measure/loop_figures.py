@@ -30,6 +30,12 @@ def loop_gain_margin(folder, deck, code):
     from sizing import spice
 
     body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
+
+    # the picked code alone, to keep the trim bench short
+    every = "foreach code " + " ".join(str(each) for each in CODES)
+    if body.count(every) != 1:
+        raise MeasureError(f"benches/loop.spice has no single line {every!r}")
+    body = body.replace(every, f"foreach code {code}")
     run = Path(folder) / "loop"
     spice.run(deck(body), run, name="loop", timeout=3600)
     return loopgain.phase_margin(*loop_gain(run, code))[0]
