@@ -17,8 +17,10 @@ On a tester each level, rate and code, and each 5 MS/s reference, is the mean of
 samples. The standard error of a code's worst difference is sqrt(se_fast^2 + se_ref^2), from the
 two means that set it (se = sample standard deviation / sqrt(n)). Code c is tied with the code of
 least worst difference b when d_c - d_b <= 2 sqrt(se_c^2 + se_b^2), that is, when the two worst
-differences are less than two standard errors of their difference apart, so that noise alone
-would put them in either order about one time in twenty.
+differences lie less than two standard errors of their difference apart. Two codes of equal worst
+difference then fall outside each other's band only about one time in twenty. The band treats the
+two worst differences as independent, so it is a little wide where both share the same reference
+mean, and a close code then goes to the default code rather than to noise.
 """
 
 import math
