@@ -11,8 +11,12 @@ block-%: gmid
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff hold blocks
-test: gmid unit signoff
+.PHONY: test unit signoff hold blocks layout
+test: gmid layout unit signoff
+
+# rebuilt every time: it takes a second, and a patched copy of the script must never meet an old GDS
+layout:
+	$(PYTHON) layout/ota.py --out build/gds/ota.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
