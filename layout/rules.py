@@ -48,7 +48,8 @@ def _area(polygons):
 
 def tie_distance(nplus, ties, well=(), reach=TIE_REACH_UM):
     """LU.b over every point: the parts of the N+ rectangles outside the well rectangles that lie
-    farther than reach from every tie. Returns (uncovered area in um2, farthest distance in um)."""
+    farther than reach from every tie outside the well. Returns the uncovered area in um2 and,
+    for the report, the largest distance from a corner of the N+ area to its nearest tie."""
     nplus = _checked(nplus, "N+")
     ties = _checked(ties, "ties")
     well = _checked(list(well), "well")
@@ -59,6 +60,8 @@ def tie_distance(nplus, ties, well=(), reach=TIE_REACH_UM):
     area = gdstk.boolean(area, [], "or")
     if not area:
         raise RuleError("N+: every shape lies in the well")
+    if well:
+        ties = [tie for tie in ties if gdstk.boolean(_polygons([tie]), _polygons(well), "not")]
     tie_area = gdstk.boolean(_polygons(ties), _polygons(well), "not") if ties and well else _polygons(ties)
 
     # The round offset is drawn with chords inside its arcs, so it never covers a point that lies
