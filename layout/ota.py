@@ -23,19 +23,21 @@ ROOT = Path(__file__).resolve().parent.parent
 # Placement, bottom row first. NAME is a whole device, NAME:i/n the i-th of n equal parts,
 # DUMMY:NAME one finger of NAME with every terminal on the substrate, XU... a DFC unit and
 # XCM... a Miller capacitor.
+# The rows follow the signal, so o1 and o2 each span a few neighbouring rows.
 ROWS = [
     ("n", "DUMMY:XM1 XM1:0/2 XM2:0/2 DUMMY:XM1"),
     ("n", "DUMMY:XM1 XM2:1/2 XM1:1/2 DUMMY:XM1"),
-    ("n", "XMT1 XMT1D XMR1P XMR1N XEQ1N XEQ2N"),
-    ("n", "XM8:0/2 XM9:0/2 XM9:1/2 XM8:1/2 XM8S:0/2 XM9S:0/2 XM9S:1/2 XM8S:1/2"),
-    ("n", "XM10 XM11"),
-    ("p", "XM3:0/4 XM4:0/4 XM4:1/4 XM3:1/4 XM3:2/4 XM4:2/4 XM4:3/4 XM3:3/4 XEQ1P XEQ2P"),
-    ("p", "XM6 XM7"),
-    ("p", "XMT2D XMT2"),
+    ("n", "XMT1 XMT1D XMR1P XMR1N XEQ1N"),
+    ("p", "XM3:0/4 XM4:0/4 XM4:1/4 XM3:1/4 XM3:2/4 XM4:2/4 XM4:3/4 XM3:3/4 XEQ1P"),
     ("p", "XM12 XM13"),
+    ("cap", "XCM1P XCM1N"),
+    ("p", "XMT2D XMT2 XEQ2P"),
+    ("p", "XM6 XM7"),
+    ("n", "XM8:0/2 XM9:0/2 XM9:1/2 XM8:1/2 XM8S:0/2 XM9S:0/2 XM9S:1/2 XM8S:1/2"),
+    ("n", "XM10 XM11 XEQ2N"),
     ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9 XUP10"),
     ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4 XUN5 XUN6 XUN7 XUN8 XUN9 XUN10"),
-    ("cap", "XCM1P XCM1N XCM2P XCM2N"),
+    ("cap", "XCM2P XCM2N"),
 ]
 
 # the DFC unit, one row of its own devices
@@ -66,9 +68,41 @@ TAP = 1.0
 TAP_GAP = 0.8
 SUPPLIES = ("vdd", "vss")
 
+# Nets whose wire capacitance the loops see. Their tracks and spines alternate with the others
+# where there are enough, and keep QUIET_SPACE from any neighbour.
+QUIET = ("o1p", "o1n", "o2p", "o2n", "n4p", "n4n", "outp", "outn", "inp", "inn")
+QUIET_SPACE = 1.2
+
 
 class LayoutError(RuntimeError):
     """The netlist or the placement table cannot be drawn."""
+
+
+def alternate(nets):
+    quiet = [net for net in nets if net in QUIET]
+    other = [net for net in nets if net not in QUIET]
+    order = []
+    while quiet or other:
+        if quiet:
+            order.append(quiet.pop(0))
+        if other:
+            order.append(other.pop(0))
+    return order
+
+
+def arrange(nets):
+    """Tracks of a channel from its base: [(net, offset of the track's middle)] and the height."""
+    tracks = []
+    level = 0.5
+    previous = None
+    for net in alternate(nets):
+        width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+        if previous is not None:
+            level += QUIET_SPACE if QUIET_SPACE and (net in QUIET or previous in QUIET) else TRACK_SPACE
+        tracks.append((net, level + width / 2))
+        level += width
+        previous = net
+    return tracks, level + 0.15
 
 
 def snap(value):
@@ -304,15 +338,14 @@ class Layout:
             if net not in nets and (through is None or net not in through):
                 nets.append(net)
         tracks = {}
-        level = y + 0.5
-        for net in nets:
-            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-            tracks[net] = level + width / 2
+        offsets, height = arrange(nets)
+        for net, offset in offsets:
+            half = (SUPPLY_TRACK if net in SUPPLIES else TRACK) / 2
+            tracks[net] = y + offset
             xs = [sx for sx, _, n in stubs if n == net]
             left = spine(net) if spine else min(xs)
-            box(cell, "Metal2", left - PAD / 2, level, max(xs) + PAD / 2, level + width)
-            level += width + TRACK_SPACE
-        top = level + 0.15
+            box(cell, "Metal2", left - PAD / 2, y + offset - half, max(xs) + PAD / 2, y + offset + half)
+        top = y + height
         for sx, sy, net in stubs:
             if net in tracks:
                 box(cell, "Metal3", sx - PAD / 2, sy, sx + PAD / 2, tracks[net] + PAD / 2)
@@ -422,8 +455,7 @@ class Layout:
                 if net not in netnames:
                     netnames.append(net)
             # the next row starts above this row's channel, which is sized below
-            y = top + 1.0 + sum(SUPPLY_TRACK if n in SUPPLIES else TRACK for n in {n for _, _, n in stubs}) \
-                + TRACK_SPACE * len({n for _, _, n in stubs}) + 1.5
+            y = top + arrange({net for _, _, net in stubs})[1] + 1.5
 
         for name in self.ota["devices"]:
             parts = sorted((index, count) for entry, index, count in self.placed if entry == name)
@@ -431,8 +463,13 @@ class Layout:
                 raise LayoutError(f"{name} is not placed exactly once: {parts}")
 
         # spines left of the rows, one a net
-        order = sorted(netnames, key=lambda net: (net not in self.ota["ports"], net))
-        spine_x = {net: -2.0 - k * SPINE_PITCH for k, net in enumerate(order)}
+        spine_x = {}
+        left, previous = -2.0, None
+        for net in alternate(sorted(netnames, key=lambda net: (net in SUPPLIES, net not in self.ota["ports"], net))):
+            if previous is not None:
+                left -= SPINE_PITCH + (0.5 if net in QUIET or previous in QUIET else 0.0)
+            spine_x[net] = left
+            previous = net
         reach = {}
         for stubs, top in plan:
             _, tracks = self.channel(self.top, stubs, top, spine=spine_x.get)
