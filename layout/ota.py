@@ -1,11 +1,4 @@
-"""Layout of the ota subcircuit of circuits/ota.spice, drawn with gdstk, and its own LU.b and
-wide-metal spacing measurements.
-
-Every size comes from the netlist when the script runs. Devices sit in rows from the table ROWS,
-each row with its substrate or well tie underneath and a wiring channel above. Every terminal
-leaves its device as a vertical Metal3 stub to its net's Metal2 track in the channel, and every
-track reaches its net's vertical Metal4 spine at the left edge, where the ports are labelled.
-"""
+"""OTA core layout (gdstk), sized from circuits/ota.spice, checked against LU.b and wide-metal spacing."""
 
 import argparse
 import re
@@ -20,6 +13,10 @@ from layout import rules
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Each row has its tie strip underneath and a wiring channel above. A terminal rises as a Metal3
+# stub to its net's Metal2 track in the channel, and the tracks meet one Metal4 spine a net at
+# the left edge, where the ports are labelled.
+#
 # Placement, bottom row first. NAME is a whole device, NAME:i/n the i-th of n equal parts,
 # DUMMY:NAME one finger of NAME with every terminal on the substrate, XU... a DFC unit and
 # XCM... a Miller capacitor.
@@ -243,6 +240,10 @@ def transistor_height(finger):
     return snap(finger) + 0.71
 
 
+def moved(rectangles, dx, dy):
+    return [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in rectangles]
+
+
 # taps
 
 def draw_tap(cell, kind, x0, x1, y):
@@ -284,7 +285,7 @@ class Layout:
         return transistor(devices[name])
 
     def blocks(self, text, devices):
-        """(kind, finger width, l, fingers, nets) for every entry of a row."""
+        """(kind, finger width, l, fingers, nets, bulk, entry) for every entry of a row."""
         out = []
         for entry in text.split():
             if entry.startswith("DUMMY:"):
@@ -304,7 +305,8 @@ class Layout:
         return out
 
     def transistor_row(self, cell, kind, text, devices, x, y):
-        """Tie strip, then the devices of one kind; returns (stubs, right edge, top)."""
+        """Tie strip, then the devices of one kind. Returns the stubs, the N+, tie and well
+        rectangles, the right edge and the top."""
         blocks = self.blocks(text, devices)
         bulks = {bulk for _, _, _, _, _, bulk, _ in blocks}
         kinds = {block[0] for block in blocks}
@@ -325,10 +327,11 @@ class Layout:
         end = cursor + 0.3
         stub, middle = draw_tap(cell, kind, x, end, y)
         stubs.append((stub, middle, bulk))
-        if kind == "p":
-            box(cell, "NWell", x - 0.5, y - 0.5, end + 0.5, top + 0.5)
-        return stubs, nplus, [(x, y, end, y + TAP)] if kind == "n" else [], \
-            [(x - 0.5, y - 0.5, end + 0.5, top + 0.5)] if kind == "p" else [], end + 0.5, top + 0.5
+        ties = [(x, y, end, y + TAP)] if kind == "n" else []
+        wells = [(x - 0.5, y - 0.5, end + 0.5, top + 0.5)] if kind == "p" else []
+        for well in wells:
+            box(cell, "NWell", *well)
+        return stubs, nplus, ties, wells, end + 0.5, top + 0.5
 
     def channel(self, cell, stubs, y, spine=None, through=None):
         """Metal2 tracks over a row. Each stub rises to its net's track; nets in through rise to
@@ -359,6 +362,9 @@ class Layout:
     def draw_unit(self):
         cell = self.library.new_cell("ota_dfc_unit")
         devices = self.unit["devices"]
+        drawn = sorted(" ".join(UNIT_ROW.values()).split())
+        if drawn != sorted(devices):
+            raise LayoutError(f"the DFC unit has {' '.join(sorted(devices))}, and UNIT_ROW places {' '.join(drawn)}")
         nstubs, nplus, ties, _, right, ntop = self.transistor_row(cell, "n", UNIT_ROW["n"], devices, 0, 0)
         pstubs, _, _, wells, end, ptop = self.transistor_row(cell, "p", UNIT_ROW["p"], devices, right + 1.2, 0)
         ports = set(self.unit["ports"])
@@ -381,10 +387,9 @@ class Layout:
             mapping = dict(zip(ports, instance["nodes"]))
             self.top.add(gdstk.Reference(cell, (cursor, y)))
             stubs += [(cursor + sx, y + sy, mapping[net]) for sx, sy, net in exposed]
-            shift = lambda rects: [(a + cursor, b + y, c + cursor, d + y) for a, b, c, d in rects]
-            self.nplus += shift(nplus)
-            self.ties += shift(ties)
-            self.wells += shift(wells)
+            self.nplus += moved(nplus, cursor, y)
+            self.ties += moved(ties, cursor, y)
+            self.wells += moved(wells, cursor, y)
             self.placed.append((name, 0, 1))
             cursor += width
         return stubs, cursor, y + height
