@@ -32,8 +32,10 @@ ROWS = [
     ("p", "XM6 XM7"),
     ("n", "XM8:0/2 XM9:0/2 XM9:1/2 XM8:1/2 XM8S:0/2 XM9S:0/2 XM9S:1/2 XM8S:1/2"),
     ("n", "XM10 XM11 XEQ2N"),
-    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9 XUP10"),
-    ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4 XUN5 XUN6 XUN7 XUN8 XUN9 XUN10"),
+    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5"),
+    ("unit", "XUP6 XUP7 XUP8 XUP9 XUP10"),
+    ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4 XUN5"),
+    ("unit", "XUN6 XUN7 XUN8 XUN9 XUN10"),
     ("cap", "XCM2P XCM2N"),
 ]
 
