@@ -17,5 +17,7 @@ view.load_layout(gds, True)
 view.load_layer_props(colours)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 750)
+extent = view.active_cellview().cell.dbbox()
+height = 900
+view.save_image(png, max(200, int(height * extent.width() / extent.height()) + 20), height)
 print(f"wrote {png}")
