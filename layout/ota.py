@@ -25,8 +25,8 @@ ROWS = [
     ("n", "DUMMY:XM1 XM1:0/2 XM2:0/2 DUMMY:XM1"),
     ("n", "DUMMY:XM1 XM2:1/2 XM1:1/2 DUMMY:XM1"),
     ("n", "XMT1 XMT1D XMR1P XMR1N XEQ1N"),
-    ("p", "XM3:0/4 XM4:0/4 XM4:1/4 XM3:1/4 XM3:2/4 XM4:2/4 XM4:3/4 XM3:3/4 XEQ1P"),
-    ("p", "XM12 XM13"),
+    ("p", "XM3:0/4 XM4:0/4 XM4:1/4 XM3:1/4 XM3:2/4 XM4:2/4 XM4:3/4 XM3:3/4"),
+    ("p", "XM12 XM13 XEQ1P"),
     ("cap", "XCM1P XCM1N"),
     ("p", "XMT2D XMT2 XEQ2P"),
     ("p", "XM6 XM7"),
@@ -67,9 +67,11 @@ TAP = 1.0
 TAP_GAP = 0.8
 SUPPLIES = ("vdd", "vss")
 
-# Nets whose wire capacitance the loops see. Their tracks and spines alternate with the others
-# where there are enough, and keep QUIET_SPACE from any neighbour.
-QUIET = ("o1p", "o1n", "o2p", "o2n", "n4p", "n4n", "outp", "outn", "inp", "inn")
+# Nets whose wire capacitance the loops see, with the common-mode controls. Their tracks and
+# spines alternate with the others where there are enough, and keep QUIET_SPACE from any
+# neighbour, as do the equaliser clocks.
+QUIET = ("o1p", "o1n", "o2p", "o2n", "n4p", "n4n", "outp", "outn", "inp", "inn", "cm1", "cm23")
+CLOCKS = ("eq", "eqb")
 QUIET_SPACE = 1.2
 
 
@@ -78,15 +80,20 @@ class LayoutError(RuntimeError):
 
 
 def alternate(nets):
+    """Quiet nets between the others, then a supply and the clocks last, so that a clock's one
+    neighbour is a supply."""
+    clocks = [net for net in nets if net in CLOCKS]
+    supplies = [net for net in nets if net in SUPPLIES]
+    shield = supplies[-1:] if clocks else []
     quiet = [net for net in nets if net in QUIET]
-    other = [net for net in nets if net not in QUIET]
+    other = [net for net in nets if net not in QUIET and net not in CLOCKS and net not in shield]
     order = []
     while quiet or other:
         if quiet:
             order.append(quiet.pop(0))
         if other:
             order.append(other.pop(0))
-    return order
+    return order + shield + clocks
 
 
 def arrange(nets):
@@ -97,7 +104,7 @@ def arrange(nets):
     for net in alternate(nets):
         width = SUPPLY_TRACK if net in SUPPLIES else TRACK
         if previous is not None:
-            level += QUIET_SPACE if QUIET_SPACE and (net in QUIET or previous in QUIET) else TRACK_SPACE
+            level += QUIET_SPACE if {net, previous} & {*QUIET, *CLOCKS} else TRACK_SPACE
         tracks.append((net, level + width / 2))
         level += width
         previous = net
@@ -472,9 +479,9 @@ class Layout:
         # spines left of the rows, one a net
         spine_x = {}
         left, previous = -2.0, None
-        for net in alternate(sorted(netnames, key=lambda net: (net in SUPPLIES, net not in self.ota["ports"], net))):
+        for net in alternate(sorted(netnames, key=lambda net: (net not in self.ota["ports"], net))):
             if previous is not None:
-                left -= SPINE_PITCH + (0.5 if net in QUIET or previous in QUIET else 0.0)
+                left -= SPINE_PITCH + (0.5 if {net, previous} & {*QUIET, *CLOCKS} else 0.0)
             spine_x[net] = left
             previous = net
         reach = {}
