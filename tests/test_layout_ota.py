@@ -1,4 +1,3 @@
-import gdstk
 import pytest
 
 from layout import ota
