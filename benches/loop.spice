@@ -21,37 +21,22 @@ tran 20p 273.5n 0 100p
 wrdata hold_tran.txt v(xdut.o1p) v(xdut.o1n) v(xdut.xota.o2p) v(xdut.xota.o2n) v(outp) v(outn) v(xdut.cm1) v(xdut.cm23)
 destroy all
 
-* per code: the DFC operating point, then Middlebrook's voltage and current injections
-echo "code gm4 gds4 margin n4p n4n outp outn" > dfc.txt
+* per code: supply current and node 4 at the operating point, then Middlebrook's voltage and
+* current injections. The DFC units carry the only current that the code changes, so the supply
+* current shows gm4 by nets alone, which an extracted OTA keeps.
+echo "code supply n4p n4n outp outn" > dfc.txt
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   alterparam loop_v = 1
   alterparam loop_i = 0
   reset
   op
-  let gm4 = 0
-  let gds4 = 0
-  let margin = 1
-  foreach unit xup0 xup1 xup2 xup3 xup4 xup5 xup6 xup7 xup8 xup9 xup10 xun0 xun1 xun2 xun3 xun4 xun5 xun6 xun7 xun8 xun9 xun10
-    let gm4 = gm4 + @n.xdut.xota.{$unit}.xmn.nsg13_lv_nmos[gm]
-    let gds4 = gds4 + @n.xdut.xota.{$unit}.xmn.nsg13_lv_nmos[gds] + @n.xdut.xota.{$unit}.xmp.nsg13_lv_pmos[gds]
-    let current = @n.xdut.xota.{$unit}.xmn.nsg13_lv_nmos[ids]
-    if current > 1e-6
-      let driver = @n.xdut.xota.{$unit}.xmn.nsg13_lv_nmos[vds] - @n.xdut.xota.{$unit}.xmn.nsg13_lv_nmos[vdss]
-      let load = abs(@n.xdut.xota.{$unit}.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.{$unit}.xmp.nsg13_lv_pmos[vdss])
-      if driver < margin
-        let margin = driver
-      end
-      if load < margin
-        let margin = load
-      end
-    end
-  end
+  let supply = -i(vdd)
   let n4p = v(xdut.xota.n4p)
   let n4n = v(xdut.xota.n4n)
   let vop = v(outp)
   let von = v(outn)
-  echo "$code $&gm4 $&gds4 $&margin $&n4p $&n4n $&vop $&von" >> dfc.txt
+  echo "$code $&supply $&n4p $&n4n $&vop $&von" >> dfc.txt
   ac dec 20 10k 20g
   let tv = -(v(xdut.sumn) - v(xdut.sump)) / (v(xdut.amp_inp) - v(xdut.amp_inn))
   wrdata loop{$code}_v.txt tv

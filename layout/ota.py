@@ -32,10 +32,14 @@ ROWS = [
     ("p", "XM6 XM7"),
     ("n", "XM8:0/2 XM9:0/2 XM9:1/2 XM8:1/2 XM8S:0/2 XM9S:0/2 XM9S:1/2 XM8S:1/2"),
     ("n", "XM10 XM11 XEQ2N"),
-    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5"),
-    ("unit", "XUP6 XUP7 XUP8 XUP9 XUP10"),
-    ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4 XUN5"),
-    ("unit", "XUN6 XUN7 XUN8 XUN9 XUN10"),
+    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4"),
+    ("unit", "XUP5 XUP6 XUP7 XUP8 XUP9"),
+    ("unit", "XUP10 XUP11 XUP12 XUP13 XUP14"),
+    ("unit", "XUP15 XUP16 XUP17 XUP18 XUP19"),
+    ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4"),
+    ("unit", "XUN5 XUN6 XUN7 XUN8 XUN9"),
+    ("unit", "XUN10 XUN11 XUN12 XUN13 XUN14"),
+    ("unit", "XUN15 XUN16 XUN17 XUN18 XUN19"),
     ("cap", "XCM2P XCM2N"),
 ]
 

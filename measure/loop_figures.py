@@ -19,7 +19,7 @@ def margins(folder):
 
 
 def dfc_points(folder):
-    table = read(folder / "dfc.txt", ["code", "gm4", "gds4", "margin", "n4p", "n4n", "outp", "outn"], rows=len(CODES))
+    table = read(folder / "dfc.txt", ["code", "supply", "n4p", "n4n", "outp", "outn"], rows=len(CODES))
     if [int(code) for code in table["code"]] != list(CODES):
         raise MeasureError(f"dfc.txt lists codes {table['code']}")
     return table
@@ -53,15 +53,12 @@ def main():
     figure("pm_min_deg", min(margin for margin, _ in found.values()))
 
     table = dfc_points(folder)
-    gm4 = [value / 2 for value in table["gm4"]]
     for code in CODES:
-        figure(f"gm4_code{code}_ms", 1000 * gm4[code])
-        figure(f"ro4_code{code}_kohm", 2 / table["gds4"][code] / 1000)
         figure(f"n4_code{code}_mv", 1000 * max(abs(table["n4p"][code] - table["outp"][code]),
                                                abs(table["n4n"][code] - table["outn"][code])))
-        figure(f"dfc_margin_code{code}_mv", 1000 * table["margin"][code])
-    figure("dfc_margin_min_mv", 1000 * min(table["margin"]))
-    figure("gm4_monotonic", 1 if loopgain.monotonic(gm4) else 0)
+    for code in CODES[1:]:
+        figure(f"dfc_step_code{code}_ua", 1e6 * (table["supply"][code] - table["supply"][code - 1]))
+    figure("gm4_monotonic", 1 if loopgain.monotonic(table["supply"]) else 0)
 
 
 if __name__ == "__main__":

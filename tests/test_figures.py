@@ -103,3 +103,17 @@ def test_a_missing_or_garbled_supply_fails(monkeypatch, value):
         monkeypatch.setenv("SIGNOFF_VDD", value)
     with pytest.raises(MeasureError):
         supply_voltage()
+
+
+def test_dfc_points_need_every_code_and_column(tmp_path):
+    from measure.loop_figures import dfc_points
+
+    rows = ["code supply n4p n4n outp outn"] + [f"{code} {1e-3 + 1e-4 * code} 0.61 0.61 0.6 0.6" for code in range(8)]
+    (tmp_path / "dfc.txt").write_text("\n".join(rows) + "\n")
+    assert dfc_points(tmp_path)["supply"][7] == pytest.approx(1.7e-3)
+    (tmp_path / "dfc.txt").write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(MeasureError):
+        dfc_points(tmp_path)
+    (tmp_path / "dfc.txt").write_text("\n".join(row.rsplit(" ", 1)[0] for row in rows) + "\n")
+    with pytest.raises(MeasureError):
+        dfc_points(tmp_path)
