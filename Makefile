@@ -11,12 +11,17 @@ block-%: gmid
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff hold blocks layout
-test: gmid layout unit signoff
+.PHONY: test unit signoff hold blocks layout extract
+test: gmid extract unit signoff
 
 # rebuilt every time: it takes a second, and a patched copy of the script must never meet an old GDS
 layout:
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
+
+# the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices
+extract: layout
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -28,7 +33,7 @@ signoff: gmid
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-hold: gmid
+hold: gmid extract
 	signoff sim signoff/sha.toml hold --corner tt
 
 blocks: gmid

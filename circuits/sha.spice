@@ -20,8 +20,8 @@ xwires o1p o1n cm1 cm23 p1 p1b p1a p1ab p2 p2b vcmi vref1 vcmo itail1 itail2 vss
 
 * estimated wire loads between the blocks (fa carries its own)
 .subckt sha_wires o1p o1n cm1 cm23 p1 p1b p1a p1ab p2 p2b vcmi vref1 vcmo itail1 itail2 vss
-xwo1p o1p vss cparasitic c=10f
-xwo1n o1n vss cparasitic c=10f
+* The stage-1 outputs take no estimate: their wiring lies inside the drawn OTA, and its
+* extraction carries it.
 xwcm1 cm1 vss cparasitic c=10f
 xwcm23 cm23 vss cparasitic c=10f
 xwp1 p1 vss cparasitic c=60f
