@@ -61,38 +61,56 @@ def deck(device, temp):
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(path):
+def vgs_points():
+    return int(round(VGS_MAX / VGS_STEP)) + 1
+
+
+def read_sweep(path, points=None):
     """One line per point: Vgs, then the quantities in order."""
+    points = vgs_points() if points is None else points
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 1 + len(QUANTITIES) or len(data) < 10:
-        raise RuntimeError(f"{path}: expected {1 + len(QUANTITIES)} columns, got {data.shape}")
+    if data.shape != (points, 1 + len(QUANTITIES)):
+        raise RuntimeError(f"{path}: expected {points} points of {1 + len(QUANTITIES)} columns, got {data.shape}")
     vgs = np.abs(data[:, 0])
     return vgs, {q: data[:, i + 1] for i, q in enumerate(QUANTITIES)}
+
+
+def sweep_rows(path, length, vds, points=None):
+    """Table rows of one sweep. Every grid point is kept, however small its current: a cold
+    PMOS carries under 1 pA at |Vgs| below 0.07 V and is still a valid point. A point that is
+    not finite or carries no current is a failed operating point and stops the build."""
+    vgs, q = read_sweep(path, points)
+    ids = np.abs(q["ids"])
+    gm = np.abs(q["gm"])
+    gds = np.abs(q["gds"])
+    cgg = np.abs(q["cgg"])
+    values = np.column_stack([q[name] for name in QUANTITIES])
+    failed = ~np.all(np.isfinite(values), axis=1) | (ids <= 0) | (gm <= 0) | (gds <= 0) | (cgg <= 0)
+    if failed.any():
+        raise RuntimeError(f"{path}: failed points at Vgs {vgs[failed].tolist()}")
+    rows = []
+    for k in range(len(vgs)):
+        rows.append([
+            length, vds, round(vgs[k], 4),
+            ids[k] / WIDTH_UM,
+            gm[k] / ids[k],
+            gm[k] / gds[k],
+            gm[k] / (2 * np.pi * cgg[k]) / 1e9,
+            cgg[k] / WIDTH_UM * 1e15,
+            abs(q["cgd"][k]) / WIDTH_UM * 1e15,
+            (abs(q["cdd"][k]) + abs(q["cjd"][k])) / WIDTH_UM * 1e15,
+            abs(q["vth"][k]),
+            abs(q["vdss"][k]),
+            abs(q["sid"][k]) / WIDTH_UM,
+        ])
+    return rows
 
 
 def table_rows(folder):
     rows = []
     for length in LENGTHS_UM:
         for vds in VDS:
-            path = Path(folder, f"sweep_{length}_{vds}.txt")
-            vgs, q = read_sweep(path)
-            ids = np.abs(q["ids"])
-            keep = ids > 1e-12
-            gm = np.abs(q["gm"])
-            for k in np.flatnonzero(keep):
-                rows.append([
-                    length, vds, round(vgs[k], 4),
-                    ids[k] / WIDTH_UM,
-                    gm[k] / ids[k],
-                    gm[k] / abs(q["gds"][k]),
-                    gm[k] / (2 * np.pi * abs(q["cgg"][k])) / 1e9,
-                    abs(q["cgg"][k]) / WIDTH_UM * 1e15,
-                    abs(q["cgd"][k]) / WIDTH_UM * 1e15,
-                    (abs(q["cdd"][k]) + abs(q["cjd"][k])) / WIDTH_UM * 1e15,
-                    abs(q["vth"][k]),
-                    abs(q["vdss"][k]),
-                    abs(q["sid"][k]) / WIDTH_UM,
-                ])
+            rows += sweep_rows(Path(folder, f"sweep_{length}_{vds}.txt"), length, vds)
     if not rows:
         raise RuntimeError(f"{folder}: no rows")
     return rows
