@@ -6,12 +6,18 @@ gmid: build/gmid/nmos_27.csv
 build/gmid/nmos_27.csv: sizing/gmid.py sizing/spice.py
 	$(PYTHON) -m sizing.gmid --out build/gmid
 
-block-%: gmid
-	$(PYTHON) -m sizing.sim benches/blocks/$*.spice --corner $(or $(CORNER),tt)
+# Block benches, outside CI: one bench at one corner, every bench at one corner, or every
+# bench at the four crossings of the ranges
+CROSSINGS := benches/blocks/crossings.toml
+BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+
+block-%:
+	signoff sim $(CROSSINGS) $* --corner $(or $(CORNER),tt)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff hold blocks
+.PHONY: test unit signoff hold blocks crossings
 test: gmid unit signoff
 
 unit:
@@ -27,7 +33,10 @@ signoff: gmid
 hold: gmid
 	signoff sim signoff/sha.toml hold --corner tt
 
-blocks: gmid
-	@set -e; for deck in benches/blocks/*.spice; do \
-	  name=$$(basename $$deck .spice); echo "== $$name"; \
-	  $(PYTHON) -m sizing.sim $$deck --corner $(or $(CORNER),tt); done
+blocks:
+	@set -e; for bench in $(BLOCKS); do \
+	  echo "== $$bench"; signoff sim $(CROSSINGS) $$bench --corner $(or $(CORNER),tt); done
+
+crossings:
+	@set -e; for bench in $(BLOCKS); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench $$corner"; signoff sim $(CROSSINGS) $$bench --corner $$corner; done; done
