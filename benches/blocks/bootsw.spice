@@ -1,136 +1,179 @@
-bootsw block bench: transient on-resistance, device stress, off feedthrough
+bootsw block bench: transient on-resistance, turn-on and turn-off, device stress, off feedthrough
 .option method=gear reltol=1e-4
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* clocks standing in for clkbuf: 20 MS/s, high 24 ns, 150 ps edges
-Vph ph 0 pulse(0 {vdd} 25n 150p 150p 23.85n 50n)
-Vphb phb 0 pulse({vdd} 0 25n 150p 150p 23.85n 50n)
+* clocks through clkbuf from 50 ohm sources, 20 MS/s, 150 ps edges: p1 is high from 25 to 49 ns,
+* 75 to 99 ns and 125 to 149 ns
+Vph1 ph1_source 0 pulse(0 {vdd} 25n 150p 150p 23.85n 50n)
+Vph1a ph1a_source 0 pulse(0 {vdd} 25n 150p 150p 23.35n 50n)
+Vph2 ph2_source 0 pulse(0 {vdd} 50n 150p 150p 23.85n 50n)
+Rph1 ph1_source ph1 50
+Rph1a ph1a_source ph1a 50
+Rph2 ph2_source ph2 50
+Xclock ph1 ph1a ph2 p1 p1b p1a p1ab p2 p2b vdd vss clkbuf
 
 * on-resistance: 10 mV across each switch
 Vin03 in03 0 0.3
 Vout03 out03 0 0.31
-X03 in03 out03 ph phb vdd vss bootsw
-Vin06 in06 0 0.6
-Vout06 out06 0 0.61
-X06 in06 out06 ph phb vdd vss bootsw
-Vin09 in09 0 0.9
-Vout09 out09 0 0.91
-X09 in09 out09 ph phb vdd vss bootsw
-
-* top of the input range at this supply
+X03 in03 out03 p1 p1b vdd vss bootsw
+Vin06 in06 0 {vdd/2}
+Vout06 out06 0 {vdd/2+0.01}
+X06 in06 out06 p1 p1b vdd vss bootsw
 Vinhi inhi 0 {vdd/2+0.3}
 Vouthi outhi 0 {vdd/2+0.31}
-Xhi inhi outhi ph phb vdd vss bootsw
+Xhi inhi outhi p1 p1b vdd vss bootsw
 
-* feedthrough and leakage: 1 pF held at the top of the range while the source steps down by 0.6 V
+* Stress and feedthrough: the top of the input range through 50 ohm into the 1 pF sampling capacitor,
+* stepping to the bottom of the range in the off phase at 102 ns
 Vstep source 0 pwl(0 {vdd/2+0.3} 102n {vdd/2+0.3} 102.15n {vdd/2-0.3})
 Rsource source inft 50
-Xft inft outft ph phb vdd vss bootsw
+Xft inft outft p1 p1b vdd vss bootsw
 Chold outft 0 1p
 
 .control
-save ph phb vdd vss i(Vout03) i(Vout06) i(Vout09) i(Vouthi) in06 x06.gate inhi outhi inft outft
-+ xhi.gate xhi.boost xhi.bottom xhi.pgate xhi.keep xhi.release xft.gate xft.boost xft.bottom xft.pgate xft.keep xft.release
+save p1 p1b vdd i(Vout03) i(Vout06) i(Vouthi) inft outft x06.gate
++ xft.gate xft.boost xft.bottom xft.pgate xft.keep xft.release
 tran 5p 150n 0 20p
 
-* on-resistance late in the second on phase
+* Each measured value is preset, so one that a meas misses keeps its preset and is not printed.
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+let vin_hi = supply/2+0.3
+
+* on-resistance late in the second on phase, clock running
+let iavg03 = 0
+let iavg06 = 0
+let iavghi = 0
 meas tran iavg03 avg i(Vout03) from=90n to=98n
 meas tran iavg06 avg i(Vout06) from=90n to=98n
-meas tran iavg09 avg i(Vout09) from=90n to=98n
 meas tran iavghi avg i(Vouthi) from=90n to=98n
-let ron_mv03 = 0.01/abs(iavg03)
-let ron_mv06 = 0.01/abs(iavg06)
-let ron_mv09 = 0.01/abs(iavg09)
-let ron_hi = 0.01/abs(iavghi)
-echo "ron_mv03 = $&ron_mv03"
-echo "ron_mv06 = $&ron_mv06"
-echo "ron_mv09 = $&ron_mv09"
-echo "ron_hi = $&ron_hi"
-meas tran supply find v(vdd) at=1n
-let vin_hi = supply/2+0.3
-echo "vin_hi = $&vin_hi"
+if abs(iavg03) > 0
+  let ron_03 = 0.01/abs(iavg03)
+  echo "ron_03 = $&ron_03"
+end
+if abs(iavg06) > 0
+  let ron_mid = 0.01/abs(iavg06)
+  echo "ron_mid = $&ron_mid"
+end
+if abs(iavghi) > 0
+  let ron_hi = 0.01/abs(iavghi)
+  echo "ron_hi = $&ron_hi"
+end
+if abs(iavg03) > 0 & abs(iavg06) > 0 & abs(iavghi) > 0
+  let ron_max = 0.01/min(min(abs(iavg03), abs(iavg06)), abs(iavghi))
+  echo "ron_max = $&ron_max"
+end
 
-* main device gate drive in the on phase
+* gate drive of the mid-scale switch in the on phase
+let gate06 = -1
 meas tran gate06 avg v(x06.gate) from=90n to=98n
-let vgs_mv06 = gate06-0.6
-echo "vgs_mv06 = $&vgs_mv06"
+if gate06 > 0
+  let vgs_mid = gate06-half
+  echo "vgs_mid = $&vgs_mid"
+end
 
-* turn-off: phb at mid-supply to the gate one threshold above the 0.6 V input
-meas tran phb_rise when v(phb)=0.5*v(vdd) rise=2
-meas tran gate_fall when v(x06.gate)=1.05 fall=2
-let turn_off_ps = (gate_fall-phb_rise)*1e12
-echo "turn_off_ps = $&turn_off_ps"
+* Turn-on and turn-off of the mid-scale switch: clock edge at mid-supply to the gate crossing
+* 0.45 V above the input, about one threshold
+let p1_rise = -1
+let p1b_rise = -1
+let gate_rise = -1
+let gate_fall = -1
+let threshold = half+0.45
+meas tran p1_rise when v(p1)=half rise=1 td=70n
+meas tran gate_rise when v(x06.gate)=threshold rise=1 td=70n
+meas tran p1b_rise when v(p1b)=half rise=1 td=90n
+meas tran gate_fall when v(x06.gate)=threshold fall=1 td=90n
+if p1_rise > 0 & gate_rise > 0
+  let turn_on_ps = (gate_rise-p1_rise)*1e12
+  echo "turn_on_ps = $&turn_on_ps"
+end
+if p1b_rise > 0 & gate_fall > 0
+  let turn_off_ps = (gate_fall-p1b_rise)*1e12
+  echo "turn_off_ps = $&turn_off_ps"
+end
 
-* off feedthrough and leakage of the held 1 pF
+* off feedthrough, injection and leakage of the held 1 pF
+let held_before = -1
+let held_after = -1
+let held_end = -1
 meas tran held_before find v(outft) at=101.5n
 meas tran held_after find v(outft) at=104n
 meas tran held_end find v(outft) at=124n
-let feedthrough = (held_after-held_before)/(-0.6)
-let injection_mv = (held_before-vin_hi)*1e3
-echo "injection_mv = $&injection_mv"
-let leak_na = abs(held_end-held_after)*1p/20n*1e9
-echo "feedthrough = $&feedthrough"
-echo "leak_na = $&leak_na"
+if held_before > 0 & held_after > 0 & held_end > 0
+  let feedthrough = (held_after-held_before)/(-0.6)
+  let injection_mv = (held_before-vin_hi)*1e3
+  let leak_na = abs(held_end-held_after)*1p/20n*1e9
+  echo "feedthrough = $&feedthrough"
+  echo "injection_mv = $&injection_mv"
+  echo "leak_na = $&leak_na"
+end
 
-* worst gate-drain or gate-source voltage of any device
-set pairs = ( xhi.gate inhi xhi.gate outhi xhi.gate xhi.boost xhi.gate vdd xhi.release xhi.bottom xhi.release vss )
-set pairs = ( $pairs xhi.gate xhi.bottom xhi.pgate xhi.gate xhi.pgate xhi.boost ph xhi.pgate ph xhi.bottom vdd xhi.gate )
-set pairs = ( $pairs vdd xhi.keep phb xhi.keep phb vss phb vdd xhi.keep xhi.release xhi.keep vss )
-set pairs = ( $pairs xhi.keep vdd )
-set pairs = ( $pairs xft.gate inft xft.gate outft xft.gate xft.boost xft.gate vdd xft.release xft.bottom xft.release vss )
-set pairs = ( $pairs xft.gate xft.bottom xft.pgate xft.gate xft.pgate xft.boost ph xft.pgate ph xft.bottom vdd xft.gate )
-set pairs = ( $pairs vdd xft.keep phb xft.keep phb vss phb vdd xft.keep xft.release xft.keep vss )
-set pairs = ( $pairs xft.keep vdd )
-let worst = 0
+* Largest voltage across two terminals of each device of the top-of-range switch over the run:
+* gate-source, gate-drain and drain-source in stress_*, and each terminal against the bulk in bulk_*.
+* The list gives drain, gate, source and bulk of each device as in circuits/bootsw.spice.
+let volt_inft = v(inft)
+let volt_outft = v(outft)
+let volt_p1 = v(p1)
+let volt_p1b = v(p1b)
+let volt_vdd = v(vdd)
+let volt_vss = 0*v(vdd)
+let volt_gate = v(xft.gate)
+let volt_boost = v(xft.boost)
+let volt_bottom = v(xft.bottom)
+let volt_pgate = v(xft.pgate)
+let volt_keep = v(xft.keep)
+let volt_release = v(xft.release)
+set devices = ( ms inft gate outft vss mc boost gate vdd boost mb bottom release vss vss )
+set devices = ( $devices rn release p1 vss vss rp release p1 vdd vdd mi inft gate bottom vss )
+set devices = ( $devices mt gate pgate boost boost mn pgate p1 bottom vss mf pgate gate bottom vss )
+set devices = ( $devices mp pgate gate boost boost mk gate vdd keep vss kn keep p1b bottom vss )
+set devices = ( $devices kp keep p1b vdd vdd kq keep p1 bottom vdd )
+let stress_max = 0
 let k = 0
-repeat 38
-  let ia = 2*k+1
-  let ib = 2*k+2
-  set na = $pairs[$&ia]
-  set nb = $pairs[$&ib]
-  let stress = vecmax(abs(v($na)-v($nb)))
-  if stress > worst
-    let worst = stress
-    set worst_pair = "$na $nb"
+repeat 14
+  let base = 5*k
+  let index = base+1
+  set name = $devices[$&index]
+  let index = base+2
+  set drain = $devices[$&index]
+  let index = base+3
+  set gate = $devices[$&index]
+  let index = base+4
+  set source = $devices[$&index]
+  let index = base+5
+  set bulk = $devices[$&index]
+  let gs = vecmax(abs(volt_{$gate}-volt_{$source}))
+  let gd = vecmax(abs(volt_{$gate}-volt_{$drain}))
+  let ds = vecmax(abs(volt_{$drain}-volt_{$source}))
+  let stress = max(max(gs, gd), ds)
+  let gb = vecmax(abs(volt_{$gate}-volt_{$bulk}))
+  let db = vecmax(abs(volt_{$drain}-volt_{$bulk}))
+  let sb = vecmax(abs(volt_{$source}-volt_{$bulk}))
+  let bulk_stress = max(max(gb, db), sb)
+  echo "stress_$name = $&stress"
+  echo "bulk_$name = $&bulk_stress"
+  if stress > stress_max
+    let stress_max = stress
   end
   let k = k+1
 end
-echo "stress_oxide = $&worst"
-echo "stress_oxide_pair = $worst_pair"
+echo "stress_max = $&stress_max"
 
-* worst drain-source voltage of any device
-set pairs = ( inhi outhi xhi.boost vdd xhi.bottom vss inhi xhi.bottom xhi.gate xhi.boost xhi.pgate xhi.bottom )
-set pairs = ( $pairs xhi.pgate xhi.boost xhi.gate xhi.keep xhi.keep vss xhi.keep vdd xhi.release vss xhi.release vdd )
-set pairs = ( $pairs inft outft xft.boost vdd xft.bottom vss inft xft.bottom xft.gate xft.boost xft.pgate xft.bottom )
-set pairs = ( $pairs xft.pgate xft.boost xft.gate xft.keep xft.keep vss xft.keep vdd xft.release vss xft.release vdd )
-let worst = 0
-let k = 0
-repeat 24
-  let ia = 2*k+1
-  let ib = 2*k+2
-  set na = $pairs[$&ia]
-  set nb = $pairs[$&ib]
-  let stress = vecmax(abs(v($na)-v($nb)))
-  if stress > worst
-    let worst = stress
-    set worst_pair = "$na $nb"
+* time the keeper cascode holds more than the supply across drain and source
+let cascode_vds = volt_gate-volt_keep
+let over = cascode_vds gt supply
+let span = deriv(time)*0+0
+let cascode_over_ps = 0
+let steps = length(time)
+let k = 1
+while k < steps
+  if over[k] > 0
+    let cascode_over_ps = cascode_over_ps + (time[k]-time[k-1])*1e12
   end
   let k = k+1
 end
-echo "stress_ds = $&worst"
-echo "stress_ds_pair = $worst_pair"
-
-* the keeper cascode holds more than vdd only while the boosted gate starts to fall
-let cascode_vds = v(xhi.gate)-v(xhi.keep)
-meas tran over_start when cascode_vds=supply rise=last
-meas tran over_end when cascode_vds=supply fall=last
-let cascode_over_ps = (over_end-over_start)*1e12
 echo "cascode_over_ps = $&cascode_over_ps"
-let main_vgs = vecmax(v(xhi.gate)-v(inhi))
-let main_vgd = vecmax(v(xhi.gate)-v(outhi))
-echo "main_vgs_max = $&main_vgs"
-echo "main_vgd_max = $&main_vgd"
 .endc
 .end

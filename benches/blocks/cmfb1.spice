@@ -1,69 +1,70 @@
-cmfb1 block bench: settling, ripple and differential disturbance
-
-vsupply vdd 0 {vdd}
-vreference vref1 0 {vdd-0.72}
-vnominal vb1 0 {vdd-0.68}
-
-* ideal 20 MS/s phases
-vphase1 ph1 0 pulse(0 {vdd} 0 150p 150p 23.85n 50n)
-vphase1b ph1b 0 pulse({vdd} 0 0 150p 150p 23.85n 50n)
-vphase2 ph2 0 pulse(0 {vdd} 25n 150p 150p 23.85n 50n)
-vphase2b ph2b 0 pulse({vdd} 0 25n 150p 150p 23.85n 50n)
-
-* Stage-1 stand-in, ideal elements in the bench only: each output takes 1 mS from
-* (vb1 - cm1) into 50 kohm and 0.9 pF, resting 0.1 V above vref1 when cm1 = vb1,
-* so the loop has to pull cm1 up. The PMOS load gates on cm1 are 150 fF to vdd.
-gloadp 0 o1p vb1 cm1 1m
-gloadn 0 o1n vb1 cm1 1m
-vrest rest 0 {vdd-0.62}
-routp o1p rest 50k
-routn o1n rest 50k
-cloadp o1p 0 0.9p
-cloadn o1n 0 0.9p
-cgate cm1 vdd 150f
-
-* differential disturbance: 200 mV across o1p, o1n from 500 ns
-vdisturb disturb 0 pwl(0 0 500n 0 505n 0.1)
-gdisturbp 0 o1p disturb 0 20u
-gdisturbn o1n 0 disturb 0 20u
-
-x1 o1p o1n cm1 vref1 vb1 ph1 ph1b ph2 ph2b vdd 0 cmfb1
-
-* start 30 mV above vref1 with the refresh sets charged
-.ic v(o1p)={vdd-0.69} v(o1n)={vdd-0.69} v(cm1)={vdd-0.68}
-+ v(x1.level_ap)={vdd-0.72} v(x1.level_an)={vdd-0.72} v(x1.level_bp)={vdd-0.72} v(x1.level_bn)={vdd-0.72}
-+ v(x1.control_ap)={vdd-0.68} v(x1.control_an)={vdd-0.68} v(x1.control_bp)={vdd-0.68} v(x1.control_bn)={vdd-0.68}
+cmfb1 block bench: stage-1 common mode in the sample-and-hold at 20 MS/s, and its recovery from a kick
+.include $ROOT/circuits/fa.spice
+.include $ROOT/circuits/sha.spice
+.include $ROOT/benches/common/supply.spice
+.include $ROOT/benches/common/sha_fixture.spice
+xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
+.include $ROOT/benches/common/sha_state.spice
 .option method=gear reltol=1e-4
 
+* Common-mode kick 1 ns into the fourth hold (150 to 174 ns): a 0.5 V step with a 150 ps edge
+* through 50 ohm and 0.1 pF into each stage-1 output
+vkick kick_source 0 pwl(0 0 151n 0 151.15n 0.5)
+rkick kick_source kick 50
+ckickp kick xdut.o1p 0.1p
+ckickn kick xdut.o1n 0.1p
+
 .control
-save o1p o1n cm1 vref1 vb1
-tran 10p 800n 0 50p
-let common = (v(o1p) + v(o1n))/2
-let deviation = common - v(vref1)
-let control = v(cm1) - v(vb1)
-let charge = common - v(cm1) - v(vref1) + v(vb1)
-let spread = v(o1p) - v(o1n)
-meas tran start find deviation at=1n
-meas tran track find deviation at=473.5n
-meas tran hold find deviation at=498.5n
-meas tran sense find charge at=498.5n
-meas tran offset find control at=498.5n
-meas tran high max common from=450n to=500n
-meas tran low min common from=450n to=500n
-meas tran disturbed_track find deviation at=773.5n
-meas tran disturbed_hold find deviation at=798.5n
-meas tran differential find spread at=798.5n
-let edge_glitch = high - low
-let phase_step = hold - track
-let shift = disturbed_hold - hold
-echo "cm_error_start = $&start"
-echo "cm_error_end_track = $&track"
-echo "cm_error_end_hold = $&hold"
-echo "cm_step_between_phases = $&phase_step"
-echo "cm1_minus_vb1 = $&offset"
-echo "sense_charge_error = $&sense"
-echo "cm_edge_glitch_pp = $&edge_glitch"
-echo "o1_differential = $&differential"
-echo "cm_shift_from_differential = $&shift"
+save xdut.o1p xdut.o1n xdut.vref1 xdut.cm1
+tran 20p 330n 0 100p
+
+* Each measured value is preset, so one that a meas misses keeps its preset and is not printed.
+let common = (v(xdut.o1p)+v(xdut.o1n))/2 - v(xdut.vref1)
+let missed = 0
+let before = -10
+let kicked = -10
+let ends = vector(4)
+meas tran before find common at=123.5n
+let k = 0
+repeat 4
+  let t_end = 173.5n+50n*k
+  let level = -10
+  meas tran level find common at=$&t_end
+  if level > -9
+    let ends[k] = level
+  else
+    let missed = missed+1
+  end
+  let k = k+1
+end
+let peak = -10
+let trough = 10
+meas tran peak max common from=150n to=174n
+meas tran trough min common from=150n to=174n
+if before > -9 & missed = 0 & peak > -9 & trough < 9
+  let before_mv = before*1e3
+  let kick_mv = (peak-before)*1e3
+  let residual_mv = abs(ends-before)*1e3
+  let kicked_mv = residual_mv[0]
+  let next_mv = residual_mv[1]
+  let late_mv = vecmax(residual_mv[2,3])
+  let recovery_pct = kicked_mv/kick_mv*100
+  echo "cm_error_hold_mv = $&before_mv"
+  echo "kick_mv = $&kick_mv"
+  echo "residual_end_kicked_hold_mv = $&kicked_mv"
+  echo "residual_next_hold_mv = $&next_mv"
+  echo "residual_later_holds_mv = $&late_mv"
+  echo "residual_end_kicked_hold_pct = $&recovery_pct"
+end
+
+* ripple of the common mode over the period before the kick
+let high = -10
+let low = 10
+meas tran high max common from=100n to=150n
+meas tran low min common from=100n to=150n
+if high > -9 & low < 9
+  let ripple_mv = (high-low)*1e3
+  echo "cm_ripple_pp_mv = $&ripple_mv"
+end
 .endc
 .end

@@ -8,33 +8,26 @@ OTA block bench: open loop, operating point, DFC codes and a closed-loop step
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vddb vddb 0 {vdd}
-Vcmo vcmo 0 {vdd/2}
 
-* Ideal stand-ins for the bias block, on their own supply: tail references; vref1 from
-* one finger of the stage-3 pull-up at 1/40 of its current; vcmi from one finger of the
-* input device at the same current density plus 0.12 V; vb1 and vb23 from load replicas.
-Iitail1a vddb itail1a 25u
-Iitail2a itail2a 0 30u
-Iitail1b vddb itail1b 25u
-Iitail2b itail2b 0 30u
-XMRV vref1 vref1 vddb vddb sg13_lv_pmos w=2.5u l=0.3u ng=1
-IRV vref1 0 25u
-XMRI vgs1 vgs1 0 0 sg13_lv_nmos w=2u l=1u ng=1
-IRI vddb vgs1 12.5u
-Vshift vcmi vgs1 0.12
-XMRB1 vb1 vb1 vddb vddb sg13_lv_pmos w=7.5u l=1u ng=1
-IRB1 vb1 0 31.25u
-XMRB23 vb23 vb23 mid23 0 sg13_lv_nmos w=8u l=1u ng=1
-XMRB23S mid23 vb23 0 0 sg13_lv_nmos w=8u l=1u ng=1
-IRB23 vddb vb23 75u
+* Bias blocks on their own supply, one for each OTA because each tail pin feeds one amplifier,
+* 10 uA into iref through 1 Mohm. The first one gives the shared references.
+Vtrim0 trim0 0 {vdd*b0}
+Vtrim1 trim1 0 {vdd*b1}
+Vtrim2 trim2 0 {vdd*b2}
+Ireference1 0 iref1 10u
+Rreference1 iref1 0 1meg
+Xbias1 iref1 trim0 trim1 trim2 itail1a itail2a en1 en1b en2 en2b en4 en4b vcmi vref1 vcmo vb1 vb23 vddb 0 bias
+Ireference2 0 iref2 10u
+Rreference2 iref2 0 1meg
+Xbias2 iref2 trim0 trim1 trim2 itail1b itail2b spare1 spare1b spare2 spare2b spare4 spare4b
++ vcmi_spare vref1_spare vcmo_spare vb1_spare vb23_spare vddb 0 bias
 
-* DFC code bits, equalisers off (hold)
-Ven1 en1 0 {vdd*b0}
-Ven1b en1b 0 {vdd*(1-b0)}
-Ven2 en2 0 {vdd*b1}
-Ven2b en2b 0 {vdd*(1-b1)}
-Ven4 en4 0 {vdd*b2}
-Ven4b en4b 0 {vdd*(1-b2)}
+* Level of the stage-2 load gates at their nominal current: a diode stack at the loads' current density
+XMRB23 load_gate load_gate mid23 0 sg13_lv_nmos w=8u l=1u ng=1
+XMRB23S mid23 load_gate 0 0 sg13_lv_nmos w=8u l=1u ng=1
+IRB23 vddb load_gate 75u
+
+* equalisers off (hold)
 Veq eq 0 0
 Veqb eqb 0 {vdd}
 
@@ -45,7 +38,8 @@ X1 inp1 inn1 outp1 outn1 o1p1 o1n1 cm1a cm23a vref1 itail1a itail2a en1 en1b en2
 CL1p outp1 0 2.35p
 CL1n outn1 0 2.35p
 
-* Ideal common-mode loops. cm1 follows the o1 common mode one to one, as the sense
+* Ideal common-mode loops, in the bench only, because an AC analysis cannot run the switched-capacitor
+* CMFBs. cm1 follows the o1 common mode one to one, as the sense
 * capacitors of a switched-capacitor CMFB would, plus a slow integral part that pulls
 * it to vref1. cm23 falls when the output common mode rises above vcmo, which cuts the
 * stage-2 load current; it is filtered to 160 Hz, exact at DC and frozen in transients,
@@ -57,7 +51,7 @@ Ecm1a cm1a 0 vol='v(vb1) + (v(o1p1)+v(o1n1))/2 - v(vref1) + v(err1fa)'
 Eerr23a err23a 0 vol='20*((v(outp1)+v(outn1))/2 - v(vcmo))'
 Rerr23a err23a err23fa 1meg
 Cerr23a err23fa 0 1n
-Ecm23a cm23a 0 vol='v(vb23) - v(err23fa)'
+Ecm23a cm23a 0 vol='v(load_gate) - v(err23fa)'
 
 * Closed loop like the flip-around hold: 1 pF feedback caps, 0.05 pF step caps in place
 * of the summing-node parasitics (beta about 0.84 with the OTA's own input capacitance),
@@ -81,7 +75,7 @@ Ecm1b cm1b 0 vol='v(vb1) + (v(o1p2)+v(o1n2))/2 - v(vref1) + v(err1fb)'
 Eerr23b err23b 0 vol='20*((v(outp2)+v(outn2))/2 - v(vcmo))'
 Rerr23b err23b err23fb 1meg
 Cerr23b err23fb 0 1n
-Ecm23b cm23b 0 vol='v(vb23) - v(err23fb)'
+Ecm23b cm23b 0 vol='v(load_gate) - v(err23fb)'
 
 .control
 set noaskquit
