@@ -24,12 +24,14 @@ cloadp outp 0 2.35p
 cloadn outn 0 2.35p
 
 * Ideal stand-ins for the CMFBs, in the bench only: cm1 at vb1 plus the o1 common mode error, cm23
-* at the stage-2 load level less twenty times the output common mode error
+* at the stage-2 load level less twenty times the output common mode error. cm23 is kept between
+* the rails: unbounded, the operating point at ss_cold_high found a state with the outputs at vdd
+* and cm23 at -12 V.
 ecm1 cm1 0 vol='v(vb1) + (v(o1p)+v(o1n))/2 - v(vref1)'
 xgate load_gate load_gate middle 0 sg13_lv_nmos w=8u l=1u ng=1
 xgates middle load_gate 0 0 sg13_lv_nmos w=8u l=1u ng=1
 igate supply load_gate 75u
-ecm23 cm23 0 vol='v(load_gate) - 20*((v(outp)+v(outn))/2 - v(vcmo))'
+bcm23 cm23 0 v=max(0, min(v(supply), v(load_gate) - 20*((v(outp)+v(outn))/2 - v(vcmo))))
 
 .control
 * Each measured value is preset, so one that a meas misses keeps its preset and is not printed.

@@ -112,8 +112,10 @@ in signoff/, then the open list:
 
     make test
 
-`make blocks` runs every block bench in benches/blocks at tt (`CORNER=ss_cold make blocks` for
-another corner).
+The block benches in benches/blocks run outside CI, through their own configuration
+benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks` runs all of them
+(`CORNER=ss_cold_high make blocks` for another corner), and `make crossings` runs every one at the
+four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit e7c7fed
 on this 8-core machine it took 16 min 26 s, of which `signoff run` took 965 s; its verdict was
@@ -126,9 +128,9 @@ loop run per corner) sets that time. A 2-core machine was not tried; we expect i
 |---|---|
 | circuits/ | the blocks, one hand-written subcircuit a file |
 | benches/ | signoff's benches: plain ngspice decks, the trim search (trim.py), and the shared fixtures in common/ |
-| benches/blocks/ | block testbenches, run by `python3 -m sizing.sim` |
+| benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
-| sizing/ | gm/ID sweeps and look-ups, and the block bench runner |
+| sizing/ | gm/ID sweeps and look-ups |
 | signoff/ | sha.toml, the locked limits and the open list |
 | doc/ | the design review table and the design failures met so far |
 | tests/ | unit tests of the measurements, with tests/cases/ for inputs we write |
