@@ -2,7 +2,7 @@
 .subckt bootsw in out ph phb vdd vss
 
 * main switch
-XMS in gate out vss sg13_lv_nmos w=40u l=0.13u ng=8  ; Ron*W 1.2 kohm*um at Vgs 0.95 (bootstrapped, body effect at mid-scale): about 30 ohm
+XMS in gate out vss sg13_lv_nmos w=48u l=0.13u ng=8  ; Ron*W 1.2 kohm*um at Vgs 0.95 (bootstrapped, body effect at mid-scale): about 25 ohm, and under 50 at the top of the range at ss, 1.08 V, 85 C
 
 * bootstrap capacitor and its recharge
 XCB boost bottom cap_cmim w=16.3u l=16.3u  ; 0.4 pF, ten times the gate net (about 40 fF), so the gate reaches about 0.9 vdd
