@@ -119,11 +119,12 @@ if sum_settled > -9
   echo "sum_settled_mv = $&sum_settled_mv"
 end
 
-* on-resistance late in track, clock running
+* On-resistance late in the last track, clock running. The first edges kick vcmi by up to 0.2 V and
+* its 1 pF decoupling takes about 100 ns to bring it back, so the earlier tracks are not used.
 let reset_current = 0
 let equal_current = 0
-meas tran reset_current avg i(Vprobe_sump) from=60n to=73n
-meas tran equal_current avg i(Vprobe_outp) from=60n to=73n
+meas tran reset_current avg i(Vprobe_sump) from=210n to=223n
+meas tran equal_current avg i(Vprobe_outp) from=210n to=223n
 if abs(reset_current) > 0
   let ron_reset = 0.01/abs(reset_current)
   echo "ron_reset = $&ron_reset"
@@ -133,7 +134,7 @@ if abs(equal_current) > 0
   echo "ron_equal = $&ron_equal"
 end
 let vcmi_level = -1
-meas tran vcmi_level avg v(vcmi) from=60n to=73n
+meas tran vcmi_level avg v(vcmi) from=210n to=223n
 if vcmi_level > 0
   echo "vcmi = $&vcmi_level"
 end
