@@ -1,0 +1,627 @@
+Crossings of the ranges
+=======================
+
+The sample-and-hold is signed off at the five corners of signoff/sha.toml, where process, supply,
+temperature and the passives move together (slow transistors at 1.08 V with worst-case passives,
+fast ones at 1.32 V with best-case passives). Nothing in the specification ties them together, so
+each block's shortest bench is also run at the crossings of those ranges, where a block sees a
+combination that the sign-off corners never give it: slow transistors at the high supply and cold,
+fast ones at the low supply and hot, and the passives on the other side of the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors, capacitors and HBT
+   * - tt (for reference)
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+The benches are in benches/blocks and their configuration is benches/blocks/crossings.toml, which
+lies outside signoff/ so that CI never runs it. It also lists the five sign-off corners for
+comparison. Each bench instantiates our cells by name, feeds them from vdd, drives clocks and
+inputs through 50 ohm with 150 ps edges, and loads each output with the stage that follows it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+   * - bias
+     - bias block into a real OTA (inputs at vcmi, equalisers on), operating point, start-up from a
+       100 ns supply ramp, trim decoding at codes 0, 3 and 7
+   * - bootsw
+     - four switches driven by clkbuf at 20 MS/s: on-resistance at three input levels with the clock
+       running, turn-on and turn-off at mid-scale, a switch at the top of the range into 1 pF whose
+       input steps down in the off phase (feedthrough, injection, leakage, and the largest voltage
+       across two terminals of each of its devices)
+   * - clkbuf
+     - clock buffer loaded by the flip-around network, both CMFBs, the OTA's equaliser gates and the
+       top level's wire loads
+   * - cmfb1, cmfb23
+     - the whole sample-and-hold at 20 MS/s with the 1 V step, and a common-mode kick (0.5 V through
+       0.1 pF into each stage-1 output, or 0.2 pF into each output) 1 ns into the fourth hold
+   * - fa
+     - flip-around network with its clock buffer and the bias block's vcmi, around a stand-in
+       amplifier (gain 1e4, 1.3 GHz), which is the one ideal element left in these benches
+   * - ota
+     - open loop into 2.35 pF per side with real bias blocks and stand-in common-mode loops (an AC
+       analysis cannot run the switched-capacitor CMFBs), gm4 at codes 0, 3 and 7, and a closed-loop
+       1 V step into 2 pF
+
+Every figure below comes from the schematic (no layout is extracted). The runs were made on commit
+7f5ddc6 with `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each bench and
+corner, one run at a time (what `make blocks` and `make crossings` run), and the figures were
+copied from each run's log. The rows are those of crossings.toml, whose limits
+come from what the sample-and-hold needs (each row's about gives the reason).
+
+Results
+-------
+
+Each table gives a block's figures at tt and the four crossings, with the row of crossings.toml where
+one applies.
+
+bias
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - Stage-1 tail current against 25 uA (%)
+     - -10 to 10
+     - -0.845
+     - -2.32
+     - 1.47
+     - -2.85
+     - 0.653
+   * - Stage-2 tail current against 30 uA (%)
+     - -10 to 10
+     - -2.36
+     - -3.97
+     - 0.021
+     - -2.69
+     - -2.51
+   * - vcmo against vdd/2 (%)
+     - -2 to 2
+     - -9.5e-05
+     - -1.0e-04
+     - -8.5e-05
+     - -8.5e-05
+     - -1.0e-04
+   * - Stage-1 tail after start-up against the operating point (%)
+     - -2 to 2
+     - 0.041
+     - 0.032
+     - -0.089
+     - 0.015
+     - -0.050
+   * - vcmi (V)
+     - 
+     - 0.572
+     - 0.638
+     - 0.510
+     - 0.594
+     - 0.552
+   * - vref1 (V)
+     - 
+     - 0.556
+     - 0.625
+     - 0.503
+     - 0.403
+     - 0.719
+   * - OTA supply current, code 3, track (mA)
+     - 
+     - 2.94
+     - 2.86
+     - 3.06
+     - 2.80
+     - 3.03
+
+bootsw
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - On-resistance at 0.3 V (ohm)
+     - 
+     - 19.8
+     - 15.8
+     - 25.1
+     - 31.3
+     - 14.3
+   * - On-resistance at vdd/2 (ohm)
+     - 
+     - 23.4
+     - 19.0
+     - 29.0
+     - 37.8
+     - 16.6
+   * - On-resistance at vdd/2 + 0.3 V (ohm)
+     - 
+     - 28.0
+     - 22.4
+     - 35.3
+     - 48.9
+     - 19.0
+   * - Worst on-resistance (ohm)
+     - at most 50
+     - 28.0
+     - 22.4
+     - 35.3
+     - 48.9
+     - 19.0
+   * - Turn-on, mid-scale (ps)
+     - at most 500
+     - 175
+     - 157
+     - 190
+     - 297
+     - 109
+   * - Turn-off, mid-scale (ps)
+     - at most 400
+     - 171
+     - 170
+     - 158
+     - 250
+     - 123
+   * - Largest gate-source, gate-drain or drain-source voltage (V)
+     - at most 1.32
+     - 1.25
+     - 1.37
+     - 1.12
+     - 1.13
+     - 1.37
+   * - The same, keeper cascode XMK (V)
+     - 
+     - 1.23
+     - 1.34
+     - 1.11
+     - 1.11
+     - 1.34
+   * - Held step on 1 pF at turn-off, top of the range (mV)
+     - 
+     - -68.2
+     - -78.6
+     - -57.4
+     - -47.7
+     - -90.4
+   * - Leakage of the held 1 pF in the off phase (nA)
+     - 
+     - 0.150
+     - 0.130
+     - 0.280
+     - 0.670
+     - 0.045
+
+clkbuf
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - Delay ph1 to p1, rising (ps)
+     - 
+     - 287
+     - 279
+     - 290
+     - 433
+     - 207
+   * - Delay ph2 to p2, rising (ps)
+     - 
+     - 270
+     - 263
+     - 274
+     - 408
+     - 195
+   * - Skew p1b against p1 at the rising edge (ps)
+     - 
+     - -3.07
+     - 4.93
+     - -5.95
+     - -8.67
+     - -0.750
+   * - Non-overlap, p1 off to p2 on (ns)
+     - at least 0.6
+     - 0.954
+     - 0.954
+     - 0.963
+     - 0.939
+     - 0.971
+   * - Non-overlap, p2 off to p1 on (ns)
+     - at least 0.6
+     - 0.997
+     - 0.993
+     - 1.01
+     - 1.01
+     - 1.00
+   * - Advance of p1a and p1ab on p1 and p1b (ns)
+     - at least 0.3
+     - 0.545
+     - 0.548
+     - 0.538
+     - 0.569
+     - 0.531
+   * - Supply current at 20 MS/s (uA)
+     - 
+     - 176
+     - 232
+     - 150
+     - 83.1
+     - 389
+
+cmfb1
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - o1 common mode less vref1, end of hold (mV)
+     - -20 to 20
+     - -5.88
+     - -3.35
+     - -11.4
+     - -4.10
+     - -5.99
+   * - Common-mode kick (mV)
+     - 
+     - 27.5
+     - 35.4
+     - 31.8
+     - 43.5
+     - 28.6
+   * - Left at the end of the kicked hold (% of the kick)
+     - at most 5
+     - 1.13
+     - 0.134
+     - 5.73
+     - 2.11
+     - 0.016
+   * - Left at the end of the third and fourth holds (mV)
+     - 
+     - 0.538
+     - 0.452
+     - 0.471
+     - 0.362
+     - 0.886
+   * - Common-mode swing over a period (mV pp)
+     - 
+     - 144
+     - 222
+     - 116
+     - 181
+     - 84.3
+
+cmfb23
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - Output common mode less vcmo, end of hold (mV)
+     - -30 to 30
+     - 14.7
+     - 23.4
+     - 5.31
+     - 5.36
+     - 20.4
+   * - Common-mode kick (mV)
+     - 
+     - 23.4
+     - 22.5
+     - 16.5
+     - 13.5
+     - 21.0
+   * - Left at the end of the kicked hold (% of the kick)
+     - at most 5
+     - 0.576
+     - 0.541
+     - 2.33
+     - 1.23
+     - 0.204
+   * - Left at the end of the third and fourth holds (mV)
+     - 
+     - 0.223
+     - 0.373
+     - 0.400
+     - 0.295
+     - 9.7e-03
+   * - Common-mode swing over a period (mV pp)
+     - 
+     - 234
+     - 321
+     - 205
+     - 310
+     - 114
+
+fa
+~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - Worst held error of five samples (%)
+     - at most 0.03
+     - 0.010
+     - 0.011
+     - 8.5e-03
+     - 9.0e-03
+     - 0.011
+   * - Summing-node excursion in hold (mV)
+     - 
+     - 461
+     - 481
+     - 416
+     - 405
+     - 500
+   * - Summing-node reset on-resistance (ohm)
+     - at most 1000
+     - 308
+     - 424
+     - 213
+     - 338
+     - 252
+   * - Output equaliser on-resistance (ohm)
+     - 
+     - 22.9
+     - 18.6
+     - 28.3
+     - 36.6
+     - 16.4
+   * - vcmi in track (V)
+     - 
+     - 0.550
+     - 0.615
+     - 0.503
+     - 0.587
+     - 0.533
+
+ota
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - DC gain (dB)
+     - at least 72
+     - 83.7
+     - 87.5
+     - 77.1
+     - 77.9
+     - 88.1
+   * - Unity-gain frequency (MHz)
+     - 
+     - 177
+     - 192
+     - 170
+     - 157
+     - 202
+   * - Phase margin, open loop (deg)
+     - 
+     - 64.9
+     - 65.9
+     - 63.3
+     - 64.5
+     - 65.0
+   * - Phase margin at 0.87 of the open-loop gain (deg)
+     - at least 55
+     - 68.2
+     - 69.1
+     - 66.9
+     - 67.9
+     - 68.4
+   * - 0.1% settling of a 1 V closed-loop step (ns)
+     - at most 12.5
+     - 7.32
+     - 7.47
+     - 7.01
+     - 7.76
+     - 7.04
+   * - gm4 at code 3 (mS)
+     - 
+     - 1.96
+     - 2.25
+     - 1.76
+     - 1.66
+     - 2.35
+   * - Supply current at code 3 (mA)
+     - 
+     - 2.79
+     - 2.74
+     - 2.85
+     - 2.70
+     - 2.83
+   * - Output common mode (V)
+     - 
+     - 0.601
+     - 0.661
+     - 0.541
+     - 0.541
+     - 0.661
+   * - Stage-1 output common mode (V)
+     - 
+     - 0.556
+     - 0.624
+     - 0.502
+     - 0.403
+     - 0.719
+
+Misses
+------
+
+Two rows are missed at the crossings.
+
+- bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.37 V at
+  ss_cold_high and ff_cold_wcs (1.32 V supply), against 1.32 V. It is edge coupling of up to 55 mV
+  beyond the rails for tens of picoseconds, not the boosted gate: the release node dips 55 mV below
+  vss when ph falls (XRP, 1.37 V from vdd), the clkbuf outputs ring 22 mV beyond the rails, and the
+  input step of the off phase pulls the held-off gate about 20 mV below vss (XMK, 1.34 V). The next
+  section has the figures before and after the keeper was changed.
+- cmfb1_settling: at ff_hot_low the stage-1 common mode keeps 5.7% of a 32 mV kick at the end of
+  the kicked hold, against 5%. It is back within 0.5 mV by the end of the following holds, and the
+  other crossings leave 0.02 to 2.1%.
+
+Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
+where the worst on-resistance is 48.9 ohm (limit 50), turn-on 297 ps and turn-off 250 ps. The OTA
+keeps at least 77.1 dB of gain (ff_hot_low) and 66.9 degrees of loop phase margin, and the output
+common mode stays within 23.4 mV of vcmo (ss_cold_high).
+
+Bootstrap switch stress at 1.32 V
+---------------------------------
+
+In the earlier switch the keeper cascode XMK pulled the gate to vss through XKN. At turn-off its
+drain was still at the input plus the boost voltage while XKN had already taken its source to
+vss, so it held up to 1.63 V from drain to source. Now keep is pulled to the bottom plate (XKN and
+the PMOS XKQ) and never to vss directly, and the release inverter, driven by ph with a strong
+pull-up and a weak pull-down, grounds the bottom plate as soon as ph falls. The gate follows the
+plate down through XMT (4 um, so that it keeps up) to the boost voltage, which is under vdd, and
+XMK then only holds the boost voltage. At turn-on the slow fall of release holds the plate at vss
+until the gate has its charge. The main switch went from 40 to 48 um, because the switch missed
+bootsw_ron at ss_hot_bcs (53.4 ohm before the change, 54.0 ohm after the keeper change alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - XMK before (V)
+     - Largest device voltage before (V)
+     - Time XMK held more than vdd, three turn-offs (ps)
+     - XMK after (V)
+     - Largest device voltage after (V)
+   * - ff_cold (1.32 V, -40 C)
+     - 1.525
+     - 1.525
+     - 60
+     - 1.343
+     - 1.369 (XRP)
+   * - ff_hot (1.32 V, 85 C)
+     - 1.457
+     - 1.457
+     - 60
+     - 1.349
+     - 1.364 (XRP)
+   * - ss_cold_high (1.32 V, -40 C)
+     - 1.632
+     - 1.632
+     - 109
+     - 1.341
+     - 1.375 (XRP)
+   * - ff_cold_wcs (1.32 V, -40 C)
+     - 1.566
+     - 1.566
+     - 72
+     - 1.343
+     - 1.369 (XRP)
+
+After the change XMK never holds more than the supply from drain to source (cascode_over_ps is 0
+at every corner). The figures are gate-source, gate-drain and drain-source voltages. Against the
+bulk, the NMOS devices on the boosted gate (XMS, XMI, XMF and the drain of XMK) still see up to
+1.98 V at ff_cold, as in any bootstrapped NMOS switch with its bulk at vss: the gate is at the
+input plus the boost voltage while the channel is formed. The bootsw bench prints these as
+bulk_* beside the stress_* figures.
+
+The change costs turn-off time, because the plate must now be grounded before the gate falls:
+at tt the mid-scale switch turned off in 91 ps and on in 229 ps before, and in 171 and 175 ps
+after. The held step on 1 pF at turn-off grows from 40 to 68 mV at tt. Both input switches inject
+it alike, and after the summing-node reset opens it no longer reaches the sampled charge.
+
+The sample-and-hold's settling, from `signoff sim signoff/sha.toml hold --corner CORNER` on the
+schematic, before (commit fddb4ae) and after (commit 7f5ddc6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - error_pct (20 MS/s, code 3)
+     - 0.0053%
+     - 0.0055%
+     - 0.0274%
+     - 0.0270%
+   * - settled_error_pct (5 MS/s)
+     - 0.0088%
+     - 0.0087%
+     - 0.0166%
+     - 0.0173%
+   * - settling_ns
+     - 12.93
+     - 13.09
+     - 14.51
+     - 14.68
