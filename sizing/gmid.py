@@ -121,6 +121,9 @@ def build(out):
     for device in ("nmos", "pmos"):
         for temp in TEMPS:
             folder = out / "runs" / f"{device}_{temp}"
+            # the deck appends to its sweep files, so a rerun starts from none
+            for stale in folder.glob("sweep_*.txt"):
+                stale.unlink()
             spice.run(deck(device, temp), folder)
             rows = table_rows(folder)
             with open(out / f"{device}_{temp}.csv", "w", newline="") as handle:

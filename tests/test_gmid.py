@@ -23,6 +23,14 @@ def test_short_sweep_fails():
         gmid.sweep_rows(CASES / "cold_pmos.txt", 1.0, 0.3, points=5)
 
 
+def test_appended_sweep_fails(tmp_path):
+    text = (CASES / "cold_pmos.txt").read_text()
+    path = tmp_path / "sweep.txt"
+    path.write_text(text + text)
+    with pytest.raises(RuntimeError, match="expected 4 points"):
+        gmid.sweep_rows(path, 1.0, 0.3, points=4)
+
+
 def test_failed_point_fails(tmp_path):
     lines = (CASES / "cold_pmos.txt").read_text().splitlines()
     fields = lines[2].split()
