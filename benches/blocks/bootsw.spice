@@ -161,10 +161,9 @@ repeat 14
 end
 echo "stress_max = $&stress_max"
 
-* time the keeper cascode holds more than the supply across drain and source
+* time the keeper cascode holds more than the supply across drain and source, summed over the run
 let cascode_vds = volt_gate-volt_keep
 let over = cascode_vds gt supply
-let span = deriv(time)*0+0
 let cascode_over_ps = 0
 let steps = length(time)
 let k = 1
