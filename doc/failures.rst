@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the sample-and-hold, with its cause and the fix. Every
-figure comes from the schematic (no layout is extracted yet). A bench named alone is
-`signoff sim signoff/sha.toml BENCH --corner CORNER`; a block bench is
-`python3 -m sizing.sim benches/blocks/NAME.spice --corner CORNER`. Figures given as the present
-state come from the whole run on commit e7c7fed, whose numbers the README gives.
+Each entry is a failure met while building the sample-and-hold, with its cause and the fix. Each
+names the runs behind its figures, and says whether they come from the schematic or from the
+extracted OTA layout. A bench named alone is `signoff sim signoff/sha.toml BENCH --corner CORNER`;
+a block bench is `signoff sim benches/blocks/crossings.toml NAME --corner CORNER`. Entries from
+the first circuit give the figures of the whole run on commit e7c7fed (schematic).
 
 Input common mode too high for ss_hot
 -------------------------------------
@@ -221,3 +221,131 @@ pair, stage-1 tail), which is positive there. A 24 ns hold never reaches DC, so 
 does not see it.
 
 Fix: the summing nodes take 1 Gohm to vcmi, their reset level, as first built.
+
+Trim pick against the exhaustive sweep
+--------------------------------------
+
+What failed: the trim_code row. The tester's pick lies 1 to 5 codes from the code of least
+20 MS/s error (trim bench at the five corners, schematic, with the trim range below).
+
+Cause: the tester's worst difference is set by the 32 MS/s hold, where the step still carries a
+residue of hundreds of microvolts, and it falls until the damping that settles fastest in 14 ns.
+At 20 MS/s the residue is a few tens of microvolts and crosses zero at a smaller gm4, and the
+held error also carries the static error (about -60 uV at tt on 0.6 V, -130 uV at ss_hot). The
+exhaustive sweep therefore finds its least error where an under-damped residue cancels the static
+error, which is the least damped code. At tt the 20 MS/s error is 13 uV at code 0 and 51 uV at
+code 1, while the tester's worst difference is 874 uV at code 0 and 56 uV at code 5.
+
+Attempts, each with `signoff sim signoff/sha.toml trim` at the five corners (schematic):
+
+1. 4 fixed units plus 1, 2 and 4 switched (the first circuit): distance 5 at tt and ss_hot, 3 at
+   ss_cold, 5 at ff_cold, 0 at ff_hot. The pick was 7 at tt and ss_hot, the edge of the range.
+2. 8 fixed units plus 1, 2 and 4: distance 6 at tt and ss_hot, 0 at ss_cold (pick 0, the edge),
+   2 at ff_cold, 1 at ff_hot. The range moved, the exhaustive best went to code 0 everywhere.
+3. 6 fixed units plus 2, 4 and 8, so one code step is two units (kept): picks 5, 1, 5, 3 and 2 at
+   tt, ss_cold, ss_hot, ff_cold and ff_hot, all inside 1 to 6, so trim_pick holds. The distance
+   is 5, 1, 4, 3 and 2.
+
+Two bench experiments on the same stimulus at tt (a copy of the trim decks with the DFC changed)
+showed what does not help. Cm2 halved makes every code alike (about -290 uV at 32 MS/s at each
+code), and DFC units with L of 0.5 um lose the replica match to stage 3, so node 4 leaves its
+level and the residue grows to 0.6 mV. The row stays in signoff/pending. Closing it needs a
+static error well under the 20 MS/s residue's change per code (DC gain about 15 dB higher), or
+a loop slow enough that 20 MS/s carries a residue of its own, which the 0.1% row at ss_hot does
+not leave room for.
+
+Extracted OTA twice as slow to simulate
+---------------------------------------
+
+What failed: with the extracted OTA the ol bench took 57 s at tt against 23 s on the schematic.
+
+Cause: Magic writes every finger of a drawn device as its own instance, 464 MOS instances in place
+of the schematic's 185 multi-finger ones.
+
+Fix: layout/merge_fingers.py writes the fingers of each drawn device back as one instance with
+its fingers and summed junction areas, and sha.toml simulates that netlist. The ol bench takes
+39 s, and its unit-gain frequency lies 1.5% above the unmerged extraction's (174.5 against
+172.0 MHz at tt) with the same DC gain (83.59 dB).
+
+Layout: minimum metal area and coupling
+---------------------------------------
+
+What failed: the first DRC run of layout/ota.py gave 181 M2.d, 84 M3.d and 17 M4.d errors. The
+first extraction then gave 1668 fF of wiring, with about 230 fF on each of o2p and o2n and 57 fF
+from o2p to n4p (19% of Cm2). After the rows were reordered, the OTA's own open-loop bench moved
+o1 by 10.1 mV at ss_cold against its 10 mV hold-state row.
+
+Cause: via pads of 0.3 by 0.3 um that met no wire, and Metal4 wires that ended on their only
+track. Then adjacent o2 and n4 tracks along 230 um DFC rows. Then 5.1 fF of coupling from the
+equaliser clock eqb into cm1 in a shared channel.
+
+Fix: 0.3 by 0.5 um pads and Metal4 wires that run 0.25 um past their end tracks; rows in signal
+order with the sensitive nets kept 1.2 um apart and the DFC units in shorter rows; cm1 and cm23
+spaced like the signal nets and the equaliser clocks last in each channel beside a supply track
+(`signoff run signoff/ota.toml`, extracted: 0 DRC errors, LVS match, 1.9 mV at ss_cold).
+
+Loop bench on the extracted OTA
+-------------------------------
+
+What failed: the loop bench stopped with "no such device" on the extracted OTA.
+
+Cause: it summed gm4 from device probes (@n.xdut.xota.xup0.xmn...), and the extraction renames
+every device.
+
+Fix: the loop bench reads the supply current at each code, which only the DFC units change, and
+node 4 by its net. The DFC devices' own figures (gm4, ro4, Vds margins) stay in the OTA block
+bench on the schematic.
+
+Bootstrap keeper above vdd
+--------------------------
+
+What failed: the keeper cascode XMK held 1.46 to 1.63 V from drain to source for 60 to 109 ps at
+each turn-off at 1.32 V (bootsw block bench at ff_cold, ff_hot, ss_cold_high and ff_cold_wcs,
+schematic).
+
+Cause: while XMK conducts, its source is at most vdd less a threshold and its drain at the input
+plus vdd.
+
+Fix: keep is pulled to the bottom plate (XKN and XKQ), never straight to vss, and the release
+inverter runs from ph with a fast rise and a slow fall, so the plate is grounded first and the
+gate falls with it. XMK now holds 1.34 V. On the way: release driven from keep locked the switch
+on, a plain inverter from ph pulled the plate 0.25 V below vss at turn-on, a NAND release left a
+stack node drifting to -0.25 V, and a wider XMB made the gate lag the plate. Every device stays
+within 1.32 V plus up to 55 mV of edge coupling (1.375 V on XRP at ss_cold_high), which stays
+open in signoff/pending.
+
+Bootstrap switch resistance at ss_hot with fast passives
+--------------------------------------------------------
+
+What failed: the worst on-resistance of bootsw was 53.4 ohm at ss_hot_bcs against the block
+bench's 50 ohm row (schematic).
+
+Cause: the input at the top of the range leaves the least gate drive, and ss at 85 C the least
+mobility.
+
+Fix: the main switch is 48 um wide (48.9 ohm there, 23.4 ohm at mid-scale at tt).
+
+gm/ID table short of points
+---------------------------
+
+What failed: the -40 C pmos table had 3157 rows against 3267 in the others.
+
+Cause: the sweep kept only points above 1 pA, and a cold PMOS carries 0.07 to 0.96 pA at
+|Vgs| under a few tens of mV. The deck also appended to its sweep files, so a rerun in the same
+folder doubled the points unseen.
+
+Fix: every grid point is kept, a non-finite or zero-current point or a wrong count stops the
+build, and stale sweep files are removed first (tests/test_gmid.py).
+
+Block bench set-up
+------------------
+
+What failed: the clkbuf bench with its real loads lost its operating point, and the bias bench
+stopped with "timestep too small" at iref. With an unbounded stand-in for the cm23 loop, the bias
+bench's operating point at ss_cold_high put cm23 at -12 V.
+
+Cause: floating switched-capacitor nodes in the clkbuf loads, the default integration method, and
+a stand-in with no bounds.
+
+Fix: the clkbuf bench starts with uic, the bias bench uses gear with reltol 1e-4, and the
+stand-in is clamped between the rails.
