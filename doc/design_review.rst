@@ -31,8 +31,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - high
      - The DFC stage is built of unit replicas of the stage-3 half circuit, 4 fixed plus 1, 2
        and 4 switched, so both devices scale together.
-     - loop prints node 4, the DFC devices' Vds margins, gm4 and ro4 at every code; row
-       gm4_monotonic fails when gm4 does not rise with the code.
+     - loop prints node 4 and the DFC current of every code step on the extracted OTA; row
+       gm4_monotonic fails when the DFC current does not rise with the code. The OTA block bench
+       prints gm4, ro4 and the DFC devices' margins on the schematic.
    * - R3
      - With too fast a loop the 20 MS/s error is far below the simulator's resolution, so the
        pick and the exhaustive best come from numerical noise.
@@ -73,8 +74,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The trim range did not cover the likely drift of the damping factor.
      - medium
      - gm4 = (4 + code) units, 0.57 to 1.57 of the code-3 value.
-     - trim prints the error of every code. The flag for a corner whose pick lies at code 0
-       or 7 belongs to the tester procedure and is not yet covered.
+     - trim prints the error and the tester's worst difference of every code, and edge_pick;
+       row trim_pick (1 to 6) fails on a pick at the edge. The untrimmed damping factor is not
+       printed.
    * - R9
      - The slew rate was a differential figure used per side.
      - medium
@@ -84,8 +86,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
    * - R10
      - The trim bench could take tens of minutes a corner.
      - medium
-     - One maximum step of 50 ps, chosen by timing the bench.
-     - trim prints its run time (seconds); the time at ss_cold is given in the README.
+     - One transient a code with its own clock sequence at 20, 26 and 32 MS/s, one 5 MS/s
+       reference a corner, a maximum step of 100 ps.
+     - trim prints its run time (seconds); the README gives the CI time.
    * - R11
      - Integrating the hold .noise below the few-hertz pole of the open reset switch counts
        kT/C charge noise twice.
@@ -101,7 +104,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The tester procedure averages at least 1000 held samples per level, rate and code, and
        its tie band comes from their measured standard error. The noiseless simulation may use
        single samples.
-     - Not yet covered: the tester procedure is not built.
+     - trim/procedure.py (tester_pick); tests/test_trim.py runs it on seeded noise of 1000
+       samples a level, rate and code, and fails on a doubled or halved band.
    * - R13
      - A tie band of twice the resolution grows as the simulation gets coarser, so a coarse run
        ties most codes and the trim_code row passes for any pick.
@@ -122,3 +126,61 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The step runs between -0.5 V and +0.5 V differential in every bench, and each held
        error is divided by 0.5 V.
      - benches/common/sha_fixture.spice; tests/test_held.py checks 0.5 mV at 0.5 V as 0.1%.
+   * - R16
+     - Hold noise of 342 uVrms at tt and 85 C. Most of it comes from stage 2, the DFC units and
+       stage 3 between 100 MHz and 1 GHz, which the budget left out.
+     - high
+     - The noise bench splits the hold noise by device group. Three attempts on stage 1, stage 2
+       and the damping are recorded in doc/failures.rst; the row is not met.
+     - noise prints its five largest groups and row noise_breakdown (the groups add up to the
+       total within 5%); tests/test_noise.py feeds a known breakdown and a wrong total.
+   * - R17
+     - Bandwidth alone cannot close the noise row within the settling slack at ss_hot.
+     - high
+     - As R16; the slack is written down with the attempts.
+     - noise_hot at every corner, listed in signoff/pending.
+   * - R18
+     - The output common-mode loop had 35 degrees at ff_hot, with an under-damped pair near
+       18 MHz.
+     - high
+     - The pair was the stage-1 tail reference loop. Its current is 100 uA (25 before), so the
+       tail follows the summing-node common mode.
+     - cm_pm_stage23 at every corner; startup at every corner.
+   * - R19
+     - The tester's pick and the code of least 20 MS/s error lie apart, because the static
+       error enters only the latter.
+     - high
+     - The tester procedure is built, and the range is placed on the tester's pick. The
+       distance is not closed (three attempts in doc/failures.rst).
+     - trim prints code, best_code and code_distance at every corner; trim_code is listed in
+       signoff/pending.
+   * - R20
+     - The code of least 20 MS/s error was 0 at both cold corners.
+     - medium
+     - gm4 = (6 + 2 code) units.
+     - Row trim_pick (1 to 6) on the tester's pick.
+   * - R21
+     - A held level's error under mismatch measures the offset, not the settling.
+     - medium
+     - The mismatch row judges the step between consecutive held levels.
+     - Row step_mismatch (10 samples at tt) on step_mismatch.step_error_pct.
+   * - R22
+     - A swapped cmfb23 polarity latches the small-signal benches' DC state, so cmloop stops with
+       no figure.
+     - medium
+     - The fault is aimed at a transient in which the real switched-capacitor loop acts.
+     - startup prints out_cm_mv, row startup_common_mode; the [[fault]] cmfb23_polarity must
+       fail it.
+   * - R23
+     - The bootstrap keeper cascode saw 1.44 to 1.49 V for tens of ps.
+     - medium
+     - The keeper is pulled to the bottom plate and the plate is grounded first at turn-off.
+       The keeper holds 1.34 V; edge coupling leaves 1.375 V on XRP, which is listed.
+     - bootsw block bench prints stress_* for every device; row bootsw_stress in
+       benches/blocks/crossings.toml, listed in signoff/pending.
+   * - R24
+     - The block benches were stale and ran with their own corner table.
+     - medium
+     - Every block bench is brought up to date and runs by `signoff sim` on
+       benches/blocks/crossings.toml; sizing/sim.py is removed.
+     - doc/crossings.rst with each block's figures at the four crossings.
