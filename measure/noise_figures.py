@@ -2,6 +2,7 @@
 Both are integrated over the band the deck states, above the bench's 1 Gohm DC-path poles."""
 
 import math
+import re
 
 from measure.noise import device_totals, group_powers, integrate_rms, read_ascii_raw
 from measure.opcheck import hold_check
@@ -24,7 +25,48 @@ GROUPS = [
     ("bias_clocks", r"^xdut\.x(bias|clock|wires)\."),
     ("bench", r"^(?!xdut\.)"),
 ]
-SUM_LIMIT_PCT = 5.0
+
+
+def net_group(drain, gate, source):
+    """The group of one OTA transistor from the nets on its terminals, so that an extracted OTA,
+    whose devices are renamed, is split like the schematic."""
+    ends = {drain, source}
+    if gate in ("inp", "inn"):
+        return "stage1_pair" if ends & {"o1p", "o1n"} else "stage1_tail"
+    if gate == "cm1":
+        return "stage1_loads"
+    if gate == "itail1":
+        return "stage1_tail"
+    if gate == "itail2":
+        return "stage2_tail"
+    if gate == "cm23":
+        return "stage2_loads"
+    if ends & {"n4p", "n4n"} or gate.startswith("en") or gate in ("vdd", "vss"):
+        return "dfc"
+    if gate in ("o1p", "o1n", "o2p", "o2n"):
+        if ends & {"outp", "outn"}:
+            return "stage3"
+        if ends & {"o2p", "o2n"}:
+            return "stage2_pair"
+    return "ota_other"
+
+
+def ota_groups(cells):
+    """{device path: group} for the transistors of the ota subcircuit in a run's cells.spice."""
+    groups, inside = {}, False
+    for line in cells.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "ota"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            groups[f"xdut.xota.{fields[0].lower()}."] = net_group(fields[1], fields[2], fields[3])
+    if not groups:
+        raise MeasureError("no ota transistors in the run's cells")
+    return groups
 
 
 def band_rms(path, low, high):
@@ -32,15 +74,17 @@ def band_rms(path, low, high):
     return integrate_rms(table["frequency"], table["onoise_spectrum"], low, high)
 
 
-def breakdown(path, total, low, high):
-    """Group powers of the per-device spectra, and how far their sum lies from the total, in %."""
+def breakdown(path, total, low, high, by_nets=None):
+    """Group powers of the per-device spectra, and how far their sum lies from the total, in %.
+    by_nets ({device path prefix: group}) takes precedence over the name patterns."""
     names, columns = read_ascii_raw(path)
     if "frequency" not in columns:
         raise MeasureError(f"{path}: no frequency vector")
     devices = device_totals(names)
     if not devices:
         raise MeasureError(f"{path}: no per-device spectra")
-    powers = group_powers(columns["frequency"], columns, devices, GROUPS, low, high)
+    patterns = [(group, "^" + re.escape(prefix)) for prefix, group in (by_nets or {}).items()]
+    powers = group_powers(columns["frequency"], columns, devices, patterns + GROUPS, low, high)
     return powers, 100.0 * abs(math.sqrt(sum(powers.values())) - total) / total
 
 
@@ -57,7 +101,11 @@ def main():
     low, high = band["low_hz"], band["high_hz"]
     hold = band_rms(folder / "hold_noise.txt", low, high)
     sampled = band_rms(folder / "track_noise.txt", low, high)
-    powers, mismatch = breakdown(folder / "hold_devices.raw", hold, low, high)
+    try:
+        cells = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's cells: {error}") from None
+    powers, mismatch = breakdown(folder / "hold_devices.raw", hold, low, high, ota_groups(cells))
 
     figure("hold_uvrms", 1e6 * hold)
     figure("sampled_uvrms", 1e6 * sampled)

@@ -82,6 +82,10 @@ def test_noise_figures_add_both_parts_in_power(tmp_path, monkeypatch, capsys):
         ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos", "voltage-density", [0.6 * d for d in density]),
         ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos", "voltage-density", [0.8 * d for d in density]),
         ("onoise_spectrum", "voltage-density", density)]))
+    (tmp_path / "cells.spice").write_text(".subckt ota inp inn o1p o1n o2p o2n vdd vss\n"
+                                          "XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10\n"
+                                          "XM6 o2p o1n tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8\n"
+                                          ".ends ota\n")
     noise_figures.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     hold = 10e-9 * math.sqrt(1e8 * (math.atan(1e2) - math.atan(1e-5)))

@@ -98,3 +98,36 @@ def test_garbled_or_missing_raw_fails(raw, tmp_path):
     short.write_text("\n".join(raw.read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(MeasureError):
         read_ascii_raw(short)
+
+
+def test_transistors_group_by_their_nets():
+    from measure.noise_figures import net_group
+
+    assert net_group("o1n", "inp", "tail1") == "stage1_pair"
+    assert net_group("tail1", "inn", "o1p") == "stage1_pair"
+    assert net_group("itail1", "inp", "ref1") == "stage1_tail"
+    assert net_group("o1n", "cm1", "vdd") == "stage1_loads"
+    assert net_group("o2p", "o1n", "tail2") == "stage2_pair"
+    assert net_group("outp", "o1n", "vdd") == "stage3"
+    assert net_group("vss", "o2p", "outn") == "stage3"
+    assert net_group("n4p", "o2p", "net_1") == "dfc"
+    assert net_group("net_2", "en4b", "vdd") == "dfc"
+    assert net_group("o1p", "eq", "o1n") == "ota_other"
+
+
+def test_extracted_ota_devices_map_to_groups():
+    from measure.noise_figures import ota_groups
+
+    cells = """.subckt bias a b vss
+X0 a b vss vss sg13_lv_nmos w=1u l=1u
+.ends bias
+.subckt ota inp inn o1p o1n outp outn vdd vss
+X7 o1p inn tail1 vss sg13_lv_nmos ad=0.38p w=2u l=1u
+X2 outp o1n vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+X24 o1n outp cap_cmim l=25.8u w=25.8u
+Cw0 o1n vss 1f
+.ends ota
+"""
+    assert ota_groups(cells) == {"xdut.xota.x7.": "stage1_pair", "xdut.xota.x2.": "stage3"}
+    with pytest.raises(MeasureError):
+        ota_groups(".subckt bias a vss\nX0 a a vss vss sg13_lv_nmos w=1u l=1u\n.ends bias\n")
