@@ -8,6 +8,10 @@ xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha_probed
 .include $ROOT/benches/common/sha_state.spice
 .option method=gear reltol=1e-4
 
+* The differential loop is open at DC in the hold state, so an operating point can latch at a
+* rail; a guess at the output common mode steers each code's operating point to the held state.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 set wr_singlescale
 set wr_vecnames

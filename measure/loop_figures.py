@@ -56,6 +56,8 @@ def main():
     for code in CODES:
         figure(f"n4_code{code}_mv", 1000 * max(abs(table["n4p"][code] - table["outp"][code]),
                                                abs(table["n4n"][code] - table["outn"][code])))
+    figure("n4_max_mv", 1000 * max(max(abs(table["n4p"][code] - table["outp"][code]),
+                                       abs(table["n4n"][code] - table["outn"][code])) for code in CODES))
     for code in CODES[1:]:
         figure(f"dfc_step_code{code}_ua", 1e6 * (table["supply"][code] - table["supply"][code - 1]))
     figure("gm4_monotonic", 1 if loopgain.monotonic(table["supply"]) else 0)

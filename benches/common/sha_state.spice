@@ -1,17 +1,18 @@
 * hold-phase DC state of the floating nodes of xdut
 * Each node gets a resistor from the level its switched capacitors hold. The summing nodes take
-* 1 Gohm, so their pole stays at a fraction of a hertz, far below the noise band. The control
-* nodes and the bootstrapped gates take 3.3 Mohm, because the gate leakage of the devices on them
-* (0.2 nA on cm1 at tt, 0.7 nA at ff_hot) moves a node by hundreds of mV through 1 Gohm. Their
-* time constants are about 2 us, so a transient of a few cycles runs on the real switched
-* capacitors. The paths stand for refresh and bootstrap circuits that hold these nodes in the
-* real circuit, so they make no noise of their own (noisy=0).
+* 100 Mohm, a pole near 1.6 kHz at the bottom of the noise band; through 1 Gohm the input pair's
+* gate leakage let the operating point find a second state at ss_cold, with the summing nodes at
+* 0.34 V and stage 1 off. The control nodes and the bootstrapped gates take 3.3 Mohm, because the
+* gate leakage of the devices on them (0.2 nA on cm1 at tt, 0.7 nA at ff_hot) moves a node by
+* hundreds of mV through 1 Gohm. Their time constants are about 2 us, so a transient of a few
+* cycles runs on the real switched capacitors. The paths stand for refresh and bootstrap circuits
+* that hold these nodes in the real circuit, so they make no noise of their own (noisy=0).
 
 * summing nodes, at their reset level
 * Tying them to the plates' common mode instead would close a common-mode loop through Cs at DC,
 * which a 24 ns hold never sees; it has a loop gain of -6600 here and loses the operating point.
-rsumpstate xdut.sump xdut.vcmi 1g noisy=0
-rsumnstate xdut.sumn xdut.vcmi 1g noisy=0
+rsumpstate xdut.sump xdut.vcmi 100meg noisy=0
+rsumnstate xdut.sumn xdut.vcmi 100meg noisy=0
 
 * stage-1 control: sensed common mode plus vb1 - vref1
 ecm1state cm1state 0 vol='(v(xdut.o1p)+v(xdut.o1n))/2 + v(xdut.vb1) - v(xdut.vref1)'
