@@ -54,49 +54,69 @@ XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 XCM1P o1n outp cap_cmim w=25.8u l=25.8u  ; Cm1 1.0 pF, gm1/(2 pi Cm1) = 186 MHz, keeps PM near 59 degrees at ff_cold
 XCM1N o1p outn cap_cmim w=25.8u l=25.8u  ; as XCM1P
 
-* damping-factor control, gm4 = (6 + 2 code) units per side
-* The tester picks codes 1 to 6 at every corner with this split: the damping that settles fastest
-* at 32 MS/s takes 8 units at ss_cold and 14 at ss_hot.
+* damping-factor control, gm4 = (9 + 3 code) units per side
+* The tester picks codes 1 to 6 at every corner with this split: with the OTA extracted, the damping
+* that settles fastest at 32 MS/s takes about 12 units at ss_cold and over 20 at tt.
 XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP3 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP4 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP5 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP6 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP7 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP8 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP9 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP10 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP11 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP12 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP13 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP14 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP15 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP16 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP17 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP6 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP7 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP8 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP9 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP10 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP11 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP12 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP13 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP14 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP15 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP16 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP17 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
 XUP18 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
 XUP19 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP20 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP21 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP22 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP23 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP24 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP25 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP26 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP27 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP28 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP29 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
 XUN0 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN1 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN2 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN3 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN4 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN5 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN6 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN7 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN8 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN9 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN10 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN11 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN12 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN13 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN14 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN15 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN16 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN17 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN6 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN7 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN8 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN9 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN10 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN11 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN12 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN13 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN14 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN15 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN16 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN17 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
 XUN18 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN19 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN20 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN21 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN22 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN23 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN24 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN25 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN26 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN27 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN28 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN29 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XCM2P o2p n4p cap_cmim w=14.1u l=14.1u  ; Cm2 0.3 pF, above C2 + C4 (0.24 pF)
 XCM2N o2n n4n cap_cmim w=14.1u l=14.1u  ; as XCM2P
 

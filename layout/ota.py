@@ -36,10 +36,14 @@ ROWS = [
     ("unit", "XUP5 XUP6 XUP7 XUP8 XUP9"),
     ("unit", "XUP10 XUP11 XUP12 XUP13 XUP14"),
     ("unit", "XUP15 XUP16 XUP17 XUP18 XUP19"),
+    ("unit", "XUP20 XUP21 XUP22 XUP23 XUP24"),
+    ("unit", "XUP25 XUP26 XUP27 XUP28 XUP29"),
     ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4"),
     ("unit", "XUN5 XUN6 XUN7 XUN8 XUN9"),
     ("unit", "XUN10 XUN11 XUN12 XUN13 XUN14"),
     ("unit", "XUN15 XUN16 XUN17 XUN18 XUN19"),
+    ("unit", "XUN20 XUN21 XUN22 XUN23 XUN24"),
+    ("unit", "XUN25 XUN26 XUN27 XUN28 XUN29"),
     ("cap", "XCM2P XCM2N"),
 ]
 

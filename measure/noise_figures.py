@@ -1,5 +1,5 @@
 """Figures of the noise bench: an estimate from .noise in hold plus the noise sampled in track.
-Both are integrated over the band the deck states; the bench's DC-state paths make no noise.
+Both are integrated over the band the deck states; the bench's DC-state paths make no noise."""
 
 import math
 import re

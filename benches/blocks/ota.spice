@@ -82,8 +82,8 @@ set noaskquit
 
 * operating point at code 3
 op
-let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]
-let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]+@n.x1.xup20.xmn.nsg13_lv_nmos[gm]+@n.x1.xup21.xmn.nsg13_lv_nmos[gm]+@n.x1.xup22.xmn.nsg13_lv_nmos[gm]+@n.x1.xup23.xmn.nsg13_lv_nmos[gm]+@n.x1.xup24.xmn.nsg13_lv_nmos[gm]+@n.x1.xup25.xmn.nsg13_lv_nmos[gm]+@n.x1.xup26.xmn.nsg13_lv_nmos[gm]+@n.x1.xup27.xmn.nsg13_lv_nmos[gm]+@n.x1.xup28.xmn.nsg13_lv_nmos[gm]+@n.x1.xup29.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]+@n.x1.xup20.xmn.nsg13_lv_nmos[gds]+@n.x1.xup20.xmp.nsg13_lv_pmos[gds]+@n.x1.xup21.xmn.nsg13_lv_nmos[gds]+@n.x1.xup21.xmp.nsg13_lv_pmos[gds]+@n.x1.xup22.xmn.nsg13_lv_nmos[gds]+@n.x1.xup22.xmp.nsg13_lv_pmos[gds]+@n.x1.xup23.xmn.nsg13_lv_nmos[gds]+@n.x1.xup23.xmp.nsg13_lv_pmos[gds]+@n.x1.xup24.xmn.nsg13_lv_nmos[gds]+@n.x1.xup24.xmp.nsg13_lv_pmos[gds]+@n.x1.xup25.xmn.nsg13_lv_nmos[gds]+@n.x1.xup25.xmp.nsg13_lv_pmos[gds]+@n.x1.xup26.xmn.nsg13_lv_nmos[gds]+@n.x1.xup26.xmp.nsg13_lv_pmos[gds]+@n.x1.xup27.xmn.nsg13_lv_nmos[gds]+@n.x1.xup27.xmp.nsg13_lv_pmos[gds]+@n.x1.xup28.xmn.nsg13_lv_nmos[gds]+@n.x1.xup28.xmp.nsg13_lv_pmos[gds]+@n.x1.xup29.xmn.nsg13_lv_nmos[gds]+@n.x1.xup29.xmp.nsg13_lv_pmos[gds]
 echo "vcmi = $&v(vcmi)"
 echo "vref1 = $&v(vref1)"
 echo "v1cm = $&v(o1p1)"
@@ -155,8 +155,8 @@ end
 alterparam code = 0
 reset
 op
-let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]
-let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]+@n.x1.xup20.xmn.nsg13_lv_nmos[gm]+@n.x1.xup21.xmn.nsg13_lv_nmos[gm]+@n.x1.xup22.xmn.nsg13_lv_nmos[gm]+@n.x1.xup23.xmn.nsg13_lv_nmos[gm]+@n.x1.xup24.xmn.nsg13_lv_nmos[gm]+@n.x1.xup25.xmn.nsg13_lv_nmos[gm]+@n.x1.xup26.xmn.nsg13_lv_nmos[gm]+@n.x1.xup27.xmn.nsg13_lv_nmos[gm]+@n.x1.xup28.xmn.nsg13_lv_nmos[gm]+@n.x1.xup29.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]+@n.x1.xup20.xmn.nsg13_lv_nmos[gds]+@n.x1.xup20.xmp.nsg13_lv_pmos[gds]+@n.x1.xup21.xmn.nsg13_lv_nmos[gds]+@n.x1.xup21.xmp.nsg13_lv_pmos[gds]+@n.x1.xup22.xmn.nsg13_lv_nmos[gds]+@n.x1.xup22.xmp.nsg13_lv_pmos[gds]+@n.x1.xup23.xmn.nsg13_lv_nmos[gds]+@n.x1.xup23.xmp.nsg13_lv_pmos[gds]+@n.x1.xup24.xmn.nsg13_lv_nmos[gds]+@n.x1.xup24.xmp.nsg13_lv_pmos[gds]+@n.x1.xup25.xmn.nsg13_lv_nmos[gds]+@n.x1.xup25.xmp.nsg13_lv_pmos[gds]+@n.x1.xup26.xmn.nsg13_lv_nmos[gds]+@n.x1.xup26.xmp.nsg13_lv_pmos[gds]+@n.x1.xup27.xmn.nsg13_lv_nmos[gds]+@n.x1.xup27.xmp.nsg13_lv_pmos[gds]+@n.x1.xup28.xmn.nsg13_lv_nmos[gds]+@n.x1.xup28.xmp.nsg13_lv_pmos[gds]+@n.x1.xup29.xmn.nsg13_lv_nmos[gds]+@n.x1.xup29.xmp.nsg13_lv_pmos[gds]
 let gm4_ms = gm4*1e3
 let ro4_kohm = 1e-3/gds4
 echo "gm4_code0_ms = $&gm4_ms"
@@ -165,8 +165,8 @@ echo "vn4_code0 = $&v(x1.n4p)"
 alterparam code = 7
 reset
 op
-let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]
-let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]
+let gm4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gm]+@n.x1.xup1.xmn.nsg13_lv_nmos[gm]+@n.x1.xup2.xmn.nsg13_lv_nmos[gm]+@n.x1.xup3.xmn.nsg13_lv_nmos[gm]+@n.x1.xup4.xmn.nsg13_lv_nmos[gm]+@n.x1.xup5.xmn.nsg13_lv_nmos[gm]+@n.x1.xup6.xmn.nsg13_lv_nmos[gm]+@n.x1.xup7.xmn.nsg13_lv_nmos[gm]+@n.x1.xup8.xmn.nsg13_lv_nmos[gm]+@n.x1.xup9.xmn.nsg13_lv_nmos[gm]+@n.x1.xup10.xmn.nsg13_lv_nmos[gm]+@n.x1.xup11.xmn.nsg13_lv_nmos[gm]+@n.x1.xup12.xmn.nsg13_lv_nmos[gm]+@n.x1.xup13.xmn.nsg13_lv_nmos[gm]+@n.x1.xup14.xmn.nsg13_lv_nmos[gm]+@n.x1.xup15.xmn.nsg13_lv_nmos[gm]+@n.x1.xup16.xmn.nsg13_lv_nmos[gm]+@n.x1.xup17.xmn.nsg13_lv_nmos[gm]+@n.x1.xup18.xmn.nsg13_lv_nmos[gm]+@n.x1.xup19.xmn.nsg13_lv_nmos[gm]+@n.x1.xup20.xmn.nsg13_lv_nmos[gm]+@n.x1.xup21.xmn.nsg13_lv_nmos[gm]+@n.x1.xup22.xmn.nsg13_lv_nmos[gm]+@n.x1.xup23.xmn.nsg13_lv_nmos[gm]+@n.x1.xup24.xmn.nsg13_lv_nmos[gm]+@n.x1.xup25.xmn.nsg13_lv_nmos[gm]+@n.x1.xup26.xmn.nsg13_lv_nmos[gm]+@n.x1.xup27.xmn.nsg13_lv_nmos[gm]+@n.x1.xup28.xmn.nsg13_lv_nmos[gm]+@n.x1.xup29.xmn.nsg13_lv_nmos[gm]
+let gds4 = @n.x1.xup0.xmn.nsg13_lv_nmos[gds]+@n.x1.xup0.xmp.nsg13_lv_pmos[gds]+@n.x1.xup1.xmn.nsg13_lv_nmos[gds]+@n.x1.xup1.xmp.nsg13_lv_pmos[gds]+@n.x1.xup2.xmn.nsg13_lv_nmos[gds]+@n.x1.xup2.xmp.nsg13_lv_pmos[gds]+@n.x1.xup3.xmn.nsg13_lv_nmos[gds]+@n.x1.xup3.xmp.nsg13_lv_pmos[gds]+@n.x1.xup4.xmn.nsg13_lv_nmos[gds]+@n.x1.xup4.xmp.nsg13_lv_pmos[gds]+@n.x1.xup5.xmn.nsg13_lv_nmos[gds]+@n.x1.xup5.xmp.nsg13_lv_pmos[gds]+@n.x1.xup6.xmn.nsg13_lv_nmos[gds]+@n.x1.xup6.xmp.nsg13_lv_pmos[gds]+@n.x1.xup7.xmn.nsg13_lv_nmos[gds]+@n.x1.xup7.xmp.nsg13_lv_pmos[gds]+@n.x1.xup8.xmn.nsg13_lv_nmos[gds]+@n.x1.xup8.xmp.nsg13_lv_pmos[gds]+@n.x1.xup9.xmn.nsg13_lv_nmos[gds]+@n.x1.xup9.xmp.nsg13_lv_pmos[gds]+@n.x1.xup10.xmn.nsg13_lv_nmos[gds]+@n.x1.xup10.xmp.nsg13_lv_pmos[gds]+@n.x1.xup11.xmn.nsg13_lv_nmos[gds]+@n.x1.xup11.xmp.nsg13_lv_pmos[gds]+@n.x1.xup12.xmn.nsg13_lv_nmos[gds]+@n.x1.xup12.xmp.nsg13_lv_pmos[gds]+@n.x1.xup13.xmn.nsg13_lv_nmos[gds]+@n.x1.xup13.xmp.nsg13_lv_pmos[gds]+@n.x1.xup14.xmn.nsg13_lv_nmos[gds]+@n.x1.xup14.xmp.nsg13_lv_pmos[gds]+@n.x1.xup15.xmn.nsg13_lv_nmos[gds]+@n.x1.xup15.xmp.nsg13_lv_pmos[gds]+@n.x1.xup16.xmn.nsg13_lv_nmos[gds]+@n.x1.xup16.xmp.nsg13_lv_pmos[gds]+@n.x1.xup17.xmn.nsg13_lv_nmos[gds]+@n.x1.xup17.xmp.nsg13_lv_pmos[gds]+@n.x1.xup18.xmn.nsg13_lv_nmos[gds]+@n.x1.xup18.xmp.nsg13_lv_pmos[gds]+@n.x1.xup19.xmn.nsg13_lv_nmos[gds]+@n.x1.xup19.xmp.nsg13_lv_pmos[gds]+@n.x1.xup20.xmn.nsg13_lv_nmos[gds]+@n.x1.xup20.xmp.nsg13_lv_pmos[gds]+@n.x1.xup21.xmn.nsg13_lv_nmos[gds]+@n.x1.xup21.xmp.nsg13_lv_pmos[gds]+@n.x1.xup22.xmn.nsg13_lv_nmos[gds]+@n.x1.xup22.xmp.nsg13_lv_pmos[gds]+@n.x1.xup23.xmn.nsg13_lv_nmos[gds]+@n.x1.xup23.xmp.nsg13_lv_pmos[gds]+@n.x1.xup24.xmn.nsg13_lv_nmos[gds]+@n.x1.xup24.xmp.nsg13_lv_pmos[gds]+@n.x1.xup25.xmn.nsg13_lv_nmos[gds]+@n.x1.xup25.xmp.nsg13_lv_pmos[gds]+@n.x1.xup26.xmn.nsg13_lv_nmos[gds]+@n.x1.xup26.xmp.nsg13_lv_pmos[gds]+@n.x1.xup27.xmn.nsg13_lv_nmos[gds]+@n.x1.xup27.xmp.nsg13_lv_pmos[gds]+@n.x1.xup28.xmn.nsg13_lv_nmos[gds]+@n.x1.xup28.xmp.nsg13_lv_pmos[gds]+@n.x1.xup29.xmn.nsg13_lv_nmos[gds]+@n.x1.xup29.xmp.nsg13_lv_pmos[gds]
 let gm4_ms = gm4*1e3
 let ro4_kohm = 1e-3/gds4
 let idd_ma = -i(vdd1)*1e3
