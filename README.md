@@ -6,13 +6,16 @@ capacitor tracks the input in phase 1 and is flipped around a three-stage OTA in
 held output equals the sampled input with a gain of one and no capacitor ratio. The OTA is
 compensated by damping-factor control (DFCFC): a small inverting gm4 stage with Cm2 sets the
 damping of the non-dominant poles. Because gm4 drifts with process, it is built of switched unit
-cells with a 3-bit trim, gm4 = (4 + code) units, default code 3.
+cells with a 3-bit trim, gm4 = (9 + 3 code) units, default code 3, and a tester procedure picks
+the code.
 
 The main figure is the error at the end of hold for a 1 V differential step (from -0.5 V to
 +0.5 V, each held level's error divided by 0.5 V), at most 0.1% at every corner after trim.
 
-Everything here is first-cut transistors simulated from the schematic. The OTA layout, the Python
-model and the tester trim procedure are not built yet; signoff/pending lists them.
+The OTA core is drawn by a script (layout/ota.py) and its extraction is simulated in every row of
+signoff/sha.toml; the other blocks are simulated from their schematics with estimated wire loads.
+The Python model of the settling and the datasheet are not built yet; signoff/pending lists them
+with every row that is not met.
 
 ## Block diagram
 
@@ -31,14 +34,15 @@ model and the tester trim procedure are not built yet; signoff/pending lists the
 
 | Block | File | What it is |
 |---|---|---|
-| ota | circuits/ota.spice | NMOS input pair, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 1 pF, DFC of 4 fixed and 1, 2, 4 switched unit replicas of the stage-3 half circuit with Cm2 0.3 pF |
+| ota | circuits/ota.spice | NMOS input pair with a replica-referenced tail, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 1 pF, DFC of 9 fixed and 3, 6, 12 switched unit replicas of the stage-3 half circuit with Cm2 0.3 pF |
 | cmfb1 | circuits/cmfb1.spice | switched-capacitor CMFB of stage 1, two refresh sets that swap every phase |
 | cmfb23 | circuits/cmfb23.spice | switched-capacitor CMFB of the outputs acting on the stage-2 loads through one inversion |
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
-| bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 40/0.13 um, 0.4 pF bootstrap capacitor |
+| bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.4 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
 | fa | circuits/fa.spice | flip-around network: five bootsw, two 1 pF cap_cmim, two PMOS summing-node resets |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
+| ota layout | layout/ota.py | gdstk script of the OTA core: common-centroid input pair with dummies, interdigitated loads, one drawn DFC unit placed 60 times, Cm1 and Cm2 as cap_cmim |
 
 Every size comes from the gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps of the kit's
 devices; the comment beside each device gives its reason.
@@ -55,6 +59,42 @@ devices; the comment beside each device gives its reason.
 | ph2 | input | hold phase, active high, at least 1 ns of non-overlap with ph1 on both edges |
 | iref | input | 10 uA into the pin |
 | trim0, trim1, trim2 | input | static gm4 trim code, CMOS levels |
+
+## Trim
+
+The damping factor of the DFC loop drifts with process and temperature, and too little of it
+leaves the step ringing at the end of a short hold. The trim pins switch DFC unit cells in steps of
+three per side (9 to 30 units), so gm4 spans 0.5 to 1.67 times its code-3 value. The code is picked
+on a tester by trim/procedure.py:
+
+1. Drive alternate full-scale levels (+0.6 V and -0.6 V differential) and hold each once at
+   5 MS/s. These held values are the settled reference of each level, whatever the code, because
+   Cm2 blocks gm4 at DC.
+2. At every code from 0 to 7, hold both levels at 20, 26 and 32 MS/s.
+3. For each code take the worst absolute difference between a fast held value and the reference
+   of its level, over the three rates and both levels, and pick the code where it is least.
+
+Judging the size of the difference at three rates keeps a ringing residue that happens to cross
+zero at one rate from winning. On a tester each level, rate and code is the mean of at least 1000
+held samples, and a code counts as tied with the best when the two worst differences lie within
+twice the standard error of their difference; a tie goes to the default code 3. In simulation the
+held values are noiseless and the tie band is twice the numerical resolution of the trim bench.
+benches/trim.py runs the procedure on the transistors at each corner and prints every code's worst
+difference, the pick, and its distance to the code of least 20 MS/s error in an exhaustive sweep.
+
+## Layout
+
+layout/ota.py draws the OTA core with gdstk, reading every device's w, l and ng from
+circuits/ota.spice, so a change of size reaches the layout without an edit; an added device needs
+one entry in the script's placement table. It also measures two of the kit's rules on its own shapes
+and fails on a violation: every point of an N+ area outside an n-well within 20 um of a substrate tie
+(LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` writes
+build/gds/ota.gds, `make extract` extracts it through signoff and merges the fingers that Magic
+writes one by one back into multi-finger devices (layout/merge_fingers.py), which the rows of
+signoff/sha.toml simulate. signoff/ota.toml signs off the drawn core alone: DRC, LVS, its
+extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/png.py).
+
+![OTA core layout](doc/ota_layout.png)
 
 ## Results
 
@@ -127,10 +167,12 @@ loop run per corner) sets that time. A 2-core machine was not tried; we expect i
 | Folder | Content |
 |---|---|
 | circuits/ | the blocks, one hand-written subcircuit a file |
-| benches/ | signoff's benches: plain ngspice decks, the trim search (trim.py), and the shared fixtures in common/ |
+| layout/ | the OTA core's layout script, its own rule measurements, the finger merge of its extraction and its picture |
+| trim/ | the tester trim procedure and the clock sequences of its bench |
+| benches/ | signoff's benches: plain ngspice decks, the trim bench (trim.py), and the shared fixtures in common/ |
 | benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
 | sizing/ | gm/ID sweeps and look-ups |
-| signoff/ | sha.toml, the locked limits and the open list |
-| doc/ | the design review table and the design failures met so far |
-| tests/ | unit tests of the measurements, with tests/cases/ for inputs we write |
+| signoff/ | sha.toml and ota.toml, the locked limits and the open list |
+| doc/ | the design review table, the design failures met so far, the crossings and the layout picture |
+| tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for the planted faults |
