@@ -102,10 +102,11 @@ negative margin and that a low-frequency pole leaves the margin alone.
 Hold noise over the limit at 85 C
 ---------------------------------
 
-What failed: the noise bench gives 326 to 361 uVrms at 85 C against the 250 uVrms row (hold part
+What failed: the noise bench gave 326 to 361 uVrms at 85 C against the 250 uVrms row (hold part
 304 to 338, sampled part 117 to 127; `signoff sim signoff/sha.toml noise --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=85`, schematic, commit of this note). The worst corners
-are ff_cold and ff_hot.
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at temp=85`, schematic, before the trim range moved). With the
+range of 9 plus 3 units a code and the OTA extracted it gives 280 to 314 uVrms (hold 255 to 288),
+worst at ff_cold and ff_hot.
 
 Cause: the bench now splits the hold noise by device group. At tt and 85 C the DFC units give
 170 uVrms, the stage-2 pair 156, the stage-1 loads 129, the stage-1 pair 113 and stage 3 98. Most
@@ -225,34 +226,40 @@ Fix: the summing nodes take 1 Gohm to vcmi, their reset level, as first built.
 Trim pick against the exhaustive sweep
 --------------------------------------
 
-What failed: the trim_code row. The tester's pick lies 1 to 5 codes from the code of least
-20 MS/s error (trim bench at the five corners, schematic, with the trim range below).
+What failed: the trim_code row. The tester's pick lies 2 to 6 codes from the code of least
+20 MS/s error (trim bench at the five corners, blocks from the schematic with the OTA extracted,
+range below).
 
 Cause: the tester's worst difference is set by the 32 MS/s hold, where the step still carries a
 residue of hundreds of microvolts, and it falls until the damping that settles fastest in 14 ns.
-At 20 MS/s the residue is a few tens of microvolts and crosses zero at a smaller gm4, and the
-held error also carries the static error (about -60 uV at tt on 0.6 V, -130 uV at ss_hot). The
+At 20 MS/s the residue is tens of microvolts and crosses zero at a smaller gm4, and the held
+error also carries the static error (about -60 uV at tt on 0.6 V, -130 uV at ss_hot). The
 exhaustive sweep therefore finds its least error where an under-damped residue cancels the static
-error, which is the least damped code. At tt the 20 MS/s error is 13 uV at code 0 and 51 uV at
-code 1, while the tester's worst difference is 874 uV at code 0 and 56 uV at code 5.
+error, near the least damped codes. At tt the 20 MS/s error is 108 uV at code 0 and 80 uV at
+code 1, while the tester's worst difference falls from 1012 uV at code 0 to 57 uV at code 7.
 
-Attempts, each with `signoff sim signoff/sha.toml trim` at the five corners (schematic):
+Attempts, each with `signoff sim signoff/sha.toml trim` at the five corners:
 
-1. 4 fixed units plus 1, 2 and 4 switched (the first circuit): distance 5 at tt and ss_hot, 3 at
-   ss_cold, 5 at ff_cold, 0 at ff_hot. The pick was 7 at tt and ss_hot, the edge of the range.
-2. 8 fixed units plus 1, 2 and 4: distance 6 at tt and ss_hot, 0 at ss_cold (pick 0, the edge),
-   2 at ff_cold, 1 at ff_hot. The range moved, the exhaustive best went to code 0 everywhere.
-3. 6 fixed units plus 2, 4 and 8, so one code step is two units (kept): picks 5, 1, 5, 3 and 2 at
-   tt, ss_cold, ss_hot, ff_cold and ff_hot, all inside 1 to 6, so trim_pick holds. The distance
-   is 5, 1, 4, 3 and 2.
+1. 4 fixed units plus 1, 2 and 4 switched (the first circuit, schematic): distance 5 at tt and
+   ss_hot, 3 at ss_cold, 5 at ff_cold, 0 at ff_hot. The pick was 7 at tt and ss_hot, the edge.
+2. 8 fixed units plus 1, 2 and 4 (schematic): distance 6 at tt and ss_hot, 0 at ss_cold (pick
+   0, the edge), 2 at ff_cold, 1 at ff_hot. The exhaustive best went to code 0 everywhere.
+3. 6 fixed units plus 2, 4 and 8, one code step of two units: on the schematic the picks were
+   5, 1, 5, 3 and 2 at tt, ss_cold, ss_hot, ff_cold and ff_hot and the distances 5, 1, 4, 3 and
+   2. With the OTA extracted, its wiring at o2 (about 120 fF) and node 4 (80 fF) lowers the
+   damping, and the picks rose to 7, 3, 6, 5 and 4 (distances 6, 3, 4, 5 and 4).
+4. 9 fixed units plus 3, 6 and 12, one code step of three units (kept, OTA extracted): picks 7,
+   2, 5, 5 and 3, distances 6, 2, 4, 5 and 3. At tt the worst difference still falls at code 7
+   (98 uV at code 6, 57 uV at code 7), so trim_pick misses there too, while ss_cold settles
+   fastest at code 2 (15 units); the two corners want more than twice as much gm4 apart.
 
 Two bench experiments on the same stimulus at tt (a copy of the trim decks with the DFC changed)
 showed what does not help. Cm2 halved makes every code alike (about -290 uV at 32 MS/s at each
 code), and DFC units with L of 0.5 um lose the replica match to stage 3, so node 4 leaves its
-level and the residue grows to 0.6 mV. The row stays in signoff/pending. Closing it needs a
-static error well under the 20 MS/s residue's change per code (DC gain about 15 dB higher), or
-a loop slow enough that 20 MS/s carries a residue of its own, which the 0.1% row at ss_hot does
-not leave room for.
+level and the residue grows to 0.6 mV. Both rows stay in signoff/pending. Closing trim_code
+needs a static error well under the 20 MS/s residue's change per code (DC gain about 15 dB
+higher), or a loop slow enough that 20 MS/s carries a residue of its own, which the 0.1% row at
+ss_hot does not leave room for.
 
 Extracted OTA twice as slow to simulate
 ---------------------------------------
