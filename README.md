@@ -98,57 +98,75 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from
-`signoff sim signoff/sha.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` run on the committed
-circuits. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C). signoff/pending lists every row that is not met.
+Every figure below comes from the CI run of commit 573f05f on a clean clone (`signoff run` on
+signoff/sha.toml and signoff/ota.toml). The OTA core is its extracted layout in every row; the
+other blocks are simulated from their schematics with estimated wire loads, and signoff labels
+such mixed rows "schematic". The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C). signoff/pending lists every
+row that is not met, with its figures.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, trimmed code (trim.error_pct) | at most 0.1% | 0.0013% (code 2) | 0.0058% at ss_cold (code 0) | met |
-| The same at code 3 (hold.error_pct, function_typical) | at most 0.1% at tt | 0.0053% | 0.027% at ss_cold | met |
-| The same at 5 MS/s, code 3 (hold.settled_error_pct) | at most 0.1% | 0.0088% | 0.024% at ss_hot | met |
-| Sixth held sample after power-up, 5 MS/s (startup.error_pct) | at most 0.1% | 0.0090% | 0.028% at ss_hot | met |
-| Open-loop DC gain (ol.dc_gain_db) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | met |
-| Loop phase margin at the trimmed code (trim.pm_deg) | at least 55 deg | 68.6 deg | 68.0 deg at ff_cold | met |
-| Loop phase margin, least over the eight codes (loop.pm_min_deg) | at least 35 deg | 63.6 deg | 59.6 deg at ff_cold | met |
-| Stage-1 common-mode loop phase margin (cmloop.pm1_deg) | at least 45 deg | 85.2 deg | 72.3 deg at ss_cold | met |
-| Output common-mode loop phase margin (cmloop.pm23_deg) | at least 45 deg | 55.4 deg | 35.0 deg at ff_hot | not met |
-| Input offset sigma, 30 fixed-seed samples (offset.offset_mv) | at most 5 mV | 1.67 mV | (tt only) | met |
-| Output noise in hold at 85 C, .noise estimate plus sampled noise (noise.out_uvrms) | at most 250 uVrms | 342 uVrms | 362 uVrms at ff | not met |
-| Supply power at 20 MS/s, code 7 (power.supply_mw) | at most 8 mW at tt | 4.20 mW | 5.07 mW at ff_hot | met |
-| Trim pick against the exhaustive sweep (trim.code_distance) | at most 1 code | | | tester procedure not built |
-| SFDR near Nyquist (model.sfdr_db) | at least 66 dB | | | model not built |
-| Model 0.1% settling time against the transistors (model.ts_error_pct) | at most 10% | | | model not built |
-| Stretch: 20 MS/s error at 0.05% (trim.error_pct) | at most 0.05% | 0.0013% | 0.0058% at ss_cold | met |
-| Stretch: 40 MS/s error (trim.error_40_pct) | at most 0.1% | 0.20% | 0.40% at ss_hot | not met (gates nothing) |
+| Row | Limit | tt | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code (trim.error_pct) | at most 0.1% | 0.028% | 0.040% at ss_cold | OTA extracted | met |
+| The same at code 3 (hold.error_pct, function_typical) | at most 0.1% at tt | 0.023% | | OTA extracted | met |
+| The same at 5 MS/s, code 3 (hold.settled_error_pct) | at most 0.1% | 0.021% | 0.035% at ss_hot | OTA extracted | met |
+| Sixth held sample after power-up, 5 MS/s (startup.error_pct) | at most 0.1% | 0.0006% | 0.026% at ss_hot | OTA extracted | met |
+| Open-loop DC gain (ol.dc_gain_db) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | OTA extracted | met |
+| Open-loop DC gain of the drawn OTA alone (signoff/ota.toml) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | extracted | met |
+| Loop phase margin at the tester's code (trim.pm_deg) | at least 55 deg | 59.4 deg | 57.2 deg at ff_cold | OTA extracted | met |
+| Loop phase margin, least over the eight codes (loop.pm_min_deg) | at least 35 deg | 59.4 deg | 55.6 deg at ff_cold | OTA extracted | met |
+| Stage-1 common-mode loop phase margin (cmloop.pm1_deg) | at least 45 deg | 74.5 deg | 64.6 deg at ss_cold | OTA extracted | met |
+| Output common-mode loop phase margin (cmloop.pm23_deg) | at least 45 deg | 58.5 deg | 51.6 deg at ss_cold | OTA extracted | met |
+| Input offset sigma, 30 fixed-seed samples (offset.offset_mv) | at most 5 mV | 1.32 mV | (tt only) | OTA extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise, code 3 (noise.out_uvrms) | at most 250 uVrms | 294 uVrms | 314 uVrms at ff_cold and ff_hot | OTA extracted | not met |
+| Supply power at 20 MS/s, code 7 (power.supply_mw) | at most 8 mW at tt | 5.28 mW | | OTA extracted | met |
+| Tester's pick against the exhaustive sweep (trim.code_distance) | at most 1 code | 6 | 6 at tt, 2 to 5 elsewhere | OTA extracted | not met |
+| SFDR near Nyquist (model.sfdr_db) | at least 66 dB | | | | model not built |
+| Model 0.1% settling time against the transistors (model.ts_error_pct) | at most 10% | | | | model not built |
+| Stretch: 20 MS/s error at 0.05% (trim.error_pct) | at most 0.05% | 0.028% | 0.040% at ss_cold | OTA extracted | met |
+| Stretch: 40 MS/s error (trim.error_40_pct) | at most 0.1% | 0.046% | 0.25% at ss_hot | OTA extracted | not met (gates nothing) |
 
-Our own rows hold at every corner: each small-signal bench's operating point lies within 10 mV of
-its hold transient (worst 9.0 mV, ol at ff_hot), gm4 rises with every code step (1.13 to 3.10 mS
-per side at tt), the trim search resolves 0.00063 mV or better (bound 0.02 mV), and the 1 V step with
-+15 mV and -15 mV at the amplifier input settles to 0.042% at code 3 (hold_offset, ss_cold) and to
-0.022% at the picked code (trim, ss_cold).
+Our own rows, from the same run:
 
-The settling at 20 MS/s is far inside its row at every code, so the exhaustive sweep separates the
-codes by a few tens of microvolts only. The code of least error is 0 at ss_cold and ff_cold, the
-edge of the trim range. The 0.1% settling time of a held level after the start of hold is 12.9 ns at
-tt and 17.7 ns at ss_hot (hold.settling_ns), against a budget of 9.5 and 12.5 ns, which is why the
-40 MS/s stretch row is missed. The trim bench took 681 s at ss_cold with seven benches running at
-once on this 8-core machine.
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| Tester's pick inside the range (trim.code) | 1 to 6 | 7 at tt (2, 5, 5, 3 elsewhere) | not met |
+| Operating point of ol, loop, cmloop and noise against their hold transients (op_error_mv) | at most 10 mV | 6.3 mV (ol, ff_hot) | met |
+| gm4 rises with every code step (loop.gm4_monotonic) | 1 | 1 at every corner | met |
+| Node 4 against the output at every code (loop.n4_max_mv) | at most 200 mV | 162 mV at ff_hot | met |
+| Noise groups add up to the hold total (noise.breakdown_error_pct) | at most 5% | 5e-10% | met |
+| Numerical resolution of the trim bench (trim.resolution_mv) | at most 0.02 mV | 0.0032 mV at ff_cold | met |
+| 1 V step with +15 and -15 mV at the amplifier input, code 3 and tester's code | at most 0.1% | 0.054% at ss_cold | met |
+| 1 V step under mismatch, 10 samples at tt (step_mismatch.step_error_pct) | at most 0.1% | 0.018% | met |
+| Output common mode after power-up against vcmo (startup.out_cm_mv) | at most 30 mV | 19.5 mV at ff_cold | met |
+
+The planted faults are caught: a swapped cmfb23 polarity moves startup.out_cm_mv to about
+0.6 V, and a broken common-centroid connection of the input pair fails LVS in signoff/ota.toml.
+The drawn OTA core measures 142 by 447 um (63 485 um2 as signoff reports it), with 0 DRC errors and
+an LVS match.
+
+The tester's pick differs from the code of least 20 MS/s error at every corner, because that
+error carries the static error, which an under-damped residue cancels at the low codes, while the
+tester settles on the code that is fastest at 32 MS/s (doc/failures.rst). The hold noise is set
+by stage 2, the DFC units and stage 3 between 100 MHz and 1 GHz; at tt and 85 C the five largest
+groups are the stage-1 loads (130 uVrms), the DFC units (118), the stage-1 pair (114), the
+stage-2 pair (108) and stage 3 (108).
 
 ## Running it
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and
-pytest, GNU make, and `signoff`, the project's sign-off command. signoff judges the benches against
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy,
+pytest and gdstk, GNU make, KLayout's Python module (`$PYTHON_EXE`, for the layout picture only),
+and `signoff`, the project's sign-off command, which also runs the DRC, the extraction and LVS. signoff judges the benches against
 the locked rows; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending.
 
-The main job, the 1 V step at the typical corner, which prints the held error (`error_pct`):
+The main job, the 1 V step at the typical corner with the OTA drawn and extracted first, which
+prints the held error (`error_pct`):
 
     make hold
 
-The tests: gm/ID tables, unit tests of the measurements, `signoff run` whole on each configuration
-in signoff/, then the open list:
+The tests: gm/ID tables, the OTA layout and its extraction, unit tests, `signoff run` whole on each
+configuration in signoff/, then the open list:
 
     make test
 
@@ -157,10 +175,11 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 (`CORNER=ss_cold_high make blocks` for another corner), and `make crossings` runs every one at the
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
-`.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit e7c7fed
-on this 8-core machine it took 16 min 26 s, of which `signoff run` took 965 s; its verdict was
-SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench (ten settling runs and one
-loop run per corner) sets that time. A 2-core machine was not tried; we expect it to take roughly three times as long.
+`.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit 573f05f
+on this 8-core machine, with CI=true and an empty HOME, it took 34 min 25 s, with the block benches
+running at low priority beside it; signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml
+SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench sets that time (about
+20 minutes a corner, the five corners side by side). A 2-core machine was not tried.
 
 ## Layout of the repository
 
