@@ -74,10 +74,13 @@ inputs through 50 ohm with 150 ps edges, and loads each output with the stage th
        analysis cannot run the switched-capacitor CMFBs), gm4 at codes 0, 3 and 7, and a closed-loop
        1 V step into 2 pF
 
-Every figure below comes from the schematic (no layout is extracted). The runs were made on commit
-7f5ddc6 with `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER` for each bench and
-corner, one run at a time (what `make blocks` and `make crossings` run), and the figures were
-copied from each run's log. The rows are those of crossings.toml, whose limits
+Every figure below comes from the schematic; the block benches do not use the drawn OTA. The
+bias, cmfb1, cmfb23, fa and ota tables come from runs on commit 573f05f, after the stage-1 tail
+reference went to 100 uA and the trim range to 9 plus 3 units a code, with `signoff sim
+benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
+The bootsw and clkbuf tables come from runs on commit 7f5ddc6, one corner at a time; neither block
+has changed since, and bootsw's rows at 573f05f gave the same worst figures (48.9 ohm, 297 ps,
+250 ps, 1.375 V). The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
 come from what the sample-and-hold needs (each row's about gives the reason).
 
 Results
@@ -99,13 +102,13 @@ bias
      - ff_hot_low
      - ss_hot_bcs
      - ff_cold_wcs
-   * - Stage-1 tail current against 25 uA (%)
+   * - Stage-1 tail current against 100 uA (%)
      - -10 to 10
-     - -0.845
+     - -0.846
      - -2.32
      - 1.47
      - -2.85
-     - 0.653
+     - 0.652
    * - Stage-2 tail current against 30 uA (%)
      - -10 to 10
      - -2.36
@@ -122,11 +125,11 @@ bias
      - -1.0e-04
    * - Stage-1 tail after start-up against the operating point (%)
      - -2 to 2
-     - 0.041
-     - 0.032
-     - -0.089
-     - 0.015
-     - -0.050
+     - -0.033
+     - 5.4e-03
+     - -0.046
+     - 0.028
+     - 4.9e-03
    * - vcmi (V)
      - 
      - 0.572
@@ -143,11 +146,11 @@ bias
      - 0.719
    * - OTA supply current, code 3, track (mA)
      - 
-     - 2.94
-     - 2.86
-     - 3.06
-     - 2.80
-     - 3.03
+     - 3.45
+     - 3.36
+     - 3.58
+     - 3.29
+     - 3.56
 
 bootsw
 ~~~~~~
@@ -311,39 +314,39 @@ cmfb1
      - ff_cold_wcs
    * - o1 common mode less vref1, end of hold (mV)
      - -20 to 20
-     - -5.88
-     - -3.35
-     - -11.4
-     - -4.10
-     - -5.99
+     - -7.25
+     - -3.99
+     - -12.2
+     - -5.06
+     - -7.59
    * - Common-mode kick (mV)
      - 
-     - 27.5
-     - 35.4
-     - 31.8
-     - 43.5
-     - 28.6
+     - 27.0
+     - 32.8
+     - 30.8
+     - 43.7
+     - 25.8
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 1.13
-     - 0.134
-     - 5.73
-     - 2.11
-     - 0.016
+     - 1.72
+     - 0.646
+     - 3.54
+     - 0.354
+     - 2.08
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 0.538
-     - 0.452
-     - 0.471
-     - 0.362
-     - 0.886
+     - 1.33
+     - 1.03
+     - 0.839
+     - 2.07
+     - 0.787
    * - Common-mode swing over a period (mV pp)
      - 
-     - 144
-     - 222
+     - 162
+     - 226
      - 116
-     - 181
-     - 84.3
+     - 179
+     - 105
 
 cmfb23
 ~~~~~~
@@ -360,39 +363,39 @@ cmfb23
      - ff_cold_wcs
    * - Output common mode less vcmo, end of hold (mV)
      - -30 to 30
-     - 14.7
-     - 23.4
-     - 5.31
-     - 5.36
-     - 20.4
+     - 15.0
+     - 25.1
+     - 4.01
+     - 4.56
+     - 20.5
    * - Common-mode kick (mV)
      - 
-     - 23.4
-     - 22.5
-     - 16.5
-     - 13.5
-     - 21.0
+     - 21.7
+     - 15.4
+     - 20.1
+     - 12.9
+     - 25.6
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 0.576
-     - 0.541
-     - 2.33
-     - 1.23
-     - 0.204
+     - 0.653
+     - 1.12
+     - 0.251
+     - 2.90
+     - 0.169
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 0.223
-     - 0.373
-     - 0.400
-     - 0.295
-     - 9.7e-03
+     - 0.179
+     - 0.306
+     - 0.026
+     - 0.768
+     - 0.040
    * - Common-mode swing over a period (mV pp)
      - 
-     - 234
-     - 321
-     - 205
-     - 310
-     - 114
+     - 243
+     - 319
+     - 177
+     - 303
+     - 145
 
 fa
 ~~
@@ -412,21 +415,21 @@ fa
      - 0.010
      - 0.011
      - 8.5e-03
-     - 9.0e-03
+     - 9.2e-03
      - 0.011
    * - Summing-node excursion in hold (mV)
      - 
-     - 461
-     - 481
+     - 464
+     - 443
      - 416
-     - 405
-     - 500
+     - 438
+     - 499
    * - Summing-node reset on-resistance (ohm)
      - at most 1000
-     - 308
-     - 424
+     - 309
+     - 369
      - 213
-     - 338
+     - 376
      - 252
    * - Output equaliser on-resistance (ohm)
      - 
@@ -438,9 +441,9 @@ fa
    * - vcmi in track (V)
      - 
      - 0.550
-     - 0.615
+     - 0.629
      - 0.503
-     - 0.587
+     - 0.572
      - 0.533
 
 ota
@@ -465,46 +468,46 @@ ota
      - 88.1
    * - Unity-gain frequency (MHz)
      - 
-     - 177
-     - 192
-     - 170
-     - 157
-     - 202
+     - 171
+     - 186
+     - 164
+     - 153
+     - 195
    * - Phase margin, open loop (deg)
      - 
-     - 64.9
-     - 65.9
-     - 63.3
-     - 64.5
-     - 65.0
+     - 57.8
+     - 58.8
+     - 56.5
+     - 57.6
+     - 57.8
    * - Phase margin at 0.87 of the open-loop gain (deg)
      - at least 55
-     - 68.2
-     - 69.1
-     - 66.9
-     - 67.9
-     - 68.4
+     - 61.7
+     - 62.6
+     - 60.5
+     - 61.5
+     - 61.7
    * - 0.1% settling of a 1 V closed-loop step (ns)
      - at most 12.5
-     - 7.32
-     - 7.47
-     - 7.01
-     - 7.76
-     - 7.04
+     - 11.2
+     - 10.2
+     - 10.7
+     - 11.3
+     - 9.74
    * - gm4 at code 3 (mS)
      - 
-     - 1.96
-     - 2.25
-     - 1.76
-     - 1.66
-     - 2.35
+     - 5.04
+     - 5.77
+     - 4.52
+     - 4.26
+     - 6.04
    * - Supply current at code 3 (mA)
      - 
-     - 2.79
-     - 2.74
-     - 2.85
-     - 2.70
-     - 2.83
+     - 3.29
+     - 3.23
+     - 3.37
+     - 3.18
+     - 3.35
    * - Output common mode (V)
      - 
      - 0.601
@@ -523,7 +526,7 @@ ota
 Misses
 ------
 
-Two rows are missed at the crossings.
+One row is missed at the crossings.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.37 V at
   ss_cold_high and ff_cold_wcs (1.32 V supply), against 1.32 V. It is edge coupling of up to 55 mV
@@ -531,14 +534,15 @@ Two rows are missed at the crossings.
   vss when ph falls (XRP, 1.37 V from vdd), the clkbuf outputs ring 22 mV beyond the rails, and the
   input step of the off phase pulls the held-off gate about 20 mV below vss (XMK, 1.34 V). The next
   section has the figures before and after the keeper was changed.
-- cmfb1_settling: at ff_hot_low the stage-1 common mode keeps 5.7% of a 32 mV kick at the end of
-  the kicked hold, against 5%. It is back within 0.5 mV by the end of the following holds, and the
-  other crossings leave 0.02 to 2.1%.
+
+cmfb1_settling missed at ff_hot_low on commit 7f5ddc6 (5.7% of the kick left against 5%); with the
+faster stage-1 tail reference it leaves 3.5% there and 0.35 to 2.1% at the other crossings.
 
 Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
 where the worst on-resistance is 48.9 ohm (limit 50), turn-on 297 ps and turn-off 250 ps. The OTA
-keeps at least 77.1 dB of gain (ff_hot_low) and 66.9 degrees of loop phase margin, and the output
-common mode stays within 23.4 mV of vcmo (ss_cold_high).
+keeps at least 77.1 dB of gain (ff_hot_low), 60.5 degrees of loop phase margin and a 0.1% settling
+time of 11.3 ns at most (ss_hot_bcs), and the output common mode stays within 25.1 mV of vcmo
+(ss_cold_high).
 
 Bootstrap switch stress at 1.32 V
 ---------------------------------
