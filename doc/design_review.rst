@@ -60,8 +60,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - Each floating node of a small-signal deck gets a resistor from the level its refresh
        converges to: the sensed common mode plus vb - vref on the control nodes and 0.9 vdd above
        the input on the bootstrapped gates, through 3.3 Mohm because gate leakage moved cm1 by
-       213 mV through 1 Gohm (ol bench at tt, schematic); the summing nodes get 1 Gohm to vcmi
-       (benches/common/sha_state.spice).
+       213 mV through 1 Gohm (ol bench at tt, schematic); the summing nodes get 100 Mohm to vcmi, and
+       every path is noiseless (benches/common/sha_state.spice).
      - ol, loop, cmloop and noise print op_error_mv against a short hold transient, with
        rows of at most 10 mV; tests/test_opcheck.py feeds a garbled operating point, which fails.
    * - R7

@@ -356,3 +356,20 @@ a stand-in with no bounds.
 
 Fix: the clkbuf bench starts with uic, the bias bench uses gear with reltol 1e-4, and the
 stand-in is clamped between the rails.
+
+Second operating point of the loop bench at ss_cold
+---------------------------------------------------
+
+What failed: with the OTA extracted, gm4_monotonic missed at ss_cold. The loop bench's operating
+point at code 1 had the outputs latched (0.13 V and 1.01 V), and with an output guess it found a
+state with the summing nodes at 0.34 V, the stage-1 tail off and 1.6 mA of supply current instead
+of 3.1 mA (`signoff sim signoff/sha.toml loop --corner ss_cold`).
+
+Cause: in the hold state the summing nodes reach vcmi only through 1 Gohm, and the input pair's
+gate leakage can hold them 0.3 V low, where the pair and its replica tail reference are off. The
+differential loop is also open at DC, so an operating point can latch.
+
+Fix: the summing-node paths are 100 Mohm (their drop is 1.2 mV in the held state) and the loop
+bench gives the outputs a guess of vdd/2 (.nodeset). Every code's operating point is now the held
+state at every corner, and the own row dfc_node4 fails when node 4 leaves the output by more than
+200 mV, which a latched point does.
