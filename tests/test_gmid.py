@@ -31,23 +31,22 @@ def test_appended_sweep_fails(tmp_path):
         gmid.sweep_rows(path, 1.0, 0.3, points=4)
 
 
-def test_failed_point_fails(tmp_path):
+def garbled(tmp_path, line, column, value):
+    """The case sweep with one field of one line replaced."""
     lines = (CASES / "cold_pmos.txt").read_text().splitlines()
-    fields = lines[2].split()
-    fields[2] = "nan"
-    lines[2] = " ".join(fields)
+    fields = lines[line].split()
+    fields[column] = value
+    lines[line] = " ".join(fields)
     path = tmp_path / "sweep.txt"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_failed_point_fails(tmp_path):
     with pytest.raises(RuntimeError, match="failed points at Vgs \\[0.02\\]"):
-        gmid.sweep_rows(path, 1.0, 0.3, points=4)
+        gmid.sweep_rows(garbled(tmp_path, 2, 2, "nan"), 1.0, 0.3, points=4)
 
 
 def test_zero_current_fails(tmp_path):
-    lines = (CASES / "cold_pmos.txt").read_text().splitlines()
-    fields = lines[0].split()
-    fields[1] = "0"
-    lines[0] = " ".join(fields)
-    path = tmp_path / "sweep.txt"
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RuntimeError, match="failed points"):
-        gmid.sweep_rows(path, 1.0, 0.3, points=4)
+        gmid.sweep_rows(garbled(tmp_path, 0, 1, "0"), 1.0, 0.3, points=4)
