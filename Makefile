@@ -49,3 +49,18 @@ blocks:
 crossings:
 	@set -e; for bench in $(BLOCKS); do for corner in $(CROSSING_CORNERS); do \
 	  echo "== $$bench $$corner"; signoff sim $(CROSSINGS) $$bench --corner $$corner; done; done
+
+# Datasheet tables and plots from a finished sign-off run: RUN is the build/signoff folder of a
+# clone, COMMIT its commit and ABOUT one line on the run
+RUN ?= build/signoff
+COMMIT ?= $(shell git -C $(RUN)/../.. rev-parse --short HEAD)
+ABOUT ?= signoff run in $(RUN)
+PLOTS := held_step loop_gain noise_density model_spectrum
+
+.PHONY: datasheet plots
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py $(RUN) --commit "$(COMMIT)" --about "$(ABOUT)"
+
+plots:
+	@set -e; for plot in $(PLOTS); do \
+	  $(PYTHON) doc/plots/$$plot.py $(RUN) --commit "$(COMMIT)" --about "$(ABOUT)"; done

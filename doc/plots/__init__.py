@@ -1,0 +1,1 @@
+"""Datasheet plots, one module a plot, each drawn from a sign-off run folder."""
