@@ -341,7 +341,7 @@ def trim_section(run, corners):
     return lines
 
 
-def power_section(run, config, values):
+def power_section(config, values):
     rows = []
     vdd = {corner["name"]: corner["vdd"] for corner in config["corners"]}
     corners = [corner["name"] for corner in config["corners"]]
@@ -507,7 +507,7 @@ def generate(run, commit, about, clone=None):
     lines += [".. results-end", "", ".. trim-begin", "", ".. rubric:: Trim", ""]
     lines += trim_section(run, corners)
     lines += [".. trim-end", "", ".. power-begin", "", ".. rubric:: Supply power", ""]
-    lines += power_section(run, sha, sha_values)
+    lines += power_section(sha, sha_values)
     lines += [".. power-end", "", ".. noise-begin", "", ".. rubric:: Output noise in hold (estimate)", ""]
     lines += noise_section(run, sha, sha_values)
     lines += [".. noise-end", "", ".. area-begin", "", ".. rubric:: Area", ""]

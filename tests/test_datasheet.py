@@ -129,7 +129,7 @@ def write_trim(folder, differences, errors, code, best):
     folder.mkdir(parents=True)
     lines = [f"diff_code{c}_mv = {value}" for c, value in enumerate(differences)]
     lines += [f"error_code{c}_mv = {value}" for c, value in enumerate(errors)]
-    lines += [f"resolution_mv = 0.001", f"code = {code}", f"best_code = {best}", f"code_distance = {abs(code - best)}",
+    lines += ["resolution_mv = 0.001", f"code = {code}", f"best_code = {best}", f"code_distance = {abs(code - best)}",
               "error_pct = 0.03", "error_40_pct = 0.2"]
     (folder / "command.log").write_text("\n".join(lines) + "\n")
 
