@@ -150,13 +150,20 @@ def worst(row, values):
 
 
 def unit_text(value, unit):
-    if unit in ("code", "codes"):
+    if unit == "codes":
         return " code" if value == 1 else " codes"
     return f" {unit}" if unit else ""
 
 
+def figure_text(value, unit):
+    """A figure with its unit; a trim code reads 'code 7'."""
+    return f"code {number(value)}" if unit == "code" else f"{number(value)}{unit_text(value, unit)}"
+
+
 def limit_text(row):
     unit = row.get("unit", "")
+    if unit == "code" and "min" in row and "max" in row:
+        return f"code {row['min']:g} to {row['max']:g}"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}{unit_text(row['max'], unit)}"
     if "max" in row:
@@ -298,8 +305,8 @@ def missed_lines(built):
         if each["status"].startswith(("met", "not run")):
             continue
         value, where = each["worst"]
-        unit = unit_text(value, each["row"].get("unit", ""))
-        lines.append(f"* ``{each['row']['name']}``: {number(value)}{unit} at {place_text(where)}, against "
+        lines.append(f"* ``{each['row']['name']}``: {figure_text(value, each['row'].get('unit', ''))} "
+                     f"at {place_text(where)}, against "
                      f"{limit_text(each['row'])}; {each['status']}.")
     for each in built:
         if each["status"].startswith("not run"):

@@ -233,3 +233,11 @@ def test_held_level_fails_without_its_table(tmp_path):
     (tmp_path / "hold.setup").write_text("warmup = 100e-9\n")
     with pytest.raises(held_step.MeasureError):
         held_step.held_level(tmp_path, 1.2)
+
+
+def test_a_trim_code_reads_as_a_code():
+    pick = {"name": "pick", "min": 1, "max": 6, "unit": "code"}
+    assert tables.limit_text(pick) == "code 1 to 6"
+    assert tables.figure_text(7.0, "code") == "code 7"
+    assert tables.figure_text(6.0, "codes") == "6 codes"
+    assert tables.limit_text({"max": 1, "unit": "codes"}) == "at most 1 code"
