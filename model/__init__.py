@@ -1,0 +1,124 @@
+"""Settling, distortion and noise model of the sample-and-hold from block simulations."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import fit, noise, ota, settling, switch
+from model.inputs import Inputs, ModelError, inputs_from
+
+LEVEL = 0.5
+TOLERANCE = 0.5e-3
+AMPLITUDE = 0.3
+RECORD = 4096
+BIN = 2047
+
+__all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "spectrum", "step_response"]
+
+
+@dataclass(frozen=True)
+class Results:
+    inputs: Inputs
+    fit: fit.Fit
+    step: settling.LinearStep
+    settling_time: float
+    slewing_time: float
+    held_error: float
+    sfdr_db: float
+    sampled_noise: float
+    total_noise: float
+    record: np.ndarray
+
+    def figures(self):
+        loop = self.fit.loop
+        return {
+            "settling_time": self.settling_time,
+            "sfdr_db": self.sfdr_db,
+            "zeta": loop.zeta,
+            "natural_frequency": loop.natural / (2 * math.pi),
+            "unity_gain_frequency": loop.unity_gain / (2 * math.pi),
+            "doublet_pole": loop.doublet_pole / (2 * math.pi),
+            "doublet_zero": loop.doublet_zero / (2 * math.pi),
+            "zero_ratio": loop.zero_ratio,
+            "static_gain_error": ota.static_gain_error(self.inputs.feedback_factor, self.inputs.dc_gain),
+            "held_error": self.held_error,
+            "slewing_time": self.slewing_time,
+            "sampled_noise": self.sampled_noise,
+            "total_noise": self.total_noise,
+            "output_offset": self.inputs.offset / self.inputs.feedback_factor,
+            "fit_worst_db": self.fit.worst_db,
+            "fit_worst_deg": self.fit.worst_deg,
+            "fit_lowest_frequency": self.fit.band[0],
+            "fit_highest_frequency": self.fit.band[1],
+        }
+
+
+def _linear_step(loop):
+    numerator, denominator = loop.held_gain(loop.unity_gain)
+    return settling.LinearStep(numerator, denominator, loop.unity_gain)
+
+
+def _held(inputs, step, level, times):
+    """Differential output from the hold edge for a held level, the offset carried along."""
+    driven = level + inputs.offset / inputs.feedback_factor
+    return settling.held_output(step, driven, 2 * inputs.slew_rate, inputs.hold_delay, times,
+                                inputs.hold_time)
+
+
+def _record(inputs, step):
+    """End-of-hold values of a coherent full-scale sine near Nyquist, each side sampled through
+    the switch. The equaliser shorts the outputs in track, so every hold starts from zero."""
+    rate = 1 / inputs.period
+    frequency = BIN * rate / RECORD
+    middle = inputs.vdd / 2
+    on_resistance = switch.resistance_fit(inputs.switch_levels, inputs.switch_resistance)
+    series = inputs.source_resistance + inputs.reset_resistance
+    instants = np.arange(RECORD) * inputs.period
+    sides = []
+    for sign in (1, -1):
+        def source(t, sign=sign):
+            return middle + sign * AMPLITUDE * np.sin(2 * np.pi * frequency * t)
+        sides.append(switch.sampled(source, on_resistance, series, inputs.sampling_capacitance, instants))
+    levels = sides[0] - sides[1]
+    return np.array([_held(inputs, step, level, np.array([inputs.hold_time]))[0][0] for level in levels])
+
+
+def sfdr_db(record):
+    power = np.abs(np.fft.rfft(record)) ** 2
+    fundamental = int(np.argmax(power[1:])) + 1
+    others = np.delete(power[1:], fundamental - 1)
+    return 10 * math.log10(power[fundamental] / np.max(others))
+
+
+def evaluate(inputs):
+    if not isinstance(inputs, Inputs):
+        inputs = inputs_from(inputs)
+    fitted = fit.fit_loop(inputs.loop_frequency, inputs.loop_gain, inputs.feedback_factor,
+                          inputs.dc_gain)
+    step = _linear_step(fitted.loop)
+
+    def response(times):
+        return _held(inputs, step, LEVEL, times)[0]
+
+    settling_time = settling.settling_time(response, LEVEL, TOLERANCE, inputs.hold_time)
+    slewing_time = _held(inputs, step, LEVEL, np.array([0.0]))[1]
+    held_error = float(response(np.array([inputs.hold_time]))[0] - LEVEL)
+    record = _record(inputs, step)
+    sampled = noise.sampled_noise(inputs.sampling_capacitance, inputs.temperature)
+    return Results(inputs, fitted, step, settling_time, slewing_time, held_error, sfdr_db(record),
+                   sampled, noise.total_noise(sampled, inputs.ota_noise), record)
+
+
+def step_response(subject, times):
+    results = subject if isinstance(subject, Results) else evaluate(subject)
+    return _held(results.inputs, results.step, LEVEL, np.asarray(times, dtype=float))[0]
+
+
+def spectrum(subject):
+    results = subject if isinstance(subject, Results) else evaluate(subject)
+    power = np.abs(np.fft.rfft(results.record)) ** 2
+    frequency = np.arange(power.size) / (RECORD * results.inputs.period)
+    with np.errstate(divide="ignore"):
+        relative = 10 * np.log10(power / power[BIN])
+    return frequency, relative

@@ -1,0 +1,143 @@
+"""Inputs of the settling and distortion model, checked on the way in."""
+
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from measure.wave import MeasureError
+
+
+class ModelError(MeasureError):
+    """The model cannot be evaluated from what it was given, or its fit failed."""
+
+
+@dataclass(frozen=True)
+class Inputs:
+    vdd: float
+    temperature: float
+    code: int
+    sampling_capacitance: float
+    feedback_factor: float
+    dc_gain: float
+    slew_rate: float
+    offset: float
+    ota_noise: float
+    source_resistance: float
+    reset_resistance: float
+    period: float
+    hold_time: float
+    hold_delay: float
+    switch_levels: np.ndarray
+    switch_resistance: np.ndarray
+    loop_frequency: np.ndarray
+    loop_gain: np.ndarray
+
+
+SCALARS = {
+    # name: (lowest, highest, lowest allowed, highest allowed)
+    "vdd": (0.0, 10.0, False, True),
+    "temperature": (-273.15, 400.0, False, True),
+    "code": (0, 7, True, True),
+    "sampling_capacitance": (0.0, 1e-6, False, True),
+    "feedback_factor": (0.0, 1.0, False, False),
+    "dc_gain": (1.0, 1e12, False, True),
+    "slew_rate": (0.0, 1e15, False, True),
+    "offset": (-10.0, 10.0, True, True),
+    "ota_noise": (0.0, 10.0, True, True),
+    "source_resistance": (0.0, 1e9, True, True),
+    "reset_resistance": (0.0, 1e9, True, True),
+    "period": (0.0, 1.0, False, True),
+    "hold_time": (0.0, 1.0, False, True),
+    "hold_delay": (0.0, 1.0, True, True),
+}
+ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain")
+SWITCH_POINTS = 5
+LOOP_POINTS = 12
+
+
+def _number(name, value):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ModelError(f"{name} is not a number ({value!r})")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite ({value})")
+    return value
+
+
+def _scalar(name, value):
+    value = _number(name, value)
+    low, high, low_in, high_in = SCALARS[name]
+    if value < low or value > high or (value == low and not low_in) or (value == high and not high_in):
+        raise ModelError(f"{name} = {value:.6g} lies outside its physical range")
+    if name == "code":
+        if value != int(value):
+            raise ModelError(f"code = {value} is not an integer")
+        return int(value)
+    return value
+
+
+def _array(name, value, kind=float):
+    if isinstance(value, (str, bytes)) or np.ndim(value) != 1:
+        raise ModelError(f"{name} is not a list of numbers")
+    try:
+        array = np.array([complex(item) if kind is complex else _number(name, item) for item in value])
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
+    if kind is complex and any(isinstance(item, (str, bytes, bool, np.bool_)) for item in value):
+        raise ModelError(f"{name} holds a value that is not a number")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
+def inputs_from(mapping):
+    """Inputs from a mapping of the contract's names; anything missing, unknown, garbled or
+    unphysical raises ModelError."""
+    names = {field.name for field in fields(Inputs)}
+    missing = sorted(names - set(mapping))
+    unknown = sorted(set(mapping) - names)
+    if missing:
+        raise ModelError(f"missing model inputs: {', '.join(missing)}")
+    if unknown:
+        raise ModelError(f"unknown model inputs: {', '.join(unknown)}")
+
+    values = {name: _scalar(name, mapping[name]) for name in SCALARS}
+    values["switch_levels"] = _array("switch_levels", mapping["switch_levels"])
+    values["switch_resistance"] = _array("switch_resistance", mapping["switch_resistance"])
+    values["loop_frequency"] = _array("loop_frequency", mapping["loop_frequency"])
+    values["loop_gain"] = _array("loop_gain", mapping["loop_gain"], complex)
+
+    # timing
+    if values["hold_time"] >= values["period"]:
+        raise ModelError("hold_time is not shorter than the period")
+    if values["hold_delay"] >= values["hold_time"]:
+        raise ModelError("hold_delay is not shorter than hold_time")
+
+    # switch
+    levels, resistance = values["switch_levels"], values["switch_resistance"]
+    if len(levels) != len(resistance):
+        raise ModelError(f"{len(levels)} switch_levels against {len(resistance)} switch_resistance values")
+    if len(levels) < SWITCH_POINTS:
+        raise ModelError(f"the switch needs at least {SWITCH_POINTS} levels, got {len(levels)}")
+    if np.any(resistance <= 0):
+        raise ModelError("switch_resistance holds a value that is not positive")
+    if np.any(np.diff(np.sort(levels)) <= 0):
+        raise ModelError("switch_levels repeats a level")
+    middle = values["vdd"] / 2
+    if levels.min() > middle - 0.3 + 1e-6 or levels.max() < middle + 0.3 - 1e-6:
+        raise ModelError(f"switch_levels span {levels.min():.3f} to {levels.max():.3f} V, "
+                         f"not vdd/2 +- 0.3 V")
+    order = np.argsort(levels)
+    values["switch_levels"], values["switch_resistance"] = levels[order], resistance[order]
+
+    # loop gain
+    frequency, loop = values["loop_frequency"], values["loop_gain"]
+    if len(frequency) != len(loop):
+        raise ModelError(f"{len(frequency)} loop_frequency against {len(loop)} loop_gain values")
+    if len(frequency) < LOOP_POINTS:
+        raise ModelError(f"the loop fit needs at least {LOOP_POINTS} points, got {len(frequency)}")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("loop_frequency is not positive and rising")
+
+    return Inputs(**values)
