@@ -1,0 +1,460 @@
+"""Model bench at the default trim code 3 (trim.DEFAULT_CODE, as the hold bench): every block
+parameter of the settling model simulated at the corner, the model's figures, and the transistor
+step that the model's settling time is held against. Run by signoff as a command bench."""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import model  # noqa: E402
+import trim  # noqa: E402
+from measure import hold_figures, loop_figures, model_inputs  # noqa: E402
+from measure.noise import integrate_rms  # noqa: E402
+from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
+from sizing import spice  # noqa: E402
+
+CODE = trim.DEFAULT_CODE
+PERIOD = 50e-9
+SOURCE_OHMS = 50.0
+STEP = 0.5
+TOLERANCE = 0.5e-3
+WARMUP = 300e-9
+OFFSET_AFTER = 250e-9
+
+# switch run: levels about vdd/2, 10 mV across each switch, windows late in the second track
+LEVELS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+ACROSS = 0.01
+FLIP_LEVEL = 0.25
+TRACK_WINDOW = (88e-9, 97e-9)
+HOLD_WINDOW = (65e-9, 73e-9)
+HOLD_EDGE_AFTER = 40e-9
+RAMP_WINDOW = (20e-9, 80e-9)
+
+# beta from the loop gain over the open-loop gain, above the DC-state paths and below crossover
+BETA_BAND = (3e6, 30e6)
+NOISE_BAND = (1e3, 1e10)
+
+# slew run: amplifier inputs stepped +-0.2 V per side in a long hold, the output timed through
+# +-0.25 V differential, where every stage is still in saturation
+SLEW_STEP = 0.2
+SLEW_BAND = 0.25
+SLEW_WINDOWS = {"rise": (25e-9, 50e-9), "fall": (50e-9, 75e-9)}
+
+
+def deck(body, **params):
+    """A run deck: signoff's models and cells, then the body with its includes resolved."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    overrides = "".join(f".param {key}={value}\n" for key, value in params.items())
+    return f"* model run\n{header}\n{cells}\n{body.replace('$ROOT', str(ROOT))}\n{overrides}.end\n"
+
+
+def bench_text(name):
+    """A project deck without its title line, its .end and its control section."""
+    text = (ROOT / "benches" / name).read_text().partition("\n")[2]
+    netlist, found, _ = text.partition("\n.control\n")
+    if not found:
+        raise MeasureError(f"benches/{name} has no control section")
+    return netlist + "\n"
+
+
+def replace_once(text, pattern, new, where):
+    found = re.findall(pattern, text, flags=re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: {len(found)} lines match {pattern!r}")
+    return re.sub(pattern, new, text, flags=re.M)
+
+
+def block_line(name):
+    """Model and sizes of one device of circuits/fa.spice."""
+    found = [line.split(";")[0].split() for line in (ROOT / "circuits" / "fa.spice").read_text().splitlines()
+             if line.split() and line.split()[0] == name]
+    if len(found) != 1:
+        raise MeasureError(f"circuits/fa.spice has {len(found)} devices {name}")
+    return found[0]
+
+
+# switch run
+
+def level_name(offset):
+    if offset == 0:
+        return "cm"
+    return f"cm_{'plus' if offset > 0 else 'minus'}_{abs(offset):.2f}".replace(".", "p") + "v"
+
+
+def switch_body():
+    capacitor = " ".join(block_line("XCSP")[3:])
+    reset = block_line("XRSP")
+    if len(reset) < 6 or reset[2] != "p1ab":
+        raise MeasureError("circuits/fa.spice: XRSP is no reset device gated by p1ab")
+    reset_device = " ".join(reset[5:])
+    lines = [
+        ".include $ROOT/circuits/sha.spice",
+        ".include $ROOT/benches/common/supply.spice",
+        ".include $ROOT/benches/common/sha_fixture.spice",
+        "",
+        "* clocks, bias and the common-mode blocks on the clocks, as in the top level",
+        "xclock ph1 ph1a ph2 p1 p1b p1a p1ab p2 p2b vdd 0 clkbuf",
+        "xbias iref trim0 trim1 trim2 itail1 itail2 en1 en1b en2 en2b en4 en4b vcmi vref1 vcmo vb1 vb23 vdd 0 bias",
+        "rtail1 itail1 0 20k",
+        "rtail2 vdd itail2 20k",
+        "xcmfb1 vref1 vref1 vb1 vref1 vb1 p1 p1b p2 p2b vdd 0 cmfb1",
+        "xcmfb23 outp outn cm23 vcmo vb23 p1 p1b p2 p2b vdd 0 cmfb23",
+        "xwires vref1 vref1 vb1 cm23 p1 p1b p1a p1ab p2 p2b vcmi vref1 vcmo itail1 itail2 0 sha_wires",
+        "",
+        "* input switches in track, the input at each level and 10 mV across",
+    ]
+    for k, offset in enumerate(LEVELS):
+        lines += [f"vlevel{k} level{k} 0 {{vdd/2{offset:+.3f}}}",
+                  f"vacross{k} across{k} 0 {{vdd/2{offset + ACROSS:+.4f}}}",
+                  f"xinput{k} level{k} across{k} p1 p1b vdd 0 bootsw"]
+    lines += [
+        "",
+        "* output equaliser between the held outputs",
+        "vequalp outp 0 {vdd/2+0.005}",
+        "vequaln outn 0 {vdd/2-0.005}",
+        "xequal outp outn p1 p1b vdd 0 bootsw",
+        "",
+        "* flip switches from the plates, for the turn-on at the hold edge",
+        f"vplatep platep 0 {{vdd/2+{FLIP_LEVEL + ACROSS}}}",
+        f"vflipp flipp 0 {{vdd/2+{FLIP_LEVEL}}}",
+        "xflipp platep flipp p2 p2b vdd 0 bootsw",
+        f"vplaten platen 0 {{vdd/2-{FLIP_LEVEL}}}",
+        "xflipn platen outn p2 p2b vdd 0 bootsw",
+        "",
+        "* summing-node resets, 10 mV above vcmi",
+        "ereference reference 0 vcmi 0 1",
+        f"vresetp resetp reference {ACROSS}",
+        f"xresetp resetp p1ab reference reference {reset_device}",
+        f"vresetn resetn reference {ACROSS}",
+        f"xresetn resetn p1ab reference reference {reset_device}",
+        "",
+        "* sampling capacitor on a voltage ramp",
+        "vramp ramp 0 pwl(0 {vdd/2-0.3} 10n {vdd/2-0.3} 90n {vdd/2+0.3})",
+        f"xsample ramp 0 {capacitor}",
+        ".option method=gear reltol=1e-4",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ph2) v(ramp) i(vramp) i(vplatep) i(vresetp) "
+        + " ".join(f"i(vacross{k})" for k in range(len(LEVELS))),
+        "tran 5p 100n 0 20p",
+        "let ramp_current = -i(vramp)",
+        "let flip_current = -i(vplatep)",
+        "let reset_current = -i(vresetp)",
+    ]
+    lines += [f"let input{k} = -i(vacross{k})" for k in range(len(LEVELS))]
+    lines += ["wrdata switches.txt v(ph2) v(ramp) ramp_current flip_current reset_current "
+              + " ".join(f"input{k}" for k in range(len(LEVELS))),
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def switches(folder, vdd):
+    spice.run(deck(switch_body(), code=CODE), folder / "switches", name="switches", timeout=1800)
+    names = ["v(ph2)", "v(ramp)", "ramp_current", "flip_current", "reset_current"]
+    names += [f"input{k}" for k in range(len(LEVELS))]
+    table = read(folder / "switches" / "switches.txt", ["time"] + names)
+    t = table["time"]
+    levels = [vdd / 2 + offset for offset in LEVELS]
+    resistance = [model_inputs.on_resistance(t, table[f"input{k}"], ACROSS, *TRACK_WINDOW)
+                  for k in range(len(LEVELS))]
+    reset = model_inputs.on_resistance(t, table["reset_current"], ACROSS, *TRACK_WINDOW)
+    flip = model_inputs.on_resistance(t, table["flip_current"], ACROSS, *HOLD_WINDOW)
+    delay = model_inputs.turn_on_delay(t, table["v(ph2)"], vdd / 2, table["flip_current"], ACROSS / flip,
+                                       after=HOLD_EDGE_AFTER)
+    capacitance = model_inputs.ramp_capacitance(t, table["v(ramp)"], table["ramp_current"], *RAMP_WINDOW)
+    return levels, resistance, reset, flip, delay, capacitance
+
+
+# loop gain, open loop and slewing, noise
+
+def loop(folder):
+    margin = loop_figures.loop_gain_margin(folder, deck, CODE)
+    frequency, gain = loop_figures.loop_gain(folder / "loop", CODE)
+    return margin, frequency, gain
+
+
+def slew_source(sign):
+    points = [(0, 0), (2e-9, 0), (2.15e-9, -1), (25e-9, -1), (25.15e-9, 1), (50e-9, 1), (50.15e-9, -1)]
+    return "pwl(" + " ".join(f"{t:.6g} {sign * value * SLEW_STEP:.3g}" for t, value in points) + ")"
+
+
+OPEN_LOOP_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam vstep = 0
+reset
+ac dec 20 100 20g
+let gain = v(outp) - v(outn)
+wrdata ol.txt gain
+destroy all
+
+* slewing: the clocks held in hold for 99 ns
+alterparam period = 200n
+reset
+save outp outn
+tran 10p 75n 0 20p
+let vout = v(outp) - v(outn)
+wrdata slew.txt vout
+.endc
+"""
+
+
+def open_loop(folder):
+    body = bench_text("ol.spice")
+    body = replace_once(body, r"^(vacp ampp ampp_dc dc 0 ac 0\.5)$", rf"\1 {slew_source(1)}", "benches/ol.spice")
+    body = replace_once(body, r"^(vacn ampn ampn_dc dc 0 ac -0\.5)$", rf"\1 {slew_source(-1)}", "benches/ol.spice")
+    spice.run(deck(body + OPEN_LOOP_CONTROL, code=CODE), folder / "ol", name="ol", timeout=1800)
+    table = read(folder / "ol" / "ol.txt", ["frequency", "gain", "gain.imag"])
+    gain = [complex(real, imag) for real, imag in zip(table["gain"], table["gain.imag"])]
+
+    # the output moves with the input where the low-frequency gain is positive
+    slew = read(folder / "ol" / "slew.txt", ["time", "vout"])
+    follows = gain[0].real > 0
+    rates = {edge: model_inputs.slew_rate(slew["time"], slew["vout"], *window, SLEW_BAND,
+                                          (edge == "rise") == follows)
+             for edge, window in SLEW_WINDOWS.items()}
+    return table["frequency"], gain, rates
+
+
+NOISE_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam vstep = 0
+reset
+noise v(outp,outn) vinp dec 20 1k 10g
+setplot noise1
+wrdata hold_noise.txt onoise_spectrum
+.endc
+"""
+
+
+def hold_noise(folder):
+    spice.run(deck(bench_text("noise.spice") + NOISE_CONTROL, code=CODE), folder / "noise", name="noise",
+              timeout=1800)
+    table = read(folder / "noise" / "hold_noise.txt", ["frequency", "onoise_spectrum"])
+    return integrate_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
+
+
+# transistor step at 20 MS/s, as the first transient of benches/hold.spice, then the held offset
+
+STEP_BODY = """
+.include $ROOT/circuits/fa.spice
+.include $ROOT/circuits/sha.spice
+.include $ROOT/benches/common/supply.spice
+.include $ROOT/benches/common/sha_fixture.spice
+xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
+.include $ROOT/benches/common/sha_state.spice
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save inp inn outp outn ph1 ph2
+tran 10p 580n 0 50p
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata step.txt vout vin v(ph1) v(ph2)
+destroy all
+
+alterparam vstep = 0
+reset
+save inp inn outp outn ph1 ph2
+tran 10p 380n 0 100p
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata offset.txt vout vin v(ph1) v(ph2)
+.endc
+"""
+
+COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)"]
+
+
+def transistor_runs(folder):
+    spice.run(deck(STEP_BODY, code=CODE), folder / "step", name="step", timeout=3600)
+    return read(folder / "step" / "step.txt", COLUMNS), read(folder / "step" / "offset.txt", COLUMNS)
+
+
+# figures and files
+
+UNITS = {
+    "vdd": "V", "temperature": "C", "code": "1", "sampling_capacitance": "F", "feedback_factor": "1",
+    "dc_gain": "V/V", "slew_rate": "V/s", "offset": "V", "ota_noise": "Vrms", "source_resistance": "ohm",
+    "reset_resistance": "ohm", "period": "s", "hold_time": "s", "hold_delay": "s",
+    "settling_time": "s", "sfdr_db": "dB", "zeta": "1", "natural_frequency": "Hz",
+    "unity_gain_frequency": "Hz", "doublet_pole": "Hz", "doublet_zero": "Hz", "zero_ratio": "1",
+    "static_gain_error": "1", "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms",
+    "total_noise": "Vrms", "output_offset": "V", "fit_worst_db": "dB", "fit_worst_deg": "deg",
+    "fit_lowest_frequency": "Hz", "fit_highest_frequency": "Hz",
+}
+
+# model figure: printed name and scale
+PRINTED = {
+    "settling_time": ("ts_model_ns", 1e9),
+    "zeta": ("zeta", 1),
+    "natural_frequency": ("natural_frequency_mhz", 1e-6),
+    "unity_gain_frequency": ("unity_gain_frequency_mhz", 1e-6),
+    "doublet_pole": ("doublet_pole_mhz", 1e-6),
+    "doublet_zero": ("doublet_zero_mhz", 1e-6),
+    "zero_ratio": ("zero_ratio", 1),
+    "static_gain_error": ("static_gain_error_pct", 100),
+    "held_error": ("held_error_uv", 1e6),
+    "slewing_time": ("model_slewing_ns", 1e9),
+    "sampled_noise": ("sampled_noise_uvrms", 1e6),
+    "total_noise": ("total_noise_uvrms", 1e6),
+    "output_offset": ("output_offset_uv", 1e6),
+    "fit_worst_db": ("fit_worst_db", 1),
+    "fit_worst_deg": ("fit_worst_deg", 1),
+    "fit_lowest_frequency": ("fit_lowest_mhz", 1e-6),
+    "fit_highest_frequency": ("fit_highest_mhz", 1e-6),
+}
+
+
+def parameter_lines(inputs, figures):
+    """'name = value unit' lines of every scalar input and every model figure, in SI units."""
+    scalars = {name: value for name, value in inputs.items() if not hasattr(value, "__len__")}
+    lines = []
+    for name, value in list(scalars.items()) + list(figures.items()):
+        if name not in UNITS:
+            raise MeasureError(f"no unit for the model quantity {name}")
+        lines.append(f"{name} = {value:.8g} {UNITS[name]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_step(path, times, model_output, transistor):
+    rows = ["time model transistor"]
+    rows += [f"{t:.6e} {m:.8e} {v:.8e}" for t, m, v in zip(times, model_output, transistor)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_spectrum(path, frequency, power):
+    # the record's empty bins lie at the numerical floor, written as -300 dB
+    rows = ["frequency power_db"]
+    rows += [f"{f:.8e} {p if math.isfinite(p) else -300.0:.6g}" for f, p in zip(frequency, power)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP is not set") from None
+
+
+def main():
+    folder = run_folder()
+    vdd = supply_voltage()
+    temperature = corner_temperature()
+    started = time.monotonic()
+
+    # block runs
+    levels, resistance, reset, flip, delay, capacitance = switches(folder, vdd)
+    margin, loop_frequency, loop_gain = loop(folder)
+    open_frequency, open_gain, rates = open_loop(folder)
+    noise = hold_noise(folder)
+    step, offset_table = transistor_runs(folder)
+
+    beta, spread = model_inputs.feedback_factor(loop_frequency, loop_gain, open_frequency, open_gain, *BETA_BAND)
+    held_offset = model_inputs.held_offset(offset_table, vdd, OFFSET_AFTER)
+    pairs, _ = hold_figures.sample_errors(step, vdd, WARMUP)
+    windows = model_inputs.hold_windows(step, pairs, vdd)
+    hold_time = min(end - start for start, end, _ in windows)
+
+    inputs = {
+        "vdd": vdd,
+        "temperature": temperature,
+        "code": CODE,
+        "sampling_capacitance": capacitance,
+        "feedback_factor": beta,
+        "dc_gain": abs(open_gain[0]),
+        "slew_rate": min(rates.values()),
+        # the model takes the offset at the amplifier input and carries it to the output over beta
+        "offset": held_offset * beta,
+        "ota_noise": noise,
+        "source_resistance": SOURCE_OHMS,
+        "reset_resistance": reset,
+        "period": PERIOD,
+        "hold_time": hold_time,
+        "hold_delay": delay,
+        "switch_levels": levels,
+        "switch_resistance": resistance,
+        "loop_frequency": loop_frequency,
+        "loop_gain": loop_gain,
+    }
+    try:
+        results = model.evaluate(model.inputs_from(inputs))
+    except MeasureError:
+        for name, value in inputs.items():
+            if not hasattr(value, "__len__"):
+                print(f"model input {name} = {value!r}", file=sys.stderr)
+        raise
+    figures = results.figures()
+
+    # the locked SFDR row first, so that a late failure still leaves it
+    figure("sfdr_db", figures["sfdr_db"])
+
+    # block parameters
+    figure("vdd_v", vdd)
+    figure("temperature_c", temperature)
+    figure("code", CODE)
+    figure("sampling_capacitance_pf", 1e12 * capacitance)
+    figure("beta", beta)
+    figure("beta_spread_pct", 100 * spread)
+    figure("dc_gain_db", 20 * math.log10(abs(open_gain[0])))
+    figure("slew_rate_v_per_us", 1e-6 * min(rates.values()))
+    figure("slew_rise_v_per_us", 1e-6 * rates["rise"])
+    figure("slew_fall_v_per_us", 1e-6 * rates["fall"])
+    figure("held_offset_uv", 1e6 * held_offset)
+    figure("offset_uv", 1e6 * held_offset * beta)
+    figure("ota_noise_uvrms", 1e6 * noise)
+    figure("source_ohms", SOURCE_OHMS)
+    figure("reset_ohms", reset)
+    figure("flip_ohms", flip)
+    figure("period_ns", 1e9 * PERIOD)
+    figure("hold_time_ns", 1e9 * hold_time)
+    figure("hold_delay_ps", 1e12 * delay)
+    for offset, value in zip(LEVELS, resistance):
+        figure(f"switch_ohms_at_{level_name(offset)}", value)
+    figure("switch_ohms_max", max(resistance))
+    figure("loop_pm_deg", margin)
+
+    # model figures
+    for name, value in figures.items():
+        if name == "sfdr_db":
+            continue
+        if name not in PRINTED:
+            raise MeasureError(f"the model gives {name}, which the bench does not print")
+        printed, scale = PRINTED[name]
+        figure(printed, scale * value)
+
+    # files for the plots
+    (folder / "parameters.txt").write_text(parameter_lines(inputs, figures))
+    frequency, power = model.spectrum(results)
+    write_spectrum(folder / "spectrum.txt", frequency, power)
+    positive = next(window for window in windows if window[2] > 0)
+    times, transistor = model_inputs.held_phase(step, positive)
+    write_step(folder / "step.txt", times, model.step_response(results, times), transistor)
+
+    # the transistor step against the model, last, because a hold that never settles has no time
+    _, settling = hold_figures.hold_timing(step, pairs, vdd, TOLERANCE)
+    figure("ts_transistor_ns", 1e9 * settling)
+    figure("ts_error_pct", 100 * abs(figures["settling_time"] - settling) / settling)
+    figure("seconds", time.monotonic() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, RuntimeError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

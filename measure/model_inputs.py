@@ -1,0 +1,121 @@
+"""Block parameters of the settling model, read from the model bench's own runs."""
+
+import bisect
+import math
+
+from measure import edges, held
+from measure.supply import average
+from measure.wave import MeasureError
+
+
+def on_resistance(time, current, across, start, end):
+    """Switch resistance from the voltage held across it and its mean current between start and
+    end. current flows from the higher terminal to the lower, so it must come out positive."""
+    if not across > 0:
+        raise MeasureError(f"{across} V across the switch is no positive voltage")
+    mean = average(time, current, start, end)
+    if not mean > 0:
+        raise MeasureError(f"the switch carries {mean:.3g} A against {across:.3g} V: "
+                           "no current, or the probe's sign is wrong")
+    return across / mean
+
+
+def ramp_capacitance(time, voltage, current, start, end):
+    """Capacitance from a voltage ramp across it: mean current over the mean slope between start
+    and end. current flows into the terminal whose voltage rises."""
+    rise = held.value_at(time, voltage, end) - held.value_at(time, voltage, start)
+    slope = rise / (end - start)
+    if abs(slope) < 1e3:
+        raise MeasureError(f"the ramp moves {rise:.3g} V, too little to measure a capacitance")
+    capacitance = average(time, current, start, end) / slope
+    if not capacitance > 0:
+        raise MeasureError(f"capacitance of {capacitance:.3g} F: the current's sign is wrong")
+    return capacitance
+
+
+def slew_rate(time, output, start, end, band, rising):
+    """Per-side slew rate of a differential output: its swing through -band..+band (rising) or
+    +band..-band (falling), inside start..end, over the time it takes, halved for one side."""
+    inside = [(t, v) for t, v in zip(time, output) if start <= t <= end]
+    if len(inside) < 3:
+        raise MeasureError("no waveform points inside the slewing window")
+    times, values = [t for t, _ in inside], [v for _, v in inside]
+    first, last = (-band, band) if rising else (band, -band)
+    leaving = edges.crossings(times, values, first, falling=not rising)
+    if not leaving:
+        raise MeasureError(f"the output never passes {first:+.3g} V {'up' if rising else 'down'}")
+    reaching = [t for t in edges.crossings(times, values, last, falling=not rising) if t > leaving[0]]
+    if not reaching:
+        raise MeasureError(f"the output never reaches {last:+.3g} V after leaving {first:+.3g} V")
+    return band / (reaching[0] - leaving[0])
+
+
+def turn_on_delay(time, clock, level, current, final, share=0.5, after=0.0):
+    """Time from the clock's first rise through level after `after` to the first moment the
+    switch current reaches share of its on-state value final."""
+    if not final > 0:
+        raise MeasureError(f"on-state current {final:.3g} A is not positive")
+    rises = [t for t in edges.crossings(time, clock, level, falling=False) if t > after]
+    if not rises:
+        raise MeasureError(f"the clock does not rise through {level:.3g} V after {after:.3g} s")
+    reached = [t for t in edges.crossings(time, current, share * final, falling=False) if t > rises[0]]
+    if not reached:
+        raise MeasureError("the switch current never reaches its share of the on-state value")
+    return reached[0] - rises[0]
+
+
+def feedback_factor(loop_frequency, loop_gain, open_frequency, open_gain, low, high):
+    """beta as |T|/|A| at each loop-gain point between low and high, with A interpolated on log
+    frequency. Returns the median and the spread (largest over smallest, less one)."""
+    if len(open_frequency) != len(open_gain) or len(open_frequency) < 2:
+        raise MeasureError("open-loop frequency and gain differ in length or are too short")
+    if len(loop_frequency) != len(loop_gain):
+        raise MeasureError("loop frequency and gain differ in length")
+    logs = [math.log(f) for f in open_frequency]
+    ratios = []
+    for frequency, value in zip(loop_frequency, loop_gain):
+        if not low <= frequency <= high:
+            continue
+        if not open_frequency[0] <= frequency <= open_frequency[-1]:
+            raise MeasureError(f"{frequency:.3g} Hz lies outside the open-loop sweep")
+        k = min(max(bisect.bisect_left(open_frequency, frequency), 1), len(logs) - 1)
+        share = (math.log(frequency) - logs[k - 1]) / (logs[k] - logs[k - 1])
+        magnitude = math.exp((1 - share) * math.log(abs(open_gain[k - 1])) + share * math.log(abs(open_gain[k])))
+        ratios.append(abs(value) / magnitude)
+    if len(ratios) < 3:
+        raise MeasureError(f"fewer than three loop-gain points between {low:.3g} and {high:.3g} Hz")
+    ratios.sort()
+    middle = len(ratios) // 2
+    median = ratios[middle] if len(ratios) % 2 else (ratios[middle - 1] + ratios[middle]) / 2
+    if not 0 < median < 1:
+        raise MeasureError(f"feedback factor {median:.4g} lies outside (0, 1)")
+    return median, ratios[-1] / ratios[0] - 1
+
+
+def held_offset(table, vdd, after):
+    """Mean held error with the input at its common mode, over the holds sampled after `after`."""
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd / 2, after=after)
+    errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
+    return sum(errors) / len(errors)
+
+
+def hold_windows(table, pairs, vdd):
+    """(hold edge, end of hold, sampled level) of each measured hold; the hold edge is the last
+    rise of ph2 through vdd/2 before the hold ends."""
+    starts = edges.hold_starts(table["time"], table["v(ph2)"], vdd / 2)
+    windows = []
+    for taken, end in pairs:
+        before = [t for t in starts if taken < t < end]
+        if not before:
+            raise MeasureError(f"no hold edge between {taken:.4g} s and {end:.4g} s")
+        windows.append((before[-1], end, held.value_at(table["time"], table["vin"], taken)))
+    return windows
+
+
+def held_phase(table, window):
+    """Time from the hold edge and output over one hold window."""
+    start, end, _ = window
+    points = [(t - start, v) for t, v in zip(table["time"], table["vout"]) if start <= t <= end]
+    if len(points) < 2:
+        raise MeasureError("no waveform points inside the hold")
+    return [t for t, _ in points], [v for _, v in points]
