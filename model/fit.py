@@ -8,10 +8,11 @@ from model.inputs import ModelError
 from model.ota import Loop
 
 LOWEST = 3e6
-HIGHEST_GAIN = 0.03
+HIGHEST_GAIN = 0.1
 ITERATIONS = 200
 WORST_DB = 1.0
 WORST_DEG = 5.0
+DOUBLET_SPREAD = 2.0
 NAMES = ("unity_gain", "zeta", "natural", "zero_ratio", "doublet_pole", "doublet_zero")
 
 
@@ -36,13 +37,26 @@ def fitted_band(frequency, loop_gain, lowest=LOWEST):
     return band
 
 
-def _loop(parameters, feedback_factor, dc_gain):
-    values = dict(zip(NAMES, np.exp(parameters)))
-    return Loop(feedback_factor=feedback_factor, dc_gain=feedback_factor * dc_gain, **values)
+def _bounded(value, low, high):
+    return low * (high / low) ** ((1 + np.tanh(value)) / 2)
 
 
-def _residual(parameters, frequency, data, weight, feedback_factor, dc_gain):
-    ratio = _loop(parameters, feedback_factor, dc_gain).loop_gain(frequency) / data
+def _unbounded(value, low, high):
+    return np.arctanh(2 * np.log(value / low) / np.log(high / low) - 1)
+
+
+def _loop(parameters, feedback_factor, dc_gain, doublet_range):
+    """The doublet pole is held between the bottom of the band and crossover, and the zero within
+    DOUBLET_SPREAD of it: outside, the two trade places with the non-dominant pair."""
+    unity, zeta, natural, ratio = np.exp(parameters[:4])
+    pole = _bounded(parameters[4], *doublet_range)
+    zero = pole * _bounded(parameters[5], 1 / DOUBLET_SPREAD, DOUBLET_SPREAD)
+    return Loop(feedback_factor=feedback_factor, dc_gain=feedback_factor * dc_gain, unity_gain=unity,
+                zeta=zeta, natural=natural, zero_ratio=ratio, doublet_pole=pole, doublet_zero=zero)
+
+
+def _residual(parameters, frequency, data, weight, feedback_factor, dc_gain, doublet_range):
+    ratio = _loop(parameters, feedback_factor, dc_gain, doublet_range).loop_gain(frequency) / data
     logarithm = np.log(ratio)
     phase = (logarithm.imag + np.pi) % (2 * np.pi) - np.pi
     return np.concatenate([weight * logarithm.real, weight * phase])
@@ -95,14 +109,16 @@ def fit_loop(frequency, loop_gain, feedback_factor, dc_gain, lowest=LOWEST):
         raise ModelError("the loop gain does not cross 1 inside the fitted band")
     crossing = frequency_band[np.nonzero(magnitude < 1)[0][0]]
     weight = 1 / np.sqrt(1 + np.log(frequency_band / crossing) ** 2)
-    arguments = (frequency_band, data, weight, feedback_factor, dc_gain)
-
     unity = 2 * np.pi * crossing
+    doublet_range = (2 * np.pi * frequency_band[0], unity)
+    arguments = (frequency_band, data, weight, feedback_factor, dc_gain, doublet_range)
+
     best = None
     for natural in (2.0, 3.0, 5.0):
         for zeta in (0.5, 1.0):
             for doublet in (0.1, 0.3):
-                start = np.log([unity, zeta, natural * unity, 0.4, doublet * unity, doublet * unity * 1.1])
+                start = np.concatenate([np.log([unity, zeta, natural * unity, 0.2]),
+                                        [_unbounded(doublet * unity, *doublet_range), 0.1]])
                 try:
                     parameters, cost, iterations = _levenberg_marquardt(start, arguments)
                 except (ModelError, np.linalg.LinAlgError, FloatingPointError):
@@ -112,7 +128,7 @@ def fit_loop(frequency, loop_gain, feedback_factor, dc_gain, lowest=LOWEST):
     if best is None:
         raise ModelError("the loop fit did not converge from any starting point")
 
-    loop = _loop(best[0], feedback_factor, dc_gain)
+    loop = _loop(best[0], feedback_factor, dc_gain, doublet_range)
     ratio = loop.loop_gain(frequency_band) / data
     worst_db = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
     worst_deg = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
