@@ -93,12 +93,19 @@ class LinearStep:
     def slope(self, times):
         return self.scale * time_response(self.slope_terms, np.asarray(times) * self.scale)
 
+    def slope_grid(self, horizon, points=20001):
+        """Slope on a fixed grid, kept for the many levels of a record."""
+        if getattr(self, "_grid", (None,))[0] != horizon:
+            grid = np.linspace(0, horizon, points)
+            self._grid = (horizon, grid, np.abs(self.slope(grid)))
+        return self._grid[1], self._grid[2]
+
 
 def slew_start(step, level, differential_rate, horizon):
     """Time in the linear response after which its slope stays below the slew rate, for a step of
     level; zero when the linear response never slews."""
-    grid = np.linspace(0, horizon, 20001)
-    slope = np.abs(level * step.slope(grid))
+    grid, slope = step.slope_grid(horizon)
+    slope = abs(level) * slope
     above = np.nonzero(slope > differential_rate)[0]
     if not above.size:
         return 0.0
