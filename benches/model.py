@@ -27,9 +27,11 @@ TOLERANCE = 0.5e-3
 WARMUP = 300e-9
 OFFSET_AFTER = 250e-9
 
-# switch run: levels about vdd/2, 10 mV across each switch, windows late in the second track
+# switch run: levels about vdd/2, 10 mV across each switch either way, windows late in the
+# second track and the second hold
 LEVELS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 ACROSS = 0.01
+SIDES = (("forward", 1), ("reverse", -1))
 FLIP_LEVEL = 0.25
 TRACK_WINDOW = (88e-9, 97e-9)
 HOLD_WINDOW = (65e-9, 73e-9)
@@ -94,6 +96,8 @@ def switch_body():
     if len(reset) < 6 or reset[2] != "p1ab":
         raise MeasureError("circuits/fa.spice: XRSP is no reset device gated by p1ab")
     reset_device = " ".join(reset[5:])
+    probes = [f"v{side}{k}" for k in range(len(LEVELS)) for side, _ in SIDES]
+    probes += [f"v{kind}{side}" for kind in ("flip", "reset") for side, _ in SIDES]
     lines = [
         ".include $ROOT/circuits/sha.spice",
         ".include $ROOT/benches/common/supply.spice",
@@ -108,12 +112,13 @@ def switch_body():
         "xcmfb23 outp outn cm23 vcmo vb23 p1 p1b p2 p2b vdd 0 cmfb23",
         "xwires vref1 vref1 vb1 cm23 p1 p1b p1a p1ab p2 p2b vcmi vref1 vcmo itail1 itail2 0 sha_wires",
         "",
-        "* input switches in track, the input at each level and 10 mV across",
+        "* input switches in track, each level twice, with 10 mV across either way",
     ]
     for k, offset in enumerate(LEVELS):
-        lines += [f"vlevel{k} level{k} 0 {{vdd/2{offset:+.3f}}}",
-                  f"vacross{k} across{k} 0 {{vdd/2{offset + ACROSS:+.4f}}}",
-                  f"xinput{k} level{k} across{k} p1 p1b vdd 0 bootsw"]
+        lines.append(f"vlevel{k} level{k} 0 {{vdd/2{offset:+.3f}}}")
+        for side, sign in SIDES:
+            lines += [f"v{side}{k} {side}{k} 0 {{vdd/2{offset + sign * ACROSS:+.4f}}}",
+                      f"xinput{side}{k} level{k} {side}{k} p1 p1b vdd 0 bootsw"]
     lines += [
         "",
         "* output equaliser between the held outputs",
@@ -121,19 +126,21 @@ def switch_body():
         "vequaln outn 0 {vdd/2-0.005}",
         "xequal outp outn p1 p1b vdd 0 bootsw",
         "",
-        "* flip switches from the plates, for the turn-on at the hold edge",
-        f"vplatep platep 0 {{vdd/2+{FLIP_LEVEL + ACROSS}}}",
-        f"vflipp flipp 0 {{vdd/2+{FLIP_LEVEL}}}",
-        "xflipp platep flipp p2 p2b vdd 0 bootsw",
-        f"vplaten platen 0 {{vdd/2-{FLIP_LEVEL}}}",
-        "xflipn platen outn p2 p2b vdd 0 bootsw",
+        "* flip switches from a plate, for the turn-on at the hold edge",
+        f"vplate plate 0 {{vdd/2+{FLIP_LEVEL}}}",
+    ]
+    for side, sign in SIDES:
+        lines += [f"vflip{side} flip{side} 0 {{vdd/2+{FLIP_LEVEL + sign * ACROSS:.4f}}}",
+                  f"xflip{side} plate flip{side} p2 p2b vdd 0 bootsw"]
+    lines += [
         "",
-        "* summing-node resets, 10 mV above vcmi",
+        "* summing-node resets, 10 mV either side of vcmi",
         "ereference reference 0 vcmi 0 1",
-        f"vresetp resetp reference {ACROSS}",
-        f"xresetp resetp p1ab reference reference {reset_device}",
-        f"vresetn resetn reference {ACROSS}",
-        f"xresetn resetn p1ab reference reference {reset_device}",
+    ]
+    for side, sign in SIDES:
+        lines += [f"vreset{side} reset{side} reference {sign * ACROSS}",
+                  f"xreset{side} reset{side} p1ab reference reference {reset_device}"]
+    lines += [
         "",
         "* sampling capacitor on a voltage ramp",
         "vramp ramp 0 pwl(0 {vdd/2-0.3} 10n {vdd/2-0.3} 90n {vdd/2+0.3})",
@@ -143,32 +150,33 @@ def switch_body():
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ph2) v(ramp) i(vramp) i(vplatep) i(vresetp) "
-        + " ".join(f"i(vacross{k})" for k in range(len(LEVELS))),
+        "save v(ph2) v(ramp) i(vramp) " + " ".join(f"i({name})" for name in probes),
         "tran 5p 100n 0 20p",
         "let ramp_current = -i(vramp)",
-        "let flip_current = -i(vplatep)",
-        "let reset_current = -i(vresetp)",
     ]
-    lines += [f"let input{k} = -i(vacross{k})" for k in range(len(LEVELS))]
-    lines += ["wrdata switches.txt v(ph2) v(ramp) ramp_current flip_current reset_current "
-              + " ".join(f"input{k}" for k in range(len(LEVELS))),
+    lines += [f"let {name[1:]} = -i({name})" for name in probes]
+    lines += ["wrdata switches.txt v(ph2) v(ramp) ramp_current " + " ".join(name[1:] for name in probes),
               ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def switches(folder, vdd):
     spice.run(deck(switch_body(), code=CODE), folder / "switches", name="switches", timeout=1800)
-    names = ["v(ph2)", "v(ramp)", "ramp_current", "flip_current", "reset_current"]
-    names += [f"input{k}" for k in range(len(LEVELS))]
+    names = ["v(ph2)", "v(ramp)", "ramp_current"]
+    names += [f"{side}{k}" for k in range(len(LEVELS)) for side, _ in SIDES]
+    names += [f"{kind}{side}" for kind in ("flip", "reset") for side, _ in SIDES]
     table = read(folder / "switches" / "switches.txt", ["time"] + names)
     t = table["time"]
+
+    def resistance_of(forward, reverse, window):
+        return model_inputs.on_resistance(t, table[forward], table[reverse], ACROSS, *window)
+
     levels = [vdd / 2 + offset for offset in LEVELS]
-    resistance = [model_inputs.on_resistance(t, table[f"input{k}"], ACROSS, *TRACK_WINDOW)
-                  for k in range(len(LEVELS))]
-    reset = model_inputs.on_resistance(t, table["reset_current"], ACROSS, *TRACK_WINDOW)
-    flip = model_inputs.on_resistance(t, table["flip_current"], ACROSS, *HOLD_WINDOW)
-    delay = model_inputs.turn_on_delay(t, table["v(ph2)"], vdd / 2, table["flip_current"], ACROSS / flip,
+    resistance = [resistance_of(f"forward{k}", f"reverse{k}", TRACK_WINDOW) for k in range(len(LEVELS))]
+    reset = resistance_of("resetforward", "resetreverse", TRACK_WINDOW)
+    flip = resistance_of("flipforward", "flipreverse", HOLD_WINDOW)
+    flip_current = [(a - b) / 2 for a, b in zip(table["flipforward"], table["flipreverse"])]
+    delay = model_inputs.turn_on_delay(t, table["v(ph2)"], vdd / 2, flip_current, ACROSS / flip,
                                        after=HOLD_EDGE_AFTER)
     capacitance = model_inputs.ramp_capacitance(t, table["v(ramp)"], table["ramp_current"], *RAMP_WINDOW)
     return levels, resistance, reset, flip, delay, capacitance
@@ -445,11 +453,16 @@ def main():
     times, transistor = model_inputs.held_phase(step, positive)
     write_step(folder / "step.txt", times, model.step_response(results, times), transistor)
 
-    # the transistor step against the model, last, because a hold that never settles has no time
+    # The transistor step against the model comes last. A hold that never settles has no
+    # settling time, so both figures are left out and model_agreement fails as unmeasured; the
+    # other figures still stand.
     _, settling = hold_figures.hold_timing(step, pairs, vdd, TOLERANCE)
-    figure("ts_transistor_ns", 1e9 * settling)
-    figure("ts_error_pct", 100 * abs(figures["settling_time"] - settling) / settling)
     figure("seconds", time.monotonic() - started)
+    if math.isfinite(settling):
+        figure("ts_transistor_ns", 1e9 * settling)
+        figure("ts_error_pct", 100 * abs(figures["settling_time"] - settling) / settling)
+    else:
+        print("model: the transistor step does not settle to 0.1% within the hold", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -8,16 +8,18 @@ from measure.supply import average
 from measure.wave import MeasureError
 
 
-def on_resistance(time, current, across, start, end):
-    """Switch resistance from the voltage held across it and its mean current between start and
-    end. current flows from the higher terminal to the lower, so it must come out positive."""
+def on_resistance(time, forward, reverse, across, start, end):
+    """Switch resistance from two copies, one held `across` above its input and one `across`
+    below, from the difference of their mean currents between start and end. Each current flows
+    from the held side into the switch, so a leakage common to both cancels and the difference
+    must come out positive."""
     if not across > 0:
         raise MeasureError(f"{across} V across the switch is no positive voltage")
-    mean = average(time, current, start, end)
-    if not mean > 0:
-        raise MeasureError(f"the switch carries {mean:.3g} A against {across:.3g} V: "
-                           "no current, or the probe's sign is wrong")
-    return across / mean
+    difference = average(time, forward, start, end) - average(time, reverse, start, end)
+    if not difference > 0:
+        raise MeasureError(f"the switch carries {difference:.3g} A more forward than back at "
+                           f"+-{across:.3g} V: no conduction, or the probes are swapped")
+    return 2 * across / difference
 
 
 def ramp_capacitance(time, voltage, current, start, end):

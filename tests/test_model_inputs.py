@@ -16,23 +16,30 @@ def grid(stop, step=10e-12):
 
 # switch on-resistance
 
-def test_on_resistance_from_the_mean_current():
+def test_on_resistance_from_the_current_difference():
     time = grid(100e-9)
-    current = [0.4e-3 if 80e-9 <= t else 0.0 for t in time]
-    assert model_inputs.on_resistance(time, current, 0.01, 88e-9, 97e-9) == pytest.approx(25.0)
+    forward = [0.4e-3 + 30e-9 if 80e-9 <= t else 30e-9 for t in time]
+    reverse = [-0.4e-3 + 30e-9 if 80e-9 <= t else 30e-9 for t in time]
+    assert model_inputs.on_resistance(time, forward, reverse, 0.01, 88e-9, 97e-9) == pytest.approx(25.0)
 
 
-def test_on_resistance_refuses_a_reversed_probe():
+def test_on_resistance_of_a_switch_below_its_leakage():
     time = grid(100e-9)
-    current = [-0.4e-3] * len(time)
+    forward = [-30e-9 + 1e-9] * len(time)
+    reverse = [-30e-9 - 1e-9] * len(time)
+    assert model_inputs.on_resistance(time, forward, reverse, 0.01, 88e-9, 97e-9) == pytest.approx(1e7)
+
+
+def test_on_resistance_refuses_swapped_probes():
+    time = grid(100e-9)
     with pytest.raises(MeasureError):
-        model_inputs.on_resistance(time, current, 0.01, 88e-9, 97e-9)
+        model_inputs.on_resistance(time, [-0.4e-3] * len(time), [0.4e-3] * len(time), 0.01, 88e-9, 97e-9)
 
 
 def test_on_resistance_refuses_a_window_outside_the_run():
     time = grid(50e-9)
     with pytest.raises(MeasureError):
-        model_inputs.on_resistance(time, [1e-3] * len(time), 0.01, 88e-9, 97e-9)
+        model_inputs.on_resistance(time, [1e-3] * len(time), [-1e-3] * len(time), 0.01, 88e-9, 97e-9)
 
 
 # sampling capacitor

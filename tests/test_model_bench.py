@@ -1,0 +1,70 @@
+"""The model bench's own files and names, on a synthetic loop with known parameters."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model
+from model.ota import Loop
+from measure.wave import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def synthetic_inputs():
+    """A loop of 140 MHz unity-gain frequency and zeta 0.9 at beta 0.8, a 25 ohm switch."""
+    loop = Loop(feedback_factor=0.8, dc_gain=0.8 * 1.5e4, unity_gain=2 * np.pi * 140e6, zeta=0.9,
+                natural=2 * np.pi * 630e6, zero_ratio=0.2, doublet_pole=2 * np.pi * 11e6,
+                doublet_zero=2 * np.pi * 10.9e6)
+    frequency = np.array([10 ** (4 + k / 20) for k in range(127)])
+    levels = 0.6 + np.array([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3])
+    return {
+        "vdd": 1.2, "temperature": 27.0, "code": 3, "sampling_capacitance": 1e-12,
+        "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6, "offset": 40e-6,
+        "ota_noise": 250e-6, "source_resistance": 50.0, "reset_resistance": 260.0, "period": 50e-9,
+        "hold_time": 24e-9, "hold_delay": 0.4e-9, "switch_levels": levels,
+        "switch_resistance": 24 + 15 * (levels - 0.6), "loop_frequency": frequency,
+        "loop_gain": loop.loop_gain(frequency),
+    }
+
+
+def test_every_model_figure_has_a_unit_and_a_printed_name():
+    module = bench()
+    results = model.evaluate(model.inputs_from(synthetic_inputs()))
+    figures = results.figures()
+    assert set(figures) - {"sfdr_db"} <= set(module.PRINTED)
+    lines = module.parameter_lines(synthetic_inputs(), figures).splitlines()
+    scalars = [name for name, value in synthetic_inputs().items() if np.ndim(value) == 0]
+    assert [line.split()[0] for line in lines] == scalars + list(figures)
+    assert "sampling_capacitance = 1e-12 F" in lines
+
+
+def test_parameter_lines_refuse_a_quantity_without_a_unit():
+    with pytest.raises(MeasureError):
+        bench().parameter_lines({"vdd": 1.2}, {"new_figure": 1.0})
+
+
+def test_level_names():
+    module = bench()
+    assert [module.level_name(offset) for offset in (-0.3, 0.0, 0.1)] == [
+        "cm_minus_0p30v", "cm", "cm_plus_0p10v"]
+
+
+def test_step_and_spectrum_files(tmp_path):
+    module = bench()
+    module.write_step(tmp_path / "step.txt", [0.0, 1e-9], [0.0, 0.25], [0.01, 0.2])
+    rows = (tmp_path / "step.txt").read_text().splitlines()
+    assert rows[0] == "time model transistor" and len(rows) == 3
+    assert [float(value) for value in rows[2].split()] == [1e-9, 0.25, 0.2]
+    module.write_spectrum(tmp_path / "spectrum.txt", [0.0, 1e6], [-float("inf"), 0.0])
+    rows = (tmp_path / "spectrum.txt").read_text().splitlines()
+    assert rows == ["frequency power_db", "0.00000000e+00 -300", "1.00000000e+06 0"]
