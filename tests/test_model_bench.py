@@ -31,7 +31,8 @@ def synthetic_inputs():
         "vdd": 1.2, "temperature": 27.0, "code": 3, "sampling_capacitance": 1e-12,
         "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6, "offset": 40e-6,
         "ota_noise": 250e-6, "source_resistance": 50.0, "reset_resistance": 260.0, "period": 50e-9,
-        "hold_time": 24e-9, "hold_delay": 0.4e-9, "switch_levels": levels,
+        "hold_time": 24e-9, "hold_delay": 0.4e-9,
+        "recovery_amplitude": 0.01, "recovery_time": 4e-9, "switch_levels": levels,
         "switch_resistance": 24 + 15 * (levels - 0.6), "loop_frequency": frequency,
         "loop_gain": loop.loop_gain(frequency),
     }
@@ -44,7 +45,7 @@ def test_every_model_figure_has_a_unit_and_a_printed_name():
     assert set(figures) - {"sfdr_db"} <= set(module.PRINTED)
     lines = module.parameter_lines(synthetic_inputs(), figures).splitlines()
     scalars = [name for name, value in synthetic_inputs().items() if np.ndim(value) == 0]
-    assert [line.split()[0] for line in lines] == scalars + list(figures)
+    assert [line.split()[0] for line in lines] == scalars + [name for name in figures if name not in scalars]
     assert "sampling_capacitance = 1e-12 F" in lines
 
 
