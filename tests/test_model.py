@@ -242,3 +242,24 @@ def test_missing_and_unknown_inputs_fail():
 def test_model_error_is_a_measure_error():
     from measure.wave import MeasureError
     assert issubclass(model.ModelError, MeasureError)
+
+
+# recovery after a large step
+
+def test_recovery_tail_is_recovered_from_a_step():
+    times = np.linspace(0, 24e-9, 2401)
+    with_tail = model.evaluate(model.inputs_from(mapping(recovery_amplitude=0.02, recovery_time=4e-9)),
+                               record=False)
+    output = model.step_response(with_tail, times)
+    amplitude, time_constant = model.recovery_from_step(mapping(), times, output, 8e-9, 22e-9)
+    assert amplitude == pytest.approx(0.02, rel=1e-3)
+    assert time_constant == pytest.approx(4e-9, rel=1e-3)
+    without = model.evaluate(model.inputs_from(mapping()), record=False)
+    difference = model.step_response(with_tail, [10e-9])[0] - model.step_response(without, [10e-9])[0]
+    assert difference == pytest.approx(0.02 * 0.5 * math.exp(-2.5), rel=1e-9)
+
+
+def test_recovery_fit_fails_without_points():
+    times = np.linspace(0, 24e-9, 2401)
+    with pytest.raises(model.ModelError):
+        model.recovery.fit_tail(times, np.full(times.size, 0.5), 0.5, 30e-9, 40e-9)
