@@ -254,58 +254,6 @@ def hold_noise(folder):
     return integrate_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
 
 
-# recovery tail: the amplifier in a flip-around loop of its own, outside the sample-and-hold
-
-RECOVERY_NETWORK = """* Flip-around loop around the amplifier, in place of the ol drive: 1 pF from each output to the
-* inverting side, and a 5 V step through 0.05 pF that moves each output by 0.25 V, as a hold does.
-* The inputs rest at vcmi through 100 Mohm, as the summing nodes do in sha_state.spice.
-xfeedbackp outp ampn {capacitor}
-xfeedbackn outn ampp {capacitor}
-cstepp stepp ampn 0.05p
-cstepn stepn ampp 0.05p
-vstepp stepp 0 pwl(0 0 {edge:.6g} 0 {edge_end:.6g} -5)
-vstepn stepn 0 pwl(0 0 {edge:.6g} 0 {edge_end:.6g} 5)
-rrestp ampp xdut.vcmi 100meg noisy=0
-rrestn ampn xdut.vcmi 100meg noisy=0
-.nodeset v(outp)={{vdd/2}} v(outn)={{vdd/2}}
-"""
-
-RECOVERY_CONTROL = """
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam vstep = 0
-reset
-save outp outn
-tran 10p {stop:.6g} 0 50p
-let vout = v(outp) - v(outn)
-wrdata recovery.txt vout
-.endc
-"""
-RECOVERY_EDGE = 5e-9
-RECOVERY_WINDOW = (6e-9, 24e-9)
-
-
-def recovery_run(folder):
-    """The amplifier's step in its own loop, with clocks held in hold; (times from the step's
-    edge, differential output less its level before the edge)."""
-    body = bench_text("ol.spice")
-    drive = ("einp ampp_dc 0 xdut.vcmi 0 1\neinn ampn_dc 0 xdut.vcmi 0 1\n"
-             "vacp ampp ampp_dc dc 0 ac 0.5\nvacn ampn ampn_dc dc 0 ac -0.5\n")
-    if body.count(drive) != 1:
-        raise MeasureError("benches/ol.spice no longer drives the amplifier inputs as the recovery run expects")
-    body = body.replace(drive, RECOVERY_NETWORK.format(
-        capacitor=" ".join(block_line("XCSP")[3:]), edge=RECOVERY_EDGE, edge_end=RECOVERY_EDGE + 150e-12))
-    control = RECOVERY_CONTROL.format(stop=RECOVERY_EDGE + PERIOD / 2)
-    spice.run(deck(body + control, code=CODE, period="200n"), folder / "recovery", name="recovery", timeout=1800)
-    table = read(folder / "recovery" / "recovery.txt", ["time", "vout"])
-    before = [v for t, v in zip(table["time"], table["vout"]) if t < RECOVERY_EDGE]
-    if not before:
-        raise MeasureError("the recovery run holds no point before its step")
-    inside = [(t - RECOVERY_EDGE, v - before[-1]) for t, v in zip(table["time"], table["vout"]) if t >= RECOVERY_EDGE]
-    return [t for t, _ in inside], [v for _, v in inside]
-
-
 # transistor step at 20 MS/s, as the first transient of benches/hold.spice, then the held offset
 
 STEP_BODY = """
@@ -351,7 +299,6 @@ UNITS = {
     "vdd": "V", "temperature": "C", "code": "1", "sampling_capacitance": "F", "feedback_factor": "1",
     "dc_gain": "V/V", "slew_rate": "V/s", "offset": "V", "ota_noise": "Vrms", "source_resistance": "ohm",
     "reset_resistance": "ohm", "period": "s", "hold_time": "s", "hold_delay": "s",
-    "recovery_amplitude": "1", "recovery_time": "s",
     "settling_time": "s", "sfdr_db": "dB", "zeta": "1", "natural_frequency": "Hz",
     "unity_gain_frequency": "Hz", "doublet_pole": "Hz", "doublet_zero": "Hz", "zero_ratio": "1",
     "static_gain_error": "1", "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms",
@@ -378,8 +325,6 @@ PRINTED = {
     "fit_worst_deg": ("fit_worst_deg", 1),
     "fit_lowest_frequency": ("fit_lowest_mhz", 1e-6),
     "fit_highest_frequency": ("fit_highest_mhz", 1e-6),
-    "recovery_amplitude": ("recovery_amplitude_pct", 100),
-    "recovery_time": ("recovery_time_ns", 1e9),
 }
 
 
@@ -426,7 +371,6 @@ def main():
     margin, loop_frequency, loop_gain = loop(folder)
     open_frequency, open_gain, rates = open_loop(folder)
     noise = hold_noise(folder)
-    recovery_times, recovery_output = recovery_run(folder)
     step, offset_table = transistor_runs(folder)
 
     beta, spread = model_inputs.feedback_factor(loop_frequency, loop_gain, open_frequency, open_gain, *BETA_BAND)
@@ -457,12 +401,6 @@ def main():
         "loop_gain": loop_gain,
     }
     try:
-        # The recovery tail is what the amplifier's own step leaves beyond the model without it;
-        # the step's edge is placed at hold_delay, where the model's output starts to move.
-        linear = dict(inputs, recovery_amplitude=0.0, recovery_time=RECOVERY_WINDOW[1])
-        amplitude, constant = model.recovery_from_step(
-            model.inputs_from(linear), [t + delay for t in recovery_times], recovery_output, *RECOVERY_WINDOW)
-        inputs.update(recovery_amplitude=amplitude, recovery_time=constant)
         results = model.evaluate(model.inputs_from(inputs))
     except MeasureError:
         for name, value in inputs.items():

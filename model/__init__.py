@@ -1,12 +1,11 @@
 """Settling, distortion and noise model of the sample-and-hold from block simulations."""
 
-import dataclasses
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from model import fit, noise, ota, recovery, settling, switch
+from model import fit, noise, ota, settling, switch
 from model.inputs import Inputs, ModelError, inputs_from
 
 LEVEL = 0.5
@@ -15,7 +14,7 @@ AMPLITUDE = 0.3
 RECORD = 4096
 BIN = 2047
 
-__all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "recovery_from_step", "spectrum",
+__all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "spectrum",
            "step_response"]
 
 
@@ -49,8 +48,6 @@ class Results:
             "sampled_noise": self.sampled_noise,
             "total_noise": self.total_noise,
             "output_offset": self.inputs.offset / self.inputs.feedback_factor,
-            "recovery_amplitude": self.inputs.recovery_amplitude,
-            "recovery_time": self.inputs.recovery_time,
             "fit_worst_db": self.fit.worst_db,
             "fit_worst_deg": self.fit.worst_deg,
             "fit_lowest_frequency": self.fit.band[0],
@@ -67,11 +64,8 @@ def _held(inputs, step, level, times):
     """Differential output from the hold edge for a held level, the offset carried along."""
     driven = level + inputs.offset / inputs.feedback_factor
     times = np.asarray(times, dtype=float)
-    output, slewing = settling.held_output(step, driven, 2 * inputs.slew_rate, inputs.hold_delay, times,
-                                           inputs.hold_time)
-    tail = recovery.recovery_tail(times, driven, inputs.recovery_amplitude, inputs.recovery_time,
-                                  inputs.hold_delay + slewing)
-    return output + tail, slewing
+    return settling.held_output(step, driven, 2 * inputs.slew_rate, inputs.hold_delay, times,
+                                inputs.hold_time)
 
 
 def _record(inputs, step):
@@ -87,7 +81,8 @@ def _record(inputs, step):
     for sign in (1, -1):
         def source(t, sign=sign):
             return middle + sign * AMPLITUDE * np.sin(2 * np.pi * frequency * t)
-        sides.append(switch.sampled(source, on_resistance, series, inputs.sampling_capacitance, instants))
+        sides.append(switch.sampled(source, on_resistance, series, inputs.sampling_capacitance, instants,
+                                    inputs.period - inputs.hold_time))
     levels = sides[0] - sides[1]
     return np.array([_held(inputs, step, level, np.array([inputs.hold_time]))[0][0] for level in levels])
 
@@ -117,17 +112,6 @@ def evaluate(inputs, record=True):
     return Results(inputs, fitted, step, settling_time, slewing_time, held_error,
                    sfdr_db(record) if record is not False and np.any(record) else math.nan,
                    sampled, noise.total_noise(sampled, inputs.ota_noise), record)
-
-
-def recovery_from_step(subject, times, output, start, end):
-    """Recovery amplitude and time constant from a transistor step of the 0.5 V level (times from
-    the hold edge): the tail that is left once the model's own response without recovery is taken
-    away, fitted between start and end."""
-    inputs = subject if isinstance(subject, Inputs) else inputs_from(subject)
-    linear = dataclasses.replace(inputs, recovery_amplitude=0.0)
-    results = evaluate(linear, record=False)
-    left = np.asarray(output, dtype=float) - step_response(results, times)
-    return recovery.fit_tail(times, left, LEVEL + inputs.offset / inputs.feedback_factor, start, end)
 
 
 def step_response(subject, times):

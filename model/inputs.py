@@ -28,8 +28,6 @@ class Inputs:
     period: float
     hold_time: float
     hold_delay: float
-    recovery_amplitude: float
-    recovery_time: float
     switch_levels: np.ndarray
     switch_resistance: np.ndarray
     loop_frequency: np.ndarray
@@ -52,8 +50,6 @@ SCALARS = {
     "period": (0.0, 1.0, False, True),
     "hold_time": (0.0, 1.0, False, True),
     "hold_delay": (0.0, 1.0, True, True),
-    "recovery_amplitude": (-1.0, 1.0, True, True),
-    "recovery_time": (0.0, 1.0, False, True),
 }
 ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain")
 SWITCH_POINTS = 5

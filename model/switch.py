@@ -4,39 +4,43 @@ import numpy as np
 
 from model.inputs import ModelError
 
-DEGREE = 3
+DEGREE = 4
 TIME_CONSTANTS = 30
 STEPS = 600
 
 
 def resistance_fit(levels, resistance, degree=DEGREE):
-    """Smooth polynomial of the on-resistance in the level about the middle of the measured span,
-    so that no kink between measured points fakes a harmonic."""
+    """Smooth polynomial of log Ron in the level about the middle of the measured span, so that no
+    kink between measured points fakes a harmonic. The logarithm keeps the curve positive and
+    follows a switch that turns off over the range, which a weak bootstrap gives."""
     levels, resistance = np.asarray(levels, float), np.asarray(resistance, float)
+    if np.any(resistance <= 0):
+        raise ModelError("a switch resistance is not positive")
     degree = min(degree, len(levels) - 2)
     middle, half = (levels.max() + levels.min()) / 2, (levels.max() - levels.min()) / 2
-    coefficients = np.polyfit((levels - middle) / half, resistance, degree)
+    coefficients = np.polyfit((levels - middle) / half, np.log(resistance), degree)
 
     def on_resistance(level):
-        return np.polyval(coefficients, (np.asarray(level) - middle) / half)
+        return np.exp(np.polyval(coefficients, (np.asarray(level) - middle) / half))
 
-    fitted = on_resistance(levels)
-    if np.any(fitted <= 0) or np.max(np.abs(fitted - resistance) / resistance) > 0.2:
+    if np.max(np.abs(np.log(on_resistance(levels) / resistance))) > np.log(1.2):
         raise ModelError("the switch resistance does not follow a smooth curve in the level")
     return on_resistance
 
 
-def sampled(source, on_resistance, series_resistance, capacitance, instants):
-    """Voltage on Cs at each sampling instant: the RC equation integrated with RK4 from some tens of
-    time constants before it, starting on the source. source(t) gives the absolute input level."""
+def sampled(source, on_resistance, series_resistance, capacitance, instants, track_time):
+    """Voltage on Cs at each sampling instant: the RC equation integrated with RK4 over the end of
+    the track phase. source(t) gives the absolute input level. A fast switch is integrated over
+    some tens of time constants, starting on the source. A slow one is integrated over the whole
+    track, starting on the previous sample's level, where the held output left the plate."""
     instants = np.asarray(instants, dtype=float)
     slowest = (series_resistance + np.max(on_resistance(source(instants)))) * capacitance
-    if not slowest > 0:
-        raise ModelError("the sampling network has no time constant")
-    span = TIME_CONSTANTS * slowest
+    if not slowest > 0 or not track_time > 0:
+        raise ModelError("the sampling network has no time constant or no track phase")
+    span = min(TIME_CONSTANTS * slowest, track_time)
     step = span / STEPS
     time = instants - span
-    voltage = source(time)
+    voltage = source(time) if span < track_time else source(instants - (instants[1] - instants[0]))
 
     def slope(t, v):
         return (source(t) - v) / ((series_resistance + on_resistance(v)) * capacitance)

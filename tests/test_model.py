@@ -18,7 +18,7 @@ def mapping(**changes):
     values = dict(vdd=vdd, temperature=27.0, code=3, sampling_capacitance=1e-12, feedback_factor=0.8,
                   dc_gain=15000.0, slew_rate=125e6, offset=0.0, ota_noise=250e-6, source_resistance=50.0,
                   reset_resistance=350.0, period=50e-9, hold_time=24e-9, hold_delay=0.5e-9,
-                  recovery_amplitude=0.0, recovery_time=4e-9, switch_levels=levels,
+                  switch_levels=levels,
                   switch_resistance=25 * (1 + 0.5 * (levels - vdd / 2) ** 2),
                   loop_frequency=FREQUENCY, loop_gain=LOOP.loop_gain(FREQUENCY))
     values.update(changes)
@@ -167,15 +167,38 @@ def test_switch_with_a_quadratic_resistance_gives_its_third_harmonic():
     on_resistance = switch.resistance_fit(levels, r0 * (1 + c * (levels - middle) ** 2))
     instants = np.arange(4096) / rate
     sides = [switch.sampled(lambda t, sign=sign: middle + sign * amplitude * np.sin(2 * np.pi * frequency * t),
-                            on_resistance, 0.0, capacitance, instants) for sign in (1, -1)]
+                            on_resistance, 0.0, capacitance, instants, 24e-9) for sign in (1, -1)]
     expected = -20 * math.log10(r0 * c * capacitance * 2 * math.pi * frequency * amplitude ** 2 / 4)
     assert model.sfdr_db(sides[0] - sides[1]) == pytest.approx(expected, abs=0.5)
 
 
 def test_resistance_fit_is_smooth_through_the_points():
     levels = np.linspace(0.3, 0.9, 7)
-    on_resistance = switch.resistance_fit(levels, 20 + 10 * (levels - 0.6) + 30 * (levels - 0.6) ** 2)
-    assert on_resistance(0.75) == pytest.approx(20 + 1.5 + 30 * 0.0225)
+    on_resistance = switch.resistance_fit(levels, 20 * np.exp(0.5 * (levels - 0.6) + 2 * (levels - 0.6) ** 2))
+    assert on_resistance(0.75) == pytest.approx(20 * math.exp(0.075 + 2 * 0.0225))
+
+
+def test_resistance_fit_follows_a_switch_that_turns_off():
+    levels = np.linspace(0.3, 0.9, 7)
+    measured = np.array([105, 315, 1.4e3, 8.3e3, 115e3, 2.1e6, 34e6])
+    on_resistance = switch.resistance_fit(levels, measured)
+    assert np.all(np.abs(np.log(on_resistance(levels) / measured)) < math.log(1.2))
+    with pytest.raises(model.ModelError):
+        switch.resistance_fit(levels, np.array([25, 25, 25, 250, 25, 25, 25.0]))
+    with pytest.raises(model.ModelError):
+        switch.resistance_fit(levels, np.array([25, 25, 25, -1, 25, 25, 25.0]))
+
+
+def test_slow_switch_starts_from_the_previous_level():
+    # tau far beyond the track: the plate barely leaves the previous sample's level
+    levels = np.linspace(0.3, 0.9, 7)
+    on_resistance = switch.resistance_fit(levels, np.full(7, 1e6))
+    instants = np.arange(8) * 50e-9
+    alternating = lambda t: 0.6 + 0.2 * np.where(np.round(t / 50e-9) % 2 == 0, 1.0, -1.0)
+    voltage = switch.sampled(alternating, on_resistance, 0.0, 1e-12, instants, 26e-9)
+    moved = 0.4 * (1 - math.exp(-26e-9 / 1e-6))
+    assert voltage[1] == pytest.approx(0.8 - moved, rel=1e-3)
+    assert voltage[2] == pytest.approx(0.4 + moved, rel=1e-3)
 
 
 def test_sfdr_falls_with_a_weaker_switch():
@@ -242,24 +265,3 @@ def test_missing_and_unknown_inputs_fail():
 def test_model_error_is_a_measure_error():
     from measure.wave import MeasureError
     assert issubclass(model.ModelError, MeasureError)
-
-
-# recovery after a large step
-
-def test_recovery_tail_is_recovered_from_a_step():
-    times = np.linspace(0, 24e-9, 2401)
-    with_tail = model.evaluate(model.inputs_from(mapping(recovery_amplitude=0.02, recovery_time=4e-9)),
-                               record=False)
-    output = model.step_response(with_tail, times)
-    amplitude, time_constant = model.recovery_from_step(mapping(), times, output, 8e-9, 22e-9)
-    assert amplitude == pytest.approx(0.02, rel=1e-3)
-    assert time_constant == pytest.approx(4e-9, rel=1e-3)
-    without = model.evaluate(model.inputs_from(mapping()), record=False)
-    difference = model.step_response(with_tail, [10e-9])[0] - model.step_response(without, [10e-9])[0]
-    assert difference == pytest.approx(0.02 * 0.5 * math.exp(-2.5), rel=1e-9)
-
-
-def test_recovery_fit_fails_without_points():
-    times = np.linspace(0, 24e-9, 2401)
-    with pytest.raises(model.ModelError):
-        model.recovery.fit_tail(times, np.full(times.size, 0.5), 0.5, 30e-9, 40e-9)

@@ -32,7 +32,7 @@ def synthetic_inputs():
         "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6, "offset": 40e-6,
         "ota_noise": 250e-6, "source_resistance": 50.0, "reset_resistance": 260.0, "period": 50e-9,
         "hold_time": 24e-9, "hold_delay": 0.4e-9,
-        "recovery_amplitude": 0.01, "recovery_time": 4e-9, "switch_levels": levels,
+        "switch_levels": levels,
         "switch_resistance": 24 + 15 * (levels - 0.6), "loop_frequency": frequency,
         "loop_gain": loop.loop_gain(frequency),
     }
