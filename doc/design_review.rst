@@ -52,7 +52,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - A DC sweep leaves the bootstrap capacitor open, so it cannot show a bootstrap fault.
      - high
      - The model takes the switch on-resistance from a transient with the clock running.
-     - Not yet covered: the model and its planted fault are not built.
+     - The model bench measures the input switch at seven levels from a transient with clkbuf
+       running, and the [[fault]] tests/faults/bootstrap_capacitor.patch must fail the sfdr row:
+       model.sfdr_db falls from 101.5 to 9.9 dB at tt under it (model bench at tt).
    * - R6
      - Frozen in hold, the switched-capacitor control nodes see only capacitors, so the
        operating point is undefined, or with 1 Gohm to a fixed level the loop is open at DC.
@@ -81,8 +83,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The slew rate was a differential figure used per side.
      - medium
      - The budget uses Itail1/(2 Cm1) per side.
-     - hold prints slewing_ns (tests/test_held.py checks the measure on a known ramp). The
-       model's unit test is not yet covered.
+     - hold prints slewing_ns (tests/test_held.py checks the measure on a known ramp);
+       tests/test_model.py checks that the model slews each side at Itail1/(2 Cm1)
+       (test_slew_rate_is_per_side, test_slewing_runs_at_the_per_side_rate).
    * - R10
      - The trim bench could take tens of minutes a corner.
      - medium

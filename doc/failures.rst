@@ -373,3 +373,68 @@ Fix: the summing-node paths are 100 Mohm (their drop is 1.2 mV in the held state
 bench gives the outputs a guess of vdd/2 (.nodeset). Every code's operating point is now the held
 state at every corner, and the own row dfc_node4 fails when node 4 leaves the output by more than
 200 mV, which a latched point does.
+
+Model settles in half the transistors' time
+-------------------------------------------
+
+What failed: the model's 0.1% settling time of the 1 V step at 20 MS/s, code 3, is 7.0 ns at tt
+against 13.3 ns for the transistors (model bench at tt, `signoff sim signoff/sha.toml model
+--corner tt`, blocks from the schematic with the OTA extracted), 48% against the 10% of the
+model_agreement row.
+
+Cause: the held step carries a slow tail of the same sign as the level, 1.8 mV at 8 ns and 0.7 mV
+at 12 ns at tt, decaying with about 4 ns (hold bench of the CI run on 573f05f). Neither the loop
+gain nor the amplifier's own large step has it. A step injected in series with the amplifier
+inputs in the frozen hold state, the real loop with its real loads and no clock edges, settles
+with a tail of the other sign, -0.5e-3 of the step at 10 ns, close to what the model gives (a
+scratch deck at tt outside the repository). The tail comes from the state at the hold edge. In
+the 1 ns between ph1 falling and ph2 rising the equaliser has let go of the outputs and the flip
+switches are not yet on, so the amplifier runs open loop. At tt the output moves from -4 mV to
+-50 mV and stage 1 from -4 mV to +35 mV in that gap, both in proportion to the level that follows.
+The hold then starts from internal states that are not those of a step from rest, and the slow
+DFC mode, which the doublet cancels for a step from rest, is excited.
+
+Attempts (model bench at tt, ss_hot and ff_cold):
+
+1. The small-signal model alone, the eq. 7 loop with the DFC doublet fitted to the loop gain,
+   slewing at the measured rate: 7.2, 7.9 and 5.4 ns against 13.3, 16.3 and 5.2 ns (first cut,
+   on the CI run's waveforms).
+2. A recovery tail after slewing, fitted to the amplifier's step in a flip-around loop of its own:
+   20.6%, 29.0% and 61.3%. That step shows no tail like the hold step's, so the fit was
+   ill-conditioned and its term came out with the wrong sign at tt and as -43% at ff_cold.
+3. The same step in the frozen hold state of the real loop, as described above: no positive
+   tail, so a recovery term from it is zero and the model stays at attempt 1.
+
+The recovery term was removed from the model again, because no block run shows it. Fitting it to
+the held step itself would meet the row by construction. What would close the row is either a
+model of the gap (the amplifier open loop for 1 ns from the kick the input switches leave) or a
+circuit in which the equalisers let go only when the flip switches close, so that the hold starts
+from rest. The second changes every settling row and the trim, and was not tried.
+
+Doublet of the loop fit
+-----------------------
+
+What failed: with the doublet free, the loop fit parked it at the GHz end or sent its zero to
+infinity to patch a high-frequency misfit (model development on the loop tables of the CI run on
+573f05f).
+
+Cause: above about 1 GHz the loop gain flattens near -40 dB while its phase rises, a feedthrough
+that eq. 7 does not contain; a fit band reaching |T| = 0.03 missed by 7.1 degrees.
+
+Fix: the fit band runs from 3 MHz to where |T| falls to 0.1, and the doublet's pole is held
+between the bottom of the band and crossover with its zero within a factor of 2 of it.
+
+Switch resistance under a weak bootstrap
+----------------------------------------
+
+What failed: with the bootstrap capacitor at a tenth (the planted fault), the model bench first
+stopped. With 10 mV across the switch the gate leakage (-30 nA) outweighed the channel current and
+read as a negative resistance; then the model refused the measured curve, 105 ohm at vdd/2 - 0.3 V
+to 34 Mohm at vdd/2 + 0.3 V, as not smooth.
+
+Cause: a weakly boosted switch turns off over the input range, so its resistance spans six decades.
+
+Fix: the bench measures each level with two copies, 10 mV either way, and takes the difference of
+their currents, so the leakage cancels. The model fits log Ron with a polynomial of degree 4, and
+a switch whose time constant reaches the track time is integrated over the whole track from the
+previous sample's level. Under the fault the model gives 9.9 dB of SFDR at tt.
