@@ -121,9 +121,9 @@ XCM2P o2p n4p cap_cmim w=14.1u l=14.1u  ; Cm2 0.3 pF, above C2 + C4 (0.24 pF)
 XCM2N o2n n4n cap_cmim w=14.1u l=14.1u  ; as XCM2P
 
 * track-phase equalisers
-XEQ1N o1p eq o1n vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a few kohm, enough against the stage-1 output resistance
-XEQ1P o1p eqb o1n vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as XEQ1N
-XEQ2N o2p eq o2n vss sg13_lv_nmos w=1u l=0.13u ng=1  ; a few kohm, adds under 1 fF to C2
-XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as XEQ2N
+XEQ1N o1p eq o1n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 um: at 1 um the last level's charge was still 4 mV at the end of track, and the next hold settled it as a slow tail
+XEQ1P o1p eqb o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; as XEQ1N
+XEQ2N o2p eq o2n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; as XEQ1N, a few fF on C2
+XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; as XEQ1N
 
 .ends ota

@@ -377,39 +377,36 @@ state at every corner, and the own row dfc_node4 fails when node 4 leaves the ou
 Model settles in half the transistors' time
 -------------------------------------------
 
-What failed: the model's 0.1% settling time of the 1 V step at 20 MS/s, code 3, is 7.0 ns at tt
-against 13.3 ns for the transistors (model bench at tt, `signoff sim signoff/sha.toml model
---corner tt`, blocks from the schematic with the OTA extracted), 48% against the 10% of the
-model_agreement row.
+What failed: the model's 0.1% settling time of the 1 V step at 20 MS/s, code 3, was 7.0 ns at tt
+against 13.3 ns for the transistors (model bench at tt, blocks from the schematic with the OTA
+extracted), 48% against the 10% of the model_agreement row.
 
-Cause: the held step carries a slow tail of the same sign as the level, 1.8 mV at 8 ns and 0.7 mV
+Cause: the held step carried a slow tail of the same sign as the level, 1.8 mV at 8 ns and 0.7 mV
 at 12 ns at tt, decaying with about 4 ns (hold bench of the CI run on 573f05f). Neither the loop
-gain nor the amplifier's own large step has it. A step injected in series with the amplifier
-inputs in the frozen hold state, the real loop with its real loads and no clock edges, settles
+gain nor the amplifier's own large step had it. A step injected in series with the amplifier
+inputs in the frozen hold state, the real loop with its real loads and no clock edges, settled
 with a tail of the other sign, -0.5e-3 of the step at 10 ns, close to what the model gives (a
-scratch deck at tt outside the repository). The tail comes from the state at the hold edge. In
-the 1 ns between ph1 falling and ph2 rising the equaliser has let go of the outputs and the flip
-switches are not yet on, so the amplifier runs open loop. At tt the output moves from -4 mV to
--50 mV and stage 1 from -4 mV to +35 mV in that gap, both in proportion to the level that follows.
-The hold then starts from internal states that are not those of a step from rest, and the slow
-DFC mode, which the doublet cancels for a step from rest, is excited.
+scratch deck at tt outside the repository). The tail came from the state at the hold edge: at the
+end of track the outputs still held -4.4 mV and stage 1 -3.7 mV of the previous, opposite level,
+because the 1 um track equalisers of o1 and o2 let them decay with about 5 ns.
 
-Attempts (model bench at tt, ss_hot and ff_cold):
+Attempts (model bench at tt, ss_hot and ff_cold unless named):
 
 1. The small-signal model alone, the eq. 7 loop with the DFC doublet fitted to the loop gain,
    slewing at the measured rate: 7.2, 7.9 and 5.4 ns against 13.3, 16.3 and 5.2 ns (first cut,
    on the CI run's waveforms).
 2. A recovery tail after slewing, fitted to the amplifier's step in a flip-around loop of its own:
    20.6%, 29.0% and 61.3%. That step shows no tail like the hold step's, so the fit was
-   ill-conditioned and its term came out with the wrong sign at tt and as -43% at ff_cold.
-3. The same step in the frozen hold state of the real loop, as described above: no positive
-   tail, so a recovery term from it is zero and the model stays at attempt 1.
+   ill-conditioned. The recovery term was removed from the model again, because no block run
+   shows it, and fitting it to the held step itself would meet the row by construction.
+3. The equalisers driven by p2b, so that they let go only when the flip switches close and the
+   amplifier never runs open loop in the 1 ns gap before hold (hold bench at tt, scratch copy):
+   settling 13.8 ns, no better. The gap was not the cause.
 
-The recovery term was removed from the model again, because no block run shows it. Fitting it to
-the held step itself would meet the row by construction. What would close the row is either a
-model of the gap (the amplifier open loop for 1 ns from the kick the input switches leave) or a
-circuit in which the equalisers let go only when the flip switches close, so that the hold starts
-from rest. The second changes every settling row and the trim, and was not tried.
+Fix: the o1 and o2 equalisers are 4 um wide. At tt the end-of-track output falls from 4.6 mV to
+0.02 mV and stage 1 from 3.7 mV to 0.04 mV, the 0.1% settling time from 13.3 to 7.2 ns, and the
+model agrees within 2.5% (hold and model benches at tt, OTA extracted). The drawn OTA grows from
+63 485 to 63 875 um2 and keeps 0 DRC errors and its LVS match.
 
 Doublet of the loop fit
 -----------------------
