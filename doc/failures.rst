@@ -403,10 +403,14 @@ Attempts (model bench at tt, ss_hot and ff_cold unless named):
    amplifier never runs open loop in the 1 ns gap before hold (hold bench at tt, scratch copy):
    settling 13.8 ns, no better. The gap was not the cause.
 
-Fix: the o1 and o2 equalisers are 4 um wide. At tt the end-of-track output falls from 4.6 mV to
-0.02 mV and stage 1 from 3.7 mV to 0.04 mV, the 0.1% settling time from 13.3 to 7.2 ns, and the
-model agrees within 2.5% (hold and model benches at tt, OTA extracted). The drawn OTA grows from
-63 485 to 63 875 um2 and keeps 0 DRC errors and its LVS match.
+Fix: the o1 equaliser is 4 um wide and the o2 equaliser 12 um. With both at 4 um the end-of-track
+output at tt fell from 4.6 mV to 0.02 mV and stage 1 from 3.7 mV to 0.04 mV, and the 0.1% settling
+time from 13.3 to 7.2 ns (hold bench at tt, OTA extracted), but ss_cold kept 6 mV at the end of
+track and settled in 12.6 ns, because o2 sits where both equaliser devices have little drive
+there. A 16 um o1 equaliser did not help (12.0 ns); the 12 um o2 equaliser brought ss_cold to
+6.9 ns, with the model within 3.1% at tt, 12.9% at ss_cold, 0.3% at ff_cold and 12.6% at ff_hot
+(model bench, scratch copy). The drawn OTA grows from 63 485 to 64 160 um2 and keeps 0 DRC
+errors and its LVS match.
 
 Doublet of the loop fit
 -----------------------

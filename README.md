@@ -14,8 +14,9 @@ The main figure is the error at the end of hold for a 1 V differential step (fro
 
 The OTA core is drawn by a script (layout/ota.py) and its extraction is simulated in every row of
 signoff/sha.toml; the other blocks are simulated from their schematics with estimated wire loads.
-The Python model of the settling and the datasheet are not built yet; signoff/pending lists them
-with every row that is not met.
+A Python model of the settling and the sampling switch (model/) takes its parameters from block
+simulations at each corner and gives the SFDR near Nyquist. The datasheet is doc/datasheet.rst;
+signoff/pending lists every row that is not met.
 
 ## Block diagram
 
@@ -155,7 +156,7 @@ stage-2 pair (108) and stage 3 (108).
 ## Running it
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy,
-pytest and gdstk, GNU make, KLayout's Python module (`$PYTHON_EXE`, for the layout picture only),
+pytest, gdstk and matplotlib, GNU make, KLayout's Python module (`$PYTHON_EXE`, for the layout picture only),
 and `signoff`, the project's sign-off command, which also runs the DRC, the extraction and LVS. signoff judges the benches against
 the locked rows; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in signoff/pending.
@@ -188,10 +189,11 @@ SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench sets tha
 | circuits/ | the blocks, one hand-written subcircuit a file |
 | layout/ | the OTA core's layout script, its own rule measurements, the finger merge of its extraction and its picture |
 | trim/ | the tester trim procedure and the clock sequences of its bench |
+| model/ | the settling and distortion model, read by the model bench (benches/model.py) |
 | benches/ | signoff's benches: plain ngspice decks, the trim bench (trim.py), and the shared fixtures in common/ |
 | benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
 | sizing/ | gm/ID sweeps and look-ups |
 | signoff/ | sha.toml and ota.toml, the locked limits and the open list |
-| doc/ | the design review table, the design failures met so far, the crossings and the layout picture |
+| doc/ | the datasheet with its table generator and plot scripts (doc/plots/), the design review table, the design failures met so far and the crossings |
 | tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for the planted faults |
