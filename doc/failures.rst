@@ -436,6 +436,10 @@ to 34 Mohm at vdd/2 + 0.3 V, as not smooth.
 Cause: a weakly boosted switch turns off over the input range, so its resistance spans six decades.
 
 Fix: the bench measures each level with two copies, 10 mV either way, and takes the difference of
-their currents, so the leakage cancels. The model fits log Ron with a polynomial of degree 4, and
-a switch whose time constant reaches the track time is integrated over the whole track from the
-previous sample's level. Under the fault the model gives 9.9 dB of SFDR at tt.
+their currents, so the leakage cancels. The model first fitted log Ron with a polynomial of degree
+4, which the CI run of e577494 showed too stiff: at ss_cold the faulted switch is off above
+mid-scale, at a floor of about 3e8 ohm, and the bench stopped there instead of printing its SFDR.
+The model now takes a cubic spline of log Ron through the measured points (not-a-knot ends, so it
+is exact for a cubic), and a switch whose time constant reaches the track time is integrated over
+the whole track from the previous sample's level. Under the fault the model gave 5.6 to 26 dB of
+SFDR at the other four corners in that run, and 21 dB for the ss_cold curve in a unit test.

@@ -4,27 +4,45 @@ import numpy as np
 
 from model.inputs import ModelError
 
-DEGREE = 4
 TIME_CONSTANTS = 30
 STEPS = 600
 
 
-def resistance_fit(levels, resistance, degree=DEGREE):
-    """Smooth polynomial of log Ron in the level about the middle of the measured span, so that no
-    kink between measured points fakes a harmonic. The logarithm keeps the curve positive and
-    follows a switch that turns off over the range, which a weak bootstrap gives."""
+def _not_a_knot(x, y):
+    """Second derivatives of the cubic spline through (x, y) whose third derivative is continuous
+    at the second and the last but one point, so that a cubic is reproduced exactly."""
+    n = len(x)
+    h = np.diff(x)
+    system, right = np.zeros((n, n)), np.zeros(n)
+    for k in range(1, n - 1):
+        system[k, k - 1:k + 2] = h[k - 1], 2 * (h[k - 1] + h[k]), h[k]
+        right[k] = 6 * ((y[k + 1] - y[k]) / h[k] - (y[k] - y[k - 1]) / h[k - 1])
+    system[0, :3] = h[1], -(h[0] + h[1]), h[0]
+    system[-1, -3:] = h[-1], -(h[-2] + h[-1]), h[-2]
+    return np.linalg.solve(system, right)
+
+
+def resistance_fit(levels, resistance):
+    """Ron against the level: a cubic spline of log Ron through the measured points. The spline has
+    no kink that could fake a harmonic, the logarithm keeps it positive, and it follows a switch
+    that turns off inside the range, as a weak bootstrap does, down to its off-state floor."""
     levels, resistance = np.asarray(levels, float), np.asarray(resistance, float)
     if np.any(resistance <= 0):
         raise ModelError("a switch resistance is not positive")
-    degree = min(degree, len(levels) - 2)
-    middle, half = (levels.max() + levels.min()) / 2, (levels.max() - levels.min()) / 2
-    coefficients = np.polyfit((levels - middle) / half, np.log(resistance), degree)
+    if len(levels) < 4 or np.any(np.diff(levels) <= 0):
+        raise ModelError("the switch levels must rise from point to point, four at least")
+    logs = np.log(resistance)
+    curvature = _not_a_knot(levels, logs)
 
     def on_resistance(level):
-        return np.exp(np.polyval(coefficients, (np.asarray(level) - middle) / half))
+        level = np.asarray(level, dtype=float)
+        k = np.clip(np.searchsorted(levels, level) - 1, 0, len(levels) - 2)
+        h = levels[k + 1] - levels[k]
+        a, b = (levels[k + 1] - level) / h, (level - levels[k]) / h
+        value = (a * logs[k] + b * logs[k + 1]
+                 + ((a ** 3 - a) * curvature[k] + (b ** 3 - b) * curvature[k + 1]) * h ** 2 / 6)
+        return np.exp(value)
 
-    if np.max(np.abs(np.log(on_resistance(levels) / resistance))) > np.log(1.2):
-        raise ModelError("the switch resistance does not follow a smooth curve in the level")
     return on_resistance
 
 

@@ -172,21 +172,33 @@ def test_switch_with_a_quadratic_resistance_gives_its_third_harmonic():
     assert model.sfdr_db(sides[0] - sides[1]) == pytest.approx(expected, abs=0.5)
 
 
-def test_resistance_fit_is_smooth_through_the_points():
+def test_resistance_fit_is_exact_for_a_cubic_in_log():
     levels = np.linspace(0.3, 0.9, 7)
-    on_resistance = switch.resistance_fit(levels, 20 * np.exp(0.5 * (levels - 0.6) + 2 * (levels - 0.6) ** 2))
-    assert on_resistance(0.75) == pytest.approx(20 * math.exp(0.075 + 2 * 0.0225))
+    exponent = lambda v: 0.5 * (v - 0.6) + 2 * (v - 0.6) ** 2 - 3 * (v - 0.6) ** 3
+    on_resistance = switch.resistance_fit(levels, 20 * np.exp(exponent(levels)))
+    for level in (0.31, 0.45, 0.75, 0.89):
+        assert on_resistance(level) == pytest.approx(20 * math.exp(exponent(level)), rel=1e-9)
 
 
 def test_resistance_fit_follows_a_switch_that_turns_off():
     levels = np.linspace(0.3, 0.9, 7)
-    measured = np.array([105, 315, 1.4e3, 8.3e3, 115e3, 2.1e6, 34e6])
-    on_resistance = switch.resistance_fit(levels, measured)
-    assert np.all(np.abs(np.log(on_resistance(levels) / measured)) < math.log(1.2))
-    with pytest.raises(model.ModelError):
-        switch.resistance_fit(levels, np.array([25, 25, 25, 250, 25, 25, 25.0]))
+    # a weak bootstrap at tt, and at ss_cold with the switch off above mid-scale
+    for measured in (np.array([105, 315, 1.4e3, 8.3e3, 115e3, 2.1e6, 34e6]),
+                     np.array([2.29e3, 4.52e4, 2.58e6, 1.11e8, 3.41e8, 3.23e8, 2.99e8])):
+        on_resistance = switch.resistance_fit(levels, measured)
+        assert on_resistance(levels) == pytest.approx(measured, rel=1e-9)
+        between = on_resistance(np.linspace(0.3, 0.9, 61))
+        assert np.all(between > 0.5 * measured.min()) and np.all(between < 3 * measured.max())
+
+
+def test_resistance_fit_refuses_bad_points():
+    levels = np.linspace(0.3, 0.9, 7)
     with pytest.raises(model.ModelError):
         switch.resistance_fit(levels, np.array([25, 25, 25, -1, 25, 25, 25.0]))
+    with pytest.raises(model.ModelError):
+        switch.resistance_fit(levels[::-1], np.full(7, 25.0))
+    with pytest.raises(model.ModelError):
+        switch.resistance_fit(levels[:3], np.full(3, 25.0))
 
 
 def test_slow_switch_starts_from_the_previous_level():
@@ -265,3 +277,9 @@ def test_missing_and_unknown_inputs_fail():
 def test_model_error_is_a_measure_error():
     from measure.wave import MeasureError
     assert issubclass(model.ModelError, MeasureError)
+
+
+def test_switch_off_above_mid_scale_fails_the_sfdr_row():
+    # the input switch of a bootstrap with a tenth of its capacitor at ss_cold (model bench)
+    off = np.array([2.29e3, 4.52e4, 2.58e6, 1.11e8, 3.41e8, 3.23e8, 2.99e8])
+    assert model.evaluate(model.inputs_from(mapping(switch_resistance=off))).sfdr_db < 66
