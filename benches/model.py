@@ -444,6 +444,11 @@ def main():
         if name not in PRINTED:
             raise MeasureError(f"the model gives {name}, which the bench does not print")
         printed, scale = PRINTED[name]
+        # A model step that never settles (a broken switch, say) has no settling time. It is left
+        # out, so model_agreement fails as unmeasured while the SFDR row keeps its figure.
+        if name == "settling_time" and not math.isfinite(value):
+            print("model: the model's step does not settle to 0.1% within the hold", file=sys.stderr)
+            continue
         figure(printed, scale * value)
 
     # files for the plots
@@ -459,10 +464,10 @@ def main():
     # other figures still stand.
     _, settling = hold_figures.hold_timing(step, pairs, vdd, TOLERANCE)
     figure("seconds", time.monotonic() - started)
-    if math.isfinite(settling):
+    if math.isfinite(settling) and math.isfinite(figures["settling_time"]):
         figure("ts_transistor_ns", 1e9 * settling)
         figure("ts_error_pct", 100 * abs(figures["settling_time"] - settling) / settling)
-    else:
+    elif not math.isfinite(settling):
         print("model: the transistor step does not settle to 0.1% within the hold", file=sys.stderr)
 
 

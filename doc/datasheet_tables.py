@@ -469,6 +469,39 @@ def area_section(run, clone, top="sha", drawn="ota"):
 
 # the file
 
+# printed figure of the model bench, its label and its scale
+MODEL_FIGURES = [
+    ("sfdr_db", "SFDR near Nyquist (dB, model)", 1),
+    ("ts_model_ns", "0.1% settling time, model (ns)", 1),
+    ("ts_transistor_ns", "0.1% settling time, transistor step (ns)", 1),
+    ("ts_error_pct", "Difference (%)", 1),
+    ("zeta", "Damping factor (fit)", 1),
+    ("natural_frequency_mhz", "Natural frequency (MHz, fit)", 1),
+    ("unity_gain_frequency_mhz", "Loop unity-gain frequency (MHz, fit)", 1),
+    ("beta", "Feedback factor", 1),
+    ("dc_gain_db", "Open-loop DC gain (dB)", 1),
+    ("slew_rate_v_per_us", "Slew rate per side (V/us)", 1),
+    ("hold_delay_ps", "Hold edge to flip switch on (ps)", 1),
+    ("switch_ohms_at_cm_minus_0p30v", "Input switch at vdd/2 - 0.3 V (ohm)", 1),
+    ("switch_ohms_at_cm", "Input switch at vdd/2 (ohm)", 1),
+    ("switch_ohms_at_cm_plus_0p30v", "Input switch at vdd/2 + 0.3 V (ohm)", 1),
+    ("total_noise_uvrms", "Output noise, .noise plus 2kT/Cs (uVrms, estimate)", 1),
+]
+
+
+def model_section(run, corners):
+    """The model bench's parameters and figures at each corner."""
+    printed = {}
+    for corner in corners:
+        path = run / "sha" / "spec" / "model" / corner / "command.log"
+        printed[corner], _ = read_figures(path)
+        for name, _, _ in MODEL_FIGURES:
+            need(printed[corner], name, path)
+    rows = [[label] + [number(scale * printed[corner][name]) for corner in corners]
+            for name, label, scale in MODEL_FIGURES]
+    return list_table(["Figure"] + corners, rows)
+
+
 def generate(run, commit, about, clone=None):
     run = Path(run)
     clone = Path(clone) if clone else run.resolve().parent.parent
@@ -519,7 +552,9 @@ def generate(run, commit, about, clone=None):
     lines += noise_section(run, sha, sha_values)
     lines += [".. noise-end", "", ".. area-begin", "", ".. rubric:: Area", ""]
     lines += area_section(run, clone)
-    lines += [".. area-end"]
+    lines += [".. area-end", "", ".. model-begin", "", ".. rubric:: Model, default code", ""]
+    lines += model_section(run, corners)
+    lines += [".. model-end"]
     return "\n".join(lines) + "\n"
 
 

@@ -442,4 +442,8 @@ mid-scale, at a floor of about 3e8 ohm, and the bench stopped there instead of p
 The model now takes a cubic spline of log Ron through the measured points (not-a-knot ends, so it
 is exact for a cubic), and a switch whose time constant reaches the track time is integrated over
 the whole track from the previous sample's level. Under the fault the model gave 5.6 to 26 dB of
-SFDR at the other four corners in that run, and 21 dB for the ss_cold curve in a unit test.
+SFDR at the other four corners in that run, and 21 dB for the ss_cold curve in a unit test. In
+the CI run of 2d560a2 the bench printed 21.5 dB at ss_cold under the fault and then stopped,
+because the model's own step with that switch never settles and its infinite settling time was
+an error, so signoff saw no value from that run. The bench now leaves that settling time out, so
+model_agreement fails as unmeasured under the fault while sfdr keeps its figure.

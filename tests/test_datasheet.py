@@ -241,3 +241,30 @@ def test_a_trim_code_reads_as_a_code():
     assert tables.figure_text(7.0, "code") == "code 7"
     assert tables.figure_text(6.0, "codes") == "6 codes"
     assert tables.limit_text({"max": 1, "unit": "codes"}) == "at most 1 code"
+
+
+def write_model(folder, scale=1.0):
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {scale * (k + 1)}" for k, (name, _, _) in enumerate(tables.MODEL_FIGURES)]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_gives_each_figure_at_each_corner(tmp_path):
+    model = tmp_path / "sha" / "spec" / "model"
+    write_model(model / "tt")
+    write_model(model / "ss_hot", scale=10)
+    text = "\n".join(tables.model_section(tmp_path, ["tt", "ss_hot"]))
+    assert "   * - SFDR near Nyquist (dB, model)\n     - 1\n     - 10\n" in text
+    assert "   * - Difference (%)\n     - 4\n     - 40\n" in text
+
+
+def test_model_table_without_a_figure_fails(tmp_path):
+    folder = tmp_path / "sha" / "spec" / "model" / "tt"
+    write_model(folder)
+    log = folder / "command.log"
+    log.write_text(log.read_text().replace("sfdr_db = 1.0\n", ""))
+    with pytest.raises(tables.DatasheetError, match="no figure sfdr_db"):
+        tables.model_section(tmp_path, ["tt"])
+    (tmp_path / "sha" / "spec" / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(tables.DatasheetError):
+        tables.model_section(tmp_path, ["tt"])

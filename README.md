@@ -99,59 +99,50 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 ## Results
 
-Every figure below comes from the CI run of commit 573f05f on a clean clone (`signoff run` on
-signoff/sha.toml and signoff/ota.toml). The OTA core is its extracted layout in every row; the
-other blocks are simulated from their schematics with estimated wire loads, and signoff labels
-such mixed rows "schematic". The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C). signoff/pending lists every
-row that is not met, with its figures.
+The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
+procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
+2d560a2 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
+means schematic blocks with the OTA core's extracted layout, which signoff labels "schematic";
+"model" means the Python model with its parameters from block simulations of the same netlists at
+the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, tester's code (trim.error_pct) | at most 0.1% | 0.028% | 0.040% at ss_cold | OTA extracted | met |
-| The same at code 3 (hold.error_pct, function_typical) | at most 0.1% at tt | 0.023% | | OTA extracted | met |
-| The same at 5 MS/s, code 3 (hold.settled_error_pct) | at most 0.1% | 0.021% | 0.035% at ss_hot | OTA extracted | met |
-| Sixth held sample after power-up, 5 MS/s (startup.error_pct) | at most 0.1% | 0.0006% | 0.026% at ss_hot | OTA extracted | met |
-| Open-loop DC gain (ol.dc_gain_db) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | OTA extracted | met |
-| Open-loop DC gain of the drawn OTA alone (signoff/ota.toml) | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | extracted | met |
-| Loop phase margin at the tester's code (trim.pm_deg) | at least 55 deg | 59.4 deg | 57.2 deg at ff_cold | OTA extracted | met |
-| Loop phase margin, least over the eight codes (loop.pm_min_deg) | at least 35 deg | 59.4 deg | 55.6 deg at ff_cold | OTA extracted | met |
-| Stage-1 common-mode loop phase margin (cmloop.pm1_deg) | at least 45 deg | 74.5 deg | 64.6 deg at ss_cold | OTA extracted | met |
-| Output common-mode loop phase margin (cmloop.pm23_deg) | at least 45 deg | 58.5 deg | 51.6 deg at ss_cold | OTA extracted | met |
-| Input offset sigma, 30 fixed-seed samples (offset.offset_mv) | at most 5 mV | 1.32 mV | (tt only) | OTA extracted | met |
-| Output noise in hold at 85 C, estimate from .noise plus sampled noise, code 3 (noise.out_uvrms) | at most 250 uVrms | 294 uVrms | 314 uVrms at ff_cold and ff_hot | OTA extracted | not met |
-| Supply power at 20 MS/s, code 7 (power.supply_mw) | at most 8 mW at tt | 5.28 mW | | OTA extracted | met |
-| Tester's pick against the exhaustive sweep (trim.code_distance) | at most 1 code | 6 | 6 at tt, 2 to 5 elsewhere | OTA extracted | not met |
-| SFDR near Nyquist (model.sfdr_db) | at least 66 dB | | | | model not built |
-| Model 0.1% settling time against the transistors (model.ts_error_pct) | at most 10% | | | | model not built |
-| Stretch: 20 MS/s error at 0.05% (trim.error_pct) | at most 0.05% | 0.028% | 0.040% at ss_cold | OTA extracted | met |
-| Stretch: 40 MS/s error (trim.error_40_pct) | at most 0.1% | 0.046% | 0.25% at ss_hot | OTA extracted | not met (gates nothing) |
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.023% | 0.036% at ss_hot | OTA extracted | met |
+| The same at code 3 (function_typical) | at most 0.1% at tt | 0.023% | | OTA extracted | met |
+| The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.022% | 0.036% at ss_hot | OTA extracted | met |
+| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0002% | 0.025% at ss_hot | OTA extracted | met |
+| Open-loop DC gain | at least 72 dB | 83.6 dB | 77.0 dB at ss_hot | OTA extracted | met |
+| Loop phase margin at the tester's code | at least 55 deg | 63.0 deg | 59.5 deg at ss_cold | OTA extracted | met |
+| Loop phase margin, least over the eight codes | at least 35 deg | 59.3 deg | 55.5 deg at ff_cold | OTA extracted | met |
+| Stage-1 and output common-mode loop phase margins | at least 45 deg | 74.5, 58.5 deg | 64.6, 51.6 deg at ss_cold | OTA extracted | met |
+| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.12 mV | (tt only) | OTA extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise | at most 250 uVrms | 293 uVrms | 314 uVrms at ff_cold and ff_hot | OTA extracted | not met |
+| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 5.34 mW | | OTA extracted | met |
+| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 3 | 7 at ss_cold and ss_hot | OTA extracted | not met |
+| SFDR near Nyquist, full scale | at least 66 dB | 101.5 dB | 91.7 dB at ss_cold | model | met |
+| Model 0.1% settling time against the transistors | at most 10% | 3.1% | 26.9% at ss_hot (12.9 at ss_cold, 12.6 at ff_hot) | model and OTA extracted | not met |
+| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.023% | 0.036% at ss_hot | OTA extracted | met |
+| Stretch: 40 MS/s error | at most 0.1% | 0.020% | 0.141% at ss_hot | OTA extracted | not met (gates nothing) |
 
-Our own rows, from the same run:
+Our own rows all hold in the same run except trim_pick (the tester picks code 7, the edge of the
+range, at ss_cold and ss_hot). The datasheet lists them. The drawn OTA core is 64 160 um2 as
+signoff reports it, with 0 DRC errors and an LVS match, and signoff/ota.toml ends SIGNOFF PASS.
 
-| Row | Limit | Worst | Status |
-|---|---|---|---|
-| Tester's pick inside the range (trim.code) | 1 to 6 | 7 at tt (2, 5, 5, 3 elsewhere) | not met |
-| Operating point of ol, loop, cmloop and noise against their hold transients (op_error_mv) | at most 10 mV | 6.3 mV (ol, ff_hot) | met |
-| gm4 rises with every code step (loop.gm4_monotonic) | 1 | 1 at every corner | met |
-| Node 4 against the output at every code (loop.n4_max_mv) | at most 200 mV | 162 mV at ff_hot | met |
-| Noise groups add up to the hold total (noise.breakdown_error_pct) | at most 5% | 5e-10% | met |
-| Numerical resolution of the trim bench (trim.resolution_mv) | at most 0.02 mV | 0.0032 mV at ff_cold | met |
-| 1 V step with +15 and -15 mV at the amplifier input, code 3 and tester's code | at most 0.1% | 0.054% at ss_cold | met |
-| 1 V step under mismatch, 10 samples at tt (step_mismatch.step_error_pct) | at most 0.1% | 0.018% | met |
-| Output common mode after power-up against vcmo (startup.out_cm_mv) | at most 30 mV | 19.5 mV at ff_cold | met |
+The planted faults: a swapped cmfb23 polarity fails startup_common_mode, a broken common-centroid
+connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.6 to
+26 dB at four corners. At ss_cold the model bench stopped under that fault after printing 21.5 dB,
+because the model's own step did not settle and its non-finite settling time ended the bench, so
+signoff counted the run as giving no value and sha.toml ended SIGNOFF FAIL. The bench now leaves
+that settling time out, as it already did for the transistor step; the fix was run at ss_cold
+under the fault with `signoff sim` and not yet in a whole CI run.
 
-The planted faults are caught: a swapped cmfb23 polarity moves startup.out_cm_mv to about
-0.6 V, and a broken common-centroid connection of the input pair fails LVS in signoff/ota.toml.
-The drawn OTA core measures 142 by 447 um (63 485 um2 as signoff reports it), with 0 DRC errors and
-an LVS match.
-
-The tester's pick differs from the code of least 20 MS/s error at every corner, because that
-error carries the static error, which an under-damped residue cancels at the low codes, while the
-tester settles on the code that is fastest at 32 MS/s (doc/failures.rst). The hold noise is set
-by stage 2, the DFC units and stage 3 between 100 MHz and 1 GHz; at tt and 85 C the five largest
-groups are the stage-1 loads (130 uVrms), the DFC units (118), the stage-1 pair (114), the
-stage-2 pair (108) and stage 3 (108).
+The 0.1% settling time is 7.3 ns at tt and 10.1 ns at ss_hot, about half of what it was before
+the track equalisers of stage 1 and stage 2 were widened: the narrow ones left a few millivolts of
+the previous level at the end of track, which the next hold settled as a slow tail
+(doc/failures.rst). The tester's pick still differs from the code of least 20 MS/s error, which
+is code 0 at every corner because that error carries the static error.
 
 ## Running it
 
@@ -176,11 +167,18 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 (`CORNER=ss_cold_high make blocks` for another corner), and `make crossings` runs every one at the
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
-`.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit 573f05f
-on this 8-core machine, with CI=true and an empty HOME, it took 34 min 25 s, with the block benches
-running at low priority beside it; signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml
-SIGNOFF OPEN, with every failing row in signoff/pending. The trim bench sets that time (about
-20 minutes a corner, the five corners side by side). A 2-core machine was not tried.
+`.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
+2d560a2 on this 8-core machine, with CI=true and an empty HOME, it took 42 min 27 s and
+exited 2: signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF FAIL, on the bootstrap
+fault's ss_cold run described under Results, with every failing row otherwise in signoff/pending.
+The run before it, on e577494, took 45 min 26 s. The trim bench sets most of that time
+(about 20 minutes a corner, the five corners side by side), and the model bench adds about
+5 minutes a corner, twice over because the bootstrap fault reruns it. A 2-core machine was not
+tried.
+
+The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
+ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
+arguments writes the PNG files in doc/ (the layout picture comes from layout/png.py).
 
 ## Layout of the repository
 
