@@ -446,4 +446,5 @@ SFDR at the other four corners in that run, and 21 dB for the ss_cold curve in a
 the CI run of 2d560a2 the bench printed 21.5 dB at ss_cold under the fault and then stopped,
 because the model's own step with that switch never settles and its infinite settling time was
 an error, so signoff saw no value from that run. The bench now leaves that settling time out, so
-model_agreement fails as unmeasured under the fault while sfdr keeps its figure.
+model_agreement fails as unmeasured under the fault while sfdr keeps its figure. In the CI run of
+a2ce382 the fault was caught at all five corners, 5.5 to 26.2 dB (21.5 dB at ss_cold).

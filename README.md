@@ -101,7 +101,7 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
 procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
-2d560a2 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
+a2ce382 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
 means schematic blocks with the OTA core's extracted layout, which signoff labels "schematic";
 "model" means the Python model with its parameters from block simulations of the same netlists at
 the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -131,12 +131,10 @@ range, at ss_cold and ss_hot). The datasheet lists them. The drawn OTA core is 6
 signoff reports it, with 0 DRC errors and an LVS match, and signoff/ota.toml ends SIGNOFF PASS.
 
 The planted faults: a swapped cmfb23 polarity fails startup_common_mode, a broken common-centroid
-connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.6 to
-26 dB at four corners. At ss_cold the model bench stopped under that fault after printing 21.5 dB,
-because the model's own step did not settle and its non-finite settling time ended the bench, so
-signoff counted the run as giving no value and sha.toml ended SIGNOFF FAIL. The bench now leaves
-that settling time out, as it already did for the transistor step; the fix was run at ss_cold
-under the fault with `signoff sim` and not yet in a whole CI run.
+connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.5 to
+26.2 dB at all five corners (sfdr row, CI run of a2ce382). Under that fault the model's own step
+does not settle, and the bench leaves its settling time out, so model_agreement fails as
+unmeasured while sfdr keeps its figure.
 
 The 0.1% settling time is 7.3 ns at tt and 10.1 ns at ss_hot, about half of what it was before
 the track equalisers of stage 1 and stage 2 were widened: the narrow ones left a few millivolts of
@@ -168,10 +166,11 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-2d560a2 on this 8-core machine, with CI=true and an empty HOME, it took 42 min 27 s and
-exited 2: signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF FAIL, on the bootstrap
-fault's ss_cold run described under Results, with every failing row otherwise in signoff/pending.
-The run before it, on e577494, took 45 min 26 s. The trim bench sets most of that time
+a2ce382 on this 8-core machine, with CI=true and an empty HOME, it took 42 min 38 s and exited 0:
+signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with every failing row in
+signoff/pending and both of its planted faults caught. The aim is 30 minutes; the runs before it,
+on 2d560a2 and e577494, took 42 min 27 s and 45 min 26 s and exited 2 (doc/failures.rst, switch
+resistance under a weak bootstrap). The trim bench sets most of that time
 (about 20 minutes a corner, the five corners side by side), and the model bench adds about
 5 minutes a corner, twice over because the bootstrap fault reruns it. A 2-core machine was not
 tried.
