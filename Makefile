@@ -1,9 +1,20 @@
-PYTHON ?= python3
+# Every Python step, the benches' post scripts among them, runs in the project's own venv, which
+# make builds from requirements.txt on first use.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gmid
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+.PHONY: venv gmid
+venv: $(VENV)/ready
+
 gmid: build/gmid/nmos_27.csv
 
-build/gmid/nmos_27.csv: sizing/gmid.py sizing/spice.py
+build/gmid/nmos_27.csv: sizing/gmid.py sizing/spice.py | $(VENV)/ready
 	$(PYTHON) -m sizing.gmid --out build/gmid
 
 # Block benches, outside CI: one bench at one corner, every bench at one corner, or every
@@ -12,7 +23,7 @@ CROSSINGS := benches/blocks/crossings.toml
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 
-block-%:
+block-%: venv
 	signoff sim $(CROSSINGS) $* --corner $(or $(CORNER),tt)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +32,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: gmid extract unit signoff
 
 # rebuilt every time: it takes a second, and a patched copy of the script must never meet an old GDS
-layout:
+layout: venv
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
 
 # the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices
@@ -29,7 +40,7 @@ extract: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration runs whole; the open list is printed even when one fails, and any
@@ -42,11 +53,11 @@ signoff: gmid
 hold: gmid extract
 	signoff sim signoff/sha.toml hold --corner tt
 
-blocks:
+blocks: venv
 	@set -e; for bench in $(BLOCKS); do \
 	  echo "== $$bench"; signoff sim $(CROSSINGS) $$bench --corner $(or $(CORNER),tt); done
 
-crossings:
+crossings: venv
 	@set -e; for bench in $(BLOCKS); do for corner in $(CROSSING_CORNERS); do \
 	  echo "== $$bench $$corner"; signoff sim $(CROSSINGS) $$bench --corner $$corner; done; done
 
@@ -58,9 +69,9 @@ ABOUT ?= signoff run in $(RUN)
 PLOTS := held_step loop_gain noise_density model_spectrum
 
 .PHONY: datasheet plots
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet_tables.py $(RUN) --commit "$(COMMIT)" --about "$(ABOUT)"
 
-plots:
+plots: venv
 	@set -e; for plot in $(PLOTS); do \
 	  $(PYTHON) doc/plots/$$plot.py $(RUN) --commit "$(COMMIT)" --about "$(ABOUT)"; done

@@ -4,6 +4,7 @@ against, and the settling figures at the picked code. Run by signoff as a comman
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,9 @@ TESTER = [(rate * 1e6, 2, FULL_SCALE) for rate in trim.RATES]
 REFERENCE = [(trim.REFERENCE_RATE * 1e6, 2, FULL_SCALE)]
 SETTLING = [(20e6, SAMPLES, STEP), (40e6, SAMPLES, STEP)]
 OFFSET = [(20e6, 2, STEP)]
+
+# ngspice runs at once, one thread each, every run in a folder of its own
+WORKERS = min(4, len(os.sched_getaffinity(0)))
 
 
 def deck(body, **params):
@@ -70,9 +74,10 @@ def run(folder, name, steps, code, vdd, max_step=MAX_STEP, offset=None):
         params["vos"] = offset
         top = "sha_probed"
     body = settle_body(sequence, code, vdd, max_step, table_name, top)
-    spice.run(deck(body, **params), folder, name=name, timeout=3600)
+    place = folder / name
+    spice.run(deck(body, **params), place, name=name, timeout=3600)
 
-    table = read(folder / table_name, COLUMNS)
+    table = read(place / table_name, COLUMNS)
     first = sequence.samples[0].taken - stimulus.MATCH
     pairs, errors = sample_errors(table, vdd, first)
     found = stimulus.match(sequence, pairs)
@@ -103,35 +108,50 @@ def main():
     folder = run_folder()
     vdd = supply_voltage()
     started = time.monotonic()
-
-    # tester: 5 MS/s reference at the default code, then every code at 20, 26 and 32 MS/s
-    reference = {sample.level: value
-                 for sample, value, _ in run(folder, "reference", REFERENCE, trim.DEFAULT_CODE, vdd)}
-    runs = {code: run(folder, f"code{code}", TESTER, code, vdd) for code in trim.CODES}
-    tester = {}
-    for code, measured in runs.items():
-        tester.update(tester_values(measured, code))
-
-    # numerical resolution: the default code again at half the maximum step
     default = trim.DEFAULT_CODE
-    finer = run(folder, f"code{default}_half", TESTER, default, vdd, MAX_STEP / 2)
-    resolution = max(max(abs(a[1] - b[1]), abs(a[2] - b[2])) for a, b in zip(runs[default], finer))
-    code, differences = trim.simulated_pick(tester, reference, resolution)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        # tester: 5 MS/s reference at the default code, then every code at 20, 26 and 32 MS/s, and
+        # the default code again at half the maximum step for the numerical resolution; the
+        # longest run goes first
+        finer_job = pool.submit(run, folder, f"code{default}_half", TESTER, default, vdd, MAX_STEP / 2)
+        reference_job = pool.submit(run, folder, "reference", REFERENCE, default, vdd)
+        code_jobs = {code: pool.submit(run, folder, f"code{code}", TESTER, code, vdd) for code in trim.CODES}
+        reference = {sample.level: value for sample, value, _ in reference_job.result()}
+        static = {sample.level: error for sample, _, error in reference_job.result()}
+        runs = {code: job.result() for code, job in code_jobs.items()}
+        finer = finer_job.result()
+
+        tester = {}
+        for code, measured in runs.items():
+            tester.update(tester_values(measured, code))
+        resolution = max(max(abs(a[1] - b[1]), abs(a[2] - b[2])) for a, b in zip(runs[default], finer))
+        code, differences = trim.simulated_pick(tester, reference, resolution)
+
+        # settling figures at the picked code
+        settling_job = pool.submit(run, folder, "settling", SETTLING, code, vdd)
+        shifted_jobs = [pool.submit(run, folder, f"offset{index}", OFFSET, code, vdd, offset=offset)
+                        for index, offset in enumerate((15e-3, -15e-3))]
+        margin_job = pool.submit(loop_gain_margin, folder, deck, code)
+        settling = settling_job.result()
+        shifted = [job.result() for job in shifted_jobs]
+        margin = margin_job.result()
 
     # exhaustive sweep: the same 20 MS/s samples against the ideal input
     errors = {each: max(abs(error) for _, _, error in at_rate(measured, 20e6)) for each, measured in runs.items()}
     best = trim.exhaustive_best(errors, resolution)
 
-    # settling figures at the picked code
-    settling = run(folder, "settling", SETTLING, code, vdd)
-    shifted = [run(folder, f"offset{index}", OFFSET, code, vdd, offset=offset)
-               for index, offset in enumerate((15e-3, -15e-3))]
-    margin = loop_gain_margin(folder, deck, code)
-
     for each in trim.CODES:
         figure(f"diff_code{each}_mv", 1000 * differences[each])
     for each in trim.CODES:
         figure(f"error_code{each}_mv", 1000 * errors[each])
+    # the parts of those: each rate's residue of the + level, and the static error of each level
+    for each in trim.CODES:
+        for rate in trim.RATES:
+            level = max(trim.LEVELS)
+            figure(f"residue{rate}_code{each}_uv", 1e6 * (tester[each, rate, level] - reference[level]))
+    for level in trim.LEVELS:
+        figure(f"static_{'plus' if level > 0 else 'minus'}_uv", 1e6 * static[level])
     figure("resolution_mv", 1000 * resolution)
     figure("code", code)
     figure("best_code", best)

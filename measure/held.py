@@ -49,6 +49,22 @@ def step_error_pct(errors, step=0.5):
     return 100.0 * max(abs(later - earlier) / 2 for earlier, later in zip(errors, errors[1:])) / step
 
 
+def offset_and_gain_error(levels, errors):
+    """Held offset and gain error from the errors of samples at positive and negative levels.
+    The offset is the mean of the two levels' mean errors, where the gain error cancels, and the
+    gain error is the slope of the error against the level (-1e-4 holds 0.01% low)."""
+    if len(levels) != len(errors):
+        raise MeasureError("levels and errors differ in number")
+    high = [error for level, error in zip(levels, errors) if level > 0]
+    low = [error for level, error in zip(levels, errors) if level < 0]
+    if not high or not low:
+        raise MeasureError("the offset needs held samples at both a positive and a negative level")
+    high_level = sum(level for level in levels if level > 0) / len(high)
+    low_level = sum(level for level in levels if level < 0) / len(low)
+    high_error, low_error = sum(high) / len(high), sum(low) / len(low)
+    return (high_error + low_error) / 2, (high_error - low_error) / (high_level - low_level)
+
+
 def settling_time(time, output, start, end, final, tolerance):
     """Time from start until the output last leaves final +- tolerance before end.
     Returns infinity when it has not settled by end."""

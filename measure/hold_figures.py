@@ -16,6 +16,11 @@ def sample_errors(table, vdd, warmup):
     return pairs, held.held_errors(time, table["vout"], table["vin"], pairs)
 
 
+def held_levels(table, pairs):
+    """The input at each sampling instant."""
+    return [held.value_at(table["time"], table["vin"], taken) for taken, _ in pairs]
+
+
 def track_excursions(table, pairs):
     """Largest |output| and |stage-1 output| differences at the end of each measured track phase."""
     time = table["time"]
@@ -69,7 +74,8 @@ def main():
     finer_pairs, finer_errors = sample_errors(finer, vdd, setup["warmup"])
     if len(finer_errors) != len(errors):
         raise MeasureError("the half-step run holds a different number of samples")
-    _, slow_errors = sample_errors(slow, vdd, setup["warmup_slow"])
+    slow_pairs, slow_errors = sample_errors(slow, vdd, setup["warmup_slow"])
+    offset, gain_error = held.offset_and_gain_error(held_levels(slow, slow_pairs), slow_errors)
     resolution = max(abs(a - b) for a, b in zip(errors, finer_errors))
     out, first = track_excursions(fast, pairs)
     slewing, settling = hold_timing(fast, pairs, vdd, 1e-3 * STEP)
@@ -77,6 +83,10 @@ def main():
     figure("error_pct", held.error_pct(errors, STEP))
     figure("settled_error_pct", held.error_pct(slow_errors, STEP))
     figure("resolution_mv", 1000 * resolution)
+    # settled at 5 MS/s, so only the static error is left: its level-independent part and its slope
+    figure("offset_uv", 1e6 * abs(offset))
+    figure("offset_signed_uv", 1e6 * offset)
+    figure("gain_error_pct", 100 * gain_error)
     figure("samples", len(errors))
     figure("slewing_ns", 1e9 * slewing)
     figure("track_out_mv", 1000 * out)

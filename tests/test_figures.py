@@ -51,6 +51,24 @@ def test_hold_figures_report_the_worst_held_error(tmp_path, monkeypatch, capsys)
     assert float(printed["settled_error_pct"]) == pytest.approx(0.02, rel=1e-3)
     assert float(printed["resolution_mv"]) == pytest.approx(0.1, rel=1e-3)
     assert float(printed["settling_ns"]) == pytest.approx(1e9 * 1e-9 * math.log(0.5 / 0.0001), rel=0.05)
+    assert float(printed["offset_uv"]) == pytest.approx(100, rel=1e-3)
+    assert float(printed["gain_error_pct"]) == pytest.approx(0, abs=1e-6)
+
+
+def test_hold_figures_split_the_settled_error_into_offset_and_gain(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["hold_figures"])
+    (tmp_path / "hold.setup").write_text("warmup = 100e-9\nwarmup_slow = 100e-9\n")
+    write_hold_table(tmp_path / "hold20.txt", lambda level: 0.0)
+    write_hold_table(tmp_path / "hold20_half.txt", lambda level: 0.0)
+    # -20 uV offset, gain 0.03% low: +0.5 V holds 170 uV low, -0.5 V 130 uV high
+    write_hold_table(tmp_path / "hold5.txt", lambda level: -20e-6 - 3e-4 * level)
+    hold_figures.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_uv"]) == pytest.approx(20, rel=1e-3)
+    assert float(printed["offset_signed_uv"]) == pytest.approx(-20, rel=1e-3)
+    assert float(printed["gain_error_pct"]) == pytest.approx(-0.03, rel=1e-3)
 
 
 def test_hold_figures_fail_on_a_missing_table(tmp_path, monkeypatch):

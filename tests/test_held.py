@@ -88,3 +88,32 @@ def test_step_error_takes_the_worst_pair_in_either_order():
     assert step_error_pct([0.0012, 0.0002, 0.0]) == pytest.approx(0.1)
     with pytest.raises(MeasureError):
         step_error_pct([0.001])
+
+
+def test_offset_and_gain_error_of_known_levels():
+    from measure.held import offset_and_gain_error
+    # 30 uV offset and a gain 0.02% low on +-0.5 V
+    levels = [-0.5, 0.5, -0.5]
+    errors = [30e-6 + 0.5 * 2e-4, 30e-6 - 0.5 * 2e-4, 30e-6 + 0.5 * 2e-4]
+    offset, gain = offset_and_gain_error(levels, errors)
+    assert offset == pytest.approx(30e-6, abs=1e-9)
+    assert gain == pytest.approx(-2e-4, rel=1e-6)
+
+
+def test_offset_and_gain_error_keep_their_signs_in_either_order():
+    from measure.held import offset_and_gain_error
+    offset, gain = offset_and_gain_error([0.5, -0.5], [-10e-6 + 1e-4, -10e-6 - 1e-4])
+    assert offset == pytest.approx(-10e-6, abs=1e-9)
+    assert gain == pytest.approx(2e-4, rel=1e-6)
+    swapped, gain_swapped = offset_and_gain_error([-0.5, 0.5], [-10e-6 - 1e-4, -10e-6 + 1e-4])
+    assert (swapped, gain_swapped) == (pytest.approx(offset), pytest.approx(gain))
+
+
+def test_offset_needs_both_signs_and_matching_lengths():
+    from measure.held import offset_and_gain_error
+    with pytest.raises(MeasureError):
+        offset_and_gain_error([0.5, 0.5], [1e-5, 2e-5])
+    with pytest.raises(MeasureError):
+        offset_and_gain_error([0.5, -0.5], [1e-5])
+    with pytest.raises(MeasureError):
+        offset_and_gain_error([], [])

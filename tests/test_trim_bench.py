@@ -87,6 +87,11 @@ def test_bench_picks_the_tester_code_and_reports_the_sweep(bench, capsys):
         assert figures[f"diff_code{code}_mv"] == pytest.approx(1000 * 20e-6 * abs(4 - code) * 1.6**2, abs=1e-4)
         assert figures[f"error_code{code}_mv"] == pytest.approx(1000 * abs(0.6 * STATIC + 20e-6 * (4 - code)),
                                                                 abs=1e-4)
+        for rate in (20, 26, 32):
+            assert figures[f"residue{rate}_code{code}_uv"] == pytest.approx(
+                1e6 * 20e-6 * (4 - code) * (rate / 20) ** 2, abs=0.1)
+    assert figures["static_plus_uv"] == pytest.approx(1e6 * 0.6 * STATIC, abs=0.1)
+    assert figures["static_minus_uv"] == pytest.approx(-1e6 * 0.6 * STATIC, abs=0.1)
     assert figures["code"] == 4
     assert figures["best_code"] == 1
     assert figures["code_distance"] == 3
