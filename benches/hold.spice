@@ -14,7 +14,7 @@ echo "warmup = 300e-9" > hold.setup
 echo "warmup_slow = 300e-9" >> hold.setup
 
 * 20 MS/s: six warm-up cycles, then four samples
-tran 10p 580n 0 50p
+tran 10p 580n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let o1 = v(xdut.o1p) - v(xdut.o1n)
@@ -22,7 +22,7 @@ wrdata hold20.txt vout vin v(ph1) v(ph2) o1
 destroy all
 
 * the same at half the maximum step, for the numerical resolution
-tran 5p 580n 0 25p
+tran 5p 580n 0 50p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let o1 = v(xdut.o1p) - v(xdut.o1n)
@@ -32,7 +32,7 @@ destroy all
 * 5 MS/s: warm-up, then three samples
 alterparam period=200n
 reset
-tran 10p 900n 0 50p
+tran 10p 900n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let o1 = v(xdut.o1p) - v(xdut.o1n)

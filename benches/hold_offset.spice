@@ -15,7 +15,7 @@ echo "warmup = 300e-9" > hold.setup
 foreach offset 15m -15m
   alterparam vos = $offset
   reset
-  tran 10p 580n 0 50p
+  tran 10p 580n 0 100p
   let vout = v(outp) - v(outn)
   let vin = v(inp) - v(inn)
   let o1 = v(xdut.o1p) - v(xdut.o1n)
