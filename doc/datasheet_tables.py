@@ -348,6 +348,49 @@ def trim_section(run, corners):
     return lines
 
 
+def residue_change(residues, code):
+    """Mean change of the 20 MS/s residue for one step of the code next to the pick."""
+    steps = [abs(residues[c + 1] - residues[c]) for c in (code - 1, code) if 0 <= c and c + 1 < len(residues)]
+    return sum(steps) / len(steps)
+
+
+def trim_analysis_section(run, corners):
+    """The parts of the tester's differences and the exhaustive errors: the static error of each
+    level, and each rate's residue by code, with the residue's change per code at the pick."""
+    floors, residues = [], {rate: {} for rate in (20, 32)}
+    for corner in corners:
+        path = run / "sha" / "spec" / "trim" / corner / "command.log"
+        figures, _ = read_figures(path)
+        code = int(need(figures, "code", path))
+        plus = need(figures, "static_plus_uv", path)
+        minus = need(figures, "static_minus_uv", path)
+        for rate in residues:
+            residues[rate][corner] = ([need(figures, f"residue{rate}_code{c}_uv", path) for c in range(8)], code)
+        change = residue_change(residues[20][corner][0], code)
+        floor = max(abs(plus), abs(minus))
+        floors.append([corner, str(code), f"{plus:.1f}", f"{minus:.1f}", f"{change:.1f}",
+                       f"{floor / change:.1f}" if change > 0 else "no change"])
+
+    def by_code(table):
+        rows = []
+        for c in range(8):
+            cells = [f"**{table[corner][0][c]:.1f}**" if c == table[corner][1] else f"{table[corner][0][c]:.1f}"
+                     for corner in corners]
+            rows.append([str(c)] + cells)
+        return rows
+
+    lines = ["Static error of each level at 5 MS/s against the ideal input, and the change of the 20 MS/s "
+             "residue for one step of the code next to the tester's pick, in uV. The exhaustive best can "
+             "lie within one code of the pick only where that change is larger than the static floor:", ""]
+    lines += list_table(["Corner", "Tester's pick", "Static error, +0.6 V", "Static error, -0.6 V",
+                         "20 MS/s residue change per code", "Static floor over that change"], floors)
+    for rate in residues:
+        lines += [f"{rate} MS/s held value less the 5 MS/s reference, +0.6 V level, in uV, by code "
+                  "(the tester's pick in bold):", ""]
+        lines += list_table(["Code"] + corners, by_code(residues[rate]))
+    return lines
+
+
 def power_section(config, values):
     rows = []
     vdd = {corner["name"]: corner["vdd"] for corner in config["corners"]}
@@ -546,6 +589,7 @@ def generate(run, commit, about, clone=None):
     lines += [".. rubric:: Own rows not met", ""] + missed_lines(own) + [""]
     lines += [".. results-end", "", ".. trim-begin", "", ".. rubric:: Trim", ""]
     lines += trim_section(run, corners)
+    lines += trim_analysis_section(run, corners)
     lines += [".. trim-end", "", ".. power-begin", "", ".. rubric:: Supply power", ""]
     lines += power_section(sha, sha_values)
     lines += [".. power-end", "", ".. noise-begin", "", ".. rubric:: Output noise in hold (estimate)", ""]

@@ -148,6 +148,31 @@ def test_trim_tables_mark_the_pick_and_the_exhaustive_best(tmp_path):
     assert errors.count("**") == 4 and differences.count("**") == 4
 
 
+def test_trim_analysis_gives_the_static_floor_against_the_residue_change(tmp_path):
+    folder = tmp_path / "sha" / "spec" / "trim" / "tt"
+    write_trim(folder, [0.1] * 8, [0.1] * 8, 3, 0)
+    residues = [80, 40, 20, 10, 0, -10, -20, -30]
+    lines = [f"residue20_code{c}_uv = {value}" for c, value in enumerate(residues)]
+    lines += [f"residue32_code{c}_uv = {4 * value}" for c, value in enumerate(residues)]
+    lines += ["static_plus_uv = -15", "static_minus_uv = 120"]
+    with (folder / "command.log").open("a") as log:
+        log.write("\n".join(lines) + "\n")
+    text = "\n".join(tables.trim_analysis_section(tmp_path, ["tt"]))
+    # steps of 10 and 10 uV either side of code 3, against a floor of 120 uV
+    assert "   * - tt\n     - 3\n     - -15.0\n     - 120.0\n     - 10.0\n     - 12.0\n" in text
+    assert "   * - 3\n     - **10.0**\n" in text
+    assert "   * - 3\n     - **40.0**\n" in text
+    assert tables.residue_change(residues, 0) == 40
+    assert tables.residue_change(residues, 7) == 10
+    assert tables.residue_change(list(reversed(residues)), 7) == 40
+
+
+def test_trim_analysis_without_its_figures_fails(tmp_path):
+    write_trim(tmp_path / "sha" / "spec" / "trim" / "tt", [0.1] * 8, [0.1] * 8, 3, 3)
+    with pytest.raises(tables.DatasheetError, match="no figure static_plus_uv"):
+        tables.trim_analysis_section(tmp_path, ["tt"])
+
+
 def test_trim_without_a_figure_or_with_a_garbled_line_fails(tmp_path):
     folder = tmp_path / "sha" / "spec" / "trim" / "tt"
     write_trim(folder, [0.1] * 8, [0.1] * 8, 3, 3)
