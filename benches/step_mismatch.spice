@@ -11,8 +11,8 @@ xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
 set wr_singlescale
 set wr_vecnames
 
-* six warm-up cycles, then four samples
-tran 10p 530n 0 100p
+* four warm-up cycles, then four samples
+tran 10p 430n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata step.txt vout vin v(ph1) v(ph2)

@@ -22,6 +22,7 @@ STEP = 0.5
 FULL_SCALE = 0.6
 MAX_STEP = 100e-12
 SAMPLES = 4
+WARMUP = 200e-9
 COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)"]
 
 TESTER = [(rate * 1e6, 2, FULL_SCALE) for rate in trim.RATES]
@@ -66,7 +67,7 @@ wrdata {table} vout vin v(ph1) v(ph2)
 def run(folder, name, steps, code, vdd, max_step=MAX_STEP, offset=None):
     """One transient of a clock sequence; returns each sample with its held value and held error.
     With an offset the amplifier input carries it through sha_probed."""
-    sequence = stimulus.sequence(steps)
+    sequence = stimulus.sequence(steps, warmup=WARMUP)
     table_name = f"{name}.txt"
     params = {}
     top = "sha"

@@ -6,7 +6,8 @@ from measure import edges, held, supply
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
 STEP = 0.5
-WARMUP = 300e-9
+# four cycles at 20 MS/s: the trim bench's held values moved by under 1 uV from six to four
+WARMUP = 200e-9
 
 
 def startup(folder):
@@ -43,7 +44,7 @@ def power(folder):
 
 def offset(folder):
     table = read(folder / "offset.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
-    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=250e-9)
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=WARMUP - 50e-9)
     errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
     figure("offset_mv", 1000 * sum(errors) / len(errors))
 

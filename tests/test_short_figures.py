@@ -35,7 +35,7 @@ def printed(capsys):
 @pytest.mark.parametrize("positive,negative", [(0.0012, 0.0010), (0.0010, 0.0012)])
 def test_step_error_cancels_the_offset(tmp_path, monkeypatch, capsys, positive, negative):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    write_table(tmp_path / "step.txt", 50e-9, 10.6, lambda level: positive if level > 0 else negative)
+    write_table(tmp_path / "step.txt", 50e-9, 8.6, lambda level: positive if level > 0 else negative)
     short_figures.step(tmp_path)
     figures = printed(capsys)
     assert figures["step_error_pct"] == pytest.approx(0.02, rel=1e-3)
@@ -78,3 +78,18 @@ def test_worst_at_ends_takes_the_largest_magnitude():
     assert held.worst_at_ends(time, values, [(0, 2)]) == pytest.approx(0.01)
     with pytest.raises(MeasureError):
         held.worst_at_ends(time, values, [])
+
+
+@pytest.mark.parametrize("positive,negative", [(0.003, -0.001), (-0.001, 0.003), (-0.002, -0.002)])
+def test_offset_is_the_mean_held_error_after_the_warm_up(tmp_path, monkeypatch, capsys, positive, negative):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # 280 ns as the bench runs: the holds that end at 224 and 274 ns follow the warm-up, one at each level
+    write_table(tmp_path / "offset.txt", 50e-9, 5.6, lambda level: positive if level > 0 else negative)
+    short_figures.offset(tmp_path)
+    assert printed(capsys)["offset_mv"] == pytest.approx(1000 * (positive + negative) / 2, rel=1e-6)
+
+
+def test_offset_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError):
+        short_figures.offset(tmp_path)
