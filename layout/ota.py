@@ -1,4 +1,5 @@
-"""OTA core layout (gdstk), sized from circuits/ota.spice, checked against LU.b and wide-metal spacing."""
+"""OTA core layout (gdstk), sized from circuits/ota.spice and drawn as two mirror-image halves,
+checked against LU.b and wide-metal spacing."""
 
 import argparse
 import re
@@ -13,41 +14,31 @@ from layout import rules
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Each row has its tie strip underneath and a wiring channel above. A terminal rises as a Metal3
-# stub to its net's Metal2 track in the channel, and the tracks meet one Metal4 spine a net at
-# the left edge, where the ports are labelled.
+# One half is drawn, right of the axis x = 0, and placed again mirrored; the mirror carries every
+# p net into its n net. ROWS lists the right half from the bottom, each row from the axis outward.
+# NAME is a whole device, NAME:i/n the i-th of n equal parts, DUMMY:NAME one finger of NAME with
+# every terminal on its bulk. The left half holds each entry's counterpart, the device whose nets
+# are the mirrored ones (the other part of a device that is its own counterpart). The third field
+# names devices that sit on the axis, between a p net and its n net; their fingers are stacked so
+# that each one is its own mirror image.
 #
-# Placement, bottom row first. NAME is a whole device, NAME:i/n the i-th of n equal parts,
-# DUMMY:NAME one finger of NAME with every terminal on the substrate, XU... a DFC unit and
-# XCM... a Miller capacitor.
-# The rows follow the signal, so o1 and o2 each span a few neighbouring rows.
+# A transistor row has its tie strip underneath and a channel of Metal2 tracks above. A unit row
+# holds DFC units side by side, whose own Metal2 rails run through the row; a unit row may mix
+# enable groups.
 ROWS = [
-    ("n", "DUMMY:XM1 XM1:0/2 XM2:0/2 DUMMY:XM1"),
-    ("n", "DUMMY:XM1 XM2:1/2 XM1:1/2 DUMMY:XM1"),
-    ("n", "XMT1 XMT1D XMR1P XMR1N XEQ1N"),
-    ("p", "XM3:0/4 XM4:0/4 XM4:1/4 XM3:1/4 XM3:2/4 XM4:2/4 XM4:3/4 XM3:3/4"),
-    ("p", "XM12 XM13 XEQ1P"),
-    ("cap", "XCM1P XCM1N"),
-    ("p", "XMT2D XMT2 XEQ2P"),
-    ("p", "XM6 XM7"),
-    ("n", "XM8:0/2 XM9:0/2 XM9:1/2 XM8:1/2 XM8S:0/2 XM9S:0/2 XM9S:1/2 XM8S:1/2"),
-    ("n", "XM10 XM11 XEQ2N"),
-    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4"),
-    ("unit", "XUP5 XUP6 XUP7 XUP8 XUP9"),
-    ("unit", "XUP10 XUP11 XUP12 XUP13 XUP14"),
-    ("unit", "XUP15 XUP16 XUP17 XUP18 XUP19"),
-    ("unit", "XUP20 XUP21 XUP22 XUP23 XUP24"),
-    ("unit", "XUP25 XUP26 XUP27 XUP28 XUP29"),
-    ("unit", "XUN0 XUN1 XUN2 XUN3 XUN4"),
-    ("unit", "XUN5 XUN6 XUN7 XUN8 XUN9"),
-    ("unit", "XUN10 XUN11 XUN12 XUN13 XUN14"),
-    ("unit", "XUN15 XUN16 XUN17 XUN18 XUN19"),
-    ("unit", "XUN20 XUN21 XUN22 XUN23 XUN24"),
-    ("unit", "XUN25 XUN26 XUN27 XUN28 XUN29"),
-    ("cap", "XCM2P XCM2N"),
+    ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2", "XEQ1N"),
+    ("n", "XM2:1/2 DUMMY:XM2 XMR1P", ""),
+    ("p", "XM12", "XEQ1P"),
+    ("p", "XM3 XMT2:1/2 XMT2D:1/2 XEQ2P:1/2 XM6", ""),
+    ("n", "XM8 XM8S XEQ2N:1/2 XM10", ""),
+    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9 XUP10 XUP11 XUP12 XUP13 XUP14"),
+    ("unit", "XUP15 XUP16 XUP17 XUP18 XUP19 XUP20 XUP21 XUP22 XUP23 XUP24 XUP25 XUP26 XUP27 XUP28 XUP29"),
 ]
 
-# the DFC unit, one row of its own devices
+# Capacitors lie over the rows, from the bottom of the row named, next to the nodes they join.
+CAPS = [("XCM1P", 2), ("XCM2P", 4)]
+
+# the DFC unit: its NMOS under its PMOS, each group left to right
 UNIT_ROW = {"n": "XSN XMN", "p": "XMP XSP"}
 
 LAYER = {
@@ -71,16 +62,34 @@ SUPPLY_TRACK = 0.8
 TRACK_SPACE = 0.35
 SPINE_PITCH = 1.0
 BLOCK_GAP = 0.9
+SEGMENT_GAP = 2.5
+CAP_INSET = 1.0
 TAP = 1.0
 TAP_GAP = 0.8
+ROW_GAP = 1.5
 SUPPLIES = ("vdd", "vss")
 
-# Nets whose wire capacitance the loops see, with the common-mode controls. Their tracks and
-# spines alternate with the others where there are enough, and keep QUIET_SPACE from any
-# neighbour, as do the equaliser clocks.
+# the axis lane holds the axis devices; the spines of both halves lie beside it
+LANE = 1.5
+STACK_GAP = 1.3
+
+# DFC unit: device spacing, bar pitch inside the fingers and rail pitch beyond the gate heads
+UNIT_EDGE = 0.35
+UNIT_GAP = 0.5
+UNIT_TAP_GAP = 0.6
+BAR_PITCH = 0.55
+SLOT_OFFSET = 0.7
+SLOT_PITCH = 0.6
+
+# crossing straps on Metal5
+STRAP = 0.4
+STRAP_PITCH = 1.0
+
+# Nets whose wire capacitance the loops see, with the common-mode controls. Their tracks keep
+# QUIET_SPACE from any neighbour, as do the equaliser clocks.
 QUIET = ("o1p", "o1n", "o2p", "o2n", "n4p", "n4n", "outp", "outn", "inp", "inn", "cm1", "cm23")
 CLOCKS = ("eq", "eqb")
-QUIET_SPACE = 1.2
+QUIET_SPACE = 0.8
 
 
 class LayoutError(RuntimeError):
@@ -90,6 +99,7 @@ class LayoutError(RuntimeError):
 def alternate(nets):
     """Quiet nets between the others, then a supply and the clocks last, so that a clock's one
     neighbour is a supply."""
+    nets = sorted(nets)
     clocks = [net for net in nets if net in CLOCKS]
     supplies = [net for net in nets if net in SUPPLIES]
     shield = supplies[-1:] if clocks else []
@@ -124,7 +134,9 @@ def snap(value):
 
 
 def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYER[layer]))
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
 
 
 def square(cell, layer, x, y, size):
@@ -203,10 +215,21 @@ def transistor(device):
     return {"kind": model[-4], "w": w, "l": l, "ng": ng, "nets": {"d": d, "g": g, "s": s, "b": b}}
 
 
-# transistor with its gate, source and drain brought out as Metal3 stubs to its right
+def partners(nets):
+    """{p net: n net, n net: p net} for every pair of names that differ only in a last p or n."""
+    out = {}
+    for net in nets:
+        if net.endswith("p") and net[:-1] + "n" in nets:
+            out[net] = net[:-1] + "n"
+            out[net[:-1] + "n"] = net
+    return out
+
+
+# transistors
 
 def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
-    """Returns (right edge, stubs as (x, y, net), N+ rectangles)."""
+    """A transistor with its gate, source and drain brought out as Metal3 stubs to its right.
+    Returns (right edge, stubs as (x, y, net), N+ rectangles)."""
     finger = snap(finger)
     l = snap(l)
     pitch = l + DIFF_PITCH
@@ -223,13 +246,9 @@ def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
         square(cell, "Cont", centre, top + 0.44, CUT)
 
     # source and drain strips, alternating from the left
-    count = int((finger - 0.30) / CUT_PITCH + 1e-6) + 1
-    start = y + (finger - ((count - 1) * CUT_PITCH + CUT)) / 2 + CUT / 2
     strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
     for strip in strips:
-        box(cell, "Metal1", strip - 0.08, y, strip + 0.08, y + finger)
-        for k in range(count):
-            square(cell, "Cont", strip, start + k * CUT_PITCH, CUT)
+        draw_strip(cell, strip, y, finger)
 
     # Metal2 bars: source low, drain high
     low, high = y + 0.2, y + finger - 0.2
@@ -253,32 +272,110 @@ def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
     return stub["g"] + PAD / 2, stubs, nplus
 
 
+def draw_strip(cell, x, y, finger):
+    """A source or drain strip: Metal1 over a column of contacts."""
+    count = int((finger - 0.30) / CUT_PITCH + 1e-6) + 1
+    start = y + (finger - ((count - 1) * CUT_PITCH + CUT)) / 2 + CUT / 2
+    box(cell, "Metal1", x - 0.08, y, x + 0.08, y + finger)
+    for k in range(count):
+        square(cell, "Cont", x, start + k * CUT_PITCH, CUT)
+
+
 def transistor_height(finger):
     return snap(finger) + 0.71
 
 
-def moved(rectangles, dx, dy):
-    return [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in rectangles]
+def draw_axis_device(cell, y, kind, finger, l, ng, right, gate):
+    """A device between a p net and its n net, centred on the axis: its fingers are stacked, each
+    with one strip on either side of the axis. Only the right strip is wired here; the mirrored
+    half wires the left one. Returns (stubs, N+ rectangles, height)."""
+    finger = snap(finger)
+    l = snap(l)
+    half = snap(l / 2 + 0.34)
+    strip = snap(l / 2 + 0.19)
+    stub = snap(strip + 0.53)
+    stubs, nplus = [], []
+    for k in range(ng):
+        base = y + k * (finger + 0.61 + STACK_GAP)
+        top = base + finger
+        box(cell, "Activ", -half, base, half, top)
+        box(cell, "GatPoly", -l / 2, base - 0.18, l / 2, top + 0.25)
+        box(cell, "GatPoly", -0.2, top + 0.25, 0.2, top + 0.61)
+        square(cell, "Cont", 0, top + 0.44, CUT)
+        via(cell, 0, top + 0.44, 1, 3)
+        for x in (-strip, strip):
+            draw_strip(cell, x, base, finger)
+        middle = base + finger / 2
+        box(cell, "Metal1", strip - 0.08, middle - PAD / 2, stub + PAD / 2, middle + PAD / 2)
+        via(cell, stub, middle, 1, 3)
+        if kind == "p":
+            box(cell, "pSD", -half - 0.18, base - 0.3, half + 0.18, top + 0.71)
+        else:
+            nplus.append((-half, base, half, top))
+        stubs += [(stub, middle, right), (0.0, top + 0.44, gate)]
+    return stubs, nplus, ng * (finger + 0.61 + STACK_GAP) - STACK_GAP + 0.1
 
 
-# taps
+def draw_fingers(cell, x, base, up, kind, finger, l, ng):
+    """Fingers for the DFC unit, with no wiring of their own: Activ from base, gate heads on the
+    side away from it (above when up, below otherwise). Returns (strip x positions, last gate
+    centre, head level as a distance from base, width)."""
+    finger = snap(finger)
+    l = snap(l)
+    sign = 1 if up else -1
 
-def draw_tap(cell, kind, x0, x1, y):
-    """A tie strip along a row, Metal1 over one row of contacts; returns the stub position."""
+    def span(layer, x0, v0, x1, v1):
+        box(cell, layer, x0, base + sign * v0, x1, base + sign * v1)
+
+    pitch = l + DIFF_PITCH
+    width = snap(ng * pitch + 0.3)
+    span("Activ", x, 0, x + width, finger)
+    centres = [x + 0.34 + i * pitch + l / 2 for i in range(ng)]
+    for centre in centres:
+        span("GatPoly", centre - l / 2, -0.18, centre + l / 2, finger + 0.25)
+        square(cell, "Cont", centre, base + sign * (finger + 0.44), CUT)
+    span("GatPoly", centres[0] - 0.2, finger + 0.25, centres[-1] + 0.2, finger + 0.61)
+    span("Metal1", centres[0] - 0.15, finger + 0.29, centres[-1] + 0.15, finger + 0.59)
+    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+    for strip in strips:
+        draw_strip(cell, strip, min(base, base + sign * finger), finger)
+    if kind == "p":
+        span("pSD", x - 0.18, -0.3, x + width + 0.18, finger + 0.71)
+    return strips, centres[-1], finger + 0.44, width
+
+
+def draw_mim(cell, x, y, w, l):
+    """A cap_cmim: MIM under its TopMetal1 plate, on a Metal5 bottom plate, with its Vmim array."""
+    box(cell, "MIM", x, y, x + w, y + l)
+    box(cell, "Metal5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
+    box(cell, "TopMetal1", x - 0.02, y - 0.02, x + w + 0.02, y + l + 0.02)
+    for i in range(int((w - 0.8 - 0.42) / 1.26 + 1e-6) + 1):
+        for j in range(int((l - 0.8 - 0.42) / 1.26 + 1e-6) + 1):
+            box(cell, "Vmim", x + 0.4 + i * 1.26, y + 0.4 + j * 1.26, x + 0.82 + i * 1.26, y + 0.82 + j * 1.26)
+
+
+def draw_tap(cell, kind, x0, x1, y, stub=True):
+    """A tie strip along a row, Metal1 over one row of contacts; returns the stub position. A
+    strip that starts on the axis meets its mirror image there."""
     box(cell, "Activ", x0, y, x1, y + TAP)
     if kind == "n":
         box(cell, "pSD", x0 - 0.1, y - 0.1, x1 + 0.1, y + TAP + 0.1)
     middle = y + TAP / 2
-    box(cell, "Metal1", x0 + 0.05, middle - 0.15, x1 - 0.05, middle + 0.15)
+    box(cell, "Metal1", x0 if x0 == 0 else x0 + 0.05, middle - 0.15, x1 - 0.05, middle + 0.15)
     count = int((x1 - x0 - 0.46) / 0.5) + 1
     for k in range(count):
         square(cell, "Cont", x0 + 0.15 + CUT / 2 + k * 0.5, middle, CUT)
-    stub = x1 - 0.3
-    via(cell, stub, middle, 1, 3)
-    return stub, middle
+    if not stub:
+        return None, middle
+    position = x1 - 0.3
+    via(cell, position, middle, 1, 3)
+    return position, middle
 
 
-# rows
+# the block
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
 
 class Layout:
     def __init__(self, netlist):
@@ -288,226 +385,476 @@ class Layout:
                 raise LayoutError(f"{netlist} has no subcircuit {name}")
         self.ota = circuits["ota"]
         self.unit = circuits["ota_dfc_unit"]
-        self.library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("ota")
-        self.nplus = []
-        self.ties = []
-        self.wells = []
-        self.placed = []
-        self.unit_cell = None
+        nets = set(self.ota["ports"])
+        for device in self.ota["devices"].values():
+            nets.update(device["nodes"])
+        self.partner = partners(nets)
+        self.home = self.home_nets()
 
-    def device(self, name, devices):
-        if name not in devices:
+    def swap(self, net):
+        return self.partner.get(net, net)
+
+    def device(self, name):
+        if name not in self.ota["devices"]:
             raise LayoutError(f"{name} is in the placement but not in the netlist")
-        return transistor(devices[name])
+        return self.ota["devices"][name]
 
-    def blocks(self, text, devices):
-        """(kind, finger width, l, fingers, nets, bulk, entry) for every entry of a row."""
+    # mirror images
+
+    def counterpart(self, name):
+        """The device whose nets are the mirror images of this one's."""
+        device = self.device(name)
+        mirrored = [self.swap(net) for net in device["nodes"]]
+
+        def matches(other):
+            if other["model"] != device["model"] or other["params"] != device["params"]:
+                return False
+            nodes = other["nodes"]
+            # source and drain may trade places
+            exchanged = [nodes[2], nodes[1], nodes[0], nodes[3]] if other["model"] in MOS else None
+            return nodes == mirrored or exchanged == mirrored
+
+        found = [other for other, candidate in self.ota["devices"].items() if matches(candidate)]
+        if name in found:
+            return name
+        if len(found) == 1:
+            return found[0]
+        for index, letter in enumerate(name):
+            if letter in "NP":
+                flipped = name[:index] + {"N": "P", "P": "N"}[letter] + name[index + 1:]
+                if flipped in found:
+                    return flipped
+        raise LayoutError(f"{name} has no mirror image in the netlist")
+
+    def home_nets(self):
+        """Of every p and n pair, the net that the drawn half wires more often."""
+        count = {}
+        for row in ROWS:
+            if row[0] == "unit":
+                continue
+            for entry in row[1].split():
+                if entry.startswith("DUMMY:"):
+                    continue
+                for net in self.device(entry.partition(":")[0])["nodes"]:
+                    count[net] = count.get(net, 0) + 1
+        home = set()
+        for net, other in self.partner.items():
+            if count.get(net, 0) > count.get(other, 0):
+                home.add(net)
+        return home
+
+    def place(self, name, index, parts):
+        other = self.counterpart(name)
+        if other == name:
+            if parts % 2 or index == parts - 1 - index:
+                raise LayoutError(f"{name} is its own mirror image: place it on the axis or in an even number of parts")
+            self.placed += [(name, index, parts), (name, parts - 1 - index, parts)]
+        else:
+            self.placed += [(name, index, parts), (other, index, parts)]
+
+    def blocks(self, text):
+        """(kind, finger width, l, fingers, nets, bulk) for every entry of a row."""
         out = []
         for entry in text.split():
             if entry.startswith("DUMMY:"):
-                device = self.device(entry[6:], devices)
+                device = transistor(self.device(entry[6:]))
                 tie = device["nets"]["b"]
                 out.append((device["kind"], device["w"] / device["ng"], device["l"], 1,
-                            {"s": tie, "d": tie, "g": tie}, device["nets"]["b"], entry))
+                            {"s": tie, "d": tie, "g": tie}, tie))
                 continue
             name, _, part = entry.partition(":")
-            device = self.device(name, devices)
+            device = transistor(self.device(name))
             index, parts = (int(k) for k in part.split("/")) if part else (0, 1)
             if device["ng"] % parts:
                 raise LayoutError(f"{name} has {device['ng']} fingers, which do not split in {parts}")
             out.append((device["kind"], device["w"] / device["ng"], device["l"], device["ng"] // parts,
-                        device["nets"], device["nets"]["b"], entry))
-            self.placed.append((name, index, parts))
+                        device["nets"], device["nets"]["b"]))
+            self.place(name, index, parts)
         return out
 
-    def transistor_row(self, cell, kind, text, devices, x, y):
-        """Tie strip, then the devices of one kind. Returns the stubs, the N+, tie and well
-        rectangles, the right edge and the top."""
-        blocks = self.blocks(text, devices)
-        bulks = {bulk for _, _, _, _, _, bulk, _ in blocks}
-        kinds = {block[0] for block in blocks}
-        if kinds != {kind} or len(bulks) != 1:
-            raise LayoutError(f"row {text!r}: one kind of device on one bulk net is drawn per row")
-        bulk = bulks.pop()
+    def axis_device(self, name):
+        device = transistor(self.device(name))
+        nets = device["nets"]
+        if self.swap(nets["d"]) != nets["s"] or nets["d"] == nets["s"] \
+                or self.swap(nets["g"]) != nets["g"] or self.swap(nets["b"]) != nets["b"]:
+            raise LayoutError(f"{name} does not join a p net to its n net, so it cannot sit on the axis")
+        right = nets["d"] if nets["d"] in self.home else nets["s"]
+        self.placed.append((name, 0, 1))
+        return device, right
 
-        stubs, nplus = [], []
-        cursor = x
+    # rows of the half
+
+    def transistor_row(self, kind, text, axis, x0, y):
+        """Devices of one kind from x0 over their tie strips, the first strip from the axis. A
+        row with more than one bulk net (a PMOS with its bulk on its source) is drawn in
+        segments, each with its own strip and well. Returns the stubs and the top."""
+        blocks = self.blocks(text)
+        onaxis = [self.axis_device(name) for name in axis.split()]
+        if {block[0] for block in blocks} | {device["kind"] for device, _ in onaxis} != {kind}:
+            raise LayoutError(f"row {text!r}: one kind of device is drawn per row")
+        segments = []
+        for block in blocks:
+            if not segments or segments[-1][0] != block[5]:
+                segments.append((block[5], []))
+            segments[-1][1].append(block)
+        if any(device["nets"]["b"] != segments[0][0] for device, _ in onaxis):
+            raise LayoutError(f"row {text!r}: an axis device must share the first bulk net")
+
+        stubs = []
         base = y + TAP + TAP_GAP
         top = base
-        for _, finger, l, ng, nets, _, _ in blocks:
-            right, found, area = draw_transistor(cell, cursor, base, kind, finger, l, ng, nets)
+        for device, right in onaxis:
+            found, _, height = draw_axis_device(self.half, base, kind, device["w"] / device["ng"], device["l"],
+                                                device["ng"], right, device["nets"]["g"])
             stubs += found
-            nplus += area
-            top = max(top, base + transistor_height(finger))
-            cursor = right + BLOCK_GAP
-        end = cursor + 0.3
-        stub, middle = draw_tap(cell, kind, x, end, y)
-        stubs.append((stub, middle, bulk))
-        ties = [(x, y, end, y + TAP)] if kind == "n" else []
-        wells = [(x - 0.5, y - 0.5, end + 0.5, top + 0.5)] if kind == "p" else []
-        for well in wells:
-            box(cell, "NWell", *well)
-        return stubs, nplus, ties, wells, end + 0.5, top + 0.5
+            top = max(top, base + height)
+        cursor = x0
+        spans = []
+        for bulk, members in segments:
+            start = 0 if not spans else cursor - 0.3
+            for _, finger, l, ng, nets, _ in members:
+                right, found, _ = draw_transistor(self.half, cursor, base, kind, finger, l, ng, nets)
+                stubs += found
+                top = max(top, base + transistor_height(finger))
+                cursor = right + BLOCK_GAP
+            spans.append((bulk, start, cursor + 0.3))
+            cursor += SEGMENT_GAP
+        for bulk, start, end in spans:
+            stub, middle = draw_tap(self.half, kind, start, end, y)
+            stubs.append((stub, middle, bulk))
+            if kind == "p":
+                box(self.half, "NWell", start - 0.5 if start else 0, y - 0.5, end + 0.5, top + 0.5)
+        return stubs, top + 0.5
 
-    def channel(self, cell, stubs, y, spine=None, through=None):
-        """Metal2 tracks over a row. Each stub rises to its net's track; nets in through rise to
-        the channel's top instead. Returns (the channel's top, {net: track y})."""
-        nets = []
-        for _, _, net in stubs:
-            if net not in nets and (through is None or net not in through):
-                nets.append(net)
-        tracks = {}
-        offsets, height = arrange(nets)
-        for net, offset in offsets:
-            half = (SUPPLY_TRACK if net in SUPPLIES else TRACK) / 2
-            tracks[net] = y + offset
-            xs = [sx for sx, _, n in stubs if n == net]
-            left = spine(net) if spine else min(xs)
-            box(cell, "Metal2", left - PAD / 2, y + offset - half, max(xs) + PAD / 2, y + offset + half)
-        top = y + height
-        for sx, sy, net in stubs:
-            if net in tracks:
-                box(cell, "Metal3", sx - PAD / 2, sy, sx + PAD / 2, tracks[net] + PAD / 2)
-                via(cell, sx, tracks[net], 2, 3)
-            else:
-                box(cell, "Metal3", sx - PAD / 2, sy, sx + PAD / 2, top)
-        return top, tracks
-
-    # DFC unit, drawn once
-
-    def draw_unit(self):
-        cell = self.library.new_cell("ota_dfc_unit")
-        devices = self.unit["devices"]
-        drawn = sorted(" ".join(UNIT_ROW.values()).split())
-        if drawn != sorted(devices):
-            raise LayoutError(f"the DFC unit has {' '.join(sorted(devices))}, and UNIT_ROW places {' '.join(drawn)}")
-        nstubs, nplus, ties, _, right, ntop = self.transistor_row(cell, "n", UNIT_ROW["n"], devices, 0, 0)
-        pstubs, _, _, wells, end, ptop = self.transistor_row(cell, "p", UNIT_ROW["p"], devices, right + 1.2, 0)
-        ports = set(self.unit["ports"])
-        stubs = nstubs + pstubs
-        top, _ = self.channel(cell, stubs, max(ntop, ptop), through=ports)
-        exposed = [(sx, top, net) for sx, _, net in stubs if net in ports]
-        self.unit_cell = (cell, end + 1.5, top, exposed, nplus, ties, wells)
-
-    def unit_row(self, text, x, y):
-        if self.unit_cell is None:
-            self.draw_unit()
-        cell, width, height, exposed, nplus, ties, wells = self.unit_cell
-        ports = self.unit["ports"]
-        stubs = []
-        cursor = x
-        for name in text.split():
-            instance = self.ota["devices"].get(name)
-            if instance is None or instance["model"] != "ota_dfc_unit":
-                raise LayoutError(f"{name} is not a DFC unit of the netlist")
-            mapping = dict(zip(ports, instance["nodes"]))
-            self.top.add(gdstk.Reference(cell, (cursor, y)))
-            stubs += [(cursor + sx, y + sy, mapping[net]) for sx, sy, net in exposed]
-            self.nplus += moved(nplus, cursor, y)
-            self.ties += moved(ties, cursor, y)
-            self.wells += moved(wells, cursor, y)
-            self.placed.append((name, 0, 1))
-            cursor += width
-        return stubs, cursor, y + height
-
-    # Miller capacitors
-
-    def cap_row(self, text, x, y):
-        stubs = []
-        cursor = x
-        top = y
-        for name in text.split():
-            device = self.ota["devices"].get(name)
-            if device is None or device["model"] != "cap_cmim":
+    def draw_caps(self, rows, x0, spine_x):
+        """Each cap_cmim over the rows from its own, its plates joined to the spines by a Metal5
+        tab (bottom plate) and a TopMetal1 tab to a Metal5 island (top plate)."""
+        for name, row in CAPS:
+            device = self.device(name)
+            if device["model"] != "cap_cmim":
                 raise LayoutError(f"{name} is not a MIM capacitor of the netlist")
             w = snap(parse_value(device["params"]["w"]) * 1e6)
             l = snap(parse_value(device["params"]["l"]) * 1e6)
             plate, bottom = device["nodes"]
-            found, right, high = self.draw_cap(cursor + 0.6, y + 0.6, w, l, plate, bottom)
-            stubs += found
-            top = max(top, high)
-            cursor = right + 2.0
-            self.placed.append((name, 0, 1))
-        return stubs, cursor, top
+            x, y = x0 + CAP_INSET, rows[row]["y"] + 0.6
+            draw_mim(self.half, x, y, w, l)
+            low, high = self.cap_levels(name, rows)
+            box(self.half, "Metal5", spine_x[bottom] - PAD / 2, low - 0.5, x, low + 0.5)
+            via(self.half, spine_x[bottom], low, 4, 5)
+            box(self.half, "TopMetal1", spine_x[plate] - 0.7, high - 0.82, x, high + 0.82)
+            box(self.half, "Metal5", spine_x[plate] - 0.7, high - 2.5, spine_x[plate] + 0.7, high + 0.7)
+            square(self.half, "TopVia1", spine_x[plate], high, 0.42)
+            via(self.half, spine_x[plate], high - 1.8, 4, 5)
 
-    def draw_cap(self, x, y, w, l, plate, bottom):
-        cell = self.top
-        box(cell, "MIM", x, y, x + w, y + l)
-        box(cell, "Metal5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
-        box(cell, "TopMetal1", x - 0.02, y - 0.02, x + w + 0.02, y + l + 0.02)
-        for i in range(int((w - 0.8 - 0.42) / 1.26 + 1e-6) + 1):
-            for j in range(int((l - 0.8 - 0.42) / 1.26 + 1e-6) + 1):
-                box(cell, "Vmim", x + 0.4 + i * 1.26, y + 0.4 + j * 1.26, x + 0.82 + i * 1.26, y + 0.82 + j * 1.26)
+    def cap_levels(self, name, rows):
+        """Heights of a cap's bottom-plate tab and top-plate tab."""
+        device = self.device(name)
+        l = snap(parse_value(device["params"]["l"]) * 1e6)
+        row = dict(CAPS)[name]
+        y = rows[row]["y"] + 0.6
+        return y + 0.4, y + l - 0.82
 
-        # bottom plate: a Metal5 tab to the right, down to Metal3
-        box(cell, "Metal5", x + w, y - 0.6, x + w + 2.0, y + 1.4)
-        low = (x + w + 1.3, y + 0.4)
-        via(cell, *low, 3, 5)
+    # DFC units
 
-        # top plate: TopMetal1 out to a Metal5 island, down to Metal3
-        box(cell, "TopMetal1", x + w, y + l - 1.64, x + w + 5.0, y + l + 0.02)
-        box(cell, "Metal5", x + w + 3.4, y + l - 3.4, x + w + 4.8, y + l - 0.2)
-        box(cell, "TopVia1", x + w + 3.89, y + l - 0.91, x + w + 4.31, y + l - 0.49)
-        high = (x + w + 4.1, y + l - 2.7)
-        via(cell, *high, 3, 5)
-        stubs = [(low[0], low[1], bottom), (high[0], high[1], plate)]
-        return stubs, x + w + 5.0, y + l + 0.6
+    def unit_plan(self, names):
+        """The drawing of a row of units: device positions, bar and rail levels and the nets of
+        every rail."""
+        devices = self.unit["devices"]
+        ports = self.unit["ports"]
+        drawn = sorted(" ".join(UNIT_ROW.values()).split())
+        if drawn != sorted(devices):
+            raise LayoutError(f"the DFC unit has {' '.join(sorted(devices))}, and UNIT_ROW places {' '.join(drawn)}")
+        mappings = []
+        for name in names:
+            instance = self.ota["devices"].get(name)
+            if instance is None or instance["model"] != "ota_dfc_unit":
+                raise LayoutError(f"{name} is not a DFC unit of the netlist")
+            mappings.append(dict(zip(ports, instance["nodes"])))
+            self.place(name, 0, 1)
+
+        def net_of(local, mapping):
+            return mapping[local] if local in mapping else None
+
+        regions = {}
+        for kind, up in (("n", True), ("p", False)):
+            parts = [(name, transistor(devices[name])) for name in UNIT_ROW[kind].split()]
+            if {part["kind"] for _, part in parts} != {kind} or len({part["nets"]["b"] for _, part in parts}) != 1:
+                raise LayoutError(f"UNIT_ROW {kind}: one kind of device on one bulk net")
+            supply = parts[0][1]["nets"]["b"]
+            bars, gates = [], []
+            for _, part in parts:
+                for terminal in ("s", "d"):
+                    net = part["nets"][terminal]
+                    if net != supply and net not in bars:
+                        bars.append(net)
+                if part["nets"]["g"] not in gates:
+                    gates.append(part["nets"]["g"])
+            for net in bars + [supply]:
+                if net in ports and len({mapping[net] for mapping in mappings}) > 1:
+                    raise LayoutError(f"the units of one row must share their {net} net")
+            # one rail for each net that a gate meets in this row
+            slots = []
+            for net in gates:
+                for mapping in mappings:
+                    key = (net, net_of(net, mapping))
+                    if key not in slots:
+                        slots.append(key)
+            fingers = [part["w"] / part["ng"] for _, part in parts]
+            bar_level = {net: 0.2 + k * BAR_PITCH for k, net in enumerate(bars)}
+            if bars and max(bar_level.values()) > min(fingers) - 0.2:
+                raise LayoutError(f"the unit's {kind} fingers are too short for {len(bars)} bars")
+            heads = max(fingers) + 0.44
+            slot_level = {key: heads + SLOT_OFFSET + k * SLOT_PITCH for k, key in enumerate(slots)}
+            depth = (max(slot_level.values()) if slots else heads) + 0.15
+            positions, x = [], UNIT_EDGE
+            for _, part in parts:
+                positions.append(x)
+                x += part["ng"] * (part["l"] + DIFF_PITCH) + 0.3 + UNIT_GAP
+            regions[kind] = {"parts": parts, "up": up, "supply": supply, "bars": bar_level,
+                             "slots": slot_level, "depth": depth, "positions": positions,
+                             "width": x - UNIT_GAP + UNIT_EDGE, "fingers": fingers}
+
+        n, p = regions["n"], regions["p"]
+        n["base"] = TAP + UNIT_TAP_GAP
+        p["base"] = snap(n["base"] + n["depth"] + 0.3 + p["depth"])
+        width = snap(max(n["width"], p["width"]))
+        well = (n["base"] + n["depth"] + p["base"] - p["depth"]) / 2
+        tap = p["base"] + UNIT_TAP_GAP
+        return {"regions": regions, "mappings": mappings, "width": width, "well": well, "tap": tap,
+                "ports": ports, "height": tap + TAP + 0.5, "cells": {}}
+
+    def unit_cell(self, plan, mapping):
+        """One unit of a row, its gates tied to the rails of its own nets; drawn once a variant."""
+        choice = []
+        for kind in ("n", "p"):
+            for _, part in plan["regions"][kind]["parts"]:
+                gate = part["nets"]["g"]
+                choice.append((gate, mapping.get(gate)))
+        key = tuple(choice)
+        if key in plan["cells"]:
+            return plan["cells"][key]
+        cell = self.library.new_cell(f"ota_dfc_unit_{len(self.library.cells)}")
+        width = plan["width"]
+        ports = plan["ports"]
+        for kind in ("n", "p"):
+            region = plan["regions"][kind]
+            base, sign = region["base"], 1 if region["up"] else -1
+            tie = TAP / 2 if region["up"] else plan["tap"] + TAP / 2
+            spans = {}
+            for (name, part), x in zip(region["parts"], region["positions"]):
+                strips, head_x, head, _ = draw_fingers(cell, x, base, region["up"], kind,
+                                                       part["w"] / part["ng"], part["l"], part["ng"])
+                for index, strip in enumerate(strips):
+                    net = part["nets"]["s" if index % 2 == 0 else "d"]
+                    if net == region["supply"]:
+                        box(cell, "Metal1", strip - 0.08, base, strip + 0.08, tie)
+                        continue
+                    level = base + sign * region["bars"][net]
+                    via(cell, strip, level, 1, 2)
+                    spans.setdefault(net, []).append(strip)
+                gate = part["nets"]["g"]
+                level = base + sign * region["slots"][(gate, mapping.get(gate))]
+                via(cell, head_x, base + sign * head, 1, 3)
+                box(cell, "Metal3", head_x - PAD / 2, base + sign * head, head_x + PAD / 2, level)
+                via(cell, head_x, level, 2, 3)
+                spans.setdefault((gate, mapping.get(gate)), []).append(head_x)
+
+            # rails: a port's runs through the row, a local net's joins its own strips
+            for net, v in region["bars"].items():
+                low, high = (0, width) if net in ports else (min(spans[net]) - PAD / 2, max(spans[net]) + PAD / 2)
+                box(cell, "Metal2", low, base + sign * v - PAD / 2, high, base + sign * v + PAD / 2)
+            for key, v in region["slots"].items():
+                low, high = (0, width) if key[0] in ports else (min(spans[key]) - PAD / 2, max(spans[key]) + PAD / 2)
+                box(cell, "Metal2", low, base + sign * v - PAD / 2, high, base + sign * v + PAD / 2)
+            if kind == "p":
+                box(cell, "pSD", 0, base - sign * 0.3, width, base + sign * (max(region["fingers"]) + 0.71))
+        plan["cells"][key] = cell
+        return cell
+
+    def unit_row(self, text, x0, y):
+        """DFC units side by side from x0 with their tie strips and well from the axis. Returns the
+        rails as (net, y, layer) and the top."""
+        names = text.split()
+        plan = self.unit_plan(names)
+        width = plan["width"]
+        for k, mapping in enumerate(plan["mappings"]):
+            self.half.add(gdstk.Reference(self.unit_cell(plan, mapping), (x0 + k * width, y)))
+        end = x0 + len(names) * width
+        first = plan["mappings"][0]
+        rails = []
+        n, p = plan["regions"]["n"], plan["regions"]["p"]
+        _, middle = draw_tap(self.half, "n", 0, end + 0.3, y, stub=False)
+        rails.append((first[n["supply"]], middle, 1))
+        _, middle = draw_tap(self.half, "p", 0, end + 0.3, y + plan["tap"], stub=False)
+        rails.append((first[p["supply"]], middle, 1))
+        box(self.half, "NWell", 0, y + plan["well"], end + 0.8, y + plan["height"])
+        for region in (n, p):
+            sign = 1 if region["up"] else -1
+            for net, v in region["bars"].items():
+                if net in plan["ports"]:
+                    rails.append((first[net], y + region["base"] + sign * v, 2))
+            for (net, outer), v in region["slots"].items():
+                if net in plan["ports"]:
+                    rails.append((outer, y + region["base"] + sign * v, 2))
+        return rails, x0, y + plan["height"]
 
     # whole block
 
-    def draw(self):
-        netnames = []
-        plan = []
+    def build(self, x0):
+        """The half, drawn with its rows from x0. Returns each row's connections: tracks of a
+        channel still to be drawn, or rails already drawn."""
+        self.library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell("ota")
+        self.half = self.library.new_cell("ota_half")
+        self.placed = []
+        rows = []
         y = 0.0
-        for kind, text in ROWS:
-            if kind in ("n", "p"):
-                stubs, nplus, ties, wells, right, top = self.transistor_row(self.top, kind, text, self.ota["devices"], 0.0, y)
-                self.nplus += nplus
-                self.ties += ties
-                self.wells += wells
-            elif kind == "unit":
-                stubs, right, top = self.unit_row(text, 0.0, y)
-            elif kind == "cap":
-                stubs, right, top = self.cap_row(text, 0.0, y)
-            else:
+        for row in ROWS:
+            kind, text = row[0], row[1]
+            axis = row[2] if len(row) > 2 else ""
+            if kind == "unit":
+                if axis:
+                    raise LayoutError("a unit row has no axis devices")
+                rails, start, top = self.unit_row(text, x0, y)
+                rows.append({"rails": rails, "start": start, "y": y})
+                y = top + ROW_GAP
+                continue
+            if kind not in ("n", "p"):
                 raise LayoutError(f"unknown row kind {kind}")
-            plan.append((stubs, top))
-            for _, _, net in stubs:
-                if net not in netnames:
-                    netnames.append(net)
-            # the next row starts above this row's channel, which is sized below
-            y = top + arrange({net for _, _, net in stubs})[1] + 1.5
+            stubs, top = self.transistor_row(kind, text, axis, x0, y)
+            offsets, height = arrange({net for _, _, net in stubs})
+            rows.append({"stubs": stubs, "y": y, "tracks": {net: top + offset for net, offset in offsets}})
+            y = top + height + ROW_GAP
+        for name, row in CAPS:
+            if not 0 <= row < len(ROWS):
+                raise LayoutError(f"{name} lies over row {row}, which does not exist")
+            self.place(name, 0, 1)
 
         for name in self.ota["devices"]:
             parts = sorted((index, count) for entry, index, count in self.placed if entry == name)
             if not parts or parts != [(k, parts[0][1]) for k in range(parts[0][1])]:
                 raise LayoutError(f"{name} is not placed exactly once: {parts}")
+        return rows
 
-        # spines left of the rows, one a net
-        spine_x = {}
-        left, previous = -2.0, None
-        for net in alternate(sorted(netnames, key=lambda net: (net not in self.ota["ports"], net))):
-            if previous is not None:
-                left -= SPINE_PITCH + (0.5 if {net, previous} & {*QUIET, *CLOCKS} else 0.0)
-            spine_x[net] = left
-            previous = net
-        reach = {}
-        for stubs, top in plan:
-            _, tracks = self.channel(self.top, stubs, top, spine=spine_x.get)
-            for net, level in tracks.items():
-                via(self.top, spine_x[net], level, 2, 4)
-                low, high = reach.get(net, (level, level))
-                reach[net] = (min(low, level), max(high, level))
+    def levels(self, rows):
+        """{net: [y of each track or rail]} over the rows."""
+        out = {}
+        for row in rows:
+            for net, level in row["tracks"].items() if "tracks" in row else [(net, level) for net, level, _ in row["rails"]]:
+                out.setdefault(net, []).append(level)
+        return out
+
+    def spines(self, rows):
+        """Spine columns, their vertical reach and the Metal5 straps that join a net's two halves
+        where the half holds both nets of a pair."""
+        levels = self.levels(rows)
+        counts = {}
+        for row in rows:
+            nets = set(row["tracks"]) if "tracks" in row else {net for net, _, _ in row["rails"]}
+            for net in nets:
+                counts[net] = counts.get(net, 0) + 1
+        blocked = []
+        for name, _ in CAPS:
+            plate, bottom = self.device(name)["nodes"]
+            low, high = self.cap_levels(name, rows)
+            for net, level in ((bottom, low), (plate, high), (plate, high - 1.8)):
+                levels.setdefault(net, []).append(level)
+                counts[net] = counts.get(net, 0) + 2
+            blocked += [(low - 1.0, low + 1.0), (high - 3.0, high + 1.3)]
+        paired = {net for net in levels if self.swap(net) != net and self.swap(net) in levels}
+        needed = {net for net in levels if counts[net] > 1 or net in self.ota["ports"] or net in paired}
+        reach = {net: [min(levels[net]), max(levels[net])] for net in needed}
+
+        # one strap for each net of a pair, between its spine here and its mirror's
+        straps = []
+        taken = []
+        for net in sorted(paired):
+            other = self.swap(net)
+            low = max(reach[net][0], reach[other][0])
+            high = min(reach[net][1], reach[other][1])
+            level = low if low <= high else (low + high) / 2
+            while any(abs(level - used) < STRAP_PITCH for used in taken) \
+                    or any(start - STRAP / 2 < level < end + STRAP / 2 for start, end in blocked):
+                level += STRAP_PITCH / 4
+            taken.append(level)
+            for end in (net, other):
+                reach[end] = [min(reach[end][0], level), max(reach[end][1], level)]
+            straps.append((net, other, level))
+
+        # nets whose reaches do not overlap share a column
+        column, last = {}, []
+        for net in sorted(needed, key=lambda net: (reach[net][0], net)):
+            for index, high in enumerate(last):
+                if reach[net][0] > high + 2.0:
+                    column[net] = index
+                    last[index] = reach[net][1]
+                    break
+            else:
+                column[net] = len(last)
+                last.append(reach[net][1])
+        return column, reach, straps, len(last)
+
+    def draw(self):
+        trial = self.build(LANE + 1.0)
+        _, _, _, columns = self.spines(trial)
+        x0 = snap(LANE + 0.5 + columns * SPINE_PITCH + 0.8)
+        rows = self.build(x0)
+        column, reach, straps, _ = self.spines(rows)
+        spine_x = {net: snap(LANE + 0.5 + index * SPINE_PITCH) for net, index in column.items()}
+
+        for row in rows:
+            if "tracks" in row:
+                self.channel(row, spine_x)
+                continue
+            for net, level, layer in row["rails"]:
+                left = 0 if self.swap(net) == net else spine_x.get(net, row["start"])
+                metal = f"Metal{layer}"
+                box(self.half, metal, left - PAD / 2 if left else 0, level - PAD / 2, row["start"] + PAD, level + PAD / 2)
+                if net in spine_x:
+                    via(self.half, spine_x[net], level, layer, 4)
         for net, (low, high) in reach.items():
             half = 0.3 if net in SUPPLIES else PAD / 2
-            box(self.top, "Metal4", spine_x[net] - half, low - 0.25, spine_x[net] + half, high + 0.25)
+            box(self.half, "Metal4", spine_x[net] - half, low - 0.25, spine_x[net] + half, high + 0.25)
+        self.draw_caps(rows, x0, spine_x)
+
+        # the half and its mirror image
+        self.top.add(gdstk.Reference(self.half, (0, 0)))
+        self.top.add(gdstk.Reference(self.half, (0, 0), rotation=3.141592653589793, x_reflection=True))
+
+        # straps across the axis, on Metal5 over the spines
+        for net, other, level in straps:
+            right, left = spine_x[net], -spine_x[other]
+            box(self.top, "Metal5", left - PAD / 2, level - STRAP / 2, right + PAD / 2, level + STRAP / 2)
+            for x in (left, right):
+                via(self.top, x, level, 4, 5)
+
         for port in self.ota["ports"]:
-            if port not in reach:
+            if port in spine_x:
+                x, (low, high) = spine_x[port], reach[port]
+            elif self.swap(port) in spine_x:
+                x, (low, high) = -spine_x[self.swap(port)], reach[self.swap(port)]
+            else:
                 raise LayoutError(f"the port {port} has no wire")
-            low, high = reach[port]
-            self.top.add(gdstk.Label(port, (spine_x[port], (low + high) / 2), layer=LABEL[0], texttype=LABEL[1]))
+            self.top.add(gdstk.Label(port, (x, (low + high) / 2), layer=LABEL[0], texttype=LABEL[1]))
         return self.library
+
+    def channel(self, row, spine_x):
+        """Metal2 tracks over a row; each stub rises to its net's track. A net of both halves runs
+        to the axis and meets its mirror image there."""
+        stubs = row["stubs"]
+        for net, level in row["tracks"].items():
+            half = (SUPPLY_TRACK if net in SUPPLIES else TRACK) / 2
+            xs = [sx for sx, _, n in stubs if n == net]
+            if net in spine_x:
+                xs.append(spine_x[net])
+            left = 0 if self.swap(net) == net else min(xs) - PAD / 2
+            box(self.half, "Metal2", left, level - half, max(xs) + PAD / 2, level + half)
+            if net in spine_x:
+                via(self.half, spine_x[net], level, 2, 4)
+        for sx, sy, net in stubs:
+            level = row["tracks"][net]
+            box(self.half, "Metal3", sx - PAD / 2, sy, sx + PAD / 2, level)
+            via(self.half, sx, level, 2, 3)
 
 
 # measurements on the drawn shapes
