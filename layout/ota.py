@@ -453,14 +453,14 @@ class Layout:
             self.placed += [(name, index, parts), (other, index, parts)]
 
     def blocks(self, text):
-        """(kind, finger width, l, fingers, nets, bulk) for every entry of a row."""
+        """(kind, finger width, l, fingers, nets, bulk, entry) for every entry of a row."""
         out = []
         for entry in text.split():
             if entry.startswith("DUMMY:"):
                 device = transistor(self.device(entry[6:]))
                 tie = device["nets"]["b"]
                 out.append((device["kind"], device["w"] / device["ng"], device["l"], 1,
-                            {"s": tie, "d": tie, "g": tie}, tie))
+                            {"s": tie, "d": tie, "g": tie}, tie, entry))
                 continue
             name, _, part = entry.partition(":")
             device = transistor(self.device(name))
@@ -468,7 +468,7 @@ class Layout:
             if device["ng"] % parts:
                 raise LayoutError(f"{name} has {device['ng']} fingers, which do not split in {parts}")
             out.append((device["kind"], device["w"] / device["ng"], device["l"], device["ng"] // parts,
-                        device["nets"], device["nets"]["b"]))
+                        device["nets"], device["nets"]["b"], entry))
             self.place(name, index, parts)
         return out
 
@@ -512,7 +512,7 @@ class Layout:
         spans = []
         for bulk, members in segments:
             start = 0 if not spans else cursor - 0.3
-            for _, finger, l, ng, nets, _ in members:
+            for _, finger, l, ng, nets, _, _ in members:
                 right, found, _ = draw_transistor(self.half, cursor, base, kind, finger, l, ng, nets)
                 stubs += found
                 top = max(top, base + transistor_height(finger))
