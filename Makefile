@@ -24,10 +24,12 @@ test: gmid extract unit signoff
 layout:
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
 
-# the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices
+# the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices,
+# and a report of its wiring capacitance per side
 extract: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	$(PYTHON) layout/symmetry.py build/extracted/ota.spice
 
 unit:
 	$(PYTHON) -m pytest -q tests
