@@ -344,6 +344,11 @@ def draw_fingers(cell, x, base, up, kind, finger, l, ng):
     return strips, centres[-1], finger + 0.44, width
 
 
+def cap_tabs(y, l):
+    """Heights of a cap's bottom-plate tab and top-plate tab."""
+    return y + 0.4, y + l - 0.82
+
+
 def draw_mim(cell, x, y, w, l):
     """A cap_cmim: MIM under its TopMetal1 plate, on a Metal5 bottom plate, with its Vmim array."""
     box(cell, "MIM", x, y, x + w, y + l)
@@ -526,33 +531,40 @@ class Layout:
                 box(self.half, "NWell", start - 0.5 if start else 0, y - 0.5, end + 0.5, top + 0.5)
         return stubs, top + 0.5
 
-    def draw_caps(self, rows, x0, spine_x):
-        """Each cap_cmim over the rows from its own, its plates joined to the spines by a Metal5
-        tab (bottom plate) and a TopMetal1 tab to a Metal5 island (top plate)."""
+    def caps(self, rows):
+        """{name: (x from x0, y, w, l, plate net, bottom net)} of every capacitor. A cap that would
+        meet the one below it is moved up, since their tabs share the side toward the spines."""
+        out = {}
+        above = None
         for name, row in CAPS:
             device = self.device(name)
             if device["model"] != "cap_cmim":
                 raise LayoutError(f"{name} is not a MIM capacitor of the netlist")
             w = snap(parse_value(device["params"]["w"]) * 1e6)
             l = snap(parse_value(device["params"]["l"]) * 1e6)
+            if l < 5:
+                raise LayoutError(f"{name} is too short for its two tabs")
+            y = rows[row]["y"] + 0.6
+            if above is not None:
+                y = max(y, above + 2.0)
+            above = y + l
             plate, bottom = device["nodes"]
-            x, y = x0 + CAP_INSET, rows[row]["y"] + 0.6
+            out[name] = (CAP_INSET, snap(y), w, l, plate, bottom)
+        return out
+
+    def draw_caps(self, rows, x0, spine_x):
+        """Each cap_cmim over the rows, its plates joined to the spines by a Metal5 tab (bottom
+        plate) and by a TopMetal1 tab to a Metal5 island (top plate)."""
+        for name, (inset, y, w, l, plate, bottom) in self.caps(rows).items():
+            x = x0 + inset
             draw_mim(self.half, x, y, w, l)
-            low, high = self.cap_levels(name, rows)
+            low, high = cap_tabs(y, l)
             box(self.half, "Metal5", spine_x[bottom] - PAD / 2, low - 0.5, x, low + 0.5)
             via(self.half, spine_x[bottom], low, 4, 5)
             box(self.half, "TopMetal1", spine_x[plate] - 0.7, high - 0.82, x, high + 0.82)
             box(self.half, "Metal5", spine_x[plate] - 0.7, high - 2.5, spine_x[plate] + 0.7, high + 0.7)
             square(self.half, "TopVia1", spine_x[plate], high, 0.42)
             via(self.half, spine_x[plate], high - 1.8, 4, 5)
-
-    def cap_levels(self, name, rows):
-        """Heights of a cap's bottom-plate tab and top-plate tab."""
-        device = self.device(name)
-        l = snap(parse_value(device["params"]["l"]) * 1e6)
-        row = dict(CAPS)[name]
-        y = rows[row]["y"] + 0.6
-        return y + 0.4, y + l - 0.82
 
     # DFC units
 
@@ -754,9 +766,8 @@ class Layout:
             for net in nets:
                 counts[net] = counts.get(net, 0) + 1
         blocked = []
-        for name, _ in CAPS:
-            plate, bottom = self.device(name)["nodes"]
-            low, high = self.cap_levels(name, rows)
+        for _, y, _, l, plate, bottom in self.caps(rows).values():
+            low, high = cap_tabs(y, l)
             for net, level in ((bottom, low), (plate, high), (plate, high - 1.8)):
                 levels.setdefault(net, []).append(level)
                 counts[net] = counts.get(net, 0) + 2
