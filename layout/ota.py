@@ -47,7 +47,7 @@ LAYER = {
     "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "Vmim": (129, 0), "TopMetal2": (134, 0),
 }
-LABEL = (50, 25)
+TEXT = 25
 
 # drawing grid and a few distances (um)
 GRID = 0.005
@@ -773,7 +773,7 @@ class Layout:
                 counts[net] = counts.get(net, 0) + 2
             blocked += [(low - 1.0, low + 1.0), (high - 3.0, high + 1.3)]
         paired = {net for net in levels if self.swap(net) != net and self.swap(net) in levels}
-        needed = {net for net in levels if counts[net] > 1 or net in self.ota["ports"] or net in paired}
+        needed = {net for net in levels if counts[net] > 1 or net in paired}
         reach = {net: [min(levels[net]), max(levels[net])] for net in needed}
 
         # one strap for each net of a pair, between its spine here and its mirror's
@@ -813,6 +813,7 @@ class Layout:
         column, reach, straps, _ = self.spines(rows)
         spine_x = {net: snap(LANE + 0.5 + index * SPINE_PITCH) for net, index in column.items()}
 
+        self.wires = {net: (x, (low + high) / 2, 4) for net, x in spine_x.items() for low, high in [reach[net]]}
         for row in rows:
             if "tracks" in row:
                 self.channel(row, spine_x)
@@ -823,6 +824,7 @@ class Layout:
                 box(self.half, metal, left - PAD / 2 if left else 0, level - PAD / 2, row["start"] + PAD, level + PAD / 2)
                 if net in spine_x:
                     via(self.half, spine_x[net], level, layer, 4)
+                self.wires.setdefault(net, (row["start"], level, layer))
         for net, (low, high) in reach.items():
             half = 0.3 if net in SUPPLIES else PAD / 2
             box(self.half, "Metal4", spine_x[net] - half, low - 0.25, spine_x[net] + half, high + 0.25)
@@ -839,14 +841,16 @@ class Layout:
             for x in (left, right):
                 via(self.top, x, level, 4, 5)
 
+        # a port is labelled on its spine, or on its one track where it has none
         for port in self.ota["ports"]:
-            if port in spine_x:
-                x, (low, high) = spine_x[port], reach[port]
-            elif self.swap(port) in spine_x:
-                x, (low, high) = -spine_x[self.swap(port)], reach[self.swap(port)]
+            if port in self.wires:
+                x, y, layer = self.wires[port]
+            elif self.swap(port) in self.wires:
+                x, y, layer = self.wires[self.swap(port)]
+                x = -x
             else:
                 raise LayoutError(f"the port {port} has no wire")
-            self.top.add(gdstk.Label(port, (x, (low + high) / 2), layer=LABEL[0], texttype=LABEL[1]))
+            self.top.add(gdstk.Label(port, (x, y), layer=LAYER[f"Metal{layer}"][0], texttype=TEXT))
         return self.library
 
     def channel(self, row, spine_x):
@@ -862,6 +866,7 @@ class Layout:
             box(self.half, "Metal2", left, level - half, max(xs) + PAD / 2, level + half)
             if net in spine_x:
                 via(self.half, spine_x[net], level, 2, 4)
+            self.wires.setdefault(net, (max(xs), level, 2))
         for sx, sy, net in stubs:
             level = row["tracks"][net]
             box(self.half, "Metal3", sx - PAD / 2, sy, sx + PAD / 2, level)
