@@ -84,6 +84,7 @@ SLOT_PITCH = 0.6
 # crossing straps on Metal5
 STRAP = 0.4
 STRAP_PITCH = 1.0
+PAIR_GAP = 4.0
 
 # Nets whose wire capacitance the loops see, with the common-mode controls. Their tracks keep
 # QUIET_SPACE from any neighbour, as do the equaliser clocks.
@@ -771,26 +772,40 @@ class Layout:
             for net, level in ((bottom, low), (plate, high), (plate, high - 1.8)):
                 levels.setdefault(net, []).append(level)
                 counts[net] = counts.get(net, 0) + 2
-            blocked += [(low - 1.0, low + 1.0), (high - 3.0, high + 1.3)]
+            blocked += [(low - 2.5, low + 2.5), (high - 4.5, high + 2.7)]
         paired = {net for net in levels if self.swap(net) != net and self.swap(net) in levels}
         needed = {net for net in levels if counts[net] > 1 or net in paired}
         reach = {net: [min(levels[net]), max(levels[net])] for net in needed}
 
-        # one strap for each net of a pair, between its spine here and its mirror's
+        # One strap for each net of a pair, between its spine here and its mirror's. The two
+        # straps of a pair lie side by side over the device band of a transistor row, where no
+        # track runs under the spines, and other pairs keep PAIR_GAP away: a track or a strap
+        # beside only one of the two would couple unequally into p and n.
+        bands = [(row["y"] + TAP + 0.6, min(row["tracks"].values()) - 1.2) for row in rows if "tracks" in row]
         straps = []
         taken = []
-        for net in sorted(paired):
+
+        def clear(level):
+            pair = (level, level + STRAP_PITCH)
+            return any(start <= level and level + STRAP_PITCH <= end for start, end in bands) and \
+                all(abs(y - used) >= PAIR_GAP for y in pair for used in taken) and \
+                not any(start - STRAP / 2 < y < end + STRAP / 2 for y in pair for start, end in blocked)
+
+        candidates = [start + k * STRAP_PITCH / 4 for start, end in bands for k in range(int((end - start) * 4) + 1)]
+        for net in sorted(net for net in paired if net.endswith("p")):
             other = self.swap(net)
             low = max(reach[net][0], reach[other][0])
             high = min(reach[net][1], reach[other][1])
-            level = low if low <= high else (low + high) / 2
-            while any(abs(level - used) < STRAP_PITCH for used in taken) \
-                    or any(start - STRAP / 2 < level < end + STRAP / 2 for start, end in blocked):
-                level += STRAP_PITCH / 4
-            taken.append(level)
-            for end in (net, other):
-                reach[end] = [min(reach[end][0], level), max(reach[end][1], level)]
-            straps.append((net, other, level))
+            middle = (low + high) / 2
+            free = [level for level in candidates if clear(level)]
+            if not free:
+                raise LayoutError(f"no room for the straps of {net} and {other}")
+            level = min(free, key=lambda level: (not low <= level <= high, abs(level - middle)))
+            for end, y in ((net, level), (other, level + STRAP_PITCH)):
+                taken.append(y)
+                for spine in (end, self.swap(end)):
+                    reach[spine] = [min(reach[spine][0], y), max(reach[spine][1], y)]
+                straps.append((end, self.swap(end), y))
 
         # nets whose reaches do not overlap share a column
         column, last = {}, []
