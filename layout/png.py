@@ -18,6 +18,6 @@ view.load_layer_props(colours)
 view.max_hier()
 view.zoom_fit()
 extent = view.active_cellview().cell.dbbox()
-height = 900
+height = 640
 view.save_image(png, max(200, int(height * extent.width() / extent.height()) + 20), height)
 print(f"wrote {png}")
