@@ -230,7 +230,7 @@ def partners(nets):
 
 def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
     """A transistor with its gate, source and drain brought out as Metal3 stubs to its right.
-    Returns (right edge, stubs as (x, y, net), N+ rectangles)."""
+    Returns (right edge, stubs as (x, y, net))."""
     finger = snap(finger)
     l = snap(l)
     pitch = l + DIFF_PITCH
@@ -266,11 +266,8 @@ def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
 
     if kind == "p":
         box(cell, "pSD", x - 0.18, y - 0.3, x + width + 0.18, top + 0.71)
-        nplus = []
-    else:
-        nplus = [(x, y, x + width, y + finger)]
     stubs = [(stub["s"], low, nets["s"]), (stub["d"], high, nets["d"]), (stub["g"], gate, nets["g"])]
-    return stub["g"] + PAD / 2, stubs, nplus
+    return stub["g"] + PAD / 2, stubs
 
 
 def draw_strip(cell, x, y, finger):
@@ -289,13 +286,13 @@ def transistor_height(finger):
 def draw_axis_device(cell, y, kind, finger, l, ng, right, gate):
     """A device between a p net and its n net, centred on the axis: its fingers are stacked, each
     with one strip on either side of the axis. Only the right strip is wired here; the mirrored
-    half wires the left one. Returns (stubs, N+ rectangles, height)."""
+    half wires the left one. Returns (stubs, height)."""
     finger = snap(finger)
     l = snap(l)
     half = snap(l / 2 + 0.34)
     strip = snap(l / 2 + 0.19)
     stub = snap(strip + 0.53)
-    stubs, nplus = [], []
+    stubs = []
     for k in range(ng):
         base = y + k * (finger + 0.61 + STACK_GAP)
         top = base + finger
@@ -311,16 +308,14 @@ def draw_axis_device(cell, y, kind, finger, l, ng, right, gate):
         via(cell, stub, middle, 1, 3)
         if kind == "p":
             box(cell, "pSD", -half - 0.18, base - 0.3, half + 0.18, top + 0.71)
-        else:
-            nplus.append((-half, base, half, top))
         stubs += [(stub, middle, right), (0.0, top + 0.44, gate)]
-    return stubs, nplus, ng * (finger + 0.61 + STACK_GAP) - STACK_GAP + 0.1
+    return stubs, ng * (finger + 0.61 + STACK_GAP) - STACK_GAP + 0.1
 
 
 def draw_fingers(cell, x, base, up, kind, finger, l, ng):
     """Fingers for the DFC unit, with no wiring of their own: Activ from base, gate heads on the
     side away from it (above when up, below otherwise). Returns (strip x positions, last gate
-    centre, head level as a distance from base, width)."""
+    centre, head level as a distance from base)."""
     finger = snap(finger)
     l = snap(l)
     sign = 1 if up else -1
@@ -342,7 +337,7 @@ def draw_fingers(cell, x, base, up, kind, finger, l, ng):
         draw_strip(cell, strip, min(base, base + sign * finger), finger)
     if kind == "p":
         span("pSD", x - 0.18, -0.3, x + width + 0.18, finger + 0.71)
-    return strips, centres[-1], finger + 0.44, width
+    return strips, centres[-1], finger + 0.44
 
 
 def cap_tabs(y, l):
@@ -510,7 +505,7 @@ class Layout:
         base = y + TAP + TAP_GAP
         top = base
         for device, right in onaxis:
-            found, _, height = draw_axis_device(self.half, base, kind, device["w"] / device["ng"], device["l"],
+            found, height = draw_axis_device(self.half, base, kind, device["w"] / device["ng"], device["l"],
                                                 device["ng"], right, device["nets"]["g"])
             stubs += found
             top = max(top, base + height)
@@ -519,7 +514,7 @@ class Layout:
         for bulk, members in segments:
             start = 0 if not spans else cursor - 0.3
             for _, finger, l, ng, nets, _, _ in members:
-                right, found, _ = draw_transistor(self.half, cursor, base, kind, finger, l, ng, nets)
+                right, found = draw_transistor(self.half, cursor, base, kind, finger, l, ng, nets)
                 stubs += found
                 top = max(top, base + transistor_height(finger))
                 cursor = right + BLOCK_GAP
@@ -655,7 +650,7 @@ class Layout:
             tie = TAP / 2 if region["up"] else plan["tap"] + TAP / 2
             spans = {}
             for (name, part), x in zip(region["parts"], region["positions"]):
-                strips, head_x, head, _ = draw_fingers(cell, x, base, region["up"], kind,
+                strips, head_x, head = draw_fingers(cell, x, base, region["up"], kind,
                                                        part["w"] / part["ng"], part["l"], part["ng"])
                 for index, strip in enumerate(strips):
                     net = part["nets"]["s" if index % 2 == 0 else "d"]
