@@ -448,3 +448,50 @@ because the model's own step with that switch never settles and its infinite set
 an error, so signoff saw no value from that run. The bench now leaves that settling time out, so
 model_agreement fails as unmeasured under the fault while sfdr keeps its figure. In the CI run of
 a2ce382 the fault was caught at all five corners, 5.5 to 26.2 dB (21.5 dB at ss_cold).
+
+OTA layout whose halves were not mirror images
+----------------------------------------------
+
+What failed: the first drawn OTA doubled the static error of the held level. At tt the 5 MS/s held
+error (settled_error_pct, hold bench) was 0.0104% with the schematic OTA and 0.0216% with the
+extracted one, a systematic offset of about 56 uV with no mismatch. The extraction coupled eq
+1.43 fF into o1p and 0.08 fF into o1n, and outn 13.1 fF into o1p against 8.8 fF from outp into
+o1n. Its wiring put 210 to 219 fF on o2 and 202 to 214 fF on node 4, and it covered 64 160 um2.
+
+Cause: the rows followed the signal with the p and n devices side by side, and every net ran to
+a spine at the left edge, so the p and n wires had different lengths and different neighbours.
+The DFC units, each with its own channel, took most of the area.
+
+Fix: layout/ota.py draws one half and places it again mirrored about the axis, so every coupling
+inside the layout is the same on both sides. Nets shared by both halves meet on the axis; the
+equaliser of o1 sits on the axis, the o2 equalisers are split into mirrored fingers, and the
+input pair keeps its common-centroid quarters with dummies in two rows. Where a half holds both nets of a pair (o1, the inputs, o2 and the
+outputs), each net crosses the axis once on a Metal5 strap. The first cut placed the two straps
+of the outputs on either side of the o2 straps, which left outp 1.35 fF to o2p against 1.17 fF
+from outn to o2n, and the held levels of the hold bench at tt (extracted) put the offset at
+5.8 uV. The straps of a pair now
+lie side by side over a device band, 4 um from other straps and clear of the capacitor tabs. The
+DFC units are compact cells whose rails run through their row, and Cm1 and Cm2 lie over the rows
+next to the nodes they join.
+
+Figures of the redrawn core (extracted with `make extract`, read by layout/symmetry.py):
+
+============================  ===========  ===========
+Figure                        p side       n side
+============================  ===========  ===========
+eq into o1                    0.561 fF     0.561 fF
+eqb into o1                   1.666 fF     1.673 fF
+opposite output into o1       10.959 fF    10.951 fF
+cm1 into o1                   1.760 fF     1.760 fF
+itail1 into the input         5.173 fF     5.180 fF
+o2 wiring, total              132.7 fF     132.7 fF
+node 4 wiring, total          75.0 fF      75.0 fF
+============================  ===========  ===========
+
+`signoff run signoff/ota.toml` ends SIGNOFF PASS with 0 DRC errors, an LVS match, the centroid
+fault caught by LVS and ota.area_um2 15 866 um2 against the goal of 16 000. The hold bench gave
+settled_error_pct 0.010259% extracted and 0.010365% from the schematic at tt, and 0.027632%
+extracted and 0.027217% from the schematic at ss_hot. The held levels put the offset at about
+-4.9 uV at tt and -3.5 uV at ss_hot (extracted), against under 0.1 uV from the schematic. The
+couplings above, all within 0.013 fF of their mirror images, do not explain it, and it was not
+traced further.
