@@ -474,19 +474,22 @@ lie side by side over a device band, 4 um from other straps and clear of the cap
 DFC units are compact cells whose rails run through their row, and Cm1 and Cm2 lie over the rows
 next to the nodes they join.
 
-Figures of the redrawn core (extracted with `make extract`, read by layout/symmetry.py):
+The couplings and wiring loads, p side and n side, before (the layout script of 3afbcf7) and
+after, both extracted with `signoff extract` and read by layout/symmetry.py:
 
-============================  ===========  ===========
-Figure                        p side       n side
-============================  ===========  ===========
-eq into o1                    0.561 fF     0.561 fF
-eqb into o1                   1.666 fF     1.673 fF
-opposite output into o1       10.959 fF    10.951 fF
-cm1 into o1                   1.760 fF     1.760 fF
-itail1 into the input         5.173 fF     5.180 fF
-o2 wiring, total              132.7 fF     132.7 fF
-node 4 wiring, total          75.0 fF      75.0 fF
-============================  ===========  ===========
+============================  =================  =================
+Figure (fF)                   before             after
+============================  =================  =================
+eq into o1                    1.426, 0.078       0.561, 0.561
+eqb into o1                   0.939, 0.139       1.666, 1.673
+opposite output into o1       13.084, 8.785      10.959, 10.951
+cm1 into o1                   5.059, 2.574       1.760, 1.760
+itail1 into the input         1.266, 2.998       5.173, 5.180
+o1 wiring, total              94.8, 84.6         66.7, 66.7
+o2 wiring, total              210.4, 218.9       132.7, 132.7
+node 4 wiring, total          214.2, 201.8       75.0, 75.0
+output wiring, total          64.0, 67.0         69.1, 69.2
+============================  =================  =================
 
 `signoff run signoff/ota.toml` ends SIGNOFF PASS with 0 DRC errors, an LVS match, the centroid
 fault caught by LVS and ota.area_um2 15 866 um2 against the goal of 16 000. The hold bench gave
