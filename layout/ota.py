@@ -520,9 +520,15 @@ class Layout:
                 cursor = right + BLOCK_GAP
             spans.append((bulk, start, cursor + 0.3))
             cursor += SEGMENT_GAP
+        # fingers too tall for one strip to reach their far end get a second strip above them
+        levels = [y]
+        if top - (y + TAP) > rules.TIE_REACH_UM - 2.0:
+            levels.append(top + 0.3)
+            top += 0.3 + TAP
         for bulk, start, end in spans:
-            stub, middle = draw_tap(self.half, kind, start, end, y)
-            stubs.append((stub, middle, bulk))
+            for level in levels:
+                stub, middle = draw_tap(self.half, kind, start, end, level)
+                stubs.append((stub, middle, bulk))
             if kind == "p":
                 box(self.half, "NWell", start - 0.5 if start else 0, y - 0.5, end + 0.5, top + 0.5)
         return stubs, top + 0.5
