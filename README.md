@@ -144,11 +144,15 @@ is code 0 at every corner because that error carries the static error.
 
 ## Running it
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy,
-pytest, gdstk and matplotlib, GNU make, KLayout's Python module (`$PYTHON_EXE`, for the layout picture only),
-and `signoff`, the project's sign-off command, which also runs the DRC, the extraction and LVS. signoff judges the benches against
-the locked rows; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with its venv
+module, GNU make, KLayout's Python module (`$PYTHON_EXE`, for the layout picture only), and
+`signoff`, the project's sign-off command, which also runs the DRC, the extraction and LVS. signoff
+judges the benches against the locked rows; its last line is the verdict, and only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+make builds its own Python environment, build/venv, from requirements.txt (numpy, pytest, gdstk,
+matplotlib) before its first Python step, and runs every script and bench post-processing step in
+it, so a fresh clone needs nothing else installed by hand.
 
 The main job, the 1 V step at the typical corner with the OTA drawn and extracted first, which
 prints the held error (`error_pct`):
