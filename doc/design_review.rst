@@ -187,3 +187,65 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - Every block bench is brought up to date and runs by `signoff sim` on
        benches/blocks/crossings.toml; sizing/sim.py is removed.
      - doc/crossings.rst with each block's figures at the four crossings.
+   * - R25
+     - The first drawn OTA's halves were not mirror images. The 5 MS/s held error was 0.0104%
+       with the schematic OTA and 0.0216% extracted at tt, a held offset of about 54 uV with no
+       mismatch, and the wiring put about 210 fF on each of o2 and node 4. It covered
+       64 160 um2.
+     - high
+     - layout/ota.py draws one half and places it again mirrored about one axis, with each pair
+       of nets crossing once on side-by-side straps, and the capacitors over the device rows.
+     - Row held_offset (hold.offset_uv, at most 15 uV at every corner); the goal of
+       ota.area_um2 at most 16 000 um2 in signoff/ota.toml; `make extract` prints the p and n
+       wiring and couplings (layout/symmetry.py, tests/test_symmetry.py).
+   * - R26
+     - The exhaustive best includes the static error, which every code from 3 up holds to within
+       a few microvolts at 20 MS/s, so the least damped code wins where its residue cancels part
+       of the static error, and the distance to the tester's pick stays large.
+     - high
+     - Analysis first: the trim bench prints each code's residue at 20, 26 and 32 MS/s and the
+       static error of each level, and the datasheet sets the residue's change per code at the
+       pick against the static floor at every corner.
+     - trim prints residue*_code*_uv, static_plus_uv and static_minus_uv; the datasheet's trim
+       tables; doc/failures.rst gives the analysis and the attempts. trim_code stays listed in
+       signoff/pending while it is missed.
+   * - R27
+     - The DFC units, stage 3 and the stage-2 pair gave 192 of the 267 uVrms of hold noise at tt,
+       mostly above the loop crossover, and less damping raises the o2 noise, so the least damped
+       code the tester may pick binds.
+     - high
+     - Less noise current at o2 and node 4 for the same damping, then a larger Cm1 for stage 1.
+     - The noise bench runs every code from 1 to 6 and the row noise_hot takes the noisiest;
+       cm_pm_stage1 and cm_pm_stage23 at every corner.
+   * - R28
+     - Splitting the model bench to shorten the bootstrap fault's rerun would leave one locked
+       figure unprinted under the fault.
+     - medium
+     - One model bench, made shorter where it repeated work.
+     - Both faults in signoff/sha.toml; the CI time is recorded in the README.
+   * - R29
+     - Drawing the sampling capacitors breaks a model bench that copies their lines from
+       circuits/fa.spice, and the bootstrap fault then edits a schematic that no row simulates.
+     - high
+     - Applies when the sampling network is drawn, which lies beyond the specification.
+     - Not yet covered: the sampling network is not drawn.
+   * - R30
+     - Dropping fa's estimated wire loads when its leaves are drawn would remove the routes
+       between leaves, which stay in undrawn parents.
+     - medium
+     - Keep the estimates of the routes between leaves and drop only those inside a drawn leaf.
+     - Not yet covered: the sampling network is not drawn.
+   * - R31
+     - The model's amplifier had one gain at every output level, and its static error was
+       1/(A beta) alone, half of what the transistors held.
+     - medium
+     - The model takes the held level from a DC sweep of the hold state and the offset from the
+       hold's own response, at the same corner.
+     - model unit tests; model_agreement and sfdr at every corner.
+   * - R32
+     - A new user's `make hold` on a fresh clone stopped at once, because only .ci/run built the
+       Python environment.
+     - medium
+     - The Makefile builds build/venv from requirements.txt before any Python step, and .ci/run
+       calls `make test` alone.
+     - `make hold` on a fresh clone with an empty HOME (README, Running it).
