@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 import trim  # noqa: E402
-from measure import hold_figures, loop_figures, model_inputs  # noqa: E402
+from measure import hold_figures, loop_figures, loopgain, model_inputs  # noqa: E402
 from measure.noise import integrate_rms  # noqa: E402
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
@@ -26,6 +26,7 @@ STEP = 0.5
 TOLERANCE = 0.5e-3
 WARMUP = 300e-9
 OFFSET_AFTER = 250e-9
+OFFSET_STEP = 20e-12
 
 # switch run: levels about vdd/2, 10 mV across each switch either way, windows late in the
 # second track and the second hold
@@ -184,9 +185,22 @@ def switches(folder, vdd):
 
 # loop gain, open loop and slewing, noise
 
+HOLD_CHECK = (r"^op\nprint [^\n]*> hold_op\.txt\ntran [^\n]*\nwrdata hold_tran\.txt [^\n]*\n"
+              r"destroy all\n")
+
+
+def loop_body():
+    """The loop bench at the model's code alone. Its check of the hold state against a transient is
+    left out, because the loop bench's own row makes it and it took a third of this bench's time."""
+    body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
+    body = replace_once(body, r"^(\s*)foreach code [0-9 ]+$", rf"\g<1>foreach code {CODE}", "benches/loop.spice")
+    return replace_once(body, HOLD_CHECK, "", "benches/loop.spice")
+
+
 def loop(folder):
-    margin = loop_figures.loop_gain_margin(folder, deck, CODE)
+    spice.run(deck(loop_body()), folder / "loop", name="loop", timeout=3600)
     frequency, gain = loop_figures.loop_gain(folder / "loop", CODE)
+    margin = loopgain.phase_margin(frequency, gain)[0]
     return margin, frequency, gain
 
 
@@ -195,7 +209,20 @@ def slew_source(sign):
     return "pwl(" + " ".join(f"{t:.6g} {sign * value * SLEW_STEP:.3g}" for t, value in points) + ")"
 
 
-OPEN_LOOP_CONTROL = """
+# DC sweep: a loop of the bench, open above a millihertz, holds the output at each level
+STATIC_LOOP = """
+.param close=0
+vlevel level 0 dc 0
+eshort short 0 vol='v(level) - v(outp) + v(outn)'
+rslow short slow 1g
+cslow slow 0 1
+einp ampp_dc 0 vol='v(xdut.vcmi) + close*0.5*v(slow)'
+einn ampn_dc 0 vol='v(xdut.vcmi) - close*0.5*v(slow)'
+"""
+STATIC_LEVELS = (-0.65, 0.65, 0.05)
+STATIC_MISS = 5e-3
+
+OPEN_LOOP_CONTROL = f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -205,6 +232,15 @@ ac dec 20 100 20g
 let gain = v(outp) - v(outn)
 wrdata ol.txt gain
 destroy all
+
+alterparam close = 1
+reset
+dc vlevel {STATIC_LEVELS[0]} {STATIC_LEVELS[1]} {STATIC_LEVELS[2]}
+let vout = v(outp) - v(outn)
+let vid = v(ampp) - v(ampn)
+wrdata static.txt vout vid
+destroy all
+alterparam close = 0
 
 * slewing: the clocks held in hold for 99 ns
 alterparam period = 200n
@@ -217,11 +253,17 @@ wrdata slew.txt vout
 """
 
 
-def open_loop(folder):
+def open_loop_body():
     body = bench_text("ol.spice")
+    body = replace_once(body, r"^einp ampp_dc 0 xdut\.vcmi 0 1\neinn ampn_dc 0 xdut\.vcmi 0 1$",
+                        STATIC_LOOP.strip(), "benches/ol.spice")
     body = replace_once(body, r"^(vacp ampp ampp_dc dc 0 ac 0\.5)$", rf"\1 {slew_source(1)}", "benches/ol.spice")
     body = replace_once(body, r"^(vacn ampn ampn_dc dc 0 ac -0\.5)$", rf"\1 {slew_source(-1)}", "benches/ol.spice")
-    spice.run(deck(body + OPEN_LOOP_CONTROL, code=CODE), folder / "ol", name="ol", timeout=1800)
+    return body + OPEN_LOOP_CONTROL
+
+
+def open_loop(folder):
+    spice.run(deck(open_loop_body(), code=CODE), folder / "ol", name="ol", timeout=1800)
     table = read(folder / "ol" / "ol.txt", ["frequency", "gain", "gain.imag"])
     gain = [complex(real, imag) for real, imag in zip(table["gain"], table["gain.imag"])]
 
@@ -231,7 +273,11 @@ def open_loop(folder):
     rates = {edge: model_inputs.slew_rate(slew["time"], slew["vout"], *window, SLEW_BAND,
                                           (edge == "rise") == follows)
              for edge, window in SLEW_WINDOWS.items()}
-    return table["frequency"], gain, rates
+    static = read(folder / "ol" / "static.txt", ["v-sweep", "vout", "vid"])
+    if not follows:
+        raise MeasureError("the open-loop gain is negative, so the DC sweep's loop is positive")
+    return table["frequency"], gain, rates, model_inputs.static_curve(static["v-sweep"], static["vout"], static["vid"],
+                                                                    STATIC_MISS)
 
 
 NOISE_CONTROL = """
@@ -269,7 +315,7 @@ xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn ph1 ph2
-tran 10p 580n 0 50p
+tran 10p 430n 0 50p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata step.txt vout vin v(ph1) v(ph2)
@@ -278,7 +324,7 @@ destroy all
 alterparam vstep = 0
 reset
 save inp inn outp outn ph1 ph2
-tran 10p 380n 0 100p
+tran 10p 330n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata offset.txt vout vin v(ph1) v(ph2)
@@ -297,11 +343,11 @@ def transistor_runs(folder):
 
 UNITS = {
     "vdd": "V", "temperature": "C", "code": "1", "sampling_capacitance": "F", "feedback_factor": "1",
-    "dc_gain": "V/V", "slew_rate": "V/s", "offset": "V", "ota_noise": "Vrms", "source_resistance": "ohm",
+    "dc_gain": "V/V", "slew_rate": "V/s", "ota_noise": "Vrms", "source_resistance": "ohm",
     "reset_resistance": "ohm", "period": "s", "hold_time": "s", "hold_delay": "s",
     "settling_time": "s", "sfdr_db": "dB", "zeta": "1", "natural_frequency": "Hz",
     "unity_gain_frequency": "Hz", "doublet_pole": "Hz", "doublet_zero": "Hz", "zero_ratio": "1",
-    "static_gain_error": "1", "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms",
+    "static_gain_error": "1", "full_scale_gain_error": "1", "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms",
     "total_noise": "Vrms", "output_offset": "V", "fit_worst_db": "dB", "fit_worst_deg": "deg",
     "fit_lowest_frequency": "Hz", "fit_highest_frequency": "Hz",
 }
@@ -316,6 +362,7 @@ PRINTED = {
     "doublet_zero": ("doublet_zero_mhz", 1e-6),
     "zero_ratio": ("zero_ratio", 1),
     "static_gain_error": ("static_gain_error_pct", 100),
+    "full_scale_gain_error": ("full_scale_gain_error_pct", 100),
     "held_error": ("held_error_uv", 1e6),
     "slewing_time": ("model_slewing_ns", 1e9),
     "sampled_noise": ("sampled_noise_uvrms", 1e6),
@@ -369,12 +416,13 @@ def main():
     # block runs
     levels, resistance, reset, flip, delay, capacitance = switches(folder, vdd)
     margin, loop_frequency, loop_gain = loop(folder)
-    open_frequency, open_gain, rates = open_loop(folder)
+    open_frequency, open_gain, rates, (static_output, static_input) = open_loop(folder)
     noise = hold_noise(folder)
     step, offset_table = transistor_runs(folder)
 
     beta, spread = model_inputs.feedback_factor(loop_frequency, loop_gain, open_frequency, open_gain, *BETA_BAND)
     held_offset = model_inputs.held_offset(offset_table, vdd, OFFSET_AFTER)
+    offset_time, offset_output = model_inputs.offset_response(offset_table, vdd, OFFSET_AFTER, OFFSET_STEP)
     pairs, _ = hold_figures.sample_errors(step, vdd, WARMUP)
     windows = model_inputs.hold_windows(step, pairs, vdd)
     hold_time = min(end - start for start, end, _ in windows)
@@ -387,8 +435,6 @@ def main():
         "feedback_factor": beta,
         "dc_gain": abs(open_gain[0]),
         "slew_rate": min(rates.values()),
-        # the model takes the offset at the amplifier input and carries it to the output over beta
-        "offset": held_offset * beta,
         "ota_noise": noise,
         "source_resistance": SOURCE_OHMS,
         "reset_resistance": reset,
@@ -399,6 +445,10 @@ def main():
         "switch_resistance": resistance,
         "loop_frequency": loop_frequency,
         "loop_gain": loop_gain,
+        "static_output": static_output,
+        "static_input": static_input,
+        "offset_time": offset_time,
+        "offset_output": offset_output,
     }
     try:
         results = model.evaluate(model.inputs_from(inputs))

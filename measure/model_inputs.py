@@ -121,3 +121,33 @@ def held_phase(table, window):
     if len(points) < 2:
         raise MeasureError("no waveform points inside the hold")
     return [t for t, _ in points], [v for _, v in points]
+
+
+def static_curve(level, output, needed, miss):
+    """Output and amplifier input of each point of a DC sweep in which a loop of the bench holds the
+    output at level. A point off its level by more than miss means the loop lost it (a rail, a
+    latched state), which fails the sweep."""
+    if not len(level) == len(output) == len(needed) or len(level) < 2:
+        raise MeasureError("the DC sweep's columns differ in length or are too short")
+    for target, value in zip(level, output):
+        if not abs(value - target) <= miss:
+            raise MeasureError(f"the DC sweep holds {value:.4g} V for a level of {target:.4g} V")
+    if any(later <= earlier for earlier, later in zip(output, output[1:])):
+        raise MeasureError("the DC sweep's output does not rise with its level")
+    return list(output), list(needed)
+
+
+def offset_response(table, vdd, after, step):
+    """Held output with the input at its common mode against time from the hold edge, on a grid of
+    `step` up to the shortest hold, averaged over the holds sampled after `after`."""
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], vdd / 2, after=after)
+    windows = hold_windows(table, pairs, vdd)
+    length = min(end - start for start, end, _ in windows)
+    grid = [k * step for k in range(int(length / step) + 1)]
+    if grid[-1] < length:
+        grid.append(length)
+    total = [0.0] * len(grid)
+    for start, end, _ in windows:
+        for k, t in enumerate(grid):
+            total[k] += held.value_at(table["time"], table["vout"], start + t)
+    return grid, [value / len(windows) for value in total]

@@ -7,6 +7,7 @@ import numpy as np
 
 from model import fit, noise, ota, settling, switch
 from model.inputs import Inputs, ModelError, inputs_from
+from model.spline import spline
 
 LEVEL = 0.5
 TOLERANCE = 0.5e-3
@@ -22,7 +23,7 @@ __all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "spectr
 class Results:
     inputs: Inputs
     fit: fit.Fit
-    step: settling.LinearStep
+    step: settling.MeasuredStep
     settling_time: float
     slewing_time: float
     held_error: float
@@ -43,11 +44,12 @@ class Results:
             "doublet_zero": loop.doublet_zero / (2 * math.pi),
             "zero_ratio": loop.zero_ratio,
             "static_gain_error": ota.static_gain_error(self.inputs.feedback_factor, self.inputs.dc_gain),
+            "full_scale_gain_error": 1 - static_level(self.inputs, LEVEL) / LEVEL,
             "held_error": self.held_error,
             "slewing_time": self.slewing_time,
             "sampled_noise": self.sampled_noise,
             "total_noise": self.total_noise,
-            "output_offset": self.inputs.offset / self.inputs.feedback_factor,
+            "output_offset": offset_at(self.inputs, self.inputs.hold_time),
             "fit_worst_db": self.fit.worst_db,
             "fit_worst_deg": self.fit.worst_deg,
             "fit_lowest_frequency": self.fit.band[0],
@@ -55,17 +57,37 @@ class Results:
         }
 
 
-def _linear_step(loop):
-    numerator, denominator = loop.held_gain(loop.unity_gain)
-    return settling.LinearStep(numerator, denominator, loop.unity_gain)
+def static_level(inputs, level):
+    """Level the loop holds once settled, offset aside. The amplifier needs vid(vout) at its input
+    to hold vout, from the DC sweep of the hold state, so the loop falls short of level by
+    vid/beta. The sweep's own offset vid(0) is taken out, because the held offset carries it."""
+    needed = spline(inputs.static_output, inputs.static_input)
+    level = np.asarray(level, dtype=float)
+    held = level
+    for _ in range(3):
+        held = level - (needed(held) - needed(0.0)) / inputs.feedback_factor
+    return held
+
+
+def offset_at(inputs, times):
+    """Held output with no input, as the offset run gives it from the hold edge."""
+    return np.interp(times, inputs.offset_time, inputs.offset_output)
 
 
 def _held(inputs, step, level, times):
-    """Differential output from the hold edge for a held level, the offset carried along."""
-    driven = level + inputs.offset / inputs.feedback_factor
+    """Differential output from the hold edge for a sampled level: the measured loop's step,
+    slewing at the amplifier's rate toward the static level, on top of what the hold does with
+    no input (clock feedthrough and charge injection, which settle on their own time)."""
     times = np.asarray(times, dtype=float)
-    return settling.held_output(step, driven, 2 * inputs.slew_rate, inputs.hold_delay, times,
-                                inputs.hold_time)
+    output, slewing = settling.held_output(step, static_level(inputs, level), 2 * inputs.slew_rate,
+                                           inputs.hold_delay, times, inputs.hold_time)
+    return output + offset_at(inputs, times), slewing
+
+
+def _settling_time(inputs, step, level):
+    def response(times):
+        return _held(inputs, step, level, times)[0]
+    return settling.settling_time(response, level, TOLERANCE, inputs.hold_time)
 
 
 def _record(inputs, step):
@@ -99,14 +121,13 @@ def evaluate(inputs, record=True):
         inputs = inputs_from(inputs)
     fitted = fit.fit_loop(inputs.loop_frequency, inputs.loop_gain, inputs.feedback_factor,
                           inputs.dc_gain)
-    step = _linear_step(fitted.loop)
+    # the linear part starts where its slope falls to the slew rate, so it runs past the hold
+    step = settling.MeasuredStep(inputs.loop_frequency, inputs.loop_gain, 2 * inputs.hold_time)
 
-    def response(times):
-        return _held(inputs, step, LEVEL, times)[0]
-
-    settling_time = settling.settling_time(response, LEVEL, TOLERANCE, inputs.hold_time)
+    # both signs, as the transistor step is measured, since the offset favours one
+    settling_time = max(_settling_time(inputs, step, level) for level in (LEVEL, -LEVEL))
     slewing_time = _held(inputs, step, LEVEL, np.array([0.0]))[1]
-    held_error = float(response(np.array([inputs.hold_time]))[0] - LEVEL)
+    held_error = float(_held(inputs, step, LEVEL, np.array([inputs.hold_time]))[0][0] - LEVEL)
     record = _record(inputs, step) if record else np.zeros(RECORD)
     sampled = noise.sampled_noise(inputs.sampling_capacitance, inputs.temperature)
     return Results(inputs, fitted, step, settling_time, slewing_time, held_error,

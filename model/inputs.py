@@ -21,7 +21,6 @@ class Inputs:
     feedback_factor: float
     dc_gain: float
     slew_rate: float
-    offset: float
     ota_noise: float
     source_resistance: float
     reset_resistance: float
@@ -32,6 +31,10 @@ class Inputs:
     switch_resistance: np.ndarray
     loop_frequency: np.ndarray
     loop_gain: np.ndarray
+    static_output: np.ndarray
+    static_input: np.ndarray
+    offset_time: np.ndarray
+    offset_output: np.ndarray
 
 
 SCALARS = {
@@ -43,7 +46,6 @@ SCALARS = {
     "feedback_factor": (0.0, 1.0, False, False),
     "dc_gain": (1.0, 1e12, False, True),
     "slew_rate": (0.0, 1e15, False, True),
-    "offset": (-10.0, 10.0, True, True),
     "ota_noise": (0.0, 10.0, True, True),
     "source_resistance": (0.0, 1e9, True, True),
     "reset_resistance": (0.0, 1e9, True, True),
@@ -51,9 +53,13 @@ SCALARS = {
     "hold_time": (0.0, 1.0, False, True),
     "hold_delay": (0.0, 1.0, True, True),
 }
-ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain")
+ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain", "static_output",
+          "static_input", "offset_time", "offset_output")
 SWITCH_POINTS = 5
 LOOP_POINTS = 12
+STATIC_POINTS = 5
+STATIC_SPAN = 0.6
+OFFSET_SHORTFALL = 0.01
 
 
 def _number(name, value):
@@ -107,6 +113,10 @@ def inputs_from(mapping):
     values["switch_resistance"] = _array("switch_resistance", mapping["switch_resistance"])
     values["loop_frequency"] = _array("loop_frequency", mapping["loop_frequency"])
     values["loop_gain"] = _array("loop_gain", mapping["loop_gain"], complex)
+    values["static_output"] = _array("static_output", mapping["static_output"])
+    values["static_input"] = _array("static_input", mapping["static_input"])
+    values["offset_time"] = _array("offset_time", mapping["offset_time"])
+    values["offset_output"] = _array("offset_output", mapping["offset_output"])
 
     # timing
     if values["hold_time"] >= values["period"]:
@@ -139,5 +149,30 @@ def inputs_from(mapping):
         raise ModelError(f"the loop fit needs at least {LOOP_POINTS} points, got {len(frequency)}")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ModelError("loop_frequency is not positive and rising")
+
+    # DC sweep of the hold state
+    output, needed = values["static_output"], values["static_input"]
+    if len(output) != len(needed):
+        raise ModelError(f"{len(output)} static_output against {len(needed)} static_input values")
+    if len(output) < STATIC_POINTS:
+        raise ModelError(f"the DC sweep needs at least {STATIC_POINTS} points, got {len(output)}")
+    if np.any(np.diff(output) <= 0):
+        raise ModelError("static_output does not rise from point to point")
+    if output.min() > -STATIC_SPAN + 1e-6 or output.max() < STATIC_SPAN - 1e-6:
+        raise ModelError(f"static_output spans {output.min():.3f} to {output.max():.3f} V, "
+                         f"not +-{STATIC_SPAN} V")
+    if np.any(np.diff(needed) <= 0):
+        raise ModelError("static_input does not rise with the output: the amplifier's gain is not "
+                         "positive everywhere in the sweep")
+
+    # held output with no input
+    times, output = values["offset_time"], values["offset_output"]
+    if len(times) != len(output) or len(times) < 2:
+        raise ModelError(f"{len(times)} offset_time against {len(output)} offset_output values")
+    if times[0] != 0 or np.any(np.diff(times) <= 0):
+        raise ModelError("offset_time does not rise from the hold edge")
+    # the offset run's holds may end a few ps apart from the step's; past its end it holds its last value
+    if times[-1] < values["hold_time"] * (1 - OFFSET_SHORTFALL):
+        raise ModelError(f"the offset response ends at {times[-1]:.4g} s, before the end of the hold")
 
     return Inputs(**values)

@@ -3,23 +3,10 @@
 import numpy as np
 
 from model.inputs import ModelError
+from model.spline import spline
 
 TIME_CONSTANTS = 30
 STEPS = 600
-
-
-def _not_a_knot(x, y):
-    """Second derivatives of the cubic spline through (x, y) whose third derivative is continuous
-    at the second and the last but one point, so that a cubic is reproduced exactly."""
-    n = len(x)
-    h = np.diff(x)
-    system, right = np.zeros((n, n)), np.zeros(n)
-    for k in range(1, n - 1):
-        system[k, k - 1:k + 2] = h[k - 1], 2 * (h[k - 1] + h[k]), h[k]
-        right[k] = 6 * ((y[k + 1] - y[k]) / h[k] - (y[k] - y[k - 1]) / h[k - 1])
-    system[0, :3] = h[1], -(h[0] + h[1]), h[0]
-    system[-1, -3:] = h[-1], -(h[-2] + h[-1]), h[-2]
-    return np.linalg.solve(system, right)
 
 
 def resistance_fit(levels, resistance):
@@ -31,17 +18,10 @@ def resistance_fit(levels, resistance):
         raise ModelError("a switch resistance is not positive")
     if len(levels) < 4 or np.any(np.diff(levels) <= 0):
         raise ModelError("the switch levels must rise from point to point, four at least")
-    logs = np.log(resistance)
-    curvature = _not_a_knot(levels, logs)
+    logarithm = spline(levels, np.log(resistance))
 
     def on_resistance(level):
-        level = np.asarray(level, dtype=float)
-        k = np.clip(np.searchsorted(levels, level) - 1, 0, len(levels) - 2)
-        h = levels[k + 1] - levels[k]
-        a, b = (levels[k + 1] - level) / h, (level - levels[k]) / h
-        value = (a * logs[k] + b * logs[k + 1]
-                 + ((a ** 3 - a) * curvature[k] + (b ** 3 - b) * curvature[k + 1]) * h ** 2 / 6)
-        return np.exp(value)
+        return np.exp(logarithm(level))
 
     return on_resistance
 

@@ -10,17 +10,20 @@ from model.ota import Loop
 LOOP = Loop(feedback_factor=0.8, dc_gain=0.8 * 15000, unity_gain=8.7e8, zeta=0.9, natural=3.9e9,
             zero_ratio=0.18, doublet_pole=1.0e8, doublet_zero=0.95e8)
 FREQUENCY = np.geomspace(1e4, 2e10, 128)
+STATIC_OUTPUT = np.linspace(-0.65, 0.65, 27)
 
 
 def mapping(**changes):
     vdd = 1.2
     levels = vdd / 2 + np.linspace(-0.3, 0.3, 7)
     values = dict(vdd=vdd, temperature=27.0, code=3, sampling_capacitance=1e-12, feedback_factor=0.8,
-                  dc_gain=15000.0, slew_rate=125e6, offset=0.0, ota_noise=250e-6, source_resistance=50.0,
+                  dc_gain=15000.0, slew_rate=125e6, ota_noise=250e-6, source_resistance=50.0,
                   reset_resistance=350.0, period=50e-9, hold_time=24e-9, hold_delay=0.5e-9,
                   switch_levels=levels,
                   switch_resistance=25 * (1 + 0.5 * (levels - vdd / 2) ** 2),
-                  loop_frequency=FREQUENCY, loop_gain=LOOP.loop_gain(FREQUENCY))
+                  loop_frequency=FREQUENCY, loop_gain=LOOP.loop_gain(FREQUENCY),
+                  static_output=STATIC_OUTPUT, static_input=STATIC_OUTPUT / 15000,
+                  offset_time=np.array([0.0, 1e-6]), offset_output=np.zeros(2))
     values.update(changes)
     return values
 
@@ -112,14 +115,99 @@ def test_static_gain_error():
     results = model.evaluate(model.inputs_from(mapping(hold_time=400e-9, period=800e-9)), record=False)
     expected = 1 / (1 + 0.8 * 15000)
     assert results.figures()["static_gain_error"] == pytest.approx(expected, rel=1e-9)
-    assert results.held_error == pytest.approx(-0.5 * expected, rel=0.02)
+    assert results.held_error == pytest.approx(-0.5 * expected, rel=0.05)
 
 
-def test_offset_carries_to_the_output_through_one_over_beta():
-    base = model.evaluate(model.inputs_from(mapping(hold_time=400e-9, period=800e-9)), record=False)
-    shifted = model.evaluate(model.inputs_from(mapping(hold_time=400e-9, period=800e-9, offset=1e-3)),
+def test_offset_response_adds_as_it_evolves():
+    base = model.evaluate(model.inputs_from(mapping()), record=False)
+    times = np.array([0.0, 10e-9, 24e-9])
+    shifted = model.evaluate(model.inputs_from(mapping(offset_time=times,
+                                                       offset_output=np.array([-2e-3, 0.0, 1e-3]))),
                              record=False)
-    assert shifted.held_error - base.held_error == pytest.approx(1e-3 / 0.8, rel=1e-3)
+    assert shifted.held_error - base.held_error == pytest.approx(1e-3, abs=1e-9)
+    assert shifted.figures()["output_offset"] == pytest.approx(1e-3)
+    middle = np.array([5e-9, 17e-9])
+    difference = model.step_response(shifted, middle) - model.step_response(base, middle)
+    assert difference == pytest.approx([-1e-3, 0.5e-3], abs=1e-9)
+
+
+def test_settling_takes_the_worse_sign():
+    # one pole: the loop settles as exp(-t/tau); an offset of +0.3 mV leaves the falling level
+    # 0.2 mV of the band and the rising one 0.8 mV
+    pole, gain = 2 * np.pi * 1e4, 1e4
+    loop = gain / (1 + 1j * FREQUENCY / 1e4)
+    tau = 1 / (pole * (1 + gain))
+    inputs = mapping(loop_gain=loop, slew_rate=1e15, hold_delay=0.0, dc_gain=gain / 0.8,
+                     static_input=STATIC_OUTPUT / (gain / 0.8) * 1e-6,
+                     offset_output=np.full(2, 0.3e-3))
+    results = model.evaluate(model.inputs_from(inputs), record=False)
+    assert results.settling_time == pytest.approx(tau * math.log(0.5 / 0.2e-3), rel=2e-3)
+
+
+# measured loop
+
+def test_measured_step_agrees_with_the_poles_and_residues():
+    step = settling.MeasuredStep(FREQUENCY, LOOP.loop_gain(FREQUENCY), 24e-9)
+    numerator, denominator = LOOP.held_gain(LOOP.unity_gain)
+    exact = settling.LinearStep(numerator, denominator, LOOP.unity_gain)
+    times = np.linspace(0.2e-9, 24e-9, 50)
+    assert np.max(np.abs(step.value(times) - exact.value(times) / exact.final)) < 3e-5
+    assert step.slope(times[:10]) == pytest.approx(exact.slope(times[:10]) / exact.final, rel=1e-3, abs=1e5)
+
+
+def test_measured_step_keeps_the_doublet_tail():
+    # A doublet at 20 MHz with its zero 2% above its pole leaves a tail of the order of
+    # (wz - wp)/wu that decays with the zero. At twice the spread the tail doubles.
+    tails = []
+    for spread in (1.02, 1.04):
+        zero = 2 * np.pi * 20e6 * spread
+        loop = Loop(feedback_factor=0.8, dc_gain=0.8 * 15000, unity_gain=8.7e8, zeta=0.9, natural=3.9e9,
+                    zero_ratio=0.18, doublet_pole=2 * np.pi * 20e6, doublet_zero=zero)
+        step = settling.MeasuredStep(FREQUENCY, loop.loop_gain(FREQUENCY), 30e-9)
+        tail = 1 - step.value(np.array([20e-9, 30e-9]))
+        assert tail[0] / tail[1] == pytest.approx(math.exp(zero * 10e-9), rel=0.02)
+        assert -tail[0] == pytest.approx((zero - 2 * np.pi * 20e6) / 8.7e8 * math.exp(-zero * 20e-9), rel=0.35)
+        tails.append(tail[0])
+    assert tails[1] / tails[0] == pytest.approx(2, rel=0.05)
+
+
+def test_measured_step_refuses_garbled_tables():
+    with pytest.raises(model.ModelError):
+        settling.MeasuredStep(FREQUENCY[::-1], LOOP.loop_gain(FREQUENCY), 24e-9)
+    with pytest.raises(model.ModelError):
+        settling.MeasuredStep(FREQUENCY, np.zeros(FREQUENCY.size), 24e-9)
+    step = settling.MeasuredStep(FREQUENCY, LOOP.loop_gain(FREQUENCY), 24e-9)
+    with pytest.raises(model.ModelError):
+        step.value(np.array([30e-9]))
+
+
+# static level from the DC sweep
+
+def test_static_level_falls_short_by_the_needed_input_over_beta():
+    cubic = 2e-4
+    inputs = model.inputs_from(mapping(static_input=1e-4 + STATIC_OUTPUT / 15000 + cubic * STATIC_OUTPUT ** 3))
+
+    def needed(output):
+        return output / 15000 + cubic * output ** 3
+
+    for level in (0.5, -0.5, 0.2):
+        held = model.static_level(inputs, level)
+        assert held + needed(held) / 0.8 == pytest.approx(level, abs=1e-12)
+        assert held == pytest.approx(level - needed(level) / 0.8, abs=1e-7)
+    assert model.static_level(inputs, 0.0) == pytest.approx(0.0, abs=1e-12)
+    figures = model.evaluate(inputs, record=False).figures()
+    assert figures["full_scale_gain_error"] == pytest.approx(needed(0.5) / 0.8 / 0.5, rel=1e-3)
+
+
+def test_sfdr_of_the_amplifier_alone():
+    # the third harmonic of e = -k v^3 / beta for a sine of amplitude a is k a^3 / (4 beta)
+    cubic = 4e-3
+    amplitude = 2 * model.AMPLITUDE
+    inputs = mapping(static_input=STATIC_OUTPUT / 15000 + cubic * STATIC_OUTPUT ** 3,
+                     switch_resistance=np.full(7, 1e-3), source_resistance=0.0, reset_resistance=0.0)
+    results = model.evaluate(model.inputs_from(inputs))
+    expected = 20 * math.log10(amplitude / (cubic * amplitude ** 3 / (4 * 0.8)))
+    assert results.sfdr_db == pytest.approx(expected, abs=0.3)
 
 
 # loop fit
@@ -245,7 +333,12 @@ def test_figures_hold_the_contract_names():
 @pytest.mark.parametrize("changes", [
     {"dc_gain": "high"},
     {"slew_rate": float("nan")},
-    {"offset": float("inf")},
+    {"offset_output": np.array([0.0, float("inf")])},
+    {"offset_time": np.array([0.0, 10e-9])},
+    {"offset_time": np.array([1e-9, 1e-6])},
+    {"static_output": np.linspace(-0.5, 0.5, 27)},
+    {"static_input": STATIC_OUTPUT[::-1] / 15000},
+    {"static_input": np.zeros(26)},
     {"sampling_capacitance": -1e-12},
     {"feedback_factor": 1.0},
     {"feedback_factor": 0.0},

@@ -29,12 +29,14 @@ def synthetic_inputs():
     levels = 0.6 + np.array([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3])
     return {
         "vdd": 1.2, "temperature": 27.0, "code": 3, "sampling_capacitance": 1e-12,
-        "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6, "offset": 40e-6,
+        "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6,
         "ota_noise": 250e-6, "source_resistance": 50.0, "reset_resistance": 260.0, "period": 50e-9,
         "hold_time": 24e-9, "hold_delay": 0.4e-9,
         "switch_levels": levels,
         "switch_resistance": 24 + 15 * (levels - 0.6), "loop_frequency": frequency,
         "loop_gain": loop.loop_gain(frequency),
+        "static_output": np.linspace(-0.65, 0.65, 27), "static_input": np.linspace(-0.65, 0.65, 27) / 1.5e4,
+        "offset_time": np.array([0.0, 24e-9]), "offset_output": np.array([50e-6, 50e-6]),
     }
 
 
@@ -69,3 +71,28 @@ def test_step_and_spectrum_files(tmp_path):
     module.write_spectrum(tmp_path / "spectrum.txt", [0.0, 1e6], [-float("inf"), 0.0])
     rows = (tmp_path / "spectrum.txt").read_text().splitlines()
     assert rows == ["frequency power_db", "0.00000000e+00 -300", "1.00000000e+06 0"]
+
+
+def test_loop_deck_runs_the_model_code_without_the_hold_check():
+    module = bench()
+    body = module.loop_body()
+    assert f"foreach code {module.CODE}\n" in body
+    assert "hold_tran" not in body and "hold_op" not in body
+    assert body.count("ac dec") == 2 and "alterparam vstep = 0" in body
+
+
+def test_open_loop_deck_holds_the_inputs_on_the_bench_loop():
+    body = bench().open_loop_body()
+    assert "einp ampp_dc 0 xdut.vcmi 0 1" not in body
+    assert "einp ampp_dc 0 vol='v(xdut.vcmi) + close*0.5*v(slow)'" in body
+    assert "dc vlevel -0.65 0.65 0.05" in body
+    assert body.index("alterparam close = 1") < body.index("dc vlevel") < body.index("alterparam close = 0")
+    assert body.index("alterparam close = 0") < body.index("tran ")
+
+
+def test_deck_edits_refuse_a_changed_bench():
+    module = bench()
+    with pytest.raises(MeasureError):
+        module.replace_once("op\nop\n", r"^op$", "", "deck")
+    with pytest.raises(MeasureError):
+        module.replace_once("ac dec 20 1 1g\n", module.HOLD_CHECK, "", "deck")

@@ -191,3 +191,45 @@ def test_hold_windows_and_held_phase():
     assert times[0] == pytest.approx(0.0, abs=0.1e-9)
     assert output[0] == 0.0 and output[-1] == pytest.approx(0.5)
     assert math.isclose(times[next(k for k, v in enumerate(output) if v > 0)], 2e-9, abs_tol=0.15e-9)
+
+
+def test_offset_response_from_the_hold_edge():
+    table = sample_and_hold(0.3e-3, late=2e-9)
+    times, output = model_inputs.offset_response(table, VDD, 250e-9, 0.1e-9)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(24e-9, abs=0.2e-9)
+    assert output[0] == 0.0 and output[-1] == pytest.approx(0.3e-3)
+    first = next(k for k, value in enumerate(output) if value > 0)
+    assert times[first] == pytest.approx(2e-9, abs=0.15e-9)
+    negative = model_inputs.offset_response(sample_and_hold(-0.3e-3, late=2e-9), VDD, 250e-9, 0.1e-9)[1]
+    assert negative[-1] == pytest.approx(-0.3e-3)
+
+
+def test_offset_response_refuses_a_run_without_holds_after_the_warmup():
+    with pytest.raises(MeasureError):
+        model_inputs.offset_response(sample_and_hold(0.0, stop=200e-9), VDD, 250e-9, 0.1e-9)
+
+
+# DC sweep of the hold state
+
+def test_static_curve_keeps_the_held_points():
+    levels = [-0.6, -0.3, 0.0, 0.3, 0.6]
+    output = [level - 1e-4 * level for level in levels]
+    needed = [1e-4 * level + 2e-5 * level ** 3 for level in levels]
+    assert model_inputs.static_curve(levels, output, needed, 5e-3) == (output, needed)
+
+
+@pytest.mark.parametrize("output", [
+    [-0.6, -0.3, 0.0, 0.3, 1.1],
+    [0.6, 0.3, 0.0, -0.3, -0.6],
+    [-0.6, -0.3, 0.0, 0.3],
+])
+def test_static_curve_refuses_a_lost_loop_or_garbled_columns(output):
+    levels = [-0.6, -0.3, 0.0, 0.3, 0.6]
+    with pytest.raises(MeasureError):
+        model_inputs.static_curve(levels, output, [0.0] * len(output), 5e-3)
+
+
+def test_static_curve_refuses_an_output_that_falls():
+    levels = [-0.6, -0.3, 0.0, 0.001, 0.6]
+    with pytest.raises(MeasureError):
+        model_inputs.static_curve(levels, [-0.6, -0.3, 0.003, 0.001, 0.6], [0.0] * 5, 5e-3)
