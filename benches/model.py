@@ -458,6 +458,8 @@ def main():
                 print(f"model input {name} = {value!r}", file=sys.stderr)
         raise
     figures = results.figures()
+    if results.fit is None:
+        print("model: the eq. 7 fit does not follow the loop gain, so its figures are left out", file=sys.stderr)
 
     # the locked SFDR row first, so that a late failure still leaves it
     figure("sfdr_db", figures["sfdr_db"])

@@ -448,3 +448,70 @@ because the model's own step with that switch never settles and its infinite set
 an error, so signoff saw no value from that run. The bench now leaves that settling time out, so
 model_agreement fails as unmeasured under the fault while sfdr keeps its figure. In the CI run of
 a2ce382 the fault was caught at all five corners, 5.5 to 26.2 dB (21.5 dB at ss_cold).
+
+Model against the transistor step at the slow and fast corners
+--------------------------------------------------------------
+
+What failed: model_agreement missed at three corners. The model bench at 3afbcf7 (OTA extracted,
+the other blocks from their schematics) gave these 0.1% settling times:
+
+========  ==========  ================  ==========
+Corner    Model (ns)  Transistors (ns)  Difference
+========  ==========  ================  ==========
+tt        7.04        7.26              3.1%
+ss_cold   5.99        6.88              12.9%
+ss_hot    7.37        10.09             26.9%
+ff_hot    8.08        7.17              12.6%
+========  ==========  ================  ==========
+
+Causes, each from a run at ss_hot unless named:
+
+1. The loop fit loses part of the loop gain. It misses |T| by only 0.02 dB between 1 and 60 MHz,
+   below what the fit can resolve, yet the closed-loop step taken from the measured loop gain
+   itself (sine transform of Re T/(1 + T)) undershoots by 0.95e-3 of the step at 8 ns and comes
+   back with about 6 ns, where the fitted eq. 7 loop gives 0.08e-3. A 40 mV step injected in
+   series with the amplifier inputs in the frozen hold state of the loop deck settled like the
+   transform, within 0.2e-3 (scratch deck outside the repository).
+2. The held offset is not constant over the hold. With the input at its common mode the held
+   output starts at -17 mV at the hold edge, passes -150 uV at 5 ns and reaches its final +31 uV
+   only after about 20 ns (offset transient of the model bench). The model carried the final value
+   from the start of the hold, which at ff_hot put 80 uV between its two signs at 9 ns where the
+   transistors have none.
+3. At full swing the amplifier needs more input than its small-signal gain says: 77.5 uV for
+   0.5 V against 70.8 uV at 7060 V/V (DC sweep of the hold state in the open-loop deck).
+4. The model timed the positive level alone, while the transistor figure is the worse of both.
+
+Fix: the model takes its linear step from the measured loop gain by the sine transform (the eq. 7
+fit stays for its printed figures alone, and a loop it cannot follow leaves them out), the held level from the DC sweep of the hold state
+(static_level), the offset as the offset run's own response from the hold edge, and the worse of
+both signs. The bench runs the DC sweep in its open-loop deck, with a loop of the bench that is
+open above a millihertz holding the output at each level. Model bench at d295f06, same netlists:
+
+========  ==========  ================  ==========  =========
+Corner    Model (ns)  Transistors (ns)  Difference  SFDR (dB)
+========  ==========  ================  ==========  =========
+tt        7.75        7.26              6.7%        101.1
+ss_cold   6.92        6.88              0.6%        91.4
+ss_hot    9.11        10.09             9.7%        93.7
+ff_cold   5.77        5.57              3.6%        106.1
+ff_hot    8.67        7.17              20.9%       108.1
+========  ==========  ================  ==========  =========
+
+Still open: the transistors ring in a way that no block run shows. A 50 mV step of the
+sample-and-hold at ss_hot (scratch deck) overshoots by 14.6e-3 at 5 ns and undershoots by
+0.6e-3 at 9 ns, and the 1 V step undershoots by 1.5e-3 there, so the large step rings harder than
+the small one. At ff_hot the model does not slew at all (199 V/us per side) and its undershoot at
+6 ns is 1.65 mV against 0.97 mV for the transistors; at tt it is 0.97 against 0.36 mV. The ss_hot
+figure is marginal: the model's undershoot peaks at 503 uV at 9 ns, 3 uV outside the band, and a
+linear static curve in place of the swept one moved its settling time to 7.07 ns (a replay of the
+same run's tables). Two attempts that put stage 1's current limit inside the loop, a clip at the
+slew rate and a tanh of the pair, simulated by convolution with the amplifier's own step from the
+measured loop gain, gave 7.73 and 8.16 ns at ss_hot and 8.74 and 9.07 ns at tt, and were not kept.
+
+The bench also lost repeated work. It no longer runs the loop bench's check of the hold state
+against a 273.5 ns transient (48 s at tt, made by the loop bench's own row), and its transistor
+step and offset transients stop after two holds and one hold. At tt the bench took 273.9 s before
+and 184.8 s after (the seconds figure, each beside one other model run on the shared machine), and
+the transistor settling times did not move (7.26056 ns at tt, 10.0886 and 10.0883 ns at ss_hot).
+With the bootstrap capacitor at a tenth the bench printed 21.5 dB of SFDR at ss_cold and 26.2 dB at
+ff_hot, as before (model bench with the fault's patch applied, two corners run of five).

@@ -22,7 +22,7 @@ __all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "spectr
 @dataclass(frozen=True)
 class Results:
     inputs: Inputs
-    fit: fit.Fit
+    fit: "fit.Fit | None"
     step: settling.MeasuredStep
     settling_time: float
     slewing_time: float
@@ -33,16 +33,9 @@ class Results:
     record: np.ndarray
 
     def figures(self):
-        loop = self.fit.loop
-        return {
+        figures = {
             "settling_time": self.settling_time,
             "sfdr_db": self.sfdr_db,
-            "zeta": loop.zeta,
-            "natural_frequency": loop.natural / (2 * math.pi),
-            "unity_gain_frequency": loop.unity_gain / (2 * math.pi),
-            "doublet_pole": loop.doublet_pole / (2 * math.pi),
-            "doublet_zero": loop.doublet_zero / (2 * math.pi),
-            "zero_ratio": loop.zero_ratio,
             "static_gain_error": ota.static_gain_error(self.inputs.feedback_factor, self.inputs.dc_gain),
             "full_scale_gain_error": 1 - static_level(self.inputs, LEVEL) / LEVEL,
             "held_error": self.held_error,
@@ -50,11 +43,23 @@ class Results:
             "sampled_noise": self.sampled_noise,
             "total_noise": self.total_noise,
             "output_offset": offset_at(self.inputs, self.inputs.hold_time),
+        }
+        if self.fit is None:
+            return figures
+        loop = self.fit.loop
+        figures.update({
+            "zeta": loop.zeta,
+            "natural_frequency": loop.natural / (2 * math.pi),
+            "unity_gain_frequency": loop.unity_gain / (2 * math.pi),
+            "doublet_pole": loop.doublet_pole / (2 * math.pi),
+            "doublet_zero": loop.doublet_zero / (2 * math.pi),
+            "zero_ratio": loop.zero_ratio,
             "fit_worst_db": self.fit.worst_db,
             "fit_worst_deg": self.fit.worst_deg,
             "fit_lowest_frequency": self.fit.band[0],
             "fit_highest_frequency": self.fit.band[1],
-        }
+        })
+        return figures
 
 
 def static_level(inputs, level):
@@ -119,8 +124,13 @@ def sfdr_db(record):
 def evaluate(inputs, record=True):
     if not isinstance(inputs, Inputs):
         inputs = inputs_from(inputs)
-    fitted = fit.fit_loop(inputs.loop_frequency, inputs.loop_gain, inputs.feedback_factor,
-                          inputs.dc_gain)
+    # The eq. 7 fit gives the printed loop figures alone, so a loop it cannot follow (a redesigned
+    # amplifier, say) leaves those figures out and the settling and SFDR stand.
+    try:
+        fitted = fit.fit_loop(inputs.loop_frequency, inputs.loop_gain, inputs.feedback_factor,
+                              inputs.dc_gain)
+    except ModelError:
+        fitted = None
     # the linear part starts where its slope falls to the slew rate, so it runs past the hold
     step = settling.MeasuredStep(inputs.loop_frequency, inputs.loop_gain, 2 * inputs.hold_time)
 

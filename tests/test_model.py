@@ -227,6 +227,17 @@ def test_fit_fails_loudly_on_a_foreign_structure():
         fit.fit_loop(FREQUENCY, extra, 0.8, 15000)
 
 
+def test_a_loop_the_fit_cannot_follow_still_settles():
+    extra = LOOP.loop_gain(FREQUENCY) / (1 + 1j * FREQUENCY / 6e8)
+    results = model.evaluate(model.inputs_from(mapping(loop_gain=extra)), record=False)
+    assert results.fit is None
+    figures = results.figures()
+    assert "zeta" not in figures and math.isfinite(figures["settling_time"])
+    # the settling follows the loop as measured, extra pole included
+    base = model.evaluate(model.inputs_from(mapping()), record=False)
+    assert abs(results.settling_time - base.settling_time) > 0.1e-9
+
+
 def test_fit_is_deterministic():
     first = fit.fit_loop(FREQUENCY, LOOP.loop_gain(FREQUENCY), 0.8, 15000)
     second = fit.fit_loop(FREQUENCY, LOOP.loop_gain(FREQUENCY), 0.8, 15000)
