@@ -24,8 +24,8 @@ PERIOD = 50e-9
 SOURCE_OHMS = 50.0
 STEP = 0.5
 TOLERANCE = 0.5e-3
-WARMUP = 300e-9
-OFFSET_AFTER = 250e-9
+WARMUP = 200e-9
+OFFSET_AFTER = 200e-9
 OFFSET_STEP = 20e-12
 
 # switch run: levels about vdd/2, 10 mV across each switch either way, windows late in the
@@ -152,7 +152,8 @@ def switch_body():
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ph2) v(ramp) i(vramp) " + " ".join(f"i({name})" for name in probes),
-        "tran 5p 100n 0 20p",
+        # a 50 ps step moved the resistances by 0.01% and the delay by 0.6 ps from a 20 ps one
+        "tran 5p 100n 0 50p",
         "let ramp_current = -i(vramp)",
     ]
     lines += [f"let {name[1:]} = -i({name})" for name in probes]
@@ -243,10 +244,11 @@ destroy all
 alterparam close = 0
 
 * slewing: the clocks held in hold for 99 ns
+* A 50 ps step moved the slew rates by 0.04% from a 20 ps one at tt and ss_hot.
 alterparam period = 200n
 reset
 save outp outn
-tran 10p 75n 0 20p
+tran 10p 75n 0 50p
 let vout = v(outp) - v(outn)
 wrdata slew.txt vout
 .endc
@@ -273,11 +275,13 @@ def open_loop(folder):
     rates = {edge: model_inputs.slew_rate(slew["time"], slew["vout"], *window, SLEW_BAND,
                                           (edge == "rise") == follows)
              for edge, window in SLEW_WINDOWS.items()}
-    static = read(folder / "ol" / "static.txt", ["v-sweep", "vout", "vid"])
+
+    # the bench's loop is negative feedback only where the amplifier follows its input
     if not follows:
         raise MeasureError("the open-loop gain is negative, so the DC sweep's loop is positive")
-    return table["frequency"], gain, rates, model_inputs.static_curve(static["v-sweep"], static["vout"], static["vid"],
-                                                                    STATIC_MISS)
+    static = read(folder / "ol" / "static.txt", ["v-sweep", "vout", "vid"])
+    curve = model_inputs.static_curve(static["v-sweep"], static["vout"], static["vid"], STATIC_MISS)
+    return table["frequency"], gain, rates, curve
 
 
 NOISE_CONTROL = """
@@ -300,7 +304,10 @@ def hold_noise(folder):
     return integrate_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
 
 
-# transistor step at 20 MS/s, as the first transient of benches/hold.spice, then the held offset
+# Transistor step at 20 MS/s, as the first transient of benches/hold.spice, then the held offset.
+# Each stops after the holds it measures, following four warm-up cycles: two for the step (one of
+# each sign, within 3.3 ps of the settling time after six cycles at ss_hot) and one for the
+# offset (within 0.1 uV of the next hold from 5 ns on, at tt and ss_hot).
 
 STEP_BODY = """
 .include $ROOT/circuits/fa.spice
@@ -315,7 +322,7 @@ xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn ph1 ph2
-tran 10p 430n 0 50p
+tran 10p 330n 0 50p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata step.txt vout vin v(ph1) v(ph2)
@@ -324,7 +331,7 @@ destroy all
 alterparam vstep = 0
 reset
 save inp inn outp outn ph1 ph2
-tran 10p 330n 0 100p
+tran 10p 280n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata offset.txt vout vin v(ph1) v(ph2)
@@ -347,7 +354,8 @@ UNITS = {
     "reset_resistance": "ohm", "period": "s", "hold_time": "s", "hold_delay": "s",
     "settling_time": "s", "sfdr_db": "dB", "zeta": "1", "natural_frequency": "Hz",
     "unity_gain_frequency": "Hz", "doublet_pole": "Hz", "doublet_zero": "Hz", "zero_ratio": "1",
-    "static_gain_error": "1", "full_scale_gain_error": "1", "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms",
+    "static_gain_error": "1", "full_scale_gain_error": "1", "held_error": "V", "slewing_time": "s",
+    "sampled_noise": "Vrms",
     "total_noise": "Vrms", "output_offset": "V", "fit_worst_db": "dB", "fit_worst_deg": "deg",
     "fit_lowest_frequency": "Hz", "fit_highest_frequency": "Hz",
 }
