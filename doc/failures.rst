@@ -481,11 +481,12 @@ Causes, each from a run at ss_hot unless named:
    0.5 V against 70.8 uV at 7060 V/V (DC sweep of the hold state in the open-loop deck).
 4. The model timed the positive level alone, while the transistor figure is the worse of both.
 
-Fix: the model takes its linear step from the measured loop gain by the sine transform (the eq. 7
-fit stays for its printed figures alone, and a loop it cannot follow leaves them out), the held level from the DC sweep of the hold state
-(static_level), the offset as the offset run's own response from the hold edge, and the worse of
-both signs. The bench runs the DC sweep in its open-loop deck, with a loop of the bench that is
-open above a millihertz holding the output at each level. Model bench at d295f06, same netlists:
+Fix: the model takes its linear step from the measured loop gain by the sine transform, the held
+level from the DC sweep of the hold state (static_level), the offset as the offset run's own
+response from the hold edge, and the worse of both signs. The eq. 7 fit stays for its printed
+figures alone, and a loop that it cannot follow leaves them out. The bench runs the DC sweep in its open-loop deck, with a loop of the bench that is
+open above a millihertz holding the output at each level. Model bench at its final state on this
+branch, same netlists:
 
 ========  ==========  ================  ==========  =========
 Corner    Model (ns)  Transistors (ns)  Difference  SFDR (dB)
@@ -497,21 +498,31 @@ ff_cold   5.77        5.57              3.6%        106.1
 ff_hot    8.67        7.17              20.9%       108.1
 ========  ==========  ================  ==========  =========
 
-Still open: the transistors ring in a way that no block run shows. A 50 mV step of the
-sample-and-hold at ss_hot (scratch deck) overshoots by 14.6e-3 at 5 ns and undershoots by
-0.6e-3 at 9 ns, and the 1 V step undershoots by 1.5e-3 there, so the large step rings harder than
-the small one. At ff_hot the model does not slew at all (199 V/us per side) and its undershoot at
-6 ns is 1.65 mV against 0.97 mV for the transistors; at tt it is 0.97 against 0.36 mV. The ss_hot
-figure is marginal: the model's undershoot peaks at 503 uV at 9 ns, 3 uV outside the band, and a
-linear static curve in place of the swept one moved its settling time to 7.07 ns (a replay of the
-same run's tables). Two attempts that put stage 1's current limit inside the loop, a clip at the
-slew rate and a tanh of the pair, simulated by convolution with the amplifier's own step from the
-measured loop gain, gave 7.73 and 8.16 ns at ss_hot and 8.74 and 9.07 ns at tt, and were not kept.
+Still open: model_agreement misses at ff_hot, because the transistors ring in a way that no block
+run shows. At ff_hot the model does not slew at all (199 V/us per side), and its undershoot at 6 ns
+is 1.65 mV against 0.97 mV for the transistors. At tt it is 1.21 against 0.34 mV. At ss_hot the
+other way round: a 50 mV step of the sample-and-hold (scratch deck) undershoots by 0.6e-3 of the
+step at 9 ns and the 1 V step by 1.5e-3, so the large step rings harder than the small one and
+harder than the model. The ss_hot figure is marginal. The model's undershoot peaks at 503 uV at
+9 ns, 3 uV outside the band, and a linear static curve in place of the swept one moves its
+settling time to 7.07 ns (replay of the same run's tables).
+
+The loop at the held level does not explain it: the open-loop gain at +-0.5 V, from the AC of the
+open-loop deck at the DC sweep's levels, lies within 1.3% and 1.6 degrees of mid-scale up to
+200 MHz at ss_hot and ff_hot (scratch runs). Two attempts put stage 1's current limit inside the
+loop, as a clip at the slew rate and as the tanh of a differential pair, simulated by convolution
+with the amplifier's own step from the measured loop gain (on the first runs' tables, with a
+constant offset). They gave 7.73 and 8.16 ns at ss_hot and 8.74 and 9.07 ns at tt, and were not
+kept.
 
 The bench also lost repeated work. It no longer runs the loop bench's check of the hold state
-against a 273.5 ns transient (48 s at tt, made by the loop bench's own row), and its transistor
-step and offset transients stop after two holds and one hold. At tt the bench took 273.9 s before
-and 184.8 s after (the seconds figure, each beside one other model run on the shared machine), and
-the transistor settling times did not move (7.26056 ns at tt, 10.0886 and 10.0883 ns at ss_hot).
-With the bootstrap capacitor at a tenth the bench printed 21.5 dB of SFDR at ss_cold and 26.2 dB at
-ff_hot, as before (model bench with the fault's patch applied, two corners run of five).
+against a 273.5 ns transient (48 s at tt, made by the loop bench's own row), its transistor step
+and offset transients stop after the holds they measure and warm up for four cycles instead of six
+(settling times within 3.3 ps, offset within 0.1 uV), and its switch and slewing transients take
+50 ps steps instead of 20 ps (resistances within 0.01%, delay within 0.6 ps, slew rates within
+0.04%, at tt and ss_hot). At tt the bench took 273.9 s before and 133.7 s after (its seconds
+figure, each run beside one other model run on the shared machine). The transistor step is the
+larger half of what is left (58 s for the step, 33 s for the offset). With the bootstrap capacitor
+at a tenth the bench printed 9.7 dB of SFDR at tt, 21.5 dB at ss_cold and 26.2 dB at ff_hot, so the
+fault still fails the sfdr row there (model bench with the fault's patch applied, three corners of
+five; ss_hot and ff_cold were not run under the fault).
