@@ -16,7 +16,7 @@ import model  # noqa: E402
 import trim  # noqa: E402
 from measure import hold_figures, loop_figures, loopgain, model_inputs  # noqa: E402
 from measure.noise import integrate_rms  # noqa: E402
-from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
+from measure.wave import MeasureError, figure, read, replace_once, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
 
 CODE = trim.DEFAULT_CODE
@@ -65,13 +65,6 @@ def bench_text(name):
     if not found:
         raise MeasureError(f"benches/{name} has no control section")
     return netlist + "\n"
-
-
-def replace_once(text, pattern, new, where):
-    found = re.findall(pattern, text, flags=re.M)
-    if len(found) != 1:
-        raise MeasureError(f"{where}: {len(found)} lines match {pattern!r}")
-    return re.sub(pattern, new, text, flags=re.M)
 
 
 def block_line(name):
@@ -186,20 +179,8 @@ def switches(folder, vdd):
 
 # loop gain, open loop and slewing, noise
 
-HOLD_CHECK = (r"^op\nprint [^\n]*> hold_op\.txt\ntran [^\n]*\nwrdata hold_tran\.txt [^\n]*\n"
-              r"destroy all\n")
-
-
-def loop_body():
-    """The loop bench at the model's code alone. Its check of the hold state against a transient is
-    left out, because the loop bench's own row makes it and it took a third of this bench's time."""
-    body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
-    body = replace_once(body, r"^(\s*)foreach code [0-9 ]+$", rf"\g<1>foreach code {CODE}", "benches/loop.spice")
-    return replace_once(body, HOLD_CHECK, "", "benches/loop.spice")
-
-
 def loop(folder):
-    spice.run(deck(loop_body()), folder / "loop", name="loop", timeout=3600)
+    spice.run(deck(loop_figures.single_code_body(CODE)), folder / "loop", name="loop", timeout=3600)
     frequency, gain = loop_figures.loop_gain(folder / "loop", CODE)
     margin = loopgain.phase_margin(frequency, gain)[0]
     return margin, frequency, gain

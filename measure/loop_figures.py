@@ -4,7 +4,7 @@ from pathlib import Path
 
 from measure import loopgain
 from measure.opcheck import hold_check
-from measure.wave import MeasureError, figure, read, run_folder
+from measure.wave import MeasureError, figure, read, replace_once, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -25,19 +25,24 @@ def dfc_points(folder):
     return table
 
 
+HOLD_CHECK = (r"^op\nprint [^\n]*> hold_op\.txt\ntran [^\n]*\nwrdata hold_tran\.txt [^\n]*\n"
+              r"destroy all\n")
+
+
+def single_code_body(code):
+    """The loop bench at one code alone. Its check of the hold state against a transient is left
+    out, because the loop bench's own row makes it and it took a third of a model bench run."""
+    body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
+    body = replace_once(body, r"^(\s*)foreach code [0-9 ]+$", rf"\g<1>foreach code {code}", "benches/loop.spice")
+    return replace_once(body, HOLD_CHECK, "", "benches/loop.spice")
+
+
 def loop_gain_margin(folder, deck, code):
     """Phase margin at one code, from a run of the loop deck in its own folder (used by trim)."""
     from sizing import spice
 
-    body = (ROOT / "benches" / "loop.spice").read_text().partition("\n")[2]
-
-    # the picked code alone, to keep the trim bench short
-    every = "foreach code " + " ".join(str(each) for each in CODES)
-    if body.count(every) != 1:
-        raise MeasureError(f"benches/loop.spice has no single line {every!r}")
-    body = body.replace(every, f"foreach code {code}")
     run = Path(folder) / "loop"
-    spice.run(deck(body), run, name="loop", timeout=3600)
+    spice.run(deck(single_code_body(code)), run, name="loop", timeout=3600)
     return loopgain.phase_margin(*loop_gain(run, code))[0]
 
 

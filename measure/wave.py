@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 
@@ -85,3 +86,11 @@ def figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value ({value})")
     print(f"{name} = {value:.{digits}g}")
+
+
+def replace_once(text, pattern, new, where):
+    """A deck edit that must find exactly one line to change, so a changed bench fails."""
+    found = re.findall(pattern, text, flags=re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: {len(found)} lines match {pattern!r}")
+    return re.sub(pattern, new, text, flags=re.M)

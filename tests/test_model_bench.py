@@ -75,7 +75,7 @@ def test_step_and_spectrum_files(tmp_path):
 
 def test_loop_deck_runs_the_model_code_without_the_hold_check():
     module = bench()
-    body = module.loop_body()
+    body = module.loop_figures.single_code_body(module.CODE)
     assert f"foreach code {module.CODE}\n" in body
     assert "hold_tran" not in body and "hold_op" not in body
     assert body.count("ac dec") == 2 and "alterparam vstep = 0" in body
@@ -95,4 +95,4 @@ def test_deck_edits_refuse_a_changed_bench():
     with pytest.raises(MeasureError):
         module.replace_once("op\nop\n", r"^op$", "", "deck")
     with pytest.raises(MeasureError):
-        module.replace_once("ac dec 20 1 1g\n", module.HOLD_CHECK, "", "deck")
+        module.replace_once("ac dec 20 1 1g\n", module.loop_figures.HOLD_CHECK, "", "deck")
