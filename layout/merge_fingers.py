@@ -62,6 +62,12 @@ def merged_line(group):
     name, drain, gate, source, bulk, model, parameters = group[0]
     fingers = sum(int(number(device[6].get("ng", "1"))) for device in group)
     totals = {key: sum(number(device[6].get(key, "0")) for device in group) for key in SUMMED}
+
+    # Magic may extract a finger with drain and source swapped, so its junctions go to the
+    # merged device's terminal on the same net, not to the one of the same name.
+    for key, other in (("ad", "as"), ("pd", "ps")):
+        totals[key] = sum(number(device[6].get(key if device[1] == drain else other, "0")) for device in group)
+        totals[other] = sum(number(device[6].get(other if device[1] == drain else key, "0")) for device in group)
     fields = [name, drain, gate, source, bulk, model]
     fields += [f"{key}={totals[key]:.6g}" for key in ("ad", "pd", "as", "ps")]
     fields += [f"w={totals['w']:.6g}", f"l={parameters['l']}", f"ng={fingers}"]

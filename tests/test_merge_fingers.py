@@ -26,9 +26,25 @@ def test_parallel_fingers_merge_with_summed_areas():
     merged = found["X0"][6]
     assert float(merged["w"]) == pytest.approx(4e-6)
     assert merged["ng"] == "2"
-    assert float(merged["ad"]) == pytest.approx(0.9e-12)
-    assert float(merged["as"]) == pytest.approx(0.9e-12)
-    assert float(merged["pd"]) == pytest.approx(5e-6)
+    # X1 is the same finger with drain and source swapped: its source junction lies on a
+    assert float(merged["ad"]) == pytest.approx(1.0e-12)
+    assert float(merged["as"]) == pytest.approx(0.8e-12)
+    assert float(merged["pd"]) == pytest.approx(6e-6)
+    assert float(merged["ps"]) == pytest.approx(4e-6)
+
+
+def test_junctions_follow_their_nets_in_either_order():
+    # the same two fingers, the swapped one first: the merged device takes its drain on c
+    text = """.subckt ota a b c vss
+X1 c b a vss sg13_lv_nmos ad=0.4p pd=2u as=0.5p ps=3u w=2u l=1u
+X0 a b c vss sg13_lv_nmos ad=0.5p pd=3u as=0.4p ps=2u w=2u l=1u
+.ends ota
+"""
+    (merged,) = devices(merge(text))
+    assert (merged[0], merged[1], merged[3]) == ("X1", "c", "a")
+    assert float(merged[6]["ad"]) == pytest.approx(0.8e-12)
+    assert float(merged[6]["as"]) == pytest.approx(1.0e-12)
+    assert float(merged[6]["pd"]) == pytest.approx(4e-6)
 
 
 def test_multi_finger_instance_merges_by_finger_width():
