@@ -31,8 +31,9 @@ ROWS = [
     ("p", "XM12", "XEQ1P"),
     ("p", "XM3 XMT2:1/2 XMT2D:1/2 XEQ2P:1/2 XM6", ""),
     ("n", "XM8 XM8S XEQ2N:1/2 XM10", ""),
-    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9 XUP10 XUP11 XUP12 XUP13 XUP14"),
-    ("unit", "XUP15 XUP16 XUP17 XUP18 XUP19 XUP20 XUP21 XUP22 XUP23 XUP24 XUP25 XUP26 XUP27 XUP28 XUP29"),
+    ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9"),
+    ("unit", "XUP10 XUP11 XUP12 XUP13 XUP14 XUP15 XUP16 XUP17 XUP18 XUP19"),
+    ("unit", "XUP20 XUP21 XUP22 XUP23 XUP24 XUP25 XUP26 XUP27 XUP28 XUP29"),
 ]
 
 # Capacitors lie over the rows, from the bottom of the row named, next to the nodes they join.
@@ -66,7 +67,7 @@ SEGMENT_GAP = 2.5
 CAP_INSET = 1.0
 TAP = 1.0
 TAP_GAP = 0.8
-ROW_GAP = 1.5
+ROW_GAP = 1.0
 SUPPLIES = ("vdd", "vss")
 
 # the axis lane holds the axis devices; the spines of both halves lie beside it
@@ -74,8 +75,8 @@ LANE = 1.5
 STACK_GAP = 1.3
 
 # DFC unit: device spacing, bar pitch inside the fingers and rail pitch beyond the gate heads
-UNIT_EDGE = 0.35
-UNIT_GAP = 0.5
+UNIT_EDGE = 0.15
+UNIT_GAP = 0.3
 UNIT_TAP_GAP = 0.6
 BAR_PITCH = 0.55
 SLOT_OFFSET = 0.7
@@ -685,32 +686,51 @@ class Layout:
         plan["cells"][key] = cell
         return cell
 
-    def unit_row(self, text, x0, y):
-        """DFC units side by side from x0 with their tie strips and well from the axis. Returns the
-        rails as (net, y, layer) and the top."""
+    def unit_row(self, text, x0, y, shared=None):
+        """DFC units side by side from x0 with their tie strips and well from the axis. A row that
+        follows a unit row shares its upper tie strip, shared as (kind, bottom of the strip): over
+        a p strip the row is drawn upside down. Returns the rails as (net, y, layer), the top and
+        the strip that the next unit row may share."""
         names = text.split()
         plan = self.unit_plan(names)
-        width = plan["width"]
+        width, height, tap = plan["width"], plan["height"], plan["tap"]
+        flip = shared is not None and shared[0] == "p"
+        if shared is None:
+            origin = y
+        elif flip:
+            origin = shared[1] - (height - tap - TAP)
+        else:
+            origin = shared[1]
+
+        def at(v):
+            return origin + height - v if flip else origin + v
+
         for k, mapping in enumerate(plan["mappings"]):
-            self.half.add(gdstk.Reference(self.unit_cell(plan, mapping), (x0 + k * width, y)))
+            cell = self.unit_cell(plan, mapping)
+            x = x0 + k * width
+            if flip:
+                self.half.add(gdstk.Reference(cell, (x, origin + height), x_reflection=True))
+            else:
+                self.half.add(gdstk.Reference(cell, (x, origin)))
         end = x0 + len(names) * width
         first = plan["mappings"][0]
         rails = []
         n, p = plan["regions"]["n"], plan["regions"]["p"]
-        _, middle = draw_tap(self.half, "n", 0, end + 0.3, y, stub=False)
+        _, middle = draw_tap(self.half, "n", 0, end + 0.3, min(at(0), at(TAP)), stub=False)
         rails.append((first[n["supply"]], middle, 1))
-        _, middle = draw_tap(self.half, "p", 0, end + 0.3, y + plan["tap"], stub=False)
+        _, middle = draw_tap(self.half, "p", 0, end + 0.3, min(at(tap), at(tap + TAP)), stub=False)
         rails.append((first[p["supply"]], middle, 1))
-        box(self.half, "NWell", 0, y + plan["well"], end + 0.8, y + plan["height"])
+        box(self.half, "NWell", 0, at(plan["well"]), end + 0.8, at(height))
         for region in (n, p):
             sign = 1 if region["up"] else -1
             for net, v in region["bars"].items():
                 if net in plan["ports"]:
-                    rails.append((first[net], y + region["base"] + sign * v, 2))
+                    rails.append((first[net], at(region["base"] + sign * v), 2))
             for (net, outer), v in region["slots"].items():
                 if net in plan["ports"]:
-                    rails.append((outer, y + region["base"] + sign * v, 2))
-        return rails, x0, y + plan["height"]
+                    rails.append((outer, at(region["base"] + sign * v), 2))
+        following = ("n", origin + height - TAP) if flip else ("p", origin + tap)
+        return rails, x0, origin + height, following
 
     # whole block
 
@@ -723,16 +743,18 @@ class Layout:
         self.placed = []
         rows = []
         y = 0.0
+        shared = None
         for row in ROWS:
             kind, text = row[0], row[1]
             axis = row[2] if len(row) > 2 else ""
             if kind == "unit":
                 if axis:
                     raise LayoutError("a unit row has no axis devices")
-                rails, start, top = self.unit_row(text, x0, y)
+                rails, start, top, shared = self.unit_row(text, x0, y, shared)
                 rows.append({"rails": rails, "start": start, "y": y})
                 y = top + ROW_GAP
                 continue
+            shared = None
             if kind not in ("n", "p"):
                 raise LayoutError(f"unknown row kind {kind}")
             stubs, top = self.transistor_row(kind, text, axis, x0, y)

@@ -1,3 +1,5 @@
+import re
+
 import gdstk
 import pytest
 
@@ -25,21 +27,40 @@ def edited(tmp_path, *changes):
     return path
 
 
+def line(name):
+    """The netlist line of one instance, without its comment."""
+    found = re.search(rf"^{name} [^;\n]*", NETLIST.read_text(), re.MULTILINE)
+    assert found, name
+    return found.group(0).rstrip()
+
+
+def size(name, key):
+    return round(ota.parse_value(re.search(rf"\b{key}=(\S+)", line(name)).group(1)) * 1e6, 3)
+
+
+def resized(name, value, *keys):
+    text = line(name)
+    for key in keys:
+        text = re.sub(rf"\b{key}=\S+", f"{key}={value:g}u", text)
+    return line(name), text
+
+
 def test_netlist_sizes_reach_the_drawing(tmp_path):
-    longer = edited(tmp_path, ("XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10", "XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=2u ng=10"),
-                    ("XM2 o1p inn tail1 vss sg13_lv_nmos w=20u l=1u ng=10", "XM2 o1p inn tail1 vss sg13_lv_nmos w=20u l=2u ng=10"))
-    # each quarter of the input pair has five fingers of l + 0.38 um, plus 0.3 um
-    assert round(5 * 1.38 + 0.3, 3) in widths(ota.Layout(NETLIST).draw(), 1, 3)
-    assert round(5 * 2.38 + 0.3, 3) in widths(ota.Layout(longer).draw(), 1, 3)
-    assert round(5 * 2.38 + 0.3, 3) not in widths(ota.Layout(NETLIST).draw(), 1, 3)
+    l = size("XM1", "l")
+    fingers = int(re.search(r"ng=(\d+)", line("XM1")).group(1)) // 2
+    longer = edited(tmp_path, resized("XM1", l + 1, "l"), resized("XM2", l + 1, "l"))
+    # each quarter of the input pair has half the fingers of a device, each l + 0.38 um, plus 0.3 um
+    assert round(fingers * (l + 0.38) + 0.3, 3) in widths(ota.Layout(NETLIST).draw(), 1, 3)
+    assert round(fingers * (l + 1.38) + 0.3, 3) in widths(ota.Layout(longer).draw(), 1, 3)
+    assert round(fingers * (l + 1.38) + 0.3, 3) not in widths(ota.Layout(NETLIST).draw(), 1, 3)
 
 
 def test_capacitor_size_reaches_the_drawing(tmp_path):
-    larger = edited(tmp_path, ("XCM1P o1n outp cap_cmim w=25.8u l=25.8u", "XCM1P o1n outp cap_cmim w=30u l=30u"),
-                    ("XCM1N o1p outn cap_cmim w=25.8u l=25.8u", "XCM1N o1p outn cap_cmim w=30u l=30u"))
+    cm1, cm2 = size("XCM1P", "w"), size("XCM2P", "w")
+    larger = edited(tmp_path, resized("XCM1P", cm1 + 4, "w", "l"), resized("XCM1N", cm1 + 4, "w", "l"))
     mim = ota.LAYER["MIM"][0]
-    assert widths(ota.Layout(NETLIST).draw(), mim, 100) == {25.8, 14.1}
-    assert widths(ota.Layout(larger).draw(), mim, 100) == {30.0, 14.1}
+    assert widths(ota.Layout(NETLIST).draw(), mim, 100) == {cm1, cm2}
+    assert widths(ota.Layout(larger).draw(), mim, 100) == {round(cm1 + 4, 3), cm2}
 
 
 def test_a_device_missing_from_the_placement_fails(tmp_path):
@@ -49,7 +70,7 @@ def test_a_device_missing_from_the_placement_fails(tmp_path):
 
 
 def test_a_half_without_its_mirror_image_fails(tmp_path):
-    lopsided = edited(tmp_path, ("XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4", "XM4 o1p cm1 vdd vdd sg13_lv_pmos w=32u l=1u ng=4"))
+    lopsided = edited(tmp_path, resized("XM4", size("XM4", "w") + 2, "w"))
     with pytest.raises(ota.LayoutError, match="XM3 has no mirror image"):
         ota.Layout(lopsided).draw()
 
@@ -63,8 +84,10 @@ def test_a_unit_is_one_table_entry(tmp_path, monkeypatch):
     rows = list(ota.ROWS)
     rows[-1] = (rows[-1][0], rows[-1][1] + " XUP30")
     monkeypatch.setattr(ota, "ROWS", rows)
-    # a unit a side: XSN, XMN and XMP have a gate and a head each, XSP two gates and a head
-    assert len(flat(ota.Layout(added).draw()).get_polygons(layer=5, datatype=0)) == gates + 2 * (2 + 2 + 2 + 3)
+    # a unit a side, each of its devices a gate a finger and a head
+    unit = ota.read_netlist(NETLIST)["ota_dfc_unit"]["devices"].values()
+    per_unit = sum(int(device["params"]["ng"]) + 1 for device in unit)
+    assert len(flat(ota.Layout(added).draw()).get_polygons(layer=5, datatype=0)) == gates + 2 * per_unit
 
 
 def test_halves_are_mirror_images():
@@ -79,3 +102,16 @@ def test_halves_are_mirror_images():
 def test_drawn_layout_meets_its_own_rules():
     library = ota.Layout(NETLIST).draw()
     assert ota.measure(library) == []
+
+
+def test_unit_rows_share_their_tie_strips():
+    library = ota.Layout(NETLIST).draw()
+    half = next(cell for cell in library.cells if cell.name == "ota_half")
+    units = [row[1].split() for row in ota.ROWS if row[0] == "unit"]
+    flipped = [reference for reference in half.references if reference.x_reflection]
+    assert len(flipped) == sum(len(names) for names in units[1::2])
+
+    # every strip runs from the axis; a shared one is drawn twice at one level
+    strips = [polygon.bounding_box() for polygon in half.get_polygons(layer=1, datatype=0, depth=0)]
+    levels = [round(low[1], 3) for low, high in strips if low[0] == 0 and round(high[1] - low[1], 3) == ota.TAP]
+    assert len(levels) - len(set(levels)) == len(units) - 1
