@@ -23,8 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # that each one is its own mirror image.
 #
 # A transistor row has its tie strip underneath and a channel of Metal2 tracks above. A unit row
-# holds DFC units side by side, whose own Metal2 rails run through the row; a unit row may mix
-# enable groups.
+# holds DFC units side by side, whose own Metal2 rails run through the row, and may mix enable
+# groups. Neighbouring unit rows share a tie strip, so every second one is drawn upside down.
 ROWS = [
     ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2", "XEQ1N"),
     ("n", "XM2:1/2 DUMMY:XM2 XMR1P", ""),
