@@ -498,3 +498,66 @@ extracted and 0.027217% from the schematic at ss_hot. The held levels put the of
 -4.9 uV at tt and -3.5 uV at ss_hot (extracted), against under 0.1 uV from the schematic. The
 couplings above, all within 0.013 fF of their mirror images, do not explain it, and it was not
 traced further.
+
+OTA layout over its area goal with the doubled DFC units
+--------------------------------------------------------
+
+What failed: with the sizes of the noise redesign (a1b1544 of the noise work: DFC units of two
+fingers with switches twice as wide, Cm1 1.5 pF, Cm2 0.6 pF, the input pair at 14/0.7 um and the
+stage-1 loads at 20/1 um), the layout script of ebd0e00 drew a DRC-clean core of 179.2 x 123.2 um,
+about 22 070 um2 against the goal of 16 000 um2.
+
+Cause: the two rows of 15 DFC units set the width. A doubled unit was 5.2 um wide, so each unit
+row reached 89 um from the axis, while the widest transistor row (XM10 with the stage-2 loads)
+ends 57 um from it.
+
+Fix: the units now sit in three rows of ten, so a unit row is no wider than XM10's row. The
+devices of a unit lie 0.3 um apart and 0.15 um from the unit's edge (0.5 and 0.35 um before),
+which makes a doubled unit 4.6 um wide. The middle unit row is drawn upside down, so it shares its
+NWell tie strip with the row below and its substrate tie strip with the row above, and transistor
+rows are 1 um apart instead of 1.5 um. The rows are filled in netlist order, so the fixed units
+come first and a row carries two to four gate rails a region. Cm1 and Cm2 still lie over the
+transistor rows, and with Cm1 at 2.0 pF Cm2 reaches over the first unit row. The core is 115.2 x
+131.9 um with the noise sizes (ota.area_um2 15 199 um2) and 114.5 x 132.5 um with the sizes
+before the redesign (15 171 um2).
+
+The wiring loads per side with the a1b1544 sizes, each layout extracted with `signoff extract`
+and read by layout/symmetry.py:
+
+============================  =================  =================
+Figure (fF)                   ebd0e00 script     three unit rows
+============================  =================  =================
+o1 wiring, total              68.75              68.78
+o2 wiring, total              153.70             149.50
+node 4 wiring, total          111.97             109.25
+output wiring, total          76.07              76.22
+============================  =================  =================
+
+In both, every coupling of the report into o1 and the inputs is within 0.008 fF of its mirror
+image. With the sizes of b62a235 (Cm1 2.0 pF) the sides' totals of o2 and node 4 differ by
+0.030 fF in the new layout and by 0.030 to 0.033 fF in the old one. Most of it is the coupling of
+o2p to n4p, 7.331 fF against 7.289 fF for o2n to n4n in the new layout, which lies in parallel
+with Cm2 (0.6 pF).
+
+With the a1b1544 sizes `signoff run signoff/ota.toml` passed DRC, LVS, the area goal and the
+centroid fault but failed ota_dc_gain at ss_hot with 70.36 dB against 72 dB. The schematic gave
+the same (`signoff sim signoff/ota.toml ol --corner ss_hot --schematic`, 70.358 dB), so it came
+from the 20 um stage-1 loads and not from the layout. With the sizes of b62a235 (loads back at
+30/1 um, Cm1 2.0 pF, 16 fixed units) the run ends SIGNOFF PASS, with ota_dc_gain 76.78 dB at
+ss_hot as its lowest and the centroid fault caught by LVS. With the sizes before the redesign it
+also ends SIGNOFF PASS.
+
+The hold bench at tt (`signoff sim signoff/sha.toml hold --corner tt`) with the b62a235 sizes
+gave these held offsets:
+
+=========================================  ==========
+OTA in the hold bench                      offset_uv
+=========================================  ==========
+schematic (--schematic)                    0.008
+extracted, layout script of ebd0e00        5.76
+extracted, three unit rows                 7.02
+=========================================  ==========
+
+With the a1b1544 sizes the extracted new layout gave 6.89 uV. The couplings and the merged
+devices of the two extractions are equal p against n to the same few hundredths of a fF, so the
+extra 1.3 uV was not traced to a difference between the sides. It stays within the 15 uV bound.
