@@ -20,6 +20,8 @@ echo "low_hz = 1e3" > noise.setup
 echo "high_hz = 1e10" >> noise.setup
 
 * hold state against a short hold transient, with the input at its common mode
+* The transient runs at the default code alone, as in the loop bench, because the code changes
+* only the current of the switched DFC units and node 4 stays put.
 alterparam vstep = 0
 reset
 op
@@ -28,15 +30,20 @@ tran 20p 273.5n 0 100p
 wrdata hold_tran.txt v(xdut.o1p) v(xdut.o1n) v(xdut.xota.o2p) v(xdut.xota.o2n) v(outp) v(outn) v(xdut.cm1) v(xdut.cm23)
 destroy all
 
-* hold: the amplifier and switches seen at the output
-noise v(outp,outn) vinp dec 20 1k 10g 1
-setplot noise1
-wrdata hold_noise.txt onoise_spectrum
-set filetype=ascii
-write hold_devices.raw
-destroy all
+* hold: the amplifier and switches seen at the output, at every code the tester may pick
+foreach code 1 2 3 4 5 6
+  alterparam code = $code
+  reset
+  noise v(outp,outn) vinp dec 20 1k 10g 1
+  setplot noise1
+  wrdata hold_noise_{$code}.txt onoise_spectrum
+  set filetype=ascii
+  write hold_devices_{$code}.raw
+  destroy all
+end
 
-* track: the noise sampled onto the capacitors
+* track: the noise sampled onto the capacitors, which the code does not change
+alterparam code = 3
 alterparam track = 1
 reset
 noise v(sample) vinp dec 20 1k 10g

@@ -1,5 +1,6 @@
-"""Figures of the noise bench: an estimate from .noise in hold plus the noise sampled in track.
-Both are integrated over the band the deck states; the bench's DC-state paths make no noise."""
+"""Figures of the noise bench: an estimate from .noise in hold plus the noise sampled in track, at
+the trim code that gives the most. Both are integrated over the band the deck states; the bench's
+DC-state paths make no noise."""
 
 import math
 import re
@@ -8,6 +9,9 @@ from measure.noise import device_totals, group_powers, integrate_rms, read_ascii
 from measure.opcheck import hold_check
 from measure.setup import read_setup
 from measure.wave import MeasureError, figure, read, run_folder
+
+# the codes the tester may pick
+CODES = range(1, 7)
 
 # device groups of the hold noise, first match wins
 GROUPS = [
@@ -93,27 +97,43 @@ def largest(powers, count=5):
     return sorted(powers.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
+def code_noise(folder, low, high):
+    """{code: hold noise in Vrms} over every code; a code the deck did not write fails."""
+    return {code: band_rms(folder / f"hold_noise_{code}.txt", low, high) for code in CODES}
+
+
+def worst_code(totals):
+    """The code of the most noise, the lowest such code on a tie."""
+    return max(sorted(totals), key=lambda code: totals[code])
+
+
 def main():
     folder = run_folder()
     difference, _ = hold_check(folder)
     figure("op_error_mv", difference)
     band = read_setup(folder / "noise.setup")
     low, high = band["low_hz"], band["high_hz"]
-    hold = band_rms(folder / "hold_noise.txt", low, high)
     sampled = band_rms(folder / "track_noise.txt", low, high)
+    holds = code_noise(folder, low, high)
+    totals = {code: math.hypot(hold, sampled) for code, hold in holds.items()}
+    code = worst_code(totals)
     try:
         cells = (folder / "cells.spice").read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the run's cells: {error}") from None
-    powers, mismatch = breakdown(folder / "hold_devices.raw", hold, low, high, ota_groups(cells))
+    powers, mismatch = breakdown(folder / f"hold_devices_{code}.raw", holds[code], low, high, ota_groups(cells))
 
-    figure("hold_uvrms", 1e6 * hold)
+    for each in CODES:
+        print(f"code {each}: {1e6 * totals[each]:.1f} uVrms")
+    print(f"worst at code {code}")
+    figure("code", code)
+    figure("hold_uvrms", 1e6 * holds[code])
     figure("sampled_uvrms", 1e6 * sampled)
-    figure("out_uvrms", 1e6 * math.hypot(hold, sampled))
+    figure("out_uvrms", 1e6 * totals[code])
     figure("low_hz", low)
     figure("high_hz", high)
 
-    # largest contributors of the hold part first
+    # largest contributors of the hold part first, at the worst code
     for rank, (group, power) in enumerate(largest(powers), start=1):
         print(f"contributor {rank}: {group}")
         figure(f"hold_{group}_uvrms", 1e6 * math.sqrt(power))

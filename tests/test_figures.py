@@ -68,33 +68,57 @@ def write_spectrum(path, white, pole):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_noise_figures_add_both_parts_in_power(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "noise.setup").write_text("low_hz = 1e3\nhigh_hz = 1e10\n")
-    (tmp_path / "hold_op.txt").write_text("v(outp) = 0.6\n")
-    (tmp_path / "hold_tran.txt").write_text("time v(outp)\n0 0.6\n1e-9 0.6\n")
-    write_spectrum(tmp_path / "hold_noise.txt", 10e-9, 1e8)
-    write_spectrum(tmp_path / "track_noise.txt", 5e-9, 4e8)
+def write_noise_run(folder, whites):
+    """A noise run with a flat-then-falling hold density of whites[code - 1] at each code, and the
+    device spectra of each code split 0.6 and 0.8 between the stage-1 and stage-2 pairs."""
+    (folder / "noise.setup").write_text("low_hz = 1e3\nhigh_hz = 1e10\n")
+    write_spectrum(folder / "track_noise.txt", 5e-9, 4e8)
+    (folder / "hold_op.txt").write_text("v(outp) = 0.6\n")
+    (folder / "hold_tran.txt").write_text("time v(outp)\n0 0.6\n1e-9 0.603\n")
     freq = [10 ** (k / 20) for k in range(0, 201)]
-    density = [10e-9 / math.sqrt(1 + (f / 1e8) ** 2) for f in freq]
-    (tmp_path / "hold_devices.raw").write_text(ascii_raw([
-        ("frequency", "frequency", freq),
-        ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos", "voltage-density", [0.6 * d for d in density]),
-        ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos", "voltage-density", [0.8 * d for d in density]),
-        ("onoise_spectrum", "voltage-density", density)]))
-    (tmp_path / "cells.spice").write_text(".subckt ota inp inn o1p o1n o2p o2n vdd vss\n"
-                                          "XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10\n"
-                                          "XM6 o2p o1n tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8\n"
-                                          ".ends ota\n")
+    for code, white in enumerate(whites, start=1):
+        write_spectrum(folder / f"hold_noise_{code}.txt", white, 1e8)
+        density = [white / math.sqrt(1 + (f / 1e8) ** 2) for f in freq]
+        (folder / f"hold_devices_{code}.raw").write_text(ascii_raw([
+            ("frequency", "frequency", freq),
+            ("onoise_n.xdut.xota.xm1.nsg13_lv_nmos", "voltage-density", [0.6 * d for d in density]),
+            ("onoise_n.xdut.xota.xm6.nsg13_lv_pmos", "voltage-density", [0.8 * d for d in density]),
+            ("onoise_spectrum", "voltage-density", density)]))
+    (folder / "cells.spice").write_text(".subckt ota inp inn o1p o1n o2p o2n vdd vss\n"
+                                        "XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10\n"
+                                        "XM6 o2p o1n tail2 tail2 sg13_lv_pmos w=78u l=0.4u ng=8\n"
+                                        ".ends ota\n")
+
+
+@pytest.mark.parametrize("whites, code", [
+    ([10e-9, 9e-9, 8e-9, 7e-9, 6e-9, 5e-9], 1),
+    ([5e-9, 6e-9, 7e-9, 8e-9, 9e-9, 10e-9], 6),
+    ([6e-9, 7e-9, 10e-9, 8e-9, 6e-9, 5e-9], 3),
+])
+def test_noise_figures_add_both_parts_in_power_at_the_worst_code(tmp_path, monkeypatch, capsys, whites, code):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_noise_run(tmp_path, whites)
     noise_figures.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     hold = 10e-9 * math.sqrt(1e8 * (math.atan(1e2) - math.atan(1e-5)))
     sampled = 5e-9 * math.sqrt(4e8 * (math.atan(25) - math.atan(2.5e-6)))
+    assert float(printed["code"]) == code
     assert float(printed["hold_uvrms"]) == pytest.approx(1e6 * hold, rel=0.01)
     assert float(printed["out_uvrms"]) == pytest.approx(1e6 * math.hypot(hold, sampled), rel=0.01)
     assert float(printed["hold_stage2_pair_uvrms"]) == pytest.approx(0.8e6 * hold, rel=0.01)
     assert float(printed["hold_stage1_pair_uvrms"]) == pytest.approx(0.6e6 * hold, rel=0.01)
     assert float(printed["breakdown_error_pct"]) < 0.01
+    assert float(printed["op_error_mv"]) == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["hold_noise_4.txt", "hold_op.txt", "hold_tran.txt",
+                                     "hold_devices_1.raw", "track_noise.txt"])
+def test_noise_figures_fail_on_a_missing_code(tmp_path, monkeypatch, missing):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_noise_run(tmp_path, [10e-9, 9e-9, 8e-9, 7e-9, 6e-9, 5e-9])
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError):
+        noise_figures.main()
 
 
 @pytest.mark.parametrize("value", [None, "", "x", "-1.2"])

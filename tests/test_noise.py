@@ -131,3 +131,12 @@ Cw0 o1n vss 1f
     assert ota_groups(cells) == {"xdut.xota.x7.": "stage1_pair", "xdut.xota.x2.": "stage3"}
     with pytest.raises(MeasureError):
         ota_groups(".subckt bias a vss\nX0 a a vss vss sg13_lv_nmos w=1u l=1u\n.ends bias\n")
+
+
+def test_worst_code_in_either_order_and_on_a_tie():
+    from measure.noise_figures import worst_code
+
+    assert worst_code({1: 3.0, 2: 2.0, 3: 1.0}) == 1
+    assert worst_code({3: 3.0, 2: 2.0, 1: 1.0}) == 3
+    assert worst_code({2: 1.0, 5: 4.0, 1: 2.0}) == 5
+    assert worst_code({4: 2.0, 2: 2.0, 6: 1.0}) == 2
