@@ -1,15 +1,15 @@
 * Three-stage DFCFC OTA, fully differential
 
-* DFC unit: one finger of the stage-3 half circuit, so node 4 sits at the output level.
+* DFC unit: two fingers of the stage-3 half circuit, so node 4 sits at the output level.
 * A unit is switched off by series switches in its supply legs. Its gates stay on o2 and
 * vref1 and its drain on node 4, so C2 and C4 do not change with the code, and the fixed
 * units carry the same switches held on, so every conducting unit is alike and node 4
 * stays put at every code.
 .subckt ota_dfc_unit o2 n4 vref1 en enb vdd vss
-XMN n4 o2 sourcen vss sg13_lv_nmos w=2.75u l=0.3u ng=1  ; one finger of XM10, 24 uA and 0.29 mS at gm/ID 12
-XMP n4 vref1 sourcep vdd sg13_lv_pmos w=2.5u l=0.3u ng=1  ; one finger of XM12, same current density
-XSN sourcen en vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 mV drop at 24 uA, a 4% current loss in every unit alike
-XSP sourcep enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 6 mV drop, degenerates XMP about as XSN does XMN
+XMN n4 o2 sourcen vss sg13_lv_nmos w=5.5u l=0.3u ng=2  ; two fingers of XM10, 48 uA and 0.58 mS at gm/ID 12
+XMP n4 vref1 sourcep vdd sg13_lv_pmos w=5u l=0.3u ng=2  ; two fingers of XM12, same current density
+XSN sourcen en vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 mV drop at 48 uA, a 4% current loss in every unit alike
+XSP sourcep enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; 6 mV drop, degenerates XMP about as XSN does XMN
 .ends ota_dfc_unit
 
 .subckt ota inp inn outp outn o1p o1n cm1 cm23 vref1 itail1 itail2 en1 en1b en2 en2b en4 en4b eq eqb vdd vss
@@ -21,14 +21,16 @@ XSP sourcep enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; 6 mV drop, degenerates
 * few ns: at 25 uA it rang near 18 MHz and held the output common-mode loop to 35 degrees.
 XMT1D ref1 itail1 vss vss sg13_lv_nmos w=16u l=0.5u ng=4  ; 100 uA reference, four fingers of XMT1
 XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 10, may run below Vdsat: XMT1D follows it
-XMR1P itail1 inp ref1 vss sg13_lv_nmos w=8u l=1u ng=4  ; four fingers of XM1 at the pair's current density
-XMR1N itail1 inn ref1 vss sg13_lv_nmos w=8u l=1u ng=4  ; as XMR1P
+XMR1P itail1 inp ref1 vss sg13_lv_nmos w=5.6u l=0.7u ng=4  ; four fingers of XM1 at the pair's current density
+XMR1N itail1 inn ref1 vss sg13_lv_nmos w=5.6u l=0.7u ng=4  ; as XMR1P
 
 * stage 1
-XM1 o1n inp tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; gm1 1.17 mS at 125 uA, gm/ID 9.3 keeps Vdsat under Vds at ss_hot; 20 um2
-XM2 o1p inn tail1 vss sg13_lv_nmos w=20u l=1u ng=10  ; as XM1
-XM3 o1n cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; 125 uA load, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
-XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; as XM3
+* A short pair with a small gate: its gate leakage noise builds up on the summing nodes and its
+* capacitance lowers the feedback factor, so a larger pair gave more output noise, not less.
+XM1 o1n inp tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; gm1 1.15 mS at 125 uA, gm/ID 9.2 keeps Vdsat under Vds at ss_hot
+XM2 o1p inn tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; as XM1
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4  ; 125 uA load, gm/ID 4.9 for less noise current than the pair's, gm/gds 69
+XM4 o1p cm1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4  ; as XM3
 
 * stage-2 tail
 * A plain diode reference: one gated by stage 1, as stage 1's is by the inputs, has a DC state
@@ -51,12 +53,13 @@ XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6)
 XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 
 * Miller capacitors, top plate on the stage-1 output
-XCM1P o1n outp cap_cmim w=25.8u l=25.8u  ; Cm1 1.0 pF, gm1/(2 pi Cm1) = 186 MHz, keeps PM near 59 degrees at ff_cold
-XCM1N o1p outn cap_cmim w=25.8u l=25.8u  ; as XCM1P
+XCM1P o1n outp cap_cmim w=31.6u l=31.6u  ; Cm1 1.5 pF, gm1/(2 pi Cm1) = 122 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes about 18 ns at ss_hot
+XCM1N o1p outn cap_cmim w=31.6u l=31.6u  ; as XCM1P
 
-* damping-factor control, gm4 = (9 + 3 code) units per side
-* The tester picks codes 1 to 6 at every corner with this split: with the OTA extracted, the damping
-* that settles fastest at 32 MS/s takes about 12 units at ss_cold and over 20 at tt.
+* damping-factor control, gm4 = (9 + 3 code) units per side, 0.58 mS each
+* The split was placed with units of half this size (the fastest 32 MS/s settling took about 12 of
+* those at ss_cold and over 20 at tt). The units are doubled because the noise at o2 falls with
+* gm4 and is worst at the least damped code, so the range needs placing again.
 XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
@@ -117,8 +120,8 @@ XUN26 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN27 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN28 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN29 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XCM2P o2p n4p cap_cmim w=14.1u l=14.1u  ; Cm2 0.3 pF, above C2 + C4 (0.24 pF)
-XCM2N o2n n4n cap_cmim w=14.1u l=14.1u  ; as XCM2P
+XCM2P o2p n4p cap_cmim w=20u l=20u  ; Cm2 0.6 pF, so more of gm4 damps o2 (gm4 Cm2/(Cm2 + C4))
+XCM2N o2n n4n cap_cmim w=20u l=20u  ; as XCM2P
 
 * track-phase equalisers
 XEQ1N o1p eq o1n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 um: at 1 um the last level's charge was still 4 mV at the end of track, and the next hold settled it as a slow tail
