@@ -53,13 +53,14 @@ XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6)
 XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 
 * Miller capacitors, top plate on the stage-1 output
-XCM1P o1n outp cap_cmim w=31.6u l=31.6u  ; Cm1 1.5 pF, gm1/(2 pi Cm1) = 122 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes about 18 ns at ss_hot
-XCM1N o1p outn cap_cmim w=31.6u l=31.6u  ; as XCM1P
+XCM1P o1n outp cap_cmim w=36.5u l=36.5u  ; Cm1 2.0 pF, gm1/(2 pi Cm1) = 92 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes 16 ns at ss_hot
+XCM1N o1p outn cap_cmim w=36.5u l=36.5u  ; as XCM1P
 
-* damping-factor control, gm4 = (9 + 3 code) units per side, 0.58 mS each
-* The split was placed with units of half this size (the fastest 32 MS/s settling took about 12 of
-* those at ss_cold and over 20 at tt). The units are doubled because the noise at o2 falls with
-* gm4 and is worst at the least damped code, so the range needs placing again.
+* damping-factor control, gm4 = (16 + 2 code) units per side, 0.58 mS each
+* The range was placed with 9 plus 3 units a code of half this size (the fastest 32 MS/s settling
+* took about 12 of those at ss_cold and over 20 at tt). The noise at o2 falls with gm4 and is worst
+* at the least damped code, so the units are doubled and code 1 starts at 18 of them. The range
+* needs placing again on the new extraction.
 XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
@@ -69,19 +70,19 @@ XUP5 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP6 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP7 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP8 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP9 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP10 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP11 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP12 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP13 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP14 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP15 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP16 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP17 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP18 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP19 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP20 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP21 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
+XUP9 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP10 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP11 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP12 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP13 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP14 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP15 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
+XUP16 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP17 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
+XUP18 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP19 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP20 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
+XUP21 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
 XUP22 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
 XUP23 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
 XUP24 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
@@ -99,19 +100,19 @@ XUN5 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN6 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN7 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
 XUN8 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN9 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN10 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN11 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN12 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN13 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN14 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN15 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN16 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN17 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN18 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN19 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN20 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN21 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+XUN9 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN10 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN11 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN12 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN13 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN14 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN15 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
+XUN16 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN17 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
+XUN18 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN19 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN20 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
+XUN21 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
 XUN22 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN23 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
 XUN24 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
