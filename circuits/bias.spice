@@ -39,7 +39,7 @@ XP3 cascode mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA for the cascod
 * replica references
 XR1 vb23 vb23 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; 20 uA, the density cmfb23's inverter copies
 XR2 vref1 vref1 vdd vdd sg13_lv_pmos w=2.5u l=0.3u  ; one of the 40 fingers of the stage-3 pull-up at 1 mA/40
-XR3 vb1 vb1 vdd vdd sg13_lv_pmos w=5u l=1u  ; one of the 4 fingers of the stage-1 load at 125 uA/4
+XR3 vb1 vb1 vdd vdd sg13_lv_pmos w=7.5u l=1u  ; one of the 4 fingers of the stage-1 load at 125 uA/4
 XR4 vcmi vcmi shift vss sg13_lv_nmos w=1.4u l=0.7u  ; one 1.4 um finger of the input device at 125 uA/10, body on vss like the pair
 XR5 shift vss vss rppd w=0.5u l=18.6u  ; 9.6 kohm: 0.12 V under the replica; more takes the pair out of saturation at ss_hot
 

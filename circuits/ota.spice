@@ -29,8 +29,8 @@ XMR1N itail1 inn ref1 vss sg13_lv_nmos w=5.6u l=0.7u ng=4  ; as XMR1P
 * capacitance lowers the feedback factor, so a larger pair gave more output noise, not less.
 XM1 o1n inp tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; gm1 1.15 mS at 125 uA, gm/ID 9.2 keeps Vdsat under Vds at ss_hot
 XM2 o1p inn tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; as XM1
-XM3 o1n cm1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4  ; 125 uA load, gm/ID 4.9 for less noise current than the pair's, gm/gds 69
-XM4 o1p cm1 vdd vdd sg13_lv_pmos w=20u l=1u ng=4  ; as XM3
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; 125 uA load, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
+XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; as XM3
 
 * stage-2 tail
 * A plain diode reference: one gated by stage 1, as stage 1's is by the inputs, has a DC state

@@ -448,3 +448,73 @@ because the model's own step with that switch never settles and its infinite set
 an error, so signoff saw no value from that run. The bench now leaves that settling time out, so
 model_agreement fails as unmeasured under the fault while sfdr keeps its figure. In the CI run of
 a2ce382 the fault was caught at all five corners, 5.5 to 26.2 dB (21.5 dB at ss_cold).
+
+Hold noise at the least damped code
+-----------------------------------
+
+What failed: the noise_hot row, once the bench takes the worst of the codes the tester may pick
+(1 to 6). The circuit of 3afbcf7 gave 329.2, 319.9, 313.6, 309.1, 305.7 and 303.1 uVrms at codes
+1 to 6 (noise bench, ff_hot at 85 C, schematic), so code 1, the least damped, sets the figure. At
+code 1 the hold part was 303.9 uVrms: DFC units 152, stage-1 loads 137, stage-1 pair 127, stage-2
+pair 123 and stage 3 107.
+
+Cause: the previous entry's, and two more found in the per-device spectra. Below 100 kHz the input
+pair's gate leakage noise (the PSP parts igs and igd, about 33 uVrms a device) builds up on the
+summing nodes, which the bench holds through 100 Mohm. A wider pair adds to it and to the input
+capacitance, so it costs the feedback factor too. The stage-1 loads' noise current exceeds the
+pair's (gm/ID 6 against 9.3, times 1.85 for the PMOS).
+
+A DFC unit adds gm4 Cm2/(Cm2 + C4) of damping at o2 and a noise current into node 4, which reaches
+o2 through the same ratio. The DFC noise at o2 therefore falls as 1/gm4 whatever Cm2 is, while the
+stage-2 noise at o2 falls as the square of the damping, so a larger Cm2 helps the stage-2 pair and
+more gm4 helps both.
+
+Attempts, each with `signoff sim signoff/sha.toml noise --corner ff_hot --schematic --at temp=85
+--at code=1` on the single-code bench (the hold figure in parentheses), hold at ss_hot and
+cmloop at ff_hot where named:
+
+1. Cm1 1.6 pF: 292.9 uVrms (264.1). Every group fell, the inner stages too.
+2. Stage-1 loads of 20 by 1.5 um: 392.5 uVrms, the stage-2 pair at 228. The load replica XR3 (vb1)
+   was left as it was, so o1 settled 80 mV low and squeezed stage 2. Withdrawn; the loads must
+   move with XR3.
+3. Cm1 2.0 pF: 280.0 (249.7).
+4. Attempt 3 with DFC units twice as wide: 259.6 (226.6). hold at ss_hot: 0.1% settling in
+   23.0 ns, error 0.080%. Too slow.
+5. Attempt 3 with DFC units three times as wide: 251.0 (216.7). At code 7 that is about 9 mW at
+   tt. Withdrawn.
+6. Attempt 4 with the input pair twice as wide (40 um, replicas alike): 259.4. Withdrawn.
+7. Cm1 1.6 pF and DFC units twice as wide: 271.2 (239.8). hold at ss_hot: 19.0 ns, 0.040%.
+8. Attempt 7 with Cm2 0.6 pF: 266.5. Kept.
+9. Attempt 8 with stage 2 at twice the current and width: 268.2. Withdrawn.
+10. Attempt 8 with the input pair at 14 by 0.7 um (replicas and XR4 alike): 263.2. ol at ss_hot:
+    76.0 dB. Kept.
+11. Attempt 10 with stage-1 loads of 20 by 1 um and XR3 alike: 260.9. Loads of 15 um gave 259.8
+    with 0.37 V of Vdsat; kept 20 um for headroom.
+12. Cm1 1.5 pF on attempt 10: hold at ss_hot 13.4 ns, 0.010%. The shorter pair gave the loop
+    its speed back, so Cm1 could grow further.
+13. Cm1 2.0 pF: 251.0. hold at ss_hot: 15.7 ns, 0.010%.
+14. Cm1 2.5 pF: 242.9, cmloop at ff_hot 77.4 and 67.1 degrees. hold at ss_hot: 22.8 ns, 0.077%.
+    Withdrawn.
+15. Cm1 2.5 pF with 16 fixed DFC units and 2, 4 and 8 switched (code 1 at 18 units in place of
+    12, the same 30 at code 7): 235.4 at code 1 on the six-code bench. hold at ss_hot: 23.7 ns,
+    0.095%. Withdrawn; the extra damping at code 3 slows the step.
+16. The same split with Cm1 2.2 pF: 239.6. hold at ss_hot: 19.3 ns, 0.041%. Withdrawn.
+17. The same split with Cm1 2.0 pF: hold at ss_hot 16.1 ns, 0.022%. Kept.
+
+With attempt 17 the six-code noise bench (`signoff sim signoff/sha.toml noise --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at temp=85`) gives the figures below. The noise
+falls with the code at every corner, so code 1 sets the row. At 85 C ss_cold and ss_hot give the
+same run, as do ff_cold and ff_hot.
+
+========  ==========  ======  =======  ============
+Corner    Out, uVrms  Hold    Sampled  Code 6
+========  ==========  ======  =======  ============
+tt        229.0       193.5   122.5    223.0
+ss        220.7       186.7   117.8    214.7
+ff        243.1       206.9   127.5    237.1
+========  ==========  ======  =======  ============
+
+The hold part at ff and code 1 is stage 3 106, DFC units 101, stage-1 pair 91, stage-1 loads 86
+and stage-2 pair 51 uVrms. The row holds, short of 237 uVrms (5% margin) by 6 uVrms. The
+remaining levers are each bounded elsewhere: Cm1 by the settling at ss_hot, the DFC width by
+the supply power at code 7, and stage 3 by the 2 pF load it drives.
