@@ -489,7 +489,7 @@ cmloop at ff_hot where named:
 10. Attempt 8 with the input pair at 14 by 0.7 um (replicas and XR4 alike): 263.2. ol at ss_hot:
     76.0 dB. Kept.
 11. Attempt 10 with stage-1 loads of 20 by 1 um and XR3 alike: 260.9. Loads of 15 um gave 259.8
-    with 0.37 V of Vdsat; kept 20 um for headroom.
+    with 0.37 V of Vdsat. Kept at first with 20 um, withdrawn in attempt 18.
 12. Cm1 1.5 pF on attempt 10: hold at ss_hot 13.4 ns, 0.010%. The shorter pair gave the loop
     its speed back, so Cm1 could grow further.
 13. Cm1 2.0 pF: 251.0. hold at ss_hot: 15.7 ns, 0.010%.
@@ -499,22 +499,29 @@ cmloop at ff_hot where named:
     12, the same 30 at code 7): 235.4 at code 1 on the six-code bench. hold at ss_hot: 23.7 ns,
     0.095%. Withdrawn; the extra damping at code 3 slows the step.
 16. The same split with Cm1 2.2 pF: 239.6. hold at ss_hot: 19.3 ns, 0.041%. Withdrawn.
-17. The same split with Cm1 2.0 pF: hold at ss_hot 16.1 ns, 0.022%. Kept.
+17. The same split with Cm1 2.0 pF: hold at ss_hot 16.1 ns, 0.022%. Kept. The six-code bench
+    gave 243.1 uVrms at ff and 229.0 at tt, but the loop bench put node 4 223 mV from the output
+    at ff_hot against the 200 mV dfc_node4 row.
+18. Stage-1 loads back at 30 um (XR3 at 7.5 um): loop at ff_hot 169.9 mV. The pair at 20 by 1 um
+    with the 20 um loads gave 215.2 mV, so the loads moved node 4. The 20 um loads sit further
+    from their diode replica's Vds (gm/gds 69 against 88), o1 leaves vref1, and the stage-3 and
+    DFC pull-ups no longer carry the same density. Kept.
 
-With attempt 17 the six-code noise bench (`signoff sim signoff/sha.toml noise --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at temp=85`) gives the figures below. The noise
+With attempt 18 the six-code noise bench (`signoff sim signoff/sha.toml noise --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --at temp=85`) gives the figures below, in uVrms. The noise
 falls with the code at every corner, so code 1 sets the row. At 85 C ss_cold and ss_hot give the
 same run, as do ff_cold and ff_hot.
 
-========  ==========  ======  =======  ============
-Corner    Out, uVrms  Hold    Sampled  Code 6
-========  ==========  ======  =======  ============
-tt        229.0       193.5   122.5    223.0
-ss        220.7       186.7   117.8    214.7
-ff        243.1       206.9   127.5    237.1
-========  ==========  ======  =======  ============
+========  ==========  ==========  =======  ==========
+Corner    Code 1      Hold part   Sampled  Code 6
+========  ==========  ==========  =======  ==========
+tt        231.0       195.8       122.5    225.1
+ss        222.6       188.9       117.8    216.8
+ff        245.1       209.3       127.5    239.2
+========  ==========  ==========  =======  ==========
 
-The hold part at ff and code 1 is stage 3 106, DFC units 101, stage-1 pair 91, stage-1 loads 86
-and stage-2 pair 51 uVrms. The row holds, short of 237 uVrms (5% margin) by 6 uVrms. The
+The hold part at ff and code 1 is stage 3 105, DFC units 100, stage-1 loads 92, stage-1 pair 91
+and stage-2 pair 51 uVrms. The row holds, but misses 237 uVrms (5% margin) by 8 uVrms. The
 remaining levers are each bounded elsewhere: Cm1 by the settling at ss_hot, the DFC width by
-the supply power at code 7, and stage 3 by the 2 pF load it drives.
+the supply power at code 7, and stage 3 by the 2 pF load it drives. Stage-1 loads of lower gm/ID
+would need a replica for vb1 that follows their Vds.
