@@ -525,3 +525,9 @@ and stage-2 pair 51 uVrms. The row holds, but misses 237 uVrms (5% margin) by 8 
 remaining levers are each bounded elsewhere: Cm1 by the settling at ss_hot, the DFC width by
 the supply power at code 7, and stage 3 by the 2 pF load it drives. Stage-1 loads of lower gm/ID
 would need a replica for vb1 that follows their Vds.
+
+The other rows on the same circuit, schematic, at the five corners unless named: loop gives
+67.0 to 72.3 degrees over the eight codes (least at ff_cold) with node 4 at most 169.9 mV from
+the output (ff_hot), cmloop 60.1 and 52.8 degrees at worst (ss_cold; 78.8 and 63.1 at ff_hot),
+hold an error of at most 0.032% (ff_hot) with 0.1% settling in 16.5 ns at ss_hot and 17.1 ns at
+ss_cold, ol 76.0 dB at ss_hot, and power 7.00 mW at tt.
