@@ -75,9 +75,12 @@ inputs through 50 ohm with 150 ps edges, and loads each output with the stage th
        1 V step into 2 pF
 
 Every figure below comes from the schematic; the block benches do not use the drawn OTA. The
-bias, cmfb1, cmfb23, fa and ota tables come from runs on commit 573f05f, after the stage-1 tail
-reference went to 100 uA and the trim range to 9 plus 3 units a code, with `signoff sim
-benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
+bias and ota tables come from runs on commit 35a4228, after the OTA was made quieter (Cm1 2 pF,
+DFC units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff
+sim benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
+The cmfb1, cmfb23 and fa tables come from the same command on commit 573f05f, after the stage-1
+tail reference went to 100 uA, and were not rerun; those blocks have not changed since, but they
+were measured around the earlier OTA.
 The bootsw and clkbuf tables come from runs on commit 7f5ddc6, one corner at a time; neither block
 has changed since, and bootsw's rows at 573f05f gave the same worst figures (48.9 ohm, 297 ps,
 250 ps, 1.375 V). The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
@@ -104,11 +107,11 @@ bias
      - ff_cold_wcs
    * - Stage-1 tail current against 100 uA (%)
      - -10 to 10
-     - -0.846
+     - -0.848
      - -2.32
-     - 1.47
-     - -2.85
-     - 0.652
+     - 1.46
+     - -2.86
+     - 0.651
    * - Stage-2 tail current against 30 uA (%)
      - -10 to 10
      - -2.36
@@ -125,18 +128,18 @@ bias
      - -1.0e-04
    * - Stage-1 tail after start-up against the operating point (%)
      - -2 to 2
-     - -0.033
-     - 5.4e-03
-     - -0.046
-     - 0.028
-     - 4.9e-03
+     - -5.0e-05
+     - -4.1e-05
+     - 0
+     - -3.1e-05
+     - 9.9e-05
    * - vcmi (V)
      - 
-     - 0.572
-     - 0.638
-     - 0.510
-     - 0.594
-     - 0.552
+     - 0.592
+     - 0.663
+     - 0.526
+     - 0.616
+     - 0.570
    * - vref1 (V)
      - 
      - 0.556
@@ -146,11 +149,11 @@ bias
      - 0.719
    * - OTA supply current, code 3, track (mA)
      - 
-     - 3.45
-     - 3.36
-     - 3.58
-     - 3.29
-     - 3.56
+     - 4.66
+     - 4.54
+     - 4.82
+     - 4.42
+     - 4.81
 
 bootsw
 ~~~~~~
@@ -461,53 +464,53 @@ ota
      - ff_cold_wcs
    * - DC gain (dB)
      - at least 72
-     - 83.7
-     - 87.5
-     - 77.1
-     - 77.9
-     - 88.1
+     - 82.9
+     - 86.7
+     - 76.3
+     - 76.9
+     - 87.3
    * - Unity-gain frequency (MHz)
      - 
-     - 171
-     - 186
-     - 164
-     - 153
-     - 195
+     - 87.6
+     - 93.4
+     - 85.2
+     - 78.5
+     - 98.8
    * - Phase margin, open loop (deg)
      - 
-     - 57.8
-     - 58.8
-     - 56.5
-     - 57.6
-     - 57.8
+     - 69.0
+     - 69.2
+     - 68.8
+     - 69.4
+     - 68.7
    * - Phase margin at 0.87 of the open-loop gain (deg)
      - at least 55
-     - 61.7
-     - 62.6
-     - 60.5
-     - 61.5
-     - 61.7
+     - 71.7
+     - 71.9
+     - 71.5
+     - 72.1
+     - 71.4
    * - 0.1% settling of a 1 V closed-loop step (ns)
      - at most 12.5
-     - 11.2
-     - 10.2
-     - 10.7
-     - 11.3
-     - 9.74
+     - 15.7
+     - 15.3
+     - 15.9
+     - 17.7
+     - 14.4
    * - gm4 at code 3 (mS)
      - 
-     - 5.04
-     - 5.77
-     - 4.52
-     - 4.26
-     - 6.04
+     - 12.3
+     - 14.1
+     - 11.0
+     - 10.4
+     - 14.8
    * - Supply current at code 3 (mA)
      - 
-     - 3.29
-     - 3.23
-     - 3.37
-     - 3.18
-     - 3.35
+     - 4.48
+     - 4.41
+     - 4.58
+     - 4.32
+     - 4.58
    * - Output common mode (V)
      - 
      - 0.601
@@ -526,7 +529,12 @@ ota
 Misses
 ------
 
-One row is missed at the crossings.
+Two rows are missed at the crossings.
+
+- ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 to 17.7 ns
+  (worst at ss_hot_bcs), against the 12.5 ns of the first loop budget. The quieter OTA is slowed
+  on purpose, because the stage-1 noise falls with Cm1, and the sample-and-hold's 20 MS/s error
+  still holds with margin (hold and trim benches). The row stays listed in signoff/pending.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.37 V at
   ss_cold_high and ff_cold_wcs (1.32 V supply), against 1.32 V. It is edge coupling of up to 55 mV
@@ -540,9 +548,8 @@ faster stage-1 tail reference it leaves 3.5% there and 0.35 to 2.1% at the other
 
 Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
 where the worst on-resistance is 48.9 ohm (limit 50), turn-on 297 ps and turn-off 250 ps. The OTA
-keeps at least 77.1 dB of gain (ff_hot_low), 60.5 degrees of loop phase margin and a 0.1% settling
-time of 11.3 ns at most (ss_hot_bcs), and the output common mode stays within 25.1 mV of vcmo
-(ss_cold_high).
+keeps at least 76.3 dB of gain (ff_hot_low) and 71.4 degrees of loop phase margin (ff_cold_wcs),
+and the output common mode stays within 25.1 mV of vcmo (ss_cold_high, cmfb23 bench of 573f05f).
 
 Bootstrap switch stress at 1.32 V
 ---------------------------------

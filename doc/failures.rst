@@ -723,3 +723,63 @@ the output (ff_hot), cmloop 60.1 and 52.8 degrees at worst (ss_cold; 78.8 and 63
 hold an error of at most 0.032% (ff_hot) with 0.1% settling in 16.5 ns at ss_hot and 17.1 ns at
 ss_cold, ol 76.0 dB at ss_hot, power 7.00 mW at tt, startup 0.026% at worst (ss_hot) with the
 common mode within 19.6 mV (ff_cold), and an offset sigma of 2.46 mV over 30 samples at tt.
+
+Trim pick against the exhaustive sweep on the quieter OTA
+---------------------------------------------------------
+
+What failed: trim_code and trim_pick. The figures below come from the trim bench (`signoff sim
+signoff/sha.toml trim --corner CORNER`, blocks from the schematic with the OTA extracted), which now
+prints each code's residue at every rate (the held value less the 5 MS/s reference of the same
+level) and the static error of each level at 5 MS/s. Residues are for the +0.6 V level, in uV.
+
+Analysis on the OTA of 3afbcf7 at tt (trim bench of 66ba615, six warm-up cycles):
+
+====  =============  =============  ================  ================
+Code  20 MS/s        32 MS/s        Tester's worst    20 MS/s error
+====  =============  =============  ================  ================
+0     43.6           288.1          311.7             80.5
+1     16.9           134.3          158.9             109.1
+2     6.1            28.9           49.8              121.6
+3     1.6            -39.5          **39.5**          127.1
+4     -0.4           -84.8          84.8              129.6
+5     -1.1           -116.0         116.0             130.9
+6     -1.3           -138.2         138.2             131.4
+7     -1.4           -154.6         154.6             131.8
+====  =============  =============  ================  ================
+
+The static error was -13.0 uV at +0.6 V and +122.0 uV at -0.6 V (an offset of 54 uV from the
+unequal halves of that layout, and a gain 0.011% low). Near the pick the 20 MS/s residue changed
+by about 3 uV a code, against a static floor of 122 uV, so the exhaustive best went to code 0,
+where the under-damped residue cancels part of the static error. The two codes can meet only where
+the residue changes per code by about as much as the static floor.
+
+The quieter OTA (Cm1 2 pF, doubled DFC units, the mirrored layout) moves both sides of that
+balance. The held offset falls to a few microvolts, but the gain error stays (-65 and +51 uV at tt,
+-161 and +151 uV at ss_hot), and the slower loop leaves 20 MS/s residues of tens of microvolts a
+code. It also changes what the tester sees: at ss_hot the 0.1% settling time (16.1 ns) exceeds the
+32 MS/s hold (14.6 ns), so the 32 MS/s difference there measures speed and grows with every unit
+of damping (-491 uV at code 0 to -1548 uV at code 7 in attempt 1).
+
+Attempts on the quieter OTA (commit 42d5bdd, the range changed in circuits/ota.spice only; units
+left out of the range are held off, so every code sees the same capacitance at o2 and node 4):
+
+1. 16 fixed units plus 2, 4 and 8 (kept). tt: pick 0, exhaustive best 0, distance 0; the 20 MS/s
+   residue runs from -11.1 to -78.5 uV, 16.9 uV for the first step, against a static floor of
+   65 uV. ss_hot: pick 0, best 2, distance 2; the 20 MS/s residue runs from +221 to -20.5 uV,
+   about 50 uV a code, against a floor of 161 uV. The pick lies at the edge of the range at both.
+2. 10 fixed units plus 2, 4 and 8. tt: pick 3, best 1, distance 2. ss_hot: pick 2, best 5,
+   distance 3. The noise bench at ff_hot, 85 C gives 250.3 uVrms at code 1 (12 units), over the
+   noise_hot row. Withdrawn.
+3. 12 fixed units plus 2, 4 and 8. tt: pick 2, best 0, distance 2. ss_hot: pick 1, best 4,
+   distance 3. ss_cold: pick 7, best 7, distance 0, with the tester's worst still falling at code 7
+   (2479 uV at code 0, 1571 uV at code 7). ff_hot: pick 0, best 0, distance 0. Noise at ff_hot,
+   85 C, code 1: 247.2 uVrms. Withdrawn, because it moves trim_code away from its limit at tt and
+   ss_hot and leaves trim_pick at the edge at ss_cold and ff_hot.
+
+Every attempt puts the exhaustive best two or three codes from the tester's pick wherever the gain
+error is large against the residue's change per code, and the corners want more than twice as much
+gm4 apart (ss_cold above 26 units, ff_hot at 12 or fewer), which a 3-bit range of two-unit steps
+does not span. Closing trim_code needs the static gain error below the residue's change per code
+(about 12 dB more gain at full swing at tt and 10 dB at ss_hot), and trim_pick needs either a wider
+range or damping that follows the corners (bias currents that track the capacitors). Both rows stay
+in signoff/pending; the CI run gives the figures of attempt 1 at every corner.
