@@ -6,7 +6,7 @@ capacitor tracks the input in phase 1 and is flipped around a three-stage OTA in
 held output equals the sampled input with a gain of one and no capacitor ratio. The OTA is
 compensated by damping-factor control (DFCFC): a small inverting gm4 stage with Cm2 sets the
 damping of the non-dominant poles. Because gm4 drifts with process, it is built of switched unit
-cells with a 3-bit trim, gm4 = (9 + 3 code) units, default code 3, and a tester procedure picks
+cells with a 3-bit trim, gm4 = (16 + 2 code) units, default code 3, and a tester procedure picks
 the code.
 
 The main figure is the error at the end of hold for a 1 V differential step (from -0.5 V to
@@ -35,7 +35,7 @@ signoff/pending lists every row that is not met.
 
 | Block | File | What it is |
 |---|---|---|
-| ota | circuits/ota.spice | NMOS input pair with a replica-referenced tail, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 1 pF, DFC of 9 fixed and 3, 6, 12 switched unit replicas of the stage-3 half circuit with Cm2 0.3 pF |
+| ota | circuits/ota.spice | NMOS input pair with a replica-referenced tail, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 2 pF, DFC of 16 fixed and 2, 4, 8 switched units, each two fingers of the stage-3 half circuit, with Cm2 0.6 pF |
 | cmfb1 | circuits/cmfb1.spice | switched-capacitor CMFB of stage 1, two refresh sets that swap every phase |
 | cmfb23 | circuits/cmfb23.spice | switched-capacitor CMFB of the outputs acting on the stage-2 loads through one inversion |
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
@@ -43,7 +43,7 @@ signoff/pending lists every row that is not met.
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
 | fa | circuits/fa.spice | flip-around network: five bootsw, two 1 pF cap_cmim, two PMOS summing-node resets |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
-| ota layout | layout/ota.py | gdstk script of the OTA core: common-centroid input pair with dummies, interdigitated loads, one drawn DFC unit placed 60 times, Cm1 and Cm2 as cap_cmim |
+| ota layout | layout/ota.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips, Cm1 and Cm2 as cap_cmim over the device rows |
 
 Every size comes from the gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps of the kit's
 devices; the comment beside each device gives its reason.
@@ -65,7 +65,7 @@ devices; the comment beside each device gives its reason.
 
 The damping factor of the DFC loop drifts with process and temperature, and too little of it
 leaves the step ringing at the end of a short hold. The trim pins switch DFC unit cells in steps of
-three per side (9 to 30 units), so gm4 spans 0.5 to 1.67 times its code-3 value. The code is picked
+two per side (16 to 30 units), so gm4 spans 0.73 to 1.36 times its code-3 value. The code is picked
 on a tester by trim/procedure.py:
 
 1. Drive alternate full-scale levels (+0.6 V and -0.6 V differential) and hold each once at
