@@ -1,4 +1,4 @@
-"""Hold noise density at tt and 85 C with its five largest device groups."""
+"""Hold noise density at tt and 85 C, at the noisiest trim code, with its five largest device groups."""
 
 import math
 import re
@@ -28,17 +28,19 @@ def group_densities(folder):
     (V/sqrt(Hz)), ranked by noise_figures as the noise bench ranks them."""
     band = read_setup(folder / "noise.setup")
     low, high = band["low_hz"], band["high_hz"]
-    total = read(folder / "hold_noise.txt", ["frequency", "onoise_spectrum"])
+    code = noise_figures.worst_code(noise_figures.code_noise(folder, low, high))
+    spectrum, devices = folder / f"hold_noise_{code}.txt", folder / f"hold_devices_{code}.raw"
+    total = read(spectrum, ["frequency", "onoise_spectrum"])
     try:
         cells = (folder / "cells.spice").read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the run's cells: {error}") from None
     by_nets = noise_figures.ota_groups(cells)
-    hold = noise_figures.band_rms(folder / "hold_noise.txt", low, high)
-    powers, _ = noise_figures.breakdown(folder / "hold_devices.raw", hold, low, high, by_nets)
+    hold = noise_figures.band_rms(spectrum, low, high)
+    powers, _ = noise_figures.breakdown(devices, hold, low, high, by_nets)
     ranked = noise_figures.largest(powers, COUNT)
 
-    names, columns = read_ascii_raw(folder / "hold_devices.raw")
+    names, columns = read_ascii_raw(devices)
     patterns = [(group, "^" + re.escape(prefix)) for prefix, group in by_nets.items()] + noise_figures.GROUPS
     frequency = columns["frequency"]
     densities = {group: [0.0] * len(frequency) for group, _ in ranked}
@@ -47,12 +49,12 @@ def group_densities(folder):
         if group in densities:
             densities[group] = [sum_ + value * value for sum_, value in zip(densities[group], columns[device])]
     groups = [(group, [math.sqrt(value) for value in densities[group]], math.sqrt(power)) for group, power in ranked]
-    return (low, high), frequency, (total["frequency"], total["onoise_spectrum"], hold), groups
+    return code, (low, high), frequency, (total["frequency"], total["onoise_spectrum"], hold), groups
 
 
 def draw(args):
     folder = args.run / "sha" / "spec" / "noise" / FOLDER
-    (low, high), frequency, (total_frequency, total, hold), groups = group_densities(folder)
+    code, (low, high), frequency, (total_frequency, total, hold), groups = group_densities(folder)
     figure, axes = common.new_figure()
     axes.loglog(total_frequency, [1e9 * value for value in total], color="black", lw=1.6,
                 label=f"hold total, {1e6 * hold:.0f} uVrms")
@@ -64,7 +66,8 @@ def draw(args):
     axes.set_ylabel("output noise density (nV/sqrt(Hz))")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    files = (f"sha/spec/noise/{FOLDER}/hold_noise.txt and hold_devices.raw, .noise in hold, default code, "
+    files = (f"sha/spec/noise/{FOLDER}/hold_noise_{code}.txt and hold_devices_{code}.raw, .noise in hold, "
+             f"code {code}, the noisiest of 1 to 6, "
              f"rms from {low / 1e3:g} kHz to {high / 1e9:g} GHz; an estimate")
     common.save(figure, args.out, "Differential output noise density in hold, tt at 85 C, five largest groups",
                 common.footnote(args, files, common.sha_source(args.clone, "noise")))
