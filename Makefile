@@ -45,11 +45,18 @@ extract: layout
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration runs whole; the open list is printed even when one fails, and any
-# failure fails the target.
+# Each configuration runs whole, all of them side by side, since the OTA's DRC and LVS run on one
+# core while the sample-and-hold's benches fill the rest. Their reports follow one another, then the
+# open list, which is printed even when one fails; any failure, or a run that left no status,
+# fails the target.
 signoff: gmid
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; rm -f build/logs/signoff_*; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$name.status ) & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 hold: gmid extract
