@@ -783,3 +783,34 @@ does not span. Closing trim_code needs the static gain error below the residue's
 (about 12 dB more gain at full swing at tt and 10 dB at ss_hot), and trim_pick needs either a wider
 range or damping that follows the corners (bias currents that track the capacitors). Both rows stay
 in signoff/pending; the CI run gives the figures of attempt 1 at every corner.
+
+Model agreement on the quieter OTA
+----------------------------------
+
+What failed: model_agreement at three corners once the OTA was made quieter (signoff run of
+signoff/sha.toml on commit 75253a3 before CI, OTA extracted, code 3). The model's 0.1% settling
+time against the transistor step:
+
+========  ==========  ================  ==========
+Corner    Model (ns)  Transistors (ns)  Difference
+========  ==========  ================  ==========
+tt        14.7        11.9              24.0%
+ss_cold   10.4        16.9              38.7%
+ss_hot    17.8        17.3              2.9%
+ff_cold   12.6        10.7              17.5%
+ff_hot    16.0        15.4              3.8%
+========  ==========  ================  ==========
+
+Cause, in part: at ss_cold the transistors end the track phase with 4.9 mV of the previous level
+still across the outputs (track_out_mv of the hold bench, against 0.1 mV or less at the other
+corners), and the next hold settles it as a slow tail, which the model has no term for. Cm1 is
+twice as large as before, so the o1 and output equalisers must move twice the charge through
+the same on-resistance, which is highest at ss_cold. At tt and ff_cold the model settles more
+slowly than the transistors. With the slower loop the step crosses the 0.5 mV band at a small
+slope, so a few microvolts of difference in the model's tail move its settling time by
+nanoseconds. Neither cause was traced further in this change.
+
+Fix: none yet. The row stays in signoff/pending with these figures. The next steps are the
+equalisers sized for the doubled Cm1 at ss_cold (the o1 equaliser took the tail away before, see
+"Model settles in half the transistors' time"), and a comparison of the model's tail with the
+transistors' near the band at tt.
