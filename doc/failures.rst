@@ -803,9 +803,9 @@ ff_hot    16.0        15.4              3.8%
 
 Cause, in part: at ss_cold the transistors end the track phase with 4.9 mV of the previous level
 still across the outputs (track_out_mv of the hold bench, against 0.1 mV or less at the other
-corners), and the next hold settles it as a slow tail, which the model has no term for. Cm1 is
-twice as large as before, so the o1 and output equalisers must move twice the charge through
-the same on-resistance, which is highest at ss_cold. At tt and ff_cold the model settles more
+corners), and the next hold settles it as a slow tail, which the model has no term for. A likely
+reason, not yet checked, is that Cm1 is twice as large as before while the o1 and output
+equalisers kept their on-resistance, which is highest at ss_cold. At tt and ff_cold the model settles more
 slowly than the transistors. With the slower loop the step crosses the 0.5 mV band at a small
 slope, so a few microvolts of difference in the model's tail move its settling time by
 nanoseconds. Neither cause was traced further in this change.
