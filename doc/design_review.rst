@@ -241,7 +241,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - medium
      - The model takes the held level from a DC sweep of the hold state and the offset from the
        hold's own response, at the same corner.
-     - model unit tests; model_agreement and sfdr at every corner.
+     - tests/test_model.py (a known third harmonic, the offset's response, both signs); sfdr at
+       every corner; model_agreement at every corner, listed in signoff/pending while it misses at
+       tt, ss_cold and ff_cold.
    * - R32
      - A new user's `make hold` on a fresh clone stopped at once, because only .ci/run built the
        Python environment.
