@@ -15,7 +15,7 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class MergeError(RuntimeError):
@@ -23,7 +23,8 @@ class MergeError(RuntimeError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    """A SPICE value with an optional scale letter, as the extraction writes it."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)", text.lower())
     if not match:
         raise MergeError(f"cannot read the value {text!r}")
     try:

@@ -4,11 +4,12 @@ that set its systematic offset.
     python3 layout/symmetry.py build/extracted/ota.spice
 """
 
-import re
 import sys
 from pathlib import Path
 
-UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.merge_fingers import MergeError, number
 
 # the substrate, which Magic names after the ground port
 GROUND = "vss"
@@ -23,13 +24,10 @@ class ExtractionError(RuntimeError):
 
 
 def farads(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)", text.lower())
-    if not match:
-        raise ExtractionError(f"cannot read the value {text!r}")
     try:
-        return float(match.group(1)) * UNITS[match.group(2)]
-    except ValueError:
-        raise ExtractionError(f"cannot read the value {text!r}") from None
+        return number(text)
+    except MergeError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def couplings(text):
