@@ -15,6 +15,9 @@ MODEL_BENCH = "model"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 CONTRIBUTOR_LINE = re.compile(r"^contributor (\d+): (\w+)$")
+# the noise bench's total at each code and its noisiest code
+CODE_LINE = re.compile(r"^code (\d+): (\S+) uVrms$")
+WORST_LINE = re.compile(r"^worst at code (\d+)$")
 
 
 class DatasheetError(RuntimeError):
@@ -105,6 +108,11 @@ def read_figures(path):
         if contributor:
             ranked.append(contributor.group(2))
             continue
+        if WORST_LINE.match(line.strip()):
+            continue
+        code = CODE_LINE.match(line.strip())
+        if code:
+            match = FIGURE_LINE.match(f"code{code.group(1)}_uvrms = {code.group(2)}")
         try:
             value = float(match.group(2)) if match else math.nan
         except ValueError:
@@ -380,8 +388,9 @@ def trim_analysis_section(run, corners):
         return rows
 
     lines = ["Static error of each level at 5 MS/s against the ideal input, and the change of the 20 MS/s "
-             "residue for one step of the code next to the tester's pick, in uV. The exhaustive best can "
-             "lie within one code of the pick only where that change is larger than the static floor:", ""]
+             "residue for one step of the code next to the tester's pick, in uV. Where the static floor is "
+             "several times that change, the least 20 MS/s error follows the static error rather than the "
+             "residue:", ""]
     lines += list_table(["Corner", "Tester's pick", "Static error, +0.6 V", "Static error, -0.6 V",
                          "20 MS/s residue change per code", "Static floor over that change"], floors)
     for rate in residues:
@@ -417,12 +426,14 @@ def noise_section(run, config, values):
         path = folder / "post.log"
         hold, sampled, total = (need(figures, name, path) for name in ("hold_uvrms", "sampled_uvrms", "out_uvrms"))
         band = f"{number(need(figures, 'low_hz', path) / 1e3)} kHz to {number(need(figures, 'high_hz', path) / 1e9)} GHz"
-        rows.append([place_text(where), number(hold), number(sampled), number(total), band, limit_text(noise)])
+        code = int(need(figures, "code", path))
+        rows.append([place_text(where), str(code), number(hold), number(sampled), number(total), band,
+                     limit_text(noise)])
         if len(ranked) < 5:
             raise DatasheetError(f"{path}: fewer than five ranked contributors")
         ranked_at[where] = [(group, need(figures, f"hold_{group}_uvrms", path)) for group in ranked[:5]]
-    lines = list_table(["Corner", "Hold part (uVrms)", "Sampled part (uVrms)", "Total estimate (uVrms)", "Band",
-                        "Limit"], rows)
+    lines = list_table(["Corner", "Noisiest code", "Hold part (uVrms)", "Sampled part (uVrms)",
+                        "Total estimate (uVrms)", "Band", "Limit"], rows)
     first = next(iter(ranked_at))
     lines += [f"Largest device groups of the hold part at {place_text(first)} (each group's own rms, which add in power):", ""]
     lines += list_table(["Group", "Hold noise (uVrms)"], [[group, number(value)] for group, value in ranked_at[first]])

@@ -293,3 +293,15 @@ def test_model_table_without_a_figure_fails(tmp_path):
     (tmp_path / "sha" / "spec" / "model" / "tt" / "command.log").unlink()
     with pytest.raises(tables.DatasheetError):
         tables.model_section(tmp_path, ["tt"])
+
+
+def test_noise_bench_code_lines_read_as_figures_and_garbled_ones_fail(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("op_error_mv = 1.2\ncode 1: 245.1 uVrms\ncode 2: 243.4 uVrms\nworst at code 1\ncode = 1\n"
+                   "contributor 1: dfc\n")
+    figures, ranked = tables.read_figures(log)
+    assert figures["code1_uvrms"] == 245.1 and figures["code2_uvrms"] == 243.4
+    assert figures["code"] == 1 and ranked == ["dfc"]
+    log.write_text("code 1: many uVrms\ncode = 1\n")
+    with pytest.raises(tables.DatasheetError, match="cannot read"):
+        tables.read_figures(log)

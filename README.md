@@ -170,14 +170,20 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-a2ce382 on this 8-core machine, with CI=true and an empty HOME, it took 42 min 38 s and exited 0:
+59a394b on this 8-core machine, with CI=true and an empty HOME, it took 25 min 52 s and exited 0:
 signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with every failing row in
-signoff/pending and both of its planted faults caught. The aim is 30 minutes; the runs before it,
-on 2d560a2 and e577494, took 42 min 27 s and 45 min 26 s and exited 2 (doc/failures.rst, switch
-resistance under a weak bootstrap). The trim bench sets most of that time
-(about 20 minutes a corner, the five corners side by side), and the model bench adds about
-5 minutes a corner, twice over because the bootstrap fault reruns it. A 2-core machine was not
-tried.
+signoff/pending and both of its planted faults caught. Its spec rows took 1250 s and the faults
+233 s; signoff/ota.toml ran beside it (395 s of benches). The aim is 30 minutes. The previous
+run, on a2ce382, took 42 min 38 s; the cut came from the trim bench running its transients four
+at a time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step,
+shorter offset and mismatch transients, a model bench half as long, and the two configurations
+run side by side. Each of these moved the held values it touches by under 1 uV at tt (commit
+messages and doc/failures.rst give the checks). A 2-core machine was not tried.
+
+On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
+built its venv with the system's Python 3.13, drew and extracted the OTA and printed
+error_pct = 0.0220% at tt (commit 4170a13, 11 min 37 s while the machine was busy with another
+run).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
