@@ -182,7 +182,7 @@ messages and doc/failures.rst give the checks). A 2-core machine was not tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
 built its venv with the system's Python 3.13, drew and extracted the OTA and printed
-error_pct = 0.0220% at tt (commit 4170a13, 11 min 37 s while the machine was busy with another
+error_pct = 0.0220% at tt (commit 80d87cd, 11 min 37 s while the machine was busy with another
 run).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
