@@ -127,7 +127,7 @@ XCM2N o2n n4n cap_cmim w=20u l=20u  ; as XCM2P
 * track-phase equalisers
 XEQ1N o1p eq o1n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 um: at 1 um the last level's charge was still 4 mV at the end of track, and the next hold settled it as a slow tail
 XEQ1P o1p eqb o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; as XEQ1N
-XEQ2N o2p eq o2n vss sg13_lv_nmos w=12u l=0.13u ng=2  ; 12 um: o2 sits where both devices have little drive at ss_cold, and at 4 um 6 mV of the last level was left there
-XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=12u l=0.13u ng=2  ; as XEQ2N
+XEQ2N o2p eq o2n vss sg13_lv_nmos w=24u l=0.13u ng=4  ; 24 um: o2 sits where both devices have little drive at ss_cold, and with Cm1 at 2 pF a 12 um one left 5 mV of the last level on the outputs there
+XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=24u l=0.13u ng=4  ; as XEQ2N
 
 .ends ota
