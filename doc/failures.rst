@@ -532,3 +532,5 @@ the output (ff_hot), cmloop 60.1 and 52.8 degrees at worst (ss_cold; 78.8 and 63
 hold an error of at most 0.032% (ff_hot) with 0.1% settling in 16.5 ns at ss_hot and 17.1 ns at
 ss_cold, ol 76.0 dB at ss_hot, power 7.00 mW at tt, startup 0.026% at worst (ss_hot) with the
 common mode within 19.6 mV (ff_cold), and an offset sigma of 2.46 mV over 30 samples at tt.
+hold_offset gave at most 0.0195% (ss_cold) at tt, ss_cold, ss_hot and ff_cold; its ff_hot run was
+stopped unfinished.
