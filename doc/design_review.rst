@@ -207,8 +207,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        static error of each level, and the datasheet sets the residue's change per code at the
        pick against the static floor at every corner.
      - trim prints residue*_code*_uv, static_plus_uv and static_minus_uv; the datasheet's trim
-       tables; doc/failures.rst gives the analysis and the attempts. trim_code stays listed in
-       signoff/pending while it is missed.
+       tables; doc/failures.rst gives the analysis and the attempts. trim_code at every corner
+       (met in the CI run of 68d7572, distances 0 and 1); trim_pick stays listed in
+       signoff/pending.
    * - R27
      - The DFC units, stage 3 and the stage-2 pair gave 192 of the 267 uVrms of hold noise at tt,
        mostly above the loop crossover, and less damping raises the o2 noise, so the least damped

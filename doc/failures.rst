@@ -783,36 +783,47 @@ error is large against the residue's change per code, and the corners want more 
 gm4 apart (ss_cold above 26 units, ff_hot at 12 or fewer), which a 3-bit range of two-unit steps
 does not span. Closing trim_code needs the static gain error below the residue's change per code
 (about 12 dB more gain at full swing at tt and 10 dB at ss_hot), and trim_pick needs either a wider
-range or damping that follows the corners (bias currents that track the capacitors). Both rows stay
-in signoff/pending; the CI run gives the figures of attempt 1 at every corner.
+range or damping that follows the corners (bias currents that track the capacitors).
+
+With attempt 1 kept and the o2 track equaliser widened to 24 um (next entries), the CI run of
+68d7572 gives distances of 0, 1, 1, 0 and 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (picks 0,
+7, 0, 0 and 0; exhaustive best 0, 6, 1, 0 and 0), so trim_code holds at every corner. At ss_hot
+the least 20 MS/s error moved from code 2 to code 1 once the last level's charge no longer reached
+the next hold. The margin is thin: the static floor is still three to nine times the residue's
+change per code, and the codes meet at three corners only because both lie at code 0. trim_pick
+stays in signoff/pending.
 
 Model agreement on the quieter OTA
 ----------------------------------
 
-What failed: model_agreement at three corners once the OTA was made quieter (signoff run of
-signoff/sha.toml on commit 75253a3 before CI, OTA extracted, code 3). The model's 0.1% settling
-time against the transistor step:
+What failed: model_agreement at three corners once the OTA was made quieter (OTA extracted,
+code 3). The model's 0.1% settling time against the transistor step, from a signoff run of
+signoff/sha.toml on commit 75253a3 before CI, and from the CI run of 68d7572 with the wider o2
+equaliser:
 
-========  ==========  ================  ==========
-Corner    Model (ns)  Transistors (ns)  Difference
-========  ==========  ================  ==========
-tt        14.7        11.9              24.0%
-ss_cold   10.4        16.9              38.7%
-ss_hot    17.8        17.3              2.9%
-ff_cold   12.6        10.7              17.5%
-ff_hot    16.0        15.4              3.8%
-========  ==========  ================  ==========
+========  ==============  ====================  ==============  ====================
+Corner    75253a3 model   75253a3 transistors   68d7572 model   68d7572 transistors
+========  ==============  ====================  ==============  ====================
+tt        14.7 ns         11.9 ns (24.0%)       14.7 ns         11.8 ns (24.1%)
+ss_cold   10.4 ns         16.9 ns (38.7%)       10.3 ns         11.7 ns (11.6%)
+ss_hot    17.8 ns         17.3 ns (2.9%)        17.8 ns         17.6 ns (1.1%)
+ff_cold   12.6 ns         10.7 ns (17.5%)       12.6 ns         10.7 ns (17.5%)
+ff_hot    16.0 ns         15.4 ns (3.8%)        16.0 ns         15.4 ns (3.7%)
+========  ==============  ====================  ==============  ====================
 
-Cause, in part: at ss_cold the transistors end the track phase with 4.9 mV of the previous level
-still across the outputs (track_out_mv of the hold bench, against 0.1 mV or less at the other
-corners), and the next hold settles it as a slow tail, which the model has no term for. A likely
-reason, not yet checked, is that Cm1 is twice as large as before while the o1 and output
-equalisers kept their on-resistance, which is highest at ss_cold. At tt and ff_cold the model settles more
-slowly than the transistors. With the slower loop the step crosses the 0.5 mV band at a small
-slope, so a few microvolts of difference in the model's tail move its settling time by
-nanoseconds. Neither cause was traced further in this change.
+Cause at ss_cold: the transistors ended the track phase with 4.9 mV of the previous level across
+the outputs (track_out_mv of the hold bench), against 0.1 mV or less at the other corners, and the
+next hold settled it as a slow tail, which the model has no term for. The o2 equaliser of 12 um
+held o2 apart at ss_cold, where both its devices have little drive, and with Cm1 at 2 pF the
+outputs followed. At 24 um (hold bench at ss_cold, schematic) the end-of-track output fell to
+2.3 mV and the 0.1% settling time from 17.1 to 12.2 ns; in the CI run of 68d7572 the transistors
+settle in 11.7 ns there. Some of the tail is left, so the model is still 11.6% short at ss_cold.
 
-Fix: none yet. The row stays in signoff/pending with these figures. The next steps are the
-equalisers sized for the doubled Cm1 at ss_cold (the o1 equaliser took the tail away before, see
-"Model settles in half the transistors' time"), and a comparison of the model's tail with the
+Cause at tt and ff_cold, not traced: the model settles more slowly than the transistors. With the
+slower loop the step crosses the 0.5 mV band at a small slope, so a few microvolts of difference
+in the model's tail move its settling time by nanoseconds.
+
+Fix: the o2 equaliser for ss_cold. The row stays in signoff/pending with the figures of
+68d7572. The next steps are a still wider o2 equaliser or an output equaliser of lower
+resistance for the rest of the ss_cold tail, and a comparison of the model's tail with the
 transistors' near the band at tt.
