@@ -154,9 +154,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        error enters only the latter.
      - high
      - The tester procedure is built, and the range is placed on the tester's pick. The
-       distance is not closed (three attempts in doc/failures.rst).
-     - trim prints code, best_code and code_distance at every corner; trim_code is listed in
-       signoff/pending.
+       distance closed on the quieter OTA with the mirrored layout (see R26).
+     - trim prints code, best_code and code_distance at every corner; row trim_code.
    * - R20
      - The code of least 20 MS/s error was 0 at both cold corners.
      - medium
