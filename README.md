@@ -172,11 +172,12 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-59a394b on this 8-core machine, with CI=true and an empty HOME, it took 25 min 52 s and exited 0:
+362d25b on this 8-core machine, with CI=true and an empty HOME, it took 25 min 50 s and exited 0:
 signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with every failing row in
-signoff/pending and both of its planted faults caught. Its spec rows took 1250 s and the faults
-233 s; signoff/ota.toml ran beside it (395 s of benches). The aim is 30 minutes. The previous
-run, on a2ce382, took 42 min 38 s; the cut came from the trim bench running its transients four
+signoff/pending and both of its planted faults caught. Its spec rows took 1263 s and the faults
+227 s; signoff/ota.toml ran beside it (421 s of benches). The aim is 30 minutes. The run of
+68d7572 before it took 28 min 9 s and exited 2, because trim_code was met while the open list
+still held it. The run of a2ce382 took 42 min 38 s; the cut came from the trim bench running its transients four
 at a time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step,
 shorter offset and mismatch transients, a model bench half as long, and the two configurations
 run side by side. Each of these moved the held values it touches by under 1 uV at tt (commit
