@@ -53,14 +53,13 @@ XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6)
 XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 
 * Miller capacitors, top plate on the stage-1 output
-XCM1P o1n outp cap_cmim w=36.5u l=36.5u  ; Cm1 2.0 pF, gm1/(2 pi Cm1) = 92 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes 16 ns at ss_hot
+XCM1P o1n outp cap_cmim w=36.5u l=36.5u  ; Cm1 2.0 pF, gm1/(2 pi Cm1) = 92 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes about 18 ns at ss_hot
 XCM1N o1p outn cap_cmim w=36.5u l=36.5u  ; as XCM1P
 
 * damping-factor control, gm4 = (16 + 2 code) units per side, 0.58 mS each
-* The range was placed with 9 plus 3 units a code of half this size (the fastest 32 MS/s settling
-* took about 12 of those at ss_cold and over 20 at tt). The noise at o2 falls with gm4 and is worst
-* at the least damped code, so the units are doubled and code 1 starts at 18 of them. The range
-* needs placing again on the new extraction.
+* The noise at o2 falls with gm4 and is worst at the least damped code, so the units are doubled
+* and code 1 starts at 18 of them. Fewer fixed units (10 or 12) put the tester's pick inside the
+* range at tt and ss_hot but took the noise at code 1 to 250 uVrms at ff.
 XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
