@@ -59,7 +59,7 @@ XCM1N o1p outn cap_cmim w=36.5u l=36.5u  ; as XCM1P
 * damping-factor control, gm4 = (16 + 2 code) units per side, 0.58 mS each
 * The noise at o2 falls with gm4 and is worst at the least damped code, so the units are doubled
 * and code 1 starts at 18 of them. Fewer fixed units (10 or 12) put the tester's pick inside the
-* range at tt and ss_hot but took the noise at code 1 to 250 uVrms at ff.
+* range at tt and ss_hot but took the noise at code 1 to 247 and 250 uVrms at ff.
 XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
 XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
