@@ -6,5 +6,7 @@ egateinpstate gateinpstate 0 vol='v(inp) + 0.9*vdd'
 rgateinpstate gateinpstate xdut.xfa.xinputp.gate {3.3e6+(1-track)*1e15} noisy=0
 egateinnstate gateinnstate 0 vol='v(inn) + 0.9*vdd'
 rgateinnstate gateinnstate xdut.xfa.xinputn.gate {3.3e6+(1-track)*1e15} noisy=0
-egateeqstate gateeqstate 0 vol='v(outp) + 0.9*vdd'
-rgateeqstate gateeqstate xdut.xfa.xequal.gate {3.3e6+(1-track)*1e15} noisy=0
+egateeqpstate gateeqpstate 0 vol='v(outp) + 0.9*vdd'
+rgateeqpstate gateeqpstate xdut.xfa.xequalp.gate {3.3e6+(1-track)*1e15} noisy=0
+egateeqnstate gateeqnstate 0 vol='v(outn) + 0.9*vdd'
+rgateeqnstate gateeqnstate xdut.xfa.xequaln.gate {3.3e6+(1-track)*1e15} noisy=0
