@@ -251,3 +251,12 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The Makefile builds build/venv from requirements.txt before any Python step, and .ci/run
        calls `make test` alone.
      - `make hold` on a fresh clone with an empty HOME (README, Running it).
+   * - R33
+     - A bootstrapped switch is not symmetric. The output equaliser, one bootsw from outp, gave
+       outp alone its bottom plate's charge at every hold edge: 2.8 mV across the outputs, which
+       the loop settled through the slow node-4 mode (94 uV at 12 ns, 19 uV at the end of the hold
+       at tt).
+     - medium
+     - Two bootsw back to back, one bootstrapped from each output.
+     - Row held_offset at every corner; model bench's held_offset_uv; doc/failures.rst
+       (Differential kick of the output equaliser).

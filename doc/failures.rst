@@ -827,3 +827,88 @@ Fix: the o2 equaliser for ss_cold. The row stays in signoff/pending with the fig
 68d7572. The next steps are a still wider o2 equaliser or an output equaliser of lower
 resistance for the rest of the ss_cold tail, and a comparison of the model's tail with the
 transistors' near the band at tt.
+
+Differential kick of the output equaliser
+-----------------------------------------
+
+What failed: with both inputs at their common mode, the held output was not quiet. In the model
+bench's offset transient at tt (OTA extracted, commit 220a040, the same deck with its nodes saved)
+the differential output jumped to -2.77 mV 0.2 ns after the hold edge, came back through +0.76 mV
+at 2 ns, and was still -94 uV at 12 ns and -19 uV at the end of the hold. Node 4 took -12.5 mV at
+the edge and let it go with a 5.6 ns time constant, the slow mode of the DFC doublet, and the
+outputs followed it. The held step carried that tail on top of its own.
+
+Cause: the output equaliser was one bootsw from outp to outn. A bootstrapped switch is not
+symmetric: its bottom plate is charged from its input side in track and returns that charge there
+at turn-off, so every hold edge gave outp a kick that outn did not get. With the equaliser's ends
+swapped (scratch copy of circuits/fa.spice) every figure above changed sign and kept its size.
+
+Fix: two bootsw back to back, one bootstrapped from each output. In the same run the differential
+output stays between -4 and -8.5 uV over the whole hold and node 4 under 7 uV. The held offset of
+the model bench went from -17.7 to -6.9 uV at tt, and the transistors' 0.1% settling time from
+11.8 to 10.3 ns at tt and from 10.7 to 6.8 ns at ff_cold (model bench, work tree). The second
+switch adds its junctions to each output (a few tens of fF against 2 pF of load) and one more
+gate load to p1 and p1b. The noise row at tt went from 228.9 to 228.4 uVrms (noise bench, work
+tree).
+
+Model agreement once the equaliser kick was gone
+------------------------------------------------
+
+What failed: with the kick gone, the transistors settle faster where their step had ended on the
+kick's tail, and model_agreement misses by more at tt and ff_cold. Model bench in the work tree
+with the two equalisers (OTA extracted, code 3):
+
+========  ==========  ================  ==========
+Corner    Model (ns)  Transistors (ns)  Difference
+========  ==========  ================  ==========
+tt        14.22       10.29             38.2%
+ss_cold   9.75        10.18             4.2%
+ss_hot    17.35       17.49             0.8%
+ff_cold   12.27       6.75              81.6%
+ff_hot    15.62       14.60             7.0%
+========  ==========  ================  ==========
+
+Analysis (tt unless named; scratch decks on the model bench's netlists):
+
+1. The step reaches the 0.5 mV band on the DFC doublet's tail. The held gain measured in the
+   frozen hold state, with the sampled charge injected as the currents C dV/dt into each summing
+   node and out of its plate (AC), has a step whose error is 8.6e-3 times exp(-t/5.55 ns) from
+   12 ns on. A transient of the same frozen state with the same injection follows that step within
+   0.003e-3 of the step from 9 ns on. The tail is set by node 4's output conductance: an ideal
+   -1/(40 kohm) across node 4 cut it to 3.4e-3 and the frozen step's 0.1% settling time from
+   11.4 to 7.6 ns; 20 kohm across node 4 raised it to 22e-3.
+2. The real hold is not the frozen one. The step of 50 mV steps of the sample-and-hold (the mean
+   of both signs, which takes the offset out) has an error of 0.82e-3 at 12 ns against 0.92e-3
+   for the frozen state, and 0.24e-3 at 23.5 ns against 0.21e-3 with the static error. The hold
+   state is still moving: node 4's common mode goes from 560 mV at the end of track to 580 mV at
+   3 ns and back to 548 mV at 20 ns, and no loop holds it. A level held twice in a row gives the
+   same figures as alternating levels, so the track phase carries no memory of the last level.
+3. Slewing does not delay the tail. From 11 ns on the transistors' relative error is the same
+   for the 1 V step and the 0.1 V step (0.825e-3 and 0.821e-3 at 12 ns). The model delays its
+   whole linear step by the slewing time, about 1 ns, which raises its tail by about a sixth.
+4. The transistor figure is ill-conditioned. At ff_cold the transistors' tail peaks at 0.482 mV at
+   10 ns, 18 uV inside the band, so their settling time is 6.75 ns; 20 uV more would make it about
+   11 ns.
+
+Attempts, each on the tables of the model bench runs above (replays, not kept in the product):
+
+============================================  =====  =======  ======  =======  ======
+Model                                         tt     ss_cold  ss_hot  ff_cold  ff_hot
+============================================  =====  =======  ======  =======  ======
+as built (loop gain, slewing as a delay)      38.2%  4.2%     0.8%    81.6%    7.0%
+1. step from the measured held gain           27.8%  7.5%     5.9%    72.5%    2.6%
+2. 1 with the doublet's term kept on time     23.0%  8.9%     --      61.8%    --
+3. stage-1 rate clipped inside the loop       42.8%  8.6%     3.7%    86.1%    11.1%
+3 with the measured held gain                 31.5%  16.6%    6.4%    62.6%    3.0%
+============================================  =====  =======  ======  =======  ======
+
+Attempt 2 fitted the slow term of the step from 12 to 36 ns and left it on the hold edge's time
+while slewing delayed the rest; it was run at tt, ss_cold and ff_cold only. Attempt 3 put the
+slew limit on the rate of the loop's integrator, with the rest of the amplifier linear after it,
+and its output lags the transistors' by about 0.5 ns while it slews.
+
+Result: none meets tt or ff_cold, so the model is kept as built and model_agreement stays in
+signoff/pending. What would close it is a smaller doublet tail, so that the step crosses the band
+on its fast part: node 4 with a lower output conductance (cascoded DFC units, or longer ones that
+do not add to the o2 capacitance) and its common mode held, so that the hold state does not move.
+That is a change of the DFC units and of their layout, which is not made here.

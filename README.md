@@ -29,7 +29,7 @@ signoff/pending lists every row that is not met.
                          |           |    \
          bootsw(p2) flip to outp     |     ota (DFCFC, o1 and o2 equalised in track) --+-- outp --> 2 pF
                          |           |    /                                           +-- outn --> 2 pF
- inn -50R-> bootsw(p1) --+-- Cs 1p --+-- sumn       bootsw(p1) equalises outp and outn
+ inn -50R-> bootsw(p1) --+-- Cs 1p --+-- sumn       two bootsw(p1), one from each output, equalise them
          bootsw(p2) flip to outn          cmfb1 (stage-1 outputs)   cmfb23 (outputs, stage-2 loads)
 ```
 
@@ -41,7 +41,7 @@ signoff/pending lists every row that is not met.
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
 | bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.4 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
-| fa | circuits/fa.spice | flip-around network: five bootsw, two 1 pF cap_cmim, two PMOS summing-node resets |
+| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), two 1 pF cap_cmim, two PMOS summing-node resets |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
 | ota layout | layout/ota.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips, Cm1 and Cm2 as cap_cmim over the device rows |
 
