@@ -75,15 +75,15 @@ inputs through 50 ohm with 150 ps edges, and loads each output with the stage th
        1 V step into 2 pF
 
 Every figure below comes from the schematic; the block benches do not use the drawn OTA. The
-bias and ota tables come from runs on commit 35a4228, after the OTA was made quieter (Cm1 2 pF,
-DFC units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff
-sim benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
-The cmfb1, cmfb23 and fa tables come from the same command on commit 573f05f, after the stage-1
-tail reference went to 100 uA, and were not rerun; those blocks have not changed since, but they
-were measured around the earlier OTA.
-The bootsw and clkbuf tables come from runs on commit 7f5ddc6, one corner at a time; neither block
-has changed since, and bootsw's rows at 573f05f gave the same worst figures (48.9 ohm, 297 ps,
-250 ps, 1.375 V). The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
+bias, ota, clkbuf, cmfb1, cmfb23 and fa tables come from runs on commit 5f15e7e, with the output
+equaliser as two bootsw back to back, the o2 equaliser at 24 um and the quieter OTA (Cm1 2 pF, DFC
+units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff sim
+benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
+The bias and ota figures are the same as in the runs on commit 35a4228: both benches hold the
+OTA in its hold state or alone, where neither equaliser acts. The bootsw table comes from runs on
+commit 7f5ddc6, one corner at a time; the block has not changed since, and its rows at 573f05f
+gave the same worst figures (48.9 ohm, 297 ps, 250 ps, 1.375 V); it was not rerun with the sixth
+bootsw on the clocks. The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
 come from what the sample-and-hold needs (each row's about gives the reason).
 
 Results
@@ -254,11 +254,11 @@ clkbuf
      - ff_cold_wcs
    * - Delay ph1 to p1, rising (ps)
      - 
+     - 296
      - 287
-     - 279
-     - 290
-     - 433
-     - 207
+     - 299
+     - 446
+     - 213
    * - Delay ph2 to p2, rising (ps)
      - 
      - 270
@@ -268,39 +268,39 @@ clkbuf
      - 195
    * - Skew p1b against p1 at the rising edge (ps)
      - 
-     - -3.07
-     - 4.93
-     - -5.95
-     - -8.67
-     - -0.750
+     - -4.25
+     - 4.49
+     - -6.97
+     - -10.3
+     - -1.37
    * - Non-overlap, p1 off to p2 on (ns)
      - at least 0.6
-     - 0.954
-     - 0.954
+     - 0.942
+     - 0.943
+     - 0.950
+     - 0.921
      - 0.963
-     - 0.939
-     - 0.971
    * - Non-overlap, p2 off to p1 on (ns)
      - at least 0.6
-     - 0.997
-     - 0.993
-     - 1.01
      - 1.01
      - 1.00
+     - 1.02
+     - 1.02
+     - 1.01
    * - Advance of p1a and p1ab on p1 and p1b (ns)
      - at least 0.3
-     - 0.545
-     - 0.548
-     - 0.538
-     - 0.569
-     - 0.531
+     - 0.549
+     - 0.552
+     - 0.543
+     - 0.576
+     - 0.534
    * - Supply current at 20 MS/s (uA)
      - 
-     - 176
-     - 232
-     - 150
-     - 83.1
-     - 389
+     - 182
+     - 238
+     - 155
+     - 88.4
+     - 397
 
 cmfb1
 ~~~~~
@@ -317,39 +317,39 @@ cmfb1
      - ff_cold_wcs
    * - o1 common mode less vref1, end of hold (mV)
      - -20 to 20
-     - -7.25
-     - -3.99
-     - -12.2
-     - -5.06
-     - -7.59
+     - -7.01
+     - -3.18
+     - -13.3
+     - -5.29
+     - -8.07
    * - Common-mode kick (mV)
      - 
-     - 27.0
-     - 32.8
-     - 30.8
-     - 43.7
-     - 25.8
+     - 17.1
+     - 18.3
+     - 19.8
+     - 26.0
+     - 18.7
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 1.72
-     - 0.646
-     - 3.54
-     - 0.354
-     - 2.08
+     - 24.0
+     - 20.9
+     - 20.8
+     - 14.5
+     - 20.9
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 1.33
-     - 1.03
-     - 0.839
-     - 2.07
-     - 0.787
+     - 0.168
+     - 0.125
+     - 0.360
+     - 0.423
+     - 0.139
    * - Common-mode swing over a period (mV pp)
      - 
-     - 162
-     - 226
-     - 116
-     - 179
-     - 105
+     - 64.4
+     - 78.7
+     - 54.2
+     - 49.3
+     - 73.9
 
 cmfb23
 ~~~~~~
@@ -366,39 +366,39 @@ cmfb23
      - ff_cold_wcs
    * - Output common mode less vcmo, end of hold (mV)
      - -30 to 30
-     - 15.0
-     - 25.1
-     - 4.01
-     - 4.56
-     - 20.5
+     - 14.6
+     - 24.4
+     - 2.22
+     - 4.34
+     - 19.7
    * - Common-mode kick (mV)
      - 
-     - 21.7
-     - 15.4
-     - 20.1
-     - 12.9
-     - 25.6
+     - 14.9
+     - 13.1
+     - 18.8
+     - 14.8
+     - 22.9
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 0.653
-     - 1.12
-     - 0.251
-     - 2.90
-     - 0.169
+     - 1.36
+     - 1.51
+     - 0.411
+     - 1.45
+     - 0.316
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 0.179
-     - 0.306
-     - 0.026
-     - 0.768
-     - 0.040
+     - 0.436
+     - 0.552
+     - 0.469
+     - 0.361
+     - 0.593
    * - Common-mode swing over a period (mV pp)
      - 
-     - 243
-     - 319
-     - 177
-     - 303
-     - 145
+     - 51.8
+     - 85.7
+     - 42.0
+     - 39.8
+     - 69.6
 
 fa
 ~~
@@ -415,39 +415,39 @@ fa
      - ff_cold_wcs
    * - Worst held error of five samples (%)
      - at most 0.03
-     - 0.010
-     - 0.011
-     - 8.5e-03
-     - 9.2e-03
-     - 0.011
+     - 9.7e-03
+     - 0.0106
+     - 7.9e-03
+     - 8.4e-03
+     - 0.0101
    * - Summing-node excursion in hold (mV)
      - 
-     - 464
-     - 443
-     - 416
-     - 438
-     - 499
+     - 419
+     - 487
+     - 392
+     - 405
+     - 432
    * - Summing-node reset on-resistance (ohm)
      - at most 1000
-     - 309
-     - 369
-     - 213
-     - 376
-     - 252
+     - 258
+     - 334
+     - 201
+     - 317
+     - 185
    * - Output equaliser on-resistance (ohm)
      - 
-     - 22.9
-     - 18.6
-     - 28.3
-     - 36.6
-     - 16.4
+     - 11.5
+     - 9.39
+     - 14.3
+     - 18.5
+     - 8.24
    * - vcmi in track (V)
      - 
-     - 0.550
-     - 0.629
-     - 0.503
-     - 0.572
-     - 0.533
+     - 0.574
+     - 0.639
+     - 0.512
+     - 0.595
+     - 0.576
 
 ota
 ~~~
@@ -529,7 +529,7 @@ ota
 Misses
 ------
 
-Two rows are missed at the crossings.
+Three rows are missed at the crossings.
 
 - ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 to 17.7 ns
   (worst at ss_hot_bcs), against the 12.5 ns of the first loop budget. The quieter OTA is slowed
@@ -543,13 +543,20 @@ Two rows are missed at the crossings.
   input step of the off phase pulls the held-off gate about 20 mV below vss (XMK, 1.34 V). The next
   section has the figures before and after the keeper was changed.
 
-cmfb1_settling missed at ff_hot_low on commit 7f5ddc6 (5.7% of the kick left against 5%); with the
-faster stage-1 tail reference it leaves 3.5% there and 0.35 to 2.1% at the other crossings.
+- cmfb1_settling: 14.5 to 24.0% of a common-mode kick into the stage-1 outputs is left at the end
+  of the kicked hold (worst at tt), against 5%. It held (0.35 to 3.5%) with the earlier OTA, and
+  the tables of cmfb1 were not rerun when Cm1 went from 1 to 2 pF: Cm1 ties o1 to the outputs, so
+  it doubles the capacitance that the stage-1 common-mode loop moves. The kick is 16 to 26 mV and
+  the figure left by the third and fourth holds is 0.13 to 0.42 mV. Larger sense and share
+  capacitors in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8% at three times their area and
+  6.5% at five times, where each sense capacitor adds about 0.5 pF to o1, so they were not kept.
+  The sample-and-hold's own common-mode rows hold (cm_pm_stage1 at every corner, the start-up
+  rows). The row stays listed in signoff/pending.
 
 Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
 where the worst on-resistance is 48.9 ohm (limit 50), turn-on 297 ps and turn-off 250 ps. The OTA
 keeps at least 76.3 dB of gain (ff_hot_low) and 71.4 degrees of loop phase margin (ff_cold_wcs),
-and the output common mode stays within 25.1 mV of vcmo (ss_cold_high, cmfb23 bench of 573f05f).
+and the output common mode stays within 24.4 mV of vcmo (ss_cold_high).
 
 Bootstrap switch stress at 1.32 V
 ---------------------------------

@@ -912,3 +912,42 @@ signoff/pending. What would close it is a smaller doublet tail, so that the step
 on its fast part: node 4 with a lower output conductance (cascoded DFC units, or longer ones that
 do not add to the o2 capacitance) and its common mode held, so that the hold state does not move.
 That is a change of the DFC units and of their layout, which is not made here.
+
+Stage-1 common-mode recovery with Cm1 at 2 pF
+---------------------------------------------
+
+What failed: cmfb1_settling at tt and at the four crossings (cmfb1 block bench, schematic, commit
+5f15e7e). Of a common-mode kick of 16 to 26 mV into the stage-1 outputs, 14.5 to 24.0% is left at
+the end of the kicked hold, against 5%. With the earlier OTA it was 0.35 to 3.5%; the cmfb1 tables
+were not rerun when Cm1 went from 1 to 2 pF, so the miss was found only now.
+
+Cause: Cm1 ties each stage-1 output to an output, so doubling it doubled the common-mode
+capacitance that the stage-1 loop must move, and halved that loop's speed.
+
+Attempts: larger sense and share capacitors in cmfb1, all in proportion (cmfb1 bench at tt, scratch
+edits): 9.8% left at three times their area, 6.5% at five times, where each sense capacitor puts
+about 0.5 pF on o1. Neither was kept.
+
+Still open: the row stays in signoff/pending. The sample-and-hold's own common-mode rows hold
+(cm_pm_stage1 at every corner and the start-up rows), and the figure left after the third and
+fourth holds is 0.13 to 0.42 mV.
+
+Gain error at full swing above 1/(A beta)
+-----------------------------------------
+
+What failed: the gain error at 5 MS/s is larger than the small-signal gain gives. Against
+1/(A beta) from the model bench's loop and open-loop runs (work tree on 5f15e7e), the amplifier's
+own DC sweep of the hold state adds 5% at tt, 6% at ss_cold, 9.5% at ss_hot, 3% at ff_cold and 4.5%
+at ff_hot at full swing, and the hold bench's gain error (CI run of 362d25b) lies above the DC sweep
+by a further 5% at tt and ff_hot, 13% at ff_cold, 22% at ss_hot and 50% at ss_cold (0.0160%
+against 0.0107%).
+
+What was found: the held value is settled. A hold of 1 us at ss_cold (the model bench's step deck
+with a 2 us period) gives the same error, -87.3 uV on +0.5 V, from 100 ns to the end of the hold,
+so the rest is static and does not come from the amplifier's gain alone. The fa block bench, with
+a stand-in amplifier of known gain, holds within that gain's 1/(A beta), so the flip-around
+network alone adds nothing measurable there. The source at ss_cold is not traced.
+
+Not cut: the full-swing gain would need the stage-3 output devices further from triode at
++-0.25 V per side at 1.08 V, or more gain in stage 1 or 2, and the static part beyond the
+amplifier first needs its source. Both stay open.
