@@ -945,8 +945,9 @@ against 0.0107%).
 What was found: the held value is settled. A hold of 1 us at ss_cold (the model bench's step deck
 with a 2 us period) gives the same error, -87.3 uV on +0.5 V, from 100 ns to the end of the hold,
 so the rest is static and does not come from the amplifier's gain alone. The fa block bench, with
-a stand-in amplifier of known gain, holds within that gain's 1/(A beta), so the flip-around
-network alone adds nothing measurable there. The source at ss_cold is not traced.
+a stand-in amplifier of gain 1e4 and no input capacitance, holds 0.0097 to 0.0106% of error over
+tt and the crossings, about the 0.010% that 1/(A beta) gives for that gain, so the flip-around
+network around an ideal amplifier adds little. The source at ss_cold is not traced.
 
 Not cut: the full-swing gain would need the stage-3 output devices further from triode at
 +-0.25 V per side at 1.08 V, or more gain in stage 1 or 2, and the static part beyond the
