@@ -907,11 +907,23 @@ while slewing delayed the rest; it was run at tt, ss_cold and ff_cold only. Atte
 slew limit on the rate of the loop's integrator, with the rest of the amplifier linear after it,
 and its output lags the transistors' by about 0.5 ns while it slews.
 
-Result: none meets tt or ff_cold, so the model is kept as built and model_agreement stays in
-signoff/pending. What would close it is a smaller doublet tail, so that the step crosses the band
-on its fast part: node 4 with a lower output conductance (cascoded DFC units, or longer ones that
-do not add to the o2 capacitance) and its common mode held, so that the hold state does not move.
-That is a change of the DFC units and of their layout, which is not made here.
+A fourth attempt changed the circuit instead: the DFC units' PMOS (XMP) at 6.67/0.4 um in place
+of 5/0.3 um, the same current density with a lower output conductance at node 4. In the frozen
+hold (closed-loop AC, scratch netlists with the drawn OTA's XMP devices resized) the tail at 12 ns
+fell from 0.92e-3 to 0.38e-3 of the step at tt, from 0.69e-3 to 0.35e-3 at ff_cold, from 1.38e-3
+to 0.77e-3 at ff_hot and from 2.23e-3 to 1.79e-3 at ss_hot, and rose from 0.47e-3 to 0.51e-3 at
+ss_cold (0.6 um took ss_cold to 2.2e-3). The OTA redrawn with it passed signoff/ota.toml at
+15 727 um2. But the real hold moved the other way: at tt the transistors settled in 12.3 ns
+against 9.0 ns for the model (26.3%, model bench on the work tree), with 0.80 mV left at 10 ns
+where the frozen state gives 0.19 mV. Node 4's common mode, which no loop holds, moves further at
+the higher resistance. The change was not kept.
+
+Result: none meets tt or ff_cold, so the model and the DFC units are kept as built and
+model_agreement stays in signoff/pending. What would close it is a smaller doublet tail, so that
+the step crosses the band on its fast part, and the fourth attempt shows the order: node 4's
+common mode held by a loop of its own first, so that the hold state does not move, and then a
+lower output conductance at node 4. That is a change of the DFC units, the bias and the layout,
+which is not made here.
 
 Stage-1 common-mode recovery with Cm1 at 2 pF
 ---------------------------------------------
