@@ -101,7 +101,7 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
 procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
-362d25b on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
+464e9bb on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
 means schematic blocks with the OTA core's extracted layout, which signoff labels "schematic";
 "model" means the Python model with its parameters from block simulations of the same netlists at
 the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -109,40 +109,42 @@ the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_h
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.015% | 0.030% at ff_hot | OTA extracted | met |
-| The same at code 3 (function_typical) | at most 0.1% at tt | 0.022% | | OTA extracted | met |
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.013% | 0.029% at ff_hot | OTA extracted | met |
+| The same at code 3 (function_typical) | at most 0.1% at tt | 0.021% | | OTA extracted | met |
 | The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.011% | 0.025% at ss_hot | OTA extracted | met |
 | Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0086% | 0.026% at ss_hot | OTA extracted | met |
 | Open-loop DC gain | at least 72 dB | 82.8 dB | 76.0 dB at ss_hot | OTA extracted | met |
-| Loop phase margin at the tester's code | at least 55 deg | 72.1 deg | 69.8 deg at ff_cold | OTA extracted | met |
-| Loop phase margin, least over the eight codes | at least 35 deg | 70.0 deg | 67.4 deg at ff_cold | OTA extracted | met |
+| Loop phase margin at the tester's code | at least 55 deg | 72.0 deg | 69.7 deg at ss_cold and ff_cold | OTA extracted | met |
+| Loop phase margin, least over the eight codes | at least 35 deg | 69.8 deg | 67.2 deg at ff_cold | OTA extracted | met |
 | Stage-1 and output common-mode loop phase margins | at least 45 deg | 67.1, 59.2 deg | 57.0, 50.8 deg at ss_cold | OTA extracted | met |
-| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.28 mV | (tt only) | OTA extracted | met |
-| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 228.9 uVrms | 242.9 uVrms at ff_cold and ff_hot | OTA extracted | met |
-| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.00 mW | | OTA extracted | met |
-| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 1 at ss_cold and ss_hot | OTA extracted | met |
-| SFDR near Nyquist, full scale | at least 66 dB | 96.0 dB | 89.8 dB at ss_cold | model | met |
-| Model 0.1% settling time against the transistors | at most 10% | 24.1% | 24.1% at tt (17.5 at ff_cold, 11.6 at ss_cold; 1.1 at ss_hot, 3.7 at ff_hot) | model and OTA extracted | not met |
-| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.015% | 0.030% at ff_hot | OTA extracted | met |
-| Stretch: 40 MS/s error | at most 0.1% | 0.039% | 0.76% at ss_hot | OTA extracted | not met (gates nothing) |
+| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.54 mV | (tt only) | OTA extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 228.4 uVrms | 242.5 uVrms at ff_cold and ff_hot | OTA extracted | met |
+| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.01 mW | | OTA extracted | met |
+| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 1 at ss_hot | OTA extracted | met |
+| SFDR near Nyquist, full scale | at least 66 dB | 95.7 dB | 89.6 dB at ss_cold | model | met |
+| Model 0.1% settling time against the transistors | at most 10% | 38.2% | 81.6% at ff_cold (4.2 at ss_cold, 0.8 at ss_hot, 7.0 at ff_hot) | model and OTA extracted | not met |
+| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.013% | 0.029% at ff_hot | OTA extracted | met |
+| Stretch: 40 MS/s error | at most 0.1% | 0.024% | 0.75% at ss_hot | OTA extracted | not met (gates nothing) |
 
 Our own rows all hold in the same run except trim_pick: the tester picks code 0 at four corners
-and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.4 to 8.6 uV
+and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.4 to 8.5 uV
 (row held_offset, at most 15 uV). The datasheet lists every own row. The drawn OTA core is
 15 236 um2 as signoff reports it, against a goal of 16 000 um2, with 0 DRC errors and an LVS
 match, and signoff/ota.toml ends SIGNOFF PASS.
 
 The planted faults: a swapped cmfb23 polarity fails startup_common_mode, a broken common-centroid
 connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.5 to
-26.2 dB at all five corners (sfdr row).
+26.1 dB at all five corners (sfdr row).
 
 The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC units doubled with
-16 fixed and 2, 4 and 8 switched, and the input pair got shorter, so the loop now settles to 0.1%
-in 11.8 ns at tt and 17.6 ns at ss_hot, in a 24 ns hold. The o2 track equaliser went from 12 to
-24 um, because with the larger Cm1 the narrower one left 5 mV of the previous level on the
-outputs at ss_cold. The mirrored layout brought the held offset from 54 uV to a few microvolts.
-The model's agreement and the trim pick's place in its range stay open, and doc/failures.rst
-gives their analysis and attempts.
+16 fixed and 2, 4 and 8 switched, and the input pair got shorter. The o2 track equaliser went from
+12 to 24 um, because with the larger Cm1 the narrower one left 5 mV of the previous level on the
+outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
+outp alone, kicked the outputs apart by 2.8 mV at every hold edge, and the loop settled that
+through the slow node-4 mode. Without the kick the loop settles to 0.1% in 10.3 ns at tt and
+17.5 ns at ss_hot, in a 24 ns hold. The mirrored layout brought the held offset from 54 uV to a
+few microvolts. The model's agreement and the trim pick's place in its range stay open, and
+doc/failures.rst gives their analysis and attempts.
 
 ## Running it
 
