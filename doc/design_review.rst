@@ -243,7 +243,7 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        hold's own response, at the same corner.
      - tests/test_model.py (a known third harmonic, the offset's response, both signs); sfdr at
        every corner; model_agreement at every corner, listed in signoff/pending while it misses at
-       tt, ss_cold and ff_cold.
+       tt and ff_cold.
    * - R32
      - A new user's `make hold` on a fresh clone stopped at once, because only .ci/run built the
        Python environment.

@@ -174,21 +174,24 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-362d25b on this 8-core machine, with CI=true and an empty HOME, it took 25 min 50 s and exited 0:
+464e9bb on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 41 min 29 s:
 signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with every failing row in
-signoff/pending and both of its planted faults caught. Its spec rows took 1263 s and the faults
-227 s; signoff/ota.toml ran beside it (421 s of benches). The aim is 30 minutes. The run of
-68d7572 before it took 28 min 9 s and exited 2, because trim_code was met while the open list
-still held it. The run of a2ce382 took 42 min 38 s; the cut came from the trim bench running its transients four
-at a time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step,
-shorter offset and mismatch transients, a model bench half as long, and the two configurations
-run side by side. Each of these moved the held values it touches by under 1 uV at tt (commit
-messages and doc/failures.rst give the checks). A 2-core machine was not tried.
+signoff/pending and both of its planted faults caught. Its spec rows took 2070 s and the faults
+354 s; signoff/ota.toml ran beside it (662 s of benches). The aim is 30 minutes, and this run
+missed it. The same work ran in 25 min 50 s on commit 362d25b earlier the same day (spec rows
+1263 s, faults 227 s, signoff/ota.toml 421 s): signoff/ota.toml did not change between the two
+runs and took 57% longer, and the model bench alone at tt on the idle machine took 1 min 58 s in
+the morning and 2 min 57 s after the run, so the machine ran about one and a half times slower;
+the sixth bootsw adds about 13 devices to each transient of the sample-and-hold. The run of
+a2ce382 took 42 min 38 s; the cut since came from the trim bench running its transients four at a
+time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step, shorter
+offset and mismatch transients, a model bench half as long, and the two configurations run side by
+side. Each of these moved the held values it touches by under 1 uV at tt (commit messages and
+doc/failures.rst give the checks). A 2-core machine was not tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
 built its venv with the system's Python 3.13, drew and extracted the OTA and printed
-error_pct = 0.0220% at tt (commit 80d87cd, 11 min 37 s while the machine was busy with another
-run).
+error_pct = 0.0207% at tt (commit 5f15e7e, 5 min 8 s).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
