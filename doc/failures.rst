@@ -961,6 +961,18 @@ a stand-in amplifier of gain 1e4 and no input capacitance, holds 0.0097 to 0.010
 tt and the crossings, about the 0.010% that 1/(A beta) gives for that gain, so the flip-around
 network around an ideal amplifier adds little. The source at ss_cold is not traced.
 
-Not cut: the full-swing gain would need the stage-3 output devices further from triode at
-+-0.25 V per side at 1.08 V, or more gain in stage 1 or 2, and the static part beyond the
-amplifier first needs its source. Both stay open.
+Most of the excess is not a full-swing effect. Holds of 100 ns at ss_cold with steps of 0.1,
+0.25, 0.5, 0.75 and 1.0 V (the same deck, 5 MS/s, work tree on 5f15e7e) give gain errors of
+0.0143, 0.0147, 0.0161, 0.0196 and 0.0407%: at 0.1 V the error is already 1.42 times
+1/(A beta) (0.0101%), and full swing (0.5 V) adds 12% to it. The frozen hold state's closed-loop
+gain, measured at 10 kHz with the sampled charge injected as currents (as in the model analysis
+above), holds 0.0116%: 15% above 1/(A beta), where beta is taken between 3 and 30 MHz; so the real
+hold adds another 23% over its frozen state. Two causes fit these figures and neither was tested:
+the summing node's capacitance to stage-1 nodes, which counts at DC with stage 1's full gain
+behind it and not at 3 to 30 MHz, and an operating point of the real hold (set by the
+switched-capacitor CMFBs) that differs from the frozen state's (set by its DC-state paths).
+
+Not cut: the gain error at 5 MS/s is 0.0058 to 0.024% over the corners, inside the 0.1% limit
+with the trim's static floor; cutting it needs more DC gain or the stage-3 output devices further
+from triode at +-0.25 V per side at 1.08 V, after its two possible causes are told apart. It stays
+open.
