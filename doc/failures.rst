@@ -972,7 +972,7 @@ the summing node's capacitance to stage-1 nodes, which counts at DC with stage 1
 behind it and not at 3 to 30 MHz, and an operating point of the real hold (set by the
 switched-capacitor CMFBs) that differs from the frozen state's (set by its DC-state paths).
 
-Not cut: the gain error at 5 MS/s is 0.0058 to 0.024% over the corners, inside the 0.1% limit
-with the trim's static floor; cutting it needs more DC gain or the stage-3 output devices further
+Not cut: the gain error at 5 MS/s is 0.0058 to 0.024% over the corners, well inside the 0.1% of
+the main rows, but it sets the trim's static floor. Cutting it needs more DC gain or the stage-3 output devices further
 from triode at +-0.25 V per side at 1.08 V, after its two possible causes are told apart. It stays
 open.
