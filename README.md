@@ -179,10 +179,10 @@ signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with ever
 signoff/pending and both of its planted faults caught. Its spec rows took 2070 s and the faults
 354 s; signoff/ota.toml ran beside it (662 s of benches). The aim is 30 minutes, and this run
 missed it. The same work ran in 25 min 50 s on commit 362d25b earlier the same day (spec rows
-1263 s, faults 227 s, signoff/ota.toml 421 s): signoff/ota.toml did not change between the two
-runs and took 57% longer, and the model bench alone at tt on the idle machine took 1 min 58 s in
-the morning and 2 min 57 s after the run, so the machine ran about one and a half times slower;
-the sixth bootsw adds about 13 devices to each transient of the sample-and-hold. The run of
+1263 s, faults 227 s, signoff/ota.toml 421 s). The machine had slowed down: signoff/ota.toml did
+not change between the two runs and took 57% longer, and the model bench alone at tt on the idle
+machine took 1 min 58 s in the morning on commit 220a040 and, after the run, 2 min 36 s on both
+220a040 and 464e9bb, so the sixth bootsw costs no measurable time. The run of
 a2ce382 took 42 min 38 s; the cut since came from the trim bench running its transients four at a
 time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step, shorter
 offset and mismatch transients, a model bench half as long, and the two configurations run side by
