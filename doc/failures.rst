@@ -880,9 +880,17 @@ Analysis (tt unless named; scratch decks on the model bench's netlists):
 2. The real hold is not the frozen one. The step of 50 mV steps of the sample-and-hold (the mean
    of both signs, which takes the offset out) has an error of 0.82e-3 at 12 ns against 0.92e-3
    for the frozen state, and 0.24e-3 at 23.5 ns against 0.21e-3 with the static error. The hold
-   state is still moving: node 4's common mode goes from 560 mV at the end of track to 580 mV at
-   3 ns and back to 548 mV at 20 ns, and no loop holds it. A level held twice in a row gives the
-   same figures as alternating levels, so the track phase carries no memory of the last level.
+   state is still moving early in the hold (zero-input run at tt): the summing nodes' common mode
+   drops by 180 mV at the hold edge and comes back within 1 ns, the stage-1 tail reference itail1,
+   whose replica pair has its gates on the summing nodes, rises by up to 120 mV and settles by
+   3 ns, and node 4's common mode, which no loop holds, goes from 560 mV at the end of track to
+   580 mV at 3 ns and back to 548 mV at 20 ns. The frozen state sits where the real hold ends (its
+   operating point has the outputs' common mode at 614 mV, stage 1's at 549 mV and node 4's at
+   549 mV), and moving node 4's common mode there by -60 to +18 mV (offsets on the frozen state's
+   common-mode controls) moved the frozen tail by under 5%, so node 4's common mode alone does not
+   explain the difference; which of the early movements does was not found. A level held twice in
+   a row gives the same figures as alternating levels, so the track phase carries no memory of the
+   last level.
 3. Slewing does not delay the tail. From 11 ns on the transistors' relative error is the same
    for the 1 V step and the 0.1 V step (0.825e-3 and 0.821e-3 at 12 ns). The model delays its
    whole linear step by the slewing time, about 1 ns, which raises its tail by about a sixth.
@@ -915,15 +923,16 @@ to 0.77e-3 at ff_hot and from 2.23e-3 to 1.79e-3 at ss_hot, and rose from 0.47e-
 ss_cold (0.6 um took ss_cold to 2.2e-3). The OTA redrawn with it passed signoff/ota.toml at
 15 727 um2. But the real hold moved the other way: at tt the transistors settled in 12.3 ns
 against 9.0 ns for the model (26.3%, model bench on the work tree), with 0.80 mV left at 10 ns
-where the frozen state gives 0.19 mV. Node 4's common mode, which no loop holds, moves further at
-the higher resistance. The change was not kept.
+where the frozen state gives 0.19 mV: the real hold's early movements (item 2) weigh more at
+the higher resistance, for a reason not found. The change was not kept.
 
 Result: none meets tt or ff_cold, so the model and the DFC units are kept as built and
-model_agreement stays in signoff/pending. What would close it is a smaller doublet tail, so that
-the step crosses the band on its fast part, and the fourth attempt shows the order: node 4's
-common mode held by a loop of its own first, so that the hold state does not move, and then a
-lower output conductance at node 4. That is a change of the DFC units, the bias and the layout,
-which is not made here.
+model_agreement stays in signoff/pending. What would close it is a step that reaches the band on
+its fast part, where the model and the transistors agree within a few tenths of a nanosecond:
+a smaller doublet tail, which the fourth attempt shows needs a hold that starts closer to its
+frozen state (a stage-1 tail reference that does not follow the summing nodes' kick at the hold
+edge, node 4's common mode held by a loop of its own) before a lower output conductance at node 4
+helps. Each is a change of the OTA, the bias and the layout, which is not made here.
 
 Stage-1 common-mode recovery with Cm1 at 2 pF
 ---------------------------------------------
