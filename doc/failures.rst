@@ -928,7 +928,7 @@ the higher resistance, for a reason not found. The change was not kept.
 
 Result: none meets tt or ff_cold, so the model and the DFC units are kept as built and
 model_agreement stays in signoff/pending. What would close it is a step that reaches the band on
-its fast part, where the model and the transistors agree within a few tenths of a nanosecond:
+its fast part, where the model runs about half a nanosecond ahead of the transistors at tt:
 a smaller doublet tail, which the fourth attempt shows needs a hold that starts closer to its
 frozen state (a stage-1 tail reference that does not follow the summing nodes' kick at the hold
 edge, node 4's common mode held by a loop of its own) before a lower output conductance at node 4
