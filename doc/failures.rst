@@ -888,7 +888,11 @@ Analysis (tt unless named; scratch decks on the model bench's netlists):
    operating point has the outputs' common mode at 614 mV, stage 1's at 549 mV and node 4's at
    549 mV), and moving node 4's common mode there by -60 to +18 mV (offsets on the frozen state's
    common-mode controls) moved the frozen tail by under 5%, so node 4's common mode alone does not
-   explain the difference; which of the early movements does was not found. A level held twice in
+   explain the difference. The tail reference weighs more: with 2 pF added from itail1 to ground
+(scratch deck, 50 mV steps) the real hold's error went from -0.61e-3 to +0.55e-3 of the step at
+8 ns and kept -0.50e-3 at the end of the hold, so how itail1 moves in the first nanoseconds sets
+much of the real tail; a capacitor there is no cure, since its slow recovery leaves an error of
+its own. A level held twice in
    a row gives the same figures as alternating levels, so the track phase carries no memory of the
    last level.
 3. Slewing does not delay the tail. From 11 ns on the transistors' relative error is the same
