@@ -182,7 +182,10 @@ missed it. The same work ran in 25 min 50 s on commit 362d25b earlier the same d
 1263 s, faults 227 s, signoff/ota.toml 421 s). The machine had slowed down: signoff/ota.toml did
 not change between the two runs and took 57% longer, and the model bench alone at tt on the idle
 machine took 1 min 58 s in the morning on commit 220a040 and, after the run, 2 min 36 s on both
-220a040 and 464e9bb, so the sixth bootsw costs no measurable time. The run of
+220a040 and 464e9bb, so the sixth bootsw costs no measurable time. The last CI run, on commit
+2934511 (docs and the open list's reasons changed since 464e9bb), exited 0 after 38 min 36 s
+(spec rows 1897 s, faults 346 s, signoff/ota.toml 553 s) with every figure the same as in the run
+of 464e9bb; it missed the 30 minutes too. The run of
 a2ce382 took 42 min 38 s; the cut since came from the trim bench running its transients four at a
 time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step, shorter
 offset and mismatch transients, a model bench half as long, and the two configurations run side by
