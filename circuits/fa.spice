@@ -13,7 +13,8 @@ Xflipn platen outn p2 p2b vdd vss bootsw
 * A bootstrapped switch is not symmetric: its bottom plate takes charge from its input side and
 * gives it back there at turn-off. One switch from outp alone put a 2.8 mV differential kick on the
 * outputs at every hold edge, which the loop settled through the slow node-4 mode (offset tail of
-* 94 uV at 12 ns, 19 uV at the end of the hold, tt). Back to back the two kicks cancel.
+* 94 uV at 12 ns, 19 uV at the end of the hold: model bench's offset run, tt, OTA extracted).
+* Back to back the two kicks cancel.
 Xequalp outp outn p1 p1b vdd vss bootsw
 Xequaln outn outp p1 p1b vdd vss bootsw
 

@@ -846,10 +846,10 @@ swapped (scratch copy of circuits/fa.spice) every figure above changed sign and 
 Fix: two bootsw back to back, one bootstrapped from each output. In the same run the differential
 output stays between -4 and -8.5 uV over the whole hold and node 4 under 7 uV. The held offset of
 the model bench went from -17.7 to -6.9 uV at tt, and the transistors' 0.1% settling time from
-11.8 to 10.3 ns at tt and from 10.7 to 6.8 ns at ff_cold (model bench, work tree). The second
+11.8 to 10.3 ns at tt and from 10.7 to 6.8 ns at ff_cold (model bench, work tree, OTA extracted). The second
 switch adds its junctions to each output (a few tens of fF against 2 pF of load) and one more
 gate load to p1 and p1b. The noise row at tt went from 228.9 to 228.4 uVrms (noise bench, work
-tree).
+tree, OTA extracted).
 
 Model agreement once the equaliser kick was gone
 ------------------------------------------------
@@ -868,7 +868,7 @@ ff_cold   12.27       6.75              81.6%
 ff_hot    15.62       14.60             7.0%
 ========  ==========  ================  ==========
 
-Analysis (tt unless named; scratch decks on the model bench's netlists):
+Analysis (tt unless named; scratch decks on the model bench's netlists, OTA extracted):
 
 1. The step reaches the 0.5 mV band on the DFC doublet's tail. The held gain measured in the
    frozen hold state, with the sampled charge injected as the currents C dV/dt into each summing
@@ -961,9 +961,9 @@ Gain error at full swing above 1/(A beta)
 -----------------------------------------
 
 What failed: the gain error at 5 MS/s is larger than the small-signal gain gives. Against
-1/(A beta) from the model bench's loop and open-loop runs (work tree on 5f15e7e), the amplifier's
+1/(A beta) from the model bench's loop and open-loop runs (work tree on 5f15e7e, OTA extracted), the amplifier's
 own DC sweep of the hold state adds 5% at tt, 6% at ss_cold, 9.5% at ss_hot, 3% at ff_cold and 4.5%
-at ff_hot at full swing, and the hold bench's gain error (CI run of 362d25b) lies above the DC sweep
+at ff_hot at full swing, and the hold bench's gain error (CI runs of 362d25b and 464e9bb, the same figures, OTA extracted) lies above the DC sweep
 by a further 5% at tt and ff_hot, 13% at ff_cold, 22% at ss_hot and 50% at ss_cold (0.0160%
 against 0.0107%).
 
@@ -975,7 +975,7 @@ tt and the crossings, about the 0.010% that 1/(A beta) gives for that gain, so t
 network around an ideal amplifier adds little. The source at ss_cold is not traced.
 
 Most of the excess is not a full-swing effect. Holds of 100 ns at ss_cold with steps of 0.1,
-0.25, 0.5, 0.75 and 1.0 V (the same deck, 5 MS/s, work tree on 5f15e7e) give gain errors of
+0.25, 0.5, 0.75 and 1.0 V (the same deck, 5 MS/s, work tree on 5f15e7e, OTA extracted) give gain errors of
 0.0143, 0.0147, 0.0161, 0.0196 and 0.0407%: at 0.1 V the error is already 1.42 times
 1/(A beta) (0.0101%), and full swing (0.5 V) adds 12% to it. The frozen hold state's closed-loop
 gain, measured at 10 kHz with the sampled charge injected as currents (as in the model analysis

@@ -140,8 +140,9 @@ The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC uni
 16 fixed and 2, 4 and 8 switched, and the input pair got shorter. The o2 track equaliser went from
 12 to 24 um, because with the larger Cm1 the narrower one left 5 mV of the previous level on the
 outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
-outp alone, kicked the outputs apart by 2.8 mV at every hold edge, and the loop settled that
-through the slow node-4 mode. Without the kick the loop settles to 0.1% in 10.3 ns at tt and
+outp alone, kicked the outputs apart by 2.8 mV at every hold edge (model bench's offset
+transient at tt on commit 220a040, OTA extracted), and the loop settled that through the slow
+node-4 mode. Without the kick the loop settles to 0.1% in 10.3 ns at tt and
 17.5 ns at ss_hot, in a 24 ns hold. The mirrored layout brought the held offset from 54 uV to a
 few microvolts. The model's agreement and the trim pick's place in its range stay open, and
 doc/failures.rst gives their analysis and attempts.
