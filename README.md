@@ -186,7 +186,10 @@ machine took 1 min 58 s in the morning on commit 220a040 and, after the run, 2 m
 220a040 and 464e9bb, so the sixth bootsw costs no measurable time. The last CI run, on commit
 2934511 (docs and the open list's reasons changed since 464e9bb), exited 0 after 38 min 36 s
 (spec rows 1897 s, faults 346 s, signoff/ota.toml 553 s) with every figure the same as in the run
-of 464e9bb; it missed the 30 minutes too. The run of
+of 464e9bb; it missed the 30 minutes too. A third run, on commit d94fbc6 (docs, comments and the
+open list since), cloned into a fresh temporary folder with no ../shared beside it (so signoff's
+lock check was not applicable), exited 0 after 41 min 30 s (spec rows 2097 s, faults 309 s,
+signoff/ota.toml 646 s), again with every figure the same. The run of
 a2ce382 took 42 min 38 s; the cut since came from the trim bench running its transients four at a
 time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step, shorter
 offset and mismatch transients, a model bench half as long, and the two configurations run side by
@@ -195,7 +198,8 @@ doc/failures.rst give the checks). A 2-core machine was not tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
 built its venv with the system's Python 3.13, drew and extracted the OTA and printed
-error_pct = 0.0207% at tt (commit 5f15e7e, 5 min 8 s).
+error_pct = 0.0207% at tt (commit 5f15e7e in 5 min 8 s, and commit d94fbc6 with no build/ and no
+PYTHON_EXE in 5 min 22 s).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
