@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +43,10 @@ RAMP_WINDOW = (20e-9, 80e-9)
 # beta from the loop gain over the open-loop gain, above the DC-state paths and below crossover
 BETA_BAND = (3e6, 30e6)
 NOISE_BAND = (1e3, 1e10)
+
+# ngspice runs at once, one thread each, every run in a folder of its own; the fault that reruns
+# this bench at every corner waits for its longest run, not for their sum
+WORKERS = min(3, len(os.sched_getaffinity(0)))
 
 # slew run: amplifier inputs stepped +-0.2 V per side in a long hold, the output timed through
 # +-0.25 V differential, where every stage is still in saturation
@@ -286,12 +291,12 @@ def hold_noise(folder):
     return integrate_rms(table["frequency"], table["onoise_spectrum"], *NOISE_BAND)
 
 
-# Transistor step at 20 MS/s, as the first transient of benches/hold.spice, then the held offset.
-# Each stops after the holds it measures, following four warm-up cycles: two for the step (one of
-# each sign, within 3.3 ps of the settling time after six cycles at ss_hot) and one for the
-# offset (within 0.1 uV of the next hold from 5 ns on, at tt and ss_hot).
+# Transistor step at 20 MS/s, as the first transient of benches/hold.spice, and the held offset,
+# two runs. Each stops after the holds it measures, following four warm-up cycles: two for the
+# step (one of each sign, within 3.3 ps of the settling time after six cycles at ss_hot) and one
+# for the offset (within 0.1 uV of the next hold from 5 ns on, at tt and ss_hot).
 
-STEP_BODY = """
+TRANSISTOR_NETLIST = """
 .include $ROOT/circuits/fa.spice
 .include $ROOT/circuits/sha.spice
 .include $ROOT/benches/common/supply.spice
@@ -299,7 +304,9 @@ STEP_BODY = """
 xdut inp inn outp outn ph1 ph1a ph2 iref trim0 trim1 trim2 vdd 0 sha
 .include $ROOT/benches/common/sha_state.spice
 .option method=gear reltol=1e-4
+"""
 
+STEP_CONTROL = """
 .control
 set wr_singlescale
 set wr_vecnames
@@ -308,10 +315,13 @@ tran 10p 330n 0 50p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata step.txt vout vin v(ph1) v(ph2)
-destroy all
+.endc
+"""
 
-alterparam vstep = 0
-reset
+OFFSET_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
 save inp inn outp outn ph1 ph2
 tran 10p 280n 0 100p
 let vout = v(outp) - v(outn)
@@ -323,9 +333,15 @@ wrdata offset.txt vout vin v(ph1) v(ph2)
 COLUMNS = ["time", "vout", "vin", "v(ph1)", "v(ph2)"]
 
 
-def transistor_runs(folder):
-    spice.run(deck(STEP_BODY, code=CODE), folder / "step", name="step", timeout=3600)
-    return read(folder / "step" / "step.txt", COLUMNS), read(folder / "step" / "offset.txt", COLUMNS)
+def transistor_step(folder):
+    spice.run(deck(TRANSISTOR_NETLIST + STEP_CONTROL, code=CODE), folder / "step", name="step", timeout=3600)
+    return read(folder / "step" / "step.txt", COLUMNS)
+
+
+def transistor_offset(folder):
+    spice.run(deck(TRANSISTOR_NETLIST + OFFSET_CONTROL, code=CODE, vstep=0), folder / "offset", name="offset",
+              timeout=3600)
+    return read(folder / "offset" / "offset.txt", COLUMNS)
 
 
 # figures and files
@@ -403,12 +419,19 @@ def main():
     temperature = corner_temperature()
     started = time.monotonic()
 
-    # block runs
-    levels, resistance, reset, flip, delay, capacitance = switches(folder, vdd)
-    margin, loop_frequency, loop_gain = loop(folder)
-    open_frequency, open_gain, rates, (static_output, static_input) = open_loop(folder)
-    noise = hold_noise(folder)
-    step, offset_table = transistor_runs(folder)
+    # block runs, side by side, the longest first
+    with ThreadPoolExecutor(WORKERS) as pool:
+        step_job = pool.submit(transistor_step, folder)
+        offset_job = pool.submit(transistor_offset, folder)
+        open_job = pool.submit(open_loop, folder)
+        switch_job = pool.submit(switches, folder, vdd)
+        loop_job = pool.submit(loop, folder)
+        noise_job = pool.submit(hold_noise, folder)
+        levels, resistance, reset, flip, delay, capacitance = switch_job.result()
+        margin, loop_frequency, loop_gain = loop_job.result()
+        open_frequency, open_gain, rates, (static_output, static_input) = open_job.result()
+        noise = noise_job.result()
+        step, offset_table = step_job.result(), offset_job.result()
 
     beta, spread = model_inputs.feedback_factor(loop_frequency, loop_gain, open_frequency, open_gain, *BETA_BAND)
     held_offset = model_inputs.held_offset(offset_table, vdd, OFFSET_AFTER)

@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam vstep = 0
 reset
-tran 10p 280n 0 100p
+tran 10p 180n 0 100p
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata offset.txt vout vin v(ph1) v(ph2)

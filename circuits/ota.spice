@@ -4,8 +4,12 @@
 * A unit is switched off by series switches in its supply legs. Its gates stay on o2 and
 * vref1 and its drain on node 4, so C2 and C4 do not change with the code, and the fixed
 * units carry the same switches held on, so every conducting unit is alike and node 4
-* stays put at every code.
-.subckt ota_dfc_unit o2 n4 vref1 en enb vdd vss
+* stays put at every code. The units of one enable group that lie in one drawn row share the
+* nodes between their devices and switches (sourcen, sourcep, a rail along the row): those nodes
+* sit at one voltage in every unit alike, and each shared stack extracts as one device and one
+* switch of the summed width: the OTA extracts as 73 devices in place of 265, and the hold bench
+* at tt took 126 s of CPU in place of 248 s (work tree on a6d53b6, OTA extracted).
+.subckt ota_dfc_unit o2 n4 vref1 en enb sourcen sourcep vdd vss
 XMN n4 o2 sourcen vss sg13_lv_nmos w=5.5u l=0.3u ng=2  ; two fingers of XM10, 48 uA and 0.58 mS at gm/ID 12
 XMP n4 vref1 sourcep vdd sg13_lv_pmos w=5u l=0.3u ng=2  ; two fingers of XM12, same current density
 XSN sourcen en vss vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 mV drop at 48 uA, a 4% current loss in every unit alike
@@ -60,66 +64,68 @@ XCM1N o1p outn cap_cmim w=36.5u l=36.5u  ; as XCM1P
 * The noise at o2 falls with gm4 and is worst at the least damped code, so the units are doubled
 * and code 1 starts at 18 of them. Fewer fixed units (10 or 12) put the tester's pick inside the
 * range at tt and ss_hot but took the noise at code 1 to 247 and 250 uVrms at ff.
-XUP0 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP1 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP2 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP3 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP4 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP5 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP6 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP7 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP8 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP9 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP10 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP11 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP12 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP13 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP14 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP15 o2p n4p vref1 vdd vss vdd vss ota_dfc_unit
-XUP16 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP17 o2p n4p vref1 en1 en1b vdd vss ota_dfc_unit
-XUP18 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP19 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP20 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP21 o2p n4p vref1 en2 en2b vdd vss ota_dfc_unit
-XUP22 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP23 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP24 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP25 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP26 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP27 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP28 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUP29 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit
-XUN0 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN1 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN2 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN3 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN4 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN5 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN6 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN7 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN8 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN9 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN10 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN11 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN12 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN13 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN14 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN15 o2n n4n vref1 vdd vss vdd vss ota_dfc_unit
-XUN16 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN17 o2n n4n vref1 en1 en1b vdd vss ota_dfc_unit
-XUN18 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN19 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN20 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN21 o2n n4n vref1 en2 en2b vdd vss ota_dfc_unit
-XUN22 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN23 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN24 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN25 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN26 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN27 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN28 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
-XUN29 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit
+* Shared stacks, as layout/ota.py draws the rows: 1 units 0-9 and 2 units 10-15 (fixed), 3 units
+* 16-17 (en1), 4 units 18-19 and 5 units 20-21 (en2), 6 units 22-29 (en4).
+XUP0 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP1 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP2 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP3 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP4 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP5 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP6 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP7 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP8 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP9 o2p n4p vref1 vdd vss srcn1p srcp1p vdd vss ota_dfc_unit
+XUP10 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP11 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP12 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP13 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP14 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP15 o2p n4p vref1 vdd vss srcn2p srcp2p vdd vss ota_dfc_unit
+XUP16 o2p n4p vref1 en1 en1b srcn3p srcp3p vdd vss ota_dfc_unit
+XUP17 o2p n4p vref1 en1 en1b srcn3p srcp3p vdd vss ota_dfc_unit
+XUP18 o2p n4p vref1 en2 en2b srcn4p srcp4p vdd vss ota_dfc_unit
+XUP19 o2p n4p vref1 en2 en2b srcn4p srcp4p vdd vss ota_dfc_unit
+XUP20 o2p n4p vref1 en2 en2b srcn5p srcp5p vdd vss ota_dfc_unit
+XUP21 o2p n4p vref1 en2 en2b srcn5p srcp5p vdd vss ota_dfc_unit
+XUP22 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP23 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP24 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP25 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP26 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP27 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP28 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUP29 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit
+XUN0 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN1 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN2 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN3 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN4 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN5 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN6 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN7 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN8 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN9 o2n n4n vref1 vdd vss srcn1n srcp1n vdd vss ota_dfc_unit
+XUN10 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN11 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN12 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN13 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN14 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN15 o2n n4n vref1 vdd vss srcn2n srcp2n vdd vss ota_dfc_unit
+XUN16 o2n n4n vref1 en1 en1b srcn3n srcp3n vdd vss ota_dfc_unit
+XUN17 o2n n4n vref1 en1 en1b srcn3n srcp3n vdd vss ota_dfc_unit
+XUN18 o2n n4n vref1 en2 en2b srcn4n srcp4n vdd vss ota_dfc_unit
+XUN19 o2n n4n vref1 en2 en2b srcn4n srcp4n vdd vss ota_dfc_unit
+XUN20 o2n n4n vref1 en2 en2b srcn5n srcp5n vdd vss ota_dfc_unit
+XUN21 o2n n4n vref1 en2 en2b srcn5n srcp5n vdd vss ota_dfc_unit
+XUN22 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN23 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN24 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN25 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN26 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN27 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN28 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
+XUN29 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XCM2P o2p n4p cap_cmim w=20u l=20u  ; Cm2 0.6 pF, so more of gm4 damps o2 (gm4 Cm2/(Cm2 + C4))
 XCM2N o2n n4n cap_cmim w=20u l=20u  ; as XCM2P
 

@@ -604,9 +604,18 @@ class Layout:
                         bars.append(net)
                 if part["nets"]["g"] not in gates:
                     gates.append(part["nets"]["g"])
-            for net in bars + [supply]:
-                if net in ports and len({mapping[net] for mapping in mappings}) > 1:
-                    raise LayoutError(f"the units of one row must share their {net} net")
+            if supply in ports and len({mapping[supply] for mapping in mappings}) > 1:
+                raise LayoutError(f"the units of one row must share their {supply} net")
+            # A port that a strip meets runs through the row where every unit shares its net. The
+            # nodes between device and switch are shared by the units of one enable group only:
+            # each group's bar joins its own units, which must lie side by side.
+            for net in bars:
+                if net not in ports or len({mapping[net] for mapping in mappings}) == 1:
+                    continue
+                outer = [mapping[net] for mapping in mappings]
+                for k, name in enumerate(outer):
+                    if name in outer[:k] and outer[k - 1] != name:
+                        raise LayoutError(f"the units on {name} are not side by side in their row")
             # one rail for each net that a gate meets in this row
             slots = []
             for net in gates:
@@ -635,8 +644,9 @@ class Layout:
         width = snap(max(n["width"], p["width"]))
         well = (n["base"] + n["depth"] + p["base"] - p["depth"]) / 2
         tap = p["base"] + UNIT_TAP_GAP
+        through = {net for net in ports if len({mapping[net] for mapping in mappings}) == 1}
         return {"regions": regions, "mappings": mappings, "width": width, "well": well, "tap": tap,
-                "ports": ports, "height": tap + TAP + 0.5, "cells": {}}
+                "ports": ports, "through": through, "height": tap + TAP + 0.5, "cells": {}, "spans": {}}
 
     def unit_cell(self, plan, mapping):
         """One unit of a row, its gates tied to the rails of its own nets; drawn once a variant."""
@@ -674,9 +684,14 @@ class Layout:
                 via(cell, head_x, level, 2, 3)
                 spans.setdefault((gate, mapping.get(gate)), []).append(head_x)
 
-            # rails: a port's runs through the row, a local net's joins its own strips
+            # rails: a port's runs through the row, a net of a group or of the unit alone joins
+            # its own strips (unit_row joins a group's units)
             for net, v in region["bars"].items():
-                low, high = (0, width) if net in ports else (min(spans[net]) - PAD / 2, max(spans[net]) + PAD / 2)
+                if net in plan["through"]:
+                    low, high = 0, width
+                else:
+                    low, high = min(spans[net]) - PAD / 2, max(spans[net]) + PAD / 2
+                    plan["spans"][(kind, net)] = (low, high)
                 box(cell, "Metal2", low, base + sign * v - PAD / 2, high, base + sign * v + PAD / 2)
             for key, v in region["slots"].items():
                 low, high = (0, width) if key[0] in ports else (min(spans[key]) - PAD / 2, max(spans[key]) + PAD / 2)
@@ -721,11 +736,25 @@ class Layout:
         _, middle = draw_tap(self.half, "p", 0, end + 0.3, min(at(tap), at(tap + TAP)), stub=False)
         rails.append((first[p["supply"]], middle, 1))
         box(self.half, "NWell", 0, at(plan["well"]), end + 0.8, at(height))
-        for region in (n, p):
+        for kind, region in (("n", n), ("p", p)):
             sign = 1 if region["up"] else -1
             for net, v in region["bars"].items():
-                if net in plan["ports"]:
-                    rails.append((first[net], at(region["base"] + sign * v), 2))
+                level = at(region["base"] + sign * v)
+                if net in plan["through"]:
+                    rails.append((first[net], level, 2))
+                    continue
+                if net not in plan["ports"]:
+                    continue
+                # a group's bar: joined from unit to unit, and kept to this row
+                low, high = plan["spans"][(kind, net)]
+                outer = [mapping[net] for mapping in plan["mappings"]]
+                for k in range(len(outer) - 1):
+                    if outer[k] == outer[k + 1]:
+                        box(self.half, "Metal2", x0 + k * width + high - PAD, level - PAD / 2,
+                            x0 + (k + 1) * width + low + PAD, level + PAD / 2)
+                for name in set(outer):
+                    if self.group_rows.setdefault(name, y) != y:
+                        raise LayoutError(f"the units on {name} lie in more than one row")
             for (net, outer), v in region["slots"].items():
                 if net in plan["ports"]:
                     rails.append((outer, at(region["base"] + sign * v), 2))
@@ -741,6 +770,7 @@ class Layout:
         self.top = self.library.new_cell("ota")
         self.half = self.library.new_cell("ota_half")
         self.placed = []
+        self.group_rows = {}
         rows = []
         y = 0.0
         shared = None

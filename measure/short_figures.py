@@ -8,6 +8,10 @@ from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 STEP = 0.5
 # four cycles at 20 MS/s: the trim bench's held values moved by under 1 uV from six to four
 WARMUP = 200e-9
+# The offset bench averages the holds that end at 124 and 174 ns. Over the 30 mismatch samples of
+# the CI run of 2934511 (OTA extracted), their mean lay within 5.9 uV of the mean of the holds
+# that end at 174 to 274 ns, and the spread of the offset moved from 2.5445 to 2.5444 mV.
+OFFSET_AFTER = 75e-9
 
 
 def startup(folder):
@@ -44,9 +48,10 @@ def power(folder):
 
 def offset(folder):
     table = read(folder / "offset.txt", ["time", "vout", "vin", "v(ph1)", "v(ph2)"])
-    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=WARMUP - 50e-9)
+    pairs = edges.samples(table["time"], table["v(ph1)"], table["v(ph2)"], supply_voltage() / 2, after=OFFSET_AFTER)
     errors = held.held_errors(table["time"], table["vout"], table["vin"], pairs)
     figure("offset_mv", 1000 * sum(errors) / len(errors))
+    figure("samples", len(errors))
 
 
 if __name__ == "__main__":

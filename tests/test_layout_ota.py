@@ -76,8 +76,8 @@ def test_a_half_without_its_mirror_image_fails(tmp_path):
 
 
 def test_a_unit_is_one_table_entry(tmp_path, monkeypatch):
-    added = edited(tmp_path, ("XCM2P o2p", "XUP30 o2p n4p vref1 en4 en4b vdd vss ota_dfc_unit\n"
-                                          "XUN30 o2n n4n vref1 en4 en4b vdd vss ota_dfc_unit\nXCM2P o2p"))
+    added = edited(tmp_path, ("XCM2P o2p", "XUP30 o2p n4p vref1 en4 en4b srcn6p srcp6p vdd vss ota_dfc_unit\n"
+                                          "XUN30 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit\nXCM2P o2p"))
     with pytest.raises(ota.LayoutError, match="XUP30"):
         ota.Layout(added).draw()
     gates = len(flat(ota.Layout(NETLIST).draw()).get_polygons(layer=5, datatype=0))
@@ -88,6 +88,19 @@ def test_a_unit_is_one_table_entry(tmp_path, monkeypatch):
     unit = ota.read_netlist(NETLIST)["ota_dfc_unit"]["devices"].values()
     per_unit = sum(int(device["params"]["ng"]) + 1 for device in unit)
     assert len(flat(ota.Layout(added).draw()).get_polygons(layer=5, datatype=0)) == gates + 2 * per_unit
+
+
+def test_a_group_of_units_lies_side_by_side_in_one_row(tmp_path):
+    # units 10 to 15 share stack 2; unit 12 moved to stack 3 splits it in its row
+    split = edited(tmp_path, ("XUP12 o2p n4p vref1 vdd vss srcn2p srcp2p", "XUP12 o2p n4p vref1 vdd vss srcn3p srcp3p"),
+                   ("XUN12 o2n n4n vref1 vdd vss srcn2n srcp2n", "XUN12 o2n n4n vref1 vdd vss srcn3n srcp3n"))
+    with pytest.raises(ota.LayoutError, match="not side by side"):
+        ota.Layout(split).draw()
+    # unit 20, first in the last row, joined to stack 4 of the row before
+    spread = edited(tmp_path, ("XUP20 o2p n4p vref1 en2 en2b srcn5p srcp5p", "XUP20 o2p n4p vref1 en2 en2b srcn4p srcp4p"),
+                    ("XUN20 o2n n4n vref1 en2 en2b srcn5n srcp5n", "XUN20 o2n n4n vref1 en2 en2b srcn4n srcp4n"))
+    with pytest.raises(ota.LayoutError, match="more than one row"):
+        ota.Layout(spread).draw()
 
 
 def test_halves_are_mirror_images():

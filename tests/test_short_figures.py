@@ -83,10 +83,14 @@ def test_worst_at_ends_takes_the_largest_magnitude():
 @pytest.mark.parametrize("positive,negative", [(0.003, -0.001), (-0.001, 0.003), (-0.002, -0.002)])
 def test_offset_is_the_mean_held_error_after_the_warm_up(tmp_path, monkeypatch, capsys, positive, negative):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    # 280 ns as the bench runs: the holds that end at 224 and 274 ns follow the warm-up, one at each level
-    write_table(tmp_path / "offset.txt", 50e-9, 5.6, lambda level: positive if level > 0 else negative)
+    # 180 ns as the bench runs: the holds that end at 124 and 174 ns follow the warm-up, one at
+    # each level; the first hold, which ends at 74 ns, is left out
+    write_table(tmp_path / "offset.txt", 50e-9, 3.6,
+                lambda level: positive if level > 0 else negative, step=0.1e-9)
     short_figures.offset(tmp_path)
-    assert printed(capsys)["offset_mv"] == pytest.approx(1000 * (positive + negative) / 2, rel=1e-6)
+    found = printed(capsys)
+    assert found["offset_mv"] == pytest.approx(1000 * (positive + negative) / 2, rel=1e-6)
+    assert found["samples"] == 2
 
 
 def test_offset_without_its_table_fails(tmp_path, monkeypatch):
