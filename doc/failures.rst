@@ -989,3 +989,37 @@ Not cut: the gain error at 5 MS/s is 0.0058 to 0.024% over the corners, well ins
 the main rows, but it sets the trim's static floor. Cutting it needs more DC gain or the stage-3 output devices further
 from triode at +-0.25 V per side at 1.08 V, after its two possible causes are told apart. It stays
 open.
+
+CI over 30 minutes with the drawn OTA
+-------------------------------------
+
+What failed: .ci/run took 38 min 36 s on commit 2934511 and 41 min 30 s on d94fbc6 (clean clones,
+8 cores), against 30 minutes.
+
+Cause: the transients spend nearly all their time in the device models. In a 150 ns hold
+transient of the hold bench at tt, ngspice spent 15.0 of 16.8 s loading the matrix (`rusage all`,
+scratch deck, OTA extracted). After the finger merge, 240 of the drawn OTA's 265 devices were the
+DFC units, 30 a side, each a device and its enable switch in series through a node of its own, so
+no two units merged.
+
+Fix: the units of one enable group that lie in one drawn row share that node, joined by a Metal2
+bar along the row (layout/ota.py; ports sourcen and sourcep of ota_dfc_unit in
+circuits/ota.spice). Each shared stack extracts as one device and one switch of the summed
+width, and the OTA as 73 devices. Single benches at tt, OTA extracted, before (commit a6d53b6)
+and after (work tree of 6161fde): the hold bench took 126 s of CPU in place of 248 s, the trim
+bench 389 s in place of 795 s. Joining the nodes in the extracted netlist alone was tried first
+and ran 1.9 times faster, but signoff refuses an extracted netlist that does not match the
+schematic, so the join is drawn. The model bench also runs its six transistor runs three at a
+time (55 s of wall time at tt in place of 161 s), which shortens the fault phase that reruns it
+at every corner, and the offset bench stops after 180 ns (its figure is the mean of the holds
+that end at 124 and 174 ns; see measure/short_figures.py).
+
+What it moved: the joined nodes change the transistors' step by a few microvolts at the end of
+the hold. In the hold bench's 20 MS/s run at tt the held errors went from 89.7 and -103.4 uV to
+96.9 and -110.9 uV, and the 0.1% settling time from 10.25 to 12.31 ns, since the step reaches the
+0.5 mV band on a shallow tail where a few microvolts move the crossing by nanoseconds. The
+difference is not numerical: with reltol at 1e-5 in place of 1e-4, the old netlist and one with
+only the fixed units' nodes joined kept it (10.25 against 11.70 ns, 88.8 against 94.2 uV; scratch
+decks of that run, OTA extracted). The operating points agree to 0.4 uV; the two steps part by up
+to 0.26 mV while the output slews and then come together, so the shared nodes act during slewing.
+Which device in the units carries it was not traced.
