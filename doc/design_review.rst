@@ -243,7 +243,7 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        hold's own response, at the same corner.
      - tests/test_model.py (a known third harmonic, the offset's response, both signs); sfdr at
        every corner; model_agreement at every corner, listed in signoff/pending while it misses at
-       tt and ff_cold.
+       tt, ss_cold and ff_cold.
    * - R32
      - A new user's `make hold` on a fresh clone stopped at once, because only .ci/run built the
        Python environment.
@@ -260,3 +260,13 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - Two bootsw back to back, one bootstrapped from each output.
      - Row held_offset at every corner; model bench's held_offset_uv; doc/failures.rst
        (Differential kick of the output equaliser).
+   * - R34
+     - CI took 38 to 42 minutes, over its 30. Nearly all of a transient's time goes into the device
+       models, and the 240 DFC unit devices (30 stacks a side, each with a node of its own) were
+       nine tenths of the drawn OTA's devices after the finger merge.
+     - medium
+     - The units of one enable group in one row share the node between device and switch in the
+       layout and the schematic, so each group extracts as one stack (73 devices in place of 265).
+       The model bench runs its transistor runs side by side.
+     - CI run of 6161fde (17 min 38 s, README); signoff/ota.toml LVS of the shared nodes;
+       tests/test_layout_ota.py (a group split in its row or spread over two rows fails).

@@ -1022,4 +1022,7 @@ difference is not numerical: with reltol at 1e-5 in place of 1e-4, the old netli
 only the fixed units' nodes joined kept it (10.25 against 11.70 ns, 88.8 against 94.2 uV; scratch
 decks of that run, OTA extracted). The operating points agree to 0.4 uV; the two steps part by up
 to 0.26 mV while the output slews and then come together, so the shared nodes act during slewing.
-Which device in the units carries it was not traced.
+Which device in the units carries it was not traced. In the CI run of 6161fde (OTA extracted),
+which took 17 min 38 s, every row met before stayed met; the model's agreement went from 38.2 to
+21.3% at tt and from 81.6 to 17.5% at ff_cold, and from 4.2 to 17.0% at ss_cold, so it still
+misses at three corners.

@@ -43,7 +43,7 @@ signoff/pending lists every row that is not met.
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
 | fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), two 1 pF cap_cmim, two PMOS summing-node resets |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
-| ota layout | layout/ota.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips, Cm1 and Cm2 as cap_cmim over the device rows |
+| ota layout | layout/ota.py, layout/draw.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips and, within an enable group, the nodes between devices and switches, Cm1 and Cm2 as cap_cmim over the device rows; layout/draw.py holds the drawing primitives and the measured rules |
 
 Every size comes from the gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps of the kit's
 devices; the comment beside each device gives its reason.
@@ -92,7 +92,9 @@ and fails on a violation: every point of an N+ area outside an n-well within 20 
 (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` writes
 build/gds/ota.gds, `make extract` extracts it through signoff and merges the fingers that Magic
 writes one by one back into multi-finger devices (layout/merge_fingers.py), which the rows of
-signoff/sha.toml simulate. signoff/ota.toml signs off the drawn core alone: DRC, LVS, its
+signoff/sha.toml simulate. The DFC units of one enable group that lie in one row share the nodes
+between their devices and switches, so each group extracts as one device and one switch, and the
+OTA as 73 devices in place of 265; that halved the time of every transient in CI. signoff/ota.toml signs off the drawn core alone: DRC, LVS, its
 extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/png.py).
 
 ![OTA core layout](doc/ota_layout.png)
@@ -101,7 +103,7 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
 procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
-464e9bb on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
+6161fde on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
 means schematic blocks with the OTA core's extracted layout, which signoff labels "schematic";
 "model" means the Python model with its parameters from block simulations of the same netlists at
 the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
@@ -109,25 +111,25 @@ the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_h
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.013% | 0.029% at ff_hot | OTA extracted | met |
-| The same at code 3 (function_typical) | at most 0.1% at tt | 0.021% | | OTA extracted | met |
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.015% | 0.031% at ff_hot | OTA extracted | met |
+| The same at code 3 (function_typical) | at most 0.1% at tt | 0.022% | | OTA extracted | met |
 | The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.011% | 0.025% at ss_hot | OTA extracted | met |
-| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0086% | 0.026% at ss_hot | OTA extracted | met |
+| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0085% | 0.026% at ss_hot | OTA extracted | met |
 | Open-loop DC gain | at least 72 dB | 82.8 dB | 76.0 dB at ss_hot | OTA extracted | met |
-| Loop phase margin at the tester's code | at least 55 deg | 72.0 deg | 69.7 deg at ss_cold and ff_cold | OTA extracted | met |
-| Loop phase margin, least over the eight codes | at least 35 deg | 69.8 deg | 67.2 deg at ff_cold | OTA extracted | met |
-| Stage-1 and output common-mode loop phase margins | at least 45 deg | 67.1, 59.2 deg | 57.0, 50.8 deg at ss_cold | OTA extracted | met |
-| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.54 mV | (tt only) | OTA extracted | met |
-| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 228.4 uVrms | 242.5 uVrms at ff_cold and ff_hot | OTA extracted | met |
+| Loop phase margin at the tester's code | at least 55 deg | 72.0 deg | 69.7 deg at ff_cold | OTA extracted | met |
+| Loop phase margin, least over the eight codes | at least 35 deg | 69.9 deg | 67.2 deg at ff_cold | OTA extracted | met |
+| Stage-1 and output common-mode loop phase margins | at least 45 deg | 66.4, 58.5 deg | 56.2, 49.9 deg at ss_cold | OTA extracted | met |
+| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.36 mV | (tt only) | OTA extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 228.6 uVrms | 242.7 uVrms at ff_cold and ff_hot | OTA extracted | met |
 | Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.01 mW | | OTA extracted | met |
 | Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 1 at ss_hot | OTA extracted | met |
-| SFDR near Nyquist, full scale | at least 66 dB | 95.7 dB | 89.6 dB at ss_cold | model | met |
-| Model 0.1% settling time against the transistors | at most 10% | 38.2% | 81.6% at ff_cold (4.2 at ss_cold, 0.8 at ss_hot, 7.0 at ff_hot) | model and OTA extracted | not met |
-| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.013% | 0.029% at ff_hot | OTA extracted | met |
-| Stretch: 40 MS/s error | at most 0.1% | 0.024% | 0.75% at ss_hot | OTA extracted | not met (gates nothing) |
+| SFDR near Nyquist, full scale | at least 66 dB | 95.1 dB | 89.3 dB at ss_cold | model | met |
+| Model 0.1% settling time against the transistors | at most 10% | 21.3% | 21.3% at tt (17.0 at ss_cold, 0.5 at ss_hot, 17.5 at ff_cold, 4.1 at ff_hot) | model and OTA extracted | not met |
+| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.015% | 0.031% at ff_hot | OTA extracted | met |
+| Stretch: 40 MS/s error | at most 0.1% | 0.043% | 0.78% at ss_hot | OTA extracted | not met (gates nothing) |
 
 Our own rows all hold in the same run except trim_pick: the tester picks code 0 at four corners
-and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.4 to 8.5 uV
+and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.6 to 8.5 uV
 (row held_offset, at most 15 uV). The datasheet lists every own row. The drawn OTA core is
 15 236 um2 as signoff reports it, against a goal of 16 000 um2, with 0 DRC errors and an LVS
 match, and signoff/ota.toml ends SIGNOFF PASS.
@@ -136,14 +138,20 @@ The planted faults: a swapped cmfb23 polarity fails startup_common_mode, a broke
 connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.5 to
 26.1 dB at all five corners (sfdr row).
 
+Sharing the DFC nodes moved the transistors' step by a few microvolts at the end of the hold: at
+tt the 0.1% settling time went from 10.3 to 12.3 ns, and the model's agreement from 38.2 to 21.3%
+at tt and from 81.6 to 17.5% at ff_cold, but from 4.2 to 17.0% at ss_cold (doc/failures.rst, "CI
+over 30 minutes with the drawn OTA"). The offset sigma went from 2.54 to 2.36 mV because each
+shared stack now draws its mismatch once on its summed area.
+
 The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC units doubled with
 16 fixed and 2, 4 and 8 switched, and the input pair got shorter. The o2 track equaliser went from
 12 to 24 um, because with the larger Cm1 the narrower one left 5 mV of the previous level on the
 outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
 outp alone, kicked the outputs apart by 2.8 mV at every hold edge (model bench's offset
 transient at tt on commit 220a040, OTA extracted), and the loop settled that through the slow
-node-4 mode. Without the kick the loop settles to 0.1% in 10.3 ns at tt and
-17.5 ns at ss_hot, in a 24 ns hold. The mirrored layout brought the held offset from 54 uV to a
+node-4 mode. Without the kick the loop settles to 0.1% in 12.3 ns at tt and
+18.0 ns at ss_hot, in a 24 ns hold (model bench, CI run of 6161fde, OTA extracted). The mirrored layout brought the held offset from 54 uV to a
 few microvolts. The model's agreement and the trim pick's place in its range stay open, and
 doc/failures.rst gives their analysis and attempts.
 
@@ -175,26 +183,14 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-464e9bb on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 41 min 29 s:
-signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with every failing row in
-signoff/pending and both of its planted faults caught. Its spec rows took 2070 s and the faults
-354 s; signoff/ota.toml ran beside it (662 s of benches). The aim is 30 minutes, and this run
-missed it. The same work ran in 25 min 50 s on commit 362d25b earlier the same day (spec rows
-1263 s, faults 227 s, signoff/ota.toml 421 s). The machine had slowed down: signoff/ota.toml did
-not change between the two runs and took 57% longer, and the model bench alone at tt on the idle
-machine took 1 min 58 s in the morning on commit 220a040 and, after the run, 2 min 36 s on both
-220a040 and 464e9bb, so the sixth bootsw costs no measurable time. The last CI run, on commit
-2934511 (docs and the open list's reasons changed since 464e9bb), exited 0 after 38 min 36 s
-(spec rows 1897 s, faults 346 s, signoff/ota.toml 553 s) with every figure the same as in the run
-of 464e9bb; it missed the 30 minutes too. A third run, on commit d94fbc6 (docs, comments and the
-open list since), cloned into a fresh temporary folder with no ../shared beside it (so signoff's
-lock check was not applicable), exited 0 after 41 min 30 s (spec rows 2097 s, faults 309 s,
-signoff/ota.toml 646 s), again with every figure the same. The run of
-a2ce382 took 42 min 38 s; the cut since came from the trim bench running its transients four at a
-time with four warm-up cycles in place of six, the hold benches at a 100 ps maximum step, shorter
-offset and mismatch transients, a model bench half as long, and the two configurations run side by
-side. Each of these moved the held values it touches by under 1 uV at tt (commit messages and
-doc/failures.rst give the checks). A 2-core machine was not tried.
+6161fde on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 17 min 38 s
+(125 min of CPU): signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with
+every failing row in signoff/pending and both of its planted faults caught. Its spec rows took
+837 s and the faults 160 s, with signoff/ota.toml beside them. Before the DFC nodes were shared,
+the same work took 38 min 36 s (commit 2934511) and 41 min 30 s (commit d94fbc6) on this machine,
+whose speed varied during the day by up to a third (the model bench alone at tt took 1 min 58 s in
+the morning and 2 min 16 s to 2 min 36 s later, on the same netlists). A 2-core machine was not
+tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
 built its venv with the system's Python 3.13, drew and extracted the OTA and printed
