@@ -79,8 +79,10 @@ bias, ota, clkbuf, cmfb1, cmfb23 and fa tables come from runs on commit 5f15e7e,
 equaliser as two bootsw back to back, the o2 equaliser at 24 um and the quieter OTA (Cm1 2 pF, DFC
 units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff sim
 benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
-The bias and ota figures are the same as in the runs on commit 35a4228: both benches hold the
-OTA in its hold state or alone, where neither equaliser acts. The bootsw table comes from runs on
+The bias figures are the same as in the runs on commit 35a4228: the bench holds the OTA in its
+hold state, where neither equaliser acts. The ota table comes from a run on the work tree of
+6161fde, where the DFC units of one enable group in one row share their inner nodes; every figure
+but one is the same as on 5f15e7e to the digits shown. The bootsw table comes from runs on
 commit 7f5ddc6, one corner at a time; the block has not changed since, and its rows at 573f05f
 gave the same worst figures (48.9 ohm, 297 ps, 250 ps, 1.375 V); it was not rerun with the sixth
 bootsw on the clocks. The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
@@ -492,8 +494,8 @@ ota
      - 71.4
    * - 0.1% settling of a 1 V closed-loop step (ns)
      - at most 12.5
-     - 15.7
-     - 15.3
+     - 15.6
+     - 37.2
      - 15.9
      - 17.7
      - 14.4
@@ -531,10 +533,18 @@ Misses
 
 Three rows are missed at the crossings.
 
-- ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 to 17.7 ns
-  (worst at ss_hot_bcs), against the 12.5 ns of the first loop budget. The quieter OTA is slowed
-  on purpose, because the stage-1 noise falls with Cm1, and the sample-and-hold's 20 MS/s error
-  still holds with margin (hold and trim benches). The row stays listed in signoff/pending.
+- ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 to 17.7 ns at tt
+  and three crossings, against the 12.5 ns of the first loop budget. The quieter OTA is slowed on
+  purpose, because the stage-1 noise falls with Cm1, and the sample-and-hold's 20 MS/s error still
+  holds with margin (hold and trim benches). At ss_cold_high the figure went from 15.3 to 37.2 ns
+  when the DFC units shared their inner nodes: the bench's closed-loop instance now starts from an
+  operating point with both outputs at 1.27 V and stage 2 cut off (its stand-in common-mode loop
+  holds them there at DC), and the step settles only as it leaves that state. A .nodeset and an
+  .ic of the outputs at their hold level did not move it (scratch decks of that run). The
+  switched units' inner nodes float while the units are off, and the state found changed when
+  they were joined; the mechanism was not traced further. The sample-and-hold's rows, whose
+  common-mode loops are the real switched-capacitor ones, held at ss_cold (CI run of 6161fde).
+  The row stays listed in signoff/pending.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.37 V at
   ss_cold_high and ff_cold_wcs (1.32 V supply), against 1.32 V. It is edge coupling of up to 55 mV
