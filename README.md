@@ -192,10 +192,9 @@ whose speed varied during the day by up to a third (the model bench alone at tt 
 the morning and 2 min 16 s to 2 min 36 s later, on the same netlists). A 2-core machine was not
 tried.
 
-On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, `make hold`
-built its venv with the system's Python 3.13, drew and extracted the OTA and printed
-error_pct = 0.0207% at tt (commit 5f15e7e in 5 min 8 s, and commit d94fbc6 with no build/ and no
-PYTHON_EXE in 5 min 22 s).
+On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, with no
+build/ and no PYTHON_EXE, `make hold` built its venv with the system's Python 3.13, drew and
+extracted the OTA and printed error_pct = 0.0222% at tt (commit 71cc86c, 2 min 32 s).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
