@@ -34,13 +34,16 @@ test: gmid extract unit signoff
 # rebuilt every time: it takes a second, and a patched copy of the script must never meet an old GDS
 layout: venv
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
+	$(PYTHON) layout/bootsw.py --out build/gds/bootsw.gds
 
-# the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices,
-# and a report of its wiring capacitance per side
+# the extracted OTA and bootstrapped switch, their fingers merged back into multi-finger devices,
+# and a report of the OTA's wiring capacitance per side
 extract: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 	$(PYTHON) layout/symmetry.py build/extracted/ota.spice
+	signoff extract signoff/bootsw.toml bootsw
+	$(PYTHON) layout/merge_fingers.py build/extracted/bootsw.spice build/extracted/bootsw_merged.spice
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

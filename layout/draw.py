@@ -26,6 +26,7 @@ CUT = 0.16
 CUT_PITCH = 0.34
 DIFF_PITCH = 0.38
 STUB_PITCH = 0.65
+NARROW_SPACE = 0.21
 TAP = 1.0
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 class LayoutError(RuntimeError):
@@ -141,6 +142,12 @@ def draw_transistor(cell, x, y, kind, finger, l, ng, nets):
 
     # Metal2 bars: source low, drain high
     low, high = y + 0.2, y + finger - 0.2
+    if high - low < PAD + NARROW_SPACE:
+        # Both bars do not fit over a narrow finger, so the source bar runs under the active and
+        # its strips reach down to it.
+        low, high = y - 0.45, y + finger / 2
+        for strip in strips[0::2]:
+            box(cell, "Metal1", strip - 0.08, low, strip + 0.08, y)
     right = x + width
     stub = {"s": right + 0.55, "d": right + 0.55 + STUB_PITCH, "g": right + 0.55 + 2 * STUB_PITCH}
     for terminal, level, picked in (("s", low, strips[0::2]), ("d", high, strips[1::2])):

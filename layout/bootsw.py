@@ -1,0 +1,259 @@
+"""Bootstrapped switch layout (gdstk), sized from circuits/bootsw.spice and checked against LU.b and
+wide-metal spacing."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.draw import (LAYER, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
+                         measure, parse_value, read_netlist, snap, square, transistor, transistor_height, via)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The NMOS row lies under the channel and the PMOS row over it, each with its tie strip on its outer
+# side. The main switch comes first, at the left end, and the devices on its gate follow it in both
+# rows, so the gate net stays short. PMOS on another bulk net get a well of their own.
+ROWS = [
+    ("n", "XMS XMI XMK XMF XMN XKN XMB XRN"),
+    ("p", "XMC XMT XMP XKQ XKP XRP"),
+]
+CAPACITOR = "XCB"
+
+# drawing grid and a few distances (um)
+TRACK = 0.3
+SUPPLY_TRACK = 0.8
+TRACK_SPACE = 0.35
+BLOCK_GAP = 0.9
+SEGMENT_GAP = 3.5
+TAP_GAP = 0.8
+CHANNEL_GAP = 1.0
+UPPER_GAP = 1.5
+UPPER_TAP_GAP = 1.3
+SLIDE = 0.05
+# a track that meets one stub still holds the minimum Metal2 area
+MIN_TRACK = 0.5
+SUPPLIES = ("vdd", "vss")
+
+# Metal3 lines keep this far apart, centre to centre, from a pad on another net
+CLEAR = PAD + 0.21
+
+# capacitor tabs: via stacks left of the rows, then the Metal5 plate over the rows
+BOTTOM_STACK = -1.0
+PLATE_STACK = -3.0
+ISLAND = 0.7
+
+
+class Layout:
+    def __init__(self, netlist):
+        circuits = read_netlist(netlist)
+        if "bootsw" not in circuits:
+            raise LayoutError(f"{netlist} has no subcircuit bootsw")
+        self.circuit = circuits["bootsw"]
+        self.library = gdstk.Library("bootsw", unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell("bootsw")
+
+    def device(self, name):
+        if name not in self.circuit["devices"]:
+            raise LayoutError(f"{name} is in the placement but not in the netlist")
+        return self.circuit["devices"][name]
+
+    def placement(self):
+        """{row kind: [(name, transistor)]}, with every device of the netlist placed exactly once."""
+        rows = {}
+        placed = [CAPACITOR]
+        for kind, text in ROWS:
+            rows[kind] = []
+            for name in text.split():
+                part = transistor(self.device(name))
+                if part["kind"] != kind:
+                    raise LayoutError(f"{name} is not a {kind}MOS, so it cannot sit in the {kind} row")
+                rows[kind].append((name, part))
+                placed.append(name)
+        if self.device(CAPACITOR)["model"] != "cap_cmim":
+            raise LayoutError(f"{CAPACITOR} is not a MIM capacitor")
+        if sorted(placed) != sorted(self.circuit["devices"]):
+            missing = set(self.circuit["devices"]) ^ set(placed)
+            raise LayoutError(f"placed and netlist devices differ: {' '.join(sorted(missing))}")
+        return rows
+
+    def tracks(self, rows):
+        """Channel tracks from the bottom: nets of the NMOS row low, of the PMOS row high, so that
+        few stubs cross the channel. Returns {net: offset of the middle} and the height."""
+        weight = {}
+        for kind, sign in (("n", -1), ("p", 1)):
+            for _, part in rows[kind]:
+                for net in part["nets"].values():
+                    weight[net] = weight.get(net, 0) + sign
+        for net, sign in (("vss", -1), ("vdd", 1)):
+            weight[net] = weight.get(net, 0) + 10 * sign
+        for net in self.circuit["devices"][CAPACITOR]["nodes"]:
+            weight.setdefault(net, 0)
+        order = sorted(weight, key=lambda net: (weight[net], net))
+        offsets, level = {}, 0.0
+        for net in order:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            offsets[net] = level + width / 2
+            level += width + TRACK_SPACE
+        return offsets, level - TRACK_SPACE
+
+    def draw(self):
+        rows = self.placement()
+        offsets, channel_height = self.tracks(rows)
+        cell = self.top
+        stubs = []
+
+        # NMOS row over its substrate ties
+        base = TAP + TAP_GAP
+        cursor = 0.0
+        top = base
+        for name, part in rows["n"]:
+            right, found = draw_transistor(cell, cursor, base, "n", part["w"] / part["ng"], part["l"],
+                                           part["ng"], part["nets"])
+            stubs += [(x, y, net, "up", name) for x, y, net in found]
+            top = max(top, base + transistor_height(part["w"] / part["ng"]))
+            cursor = right + BLOCK_GAP
+        buses = {part["nets"]["b"] for _, part in rows["n"]}
+        if len(buses) != 1:
+            raise LayoutError(f"the NMOS share one bulk net, not {' '.join(sorted(buses))}")
+        bulk = buses.pop()
+        if top - TAP > 20.0 - 2.0:
+            raise LayoutError("the NMOS fingers are too tall for one tie strip")
+        stub, middle = draw_tap(cell, "n", -0.3, cursor + 0.3, 0.0)
+        stubs.append((stub, middle, bulk, "up", "tie"))
+        right_end = cursor + 0.3
+
+        channel = top + CHANNEL_GAP
+        level = {net: channel + offset for net, offset in offsets.items()}
+
+        # Metal3 from each NMOS stub up to its track
+        rising = []
+        for x, y, net, _, _ in stubs:
+            box(cell, "Metal3", x - PAD / 2, y, x + PAD / 2, level[net])
+            via(cell, x, level[net], 2, 3)
+            rising.append((x, level[net]))
+
+        def clear(x, net):
+            """True where a Metal4 drop to the track of net can land at x: its Metal3 pad must
+            keep off every NMOS stub that rises past it."""
+            reach = level[net] - 0.25 - 0.21 - PAD / 2
+            return all(abs(x - other) >= CLEAR for other, high in rising if high >= reach)
+
+        # PMOS row over the channel, a segment and well for each bulk net, slid along until each
+        # of its drops lands clear of the NMOS stubs
+        upper = snap(channel + channel_height + UPPER_GAP)
+        heights = [transistor_height(part["w"] / part["ng"]) for _, part in rows["p"]]
+        tie_level = snap(upper + max(heights) + UPPER_TAP_GAP)
+        segments = []
+        for name, part in rows["p"]:
+            if not segments or segments[-1][0] != part["nets"]["b"]:
+                segments.append((part["nets"]["b"], []))
+            segments[-1][1].append((name, part))
+        cursor = 0.0
+        upper_stubs = []
+        for bulk, members in segments:
+            start = cursor - 0.3
+            for name, part in members:
+                finger = part["w"] / part["ng"]
+                scratch = gdstk.Cell("scratch")
+                while True:
+                    right, found = draw_transistor(scratch, cursor, upper, "p", finger, part["l"],
+                                                   part["ng"], part["nets"])
+                    if all(clear(x, net) for x, _, net in found):
+                        break
+                    cursor = snap(cursor + SLIDE)
+                    scratch = gdstk.Cell("scratch")
+                right, found = draw_transistor(cell, cursor, upper, "p", finger, part["l"], part["ng"], part["nets"])
+                upper_stubs += found
+                cursor = right + BLOCK_GAP
+            while not clear(cursor, bulk):
+                cursor = snap(cursor + SLIDE)
+            end = cursor + 0.3
+            stub, middle = draw_tap(cell, "p", start, end, tie_level)
+            upper_stubs.append((stub, middle, bulk))
+            box(cell, "NWell", start - 0.5, upper - 0.8, end + 0.5, tie_level + TAP + 0.5)
+            right_end = max(right_end, end)
+            cursor = end + SEGMENT_GAP
+
+        # Metal4 from each PMOS stub down to its track
+        # The stack from Metal2 gives the Metal3 pad the minimum area that a lone cut's pad lacks.
+        for x, y, net in upper_stubs:
+            via(cell, x, y, 2, 4)
+            box(cell, "Metal4", x - PAD / 2, level[net], x + PAD / 2, y)
+            via(cell, x, level[net], 2, 4)
+            stubs.append((x, y, net, "down", None))
+
+        # bootstrap capacitor over the rows, its plates tabbed out to stacks at the left
+        device = self.device(CAPACITOR)
+        plate, bottom = device["nodes"]
+        w = snap(parse_value(device["params"]["w"]) * 1e6)
+        l = snap(parse_value(device["params"]["l"]) * 1e6)
+        tab = level[plate] + 1.8
+        y = snap((level[bottom] + tab - l) / 2)
+        if not (y - 0.6 <= level[bottom] - 0.5 and level[bottom] + 0.5 <= y + l + 0.6
+                and y <= tab - 0.82 and tab + 0.82 <= y + l):
+            raise LayoutError(f"{CAPACITOR} cannot reach the tracks of {plate} and {bottom}")
+        x = 0.6
+        draw_mim(cell, x, y, w, l)
+        box(cell, "Metal5", BOTTOM_STACK - PAD / 2, level[bottom] - 0.5, x, level[bottom] + 0.5)
+        via(cell, BOTTOM_STACK, level[bottom], 2, 5)
+        box(cell, "TopMetal1", PLATE_STACK - ISLAND, tab - 0.82, x, tab + 0.82)
+        box(cell, "Metal5", PLATE_STACK - ISLAND, tab - 2.5, PLATE_STACK + ISLAND, tab + 0.7)
+        square(cell, "TopVia1", PLATE_STACK, tab, 0.42)
+        via(cell, PLATE_STACK, level[plate], 2, 5)
+        stubs += [(BOTTOM_STACK, level[bottom], bottom, "cap", None), (PLATE_STACK, level[plate], plate, "cap", None)]
+
+        # the tracks, each from its first stub to its last
+        ends = {}
+        for x, _, net, _, _ in stubs:
+            low, high = ends.get(net, (x, x))
+            ends[net] = (min(low, x), max(high, x))
+        for net, (low, high) in ends.items():
+            half = (SUPPLY_TRACK if net in SUPPLIES else TRACK) / 2
+            high = max(high, low + MIN_TRACK)
+            box(cell, "Metal2", low - PAD / 2, level[net] - half, high + PAD / 2, level[net] + half)
+
+        # ports: in and out on the main switch's own stubs, the rest at the left end of their tracks
+        main = ROWS[0][1].split()[0]
+        for port in self.circuit["ports"]:
+            found = [(x, y) for x, y, net, _, name in stubs if net == port and name == main]
+            if found and port not in SUPPLIES:
+                self.top.add(gdstk.Label(port, found[0], layer=LAYER["Metal3"][0], texttype=TEXT))
+            elif port in ends:
+                self.top.add(gdstk.Label(port, (ends[port][0], level[port]), layer=LAYER["Metal2"][0], texttype=TEXT))
+            else:
+                raise LayoutError(f"the port {port} has no wire")
+        return self.library
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(ROOT / "circuits" / "bootsw.spice"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "bootsw.gds"))
+    options = parser.parse_args()
+
+    library = Layout(options.netlist).draw()
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+
+    try:
+        failures = measure(gdstk.read_gds(out))
+    except Exception:
+        out.unlink()
+        raise
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    if failures:
+        out.unlink()
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
