@@ -23,6 +23,9 @@ ROWS = [
 ]
 CAPACITOR = "XCB"
 
+# devices drawn with source and drain exchanged, to bring the boosted net nearer the channel
+SWAPPED = ("XMP",)
+
 # drawing grid and a few distances (um)
 TRACK = 0.3
 SUPPLY_TRACK = 0.8
@@ -31,8 +34,10 @@ BLOCK_GAP = 0.9
 SEGMENT_GAP = 3.5
 TAP_GAP = 0.8
 CHANNEL_GAP = 1.0
-UPPER_GAP = 1.5
-UPPER_TAP_GAP = 1.3
+UPPER_GAP = 1.0
+UPPER_TAP_GAP = 0.8
+# a narrow finger's source bar lies this far beyond its device
+NARROW_REACH = 0.6
 SLIDE = 0.05
 # a track that meets one stub still holds the minimum Metal2 area
 MIN_TRACK = 0.5
@@ -80,6 +85,13 @@ class Layout:
             raise LayoutError(f"placed and netlist devices differ: {' '.join(sorted(missing))}")
         return rows
 
+    def nets(self, name, part):
+        """The device's nets, source and drain exchanged where SWAPPED asks for it."""
+        nets = dict(part["nets"])
+        if name in SWAPPED:
+            nets["s"], nets["d"] = nets["d"], nets["s"]
+        return nets
+
     def tracks(self, rows):
         """Channel tracks from the bottom: nets of the NMOS row low, of the PMOS row high, so that
         few stubs cross the channel. Returns {net: offset of the middle} and the height."""
@@ -106,25 +118,24 @@ class Layout:
         cell = self.top
         stubs = []
 
-        # NMOS row over its substrate ties
-        base = TAP + TAP_GAP
+        # NMOS row over its substrate ties, the devices' tops in line under the channel, so that
+        # every gate stub lies next to it
+        heights = [transistor_height(part["w"] / part["ng"]) for _, part in rows["n"]]
+        top = TAP + TAP_GAP + max(heights)
+        if top - TAP > 20.0 - 2.0:
+            raise LayoutError("the NMOS fingers are too tall for one tie strip")
         cursor = 0.0
-        top = base
-        for name, part in rows["n"]:
-            right, found = draw_transistor(cell, cursor, base, "n", part["w"] / part["ng"], part["l"],
-                                           part["ng"], part["nets"])
+        for (name, part), height in zip(rows["n"], heights):
+            right, found = draw_transistor(cell, cursor, top - height, "n", part["w"] / part["ng"], part["l"],
+                                           part["ng"], self.nets(name, part))
             stubs += [(x, y, net, "up", name) for x, y, net in found]
-            top = max(top, base + transistor_height(part["w"] / part["ng"]))
             cursor = right + BLOCK_GAP
         buses = {part["nets"]["b"] for _, part in rows["n"]}
         if len(buses) != 1:
             raise LayoutError(f"the NMOS share one bulk net, not {' '.join(sorted(buses))}")
         bulk = buses.pop()
-        if top - TAP > 20.0 - 2.0:
-            raise LayoutError("the NMOS fingers are too tall for one tie strip")
         stub, middle = draw_tap(cell, "n", -0.3, cursor + 0.3, 0.0)
         stubs.append((stub, middle, bulk, "up", "tie"))
-        right_end = cursor + 0.3
 
         channel = top + CHANNEL_GAP
         level = {net: channel + offset for net, offset in offsets.items()}
@@ -142,11 +153,12 @@ class Layout:
             reach = level[net] - 0.25 - 0.21 - PAD / 2
             return all(abs(x - other) >= CLEAR for other, high in rising if high >= reach)
 
-        # PMOS row over the channel, a segment and well for each bulk net, slid along until each
-        # of its drops lands clear of the NMOS stubs
+        # PMOS row over the channel, drawn upside down with the gates toward it. Each bulk net has
+        # a segment and well of its own, and each device is slid along until its drops land clear
+        # of the NMOS stubs.
         upper = snap(channel + channel_height + UPPER_GAP)
-        heights = [transistor_height(part["w"] / part["ng"]) for _, part in rows["p"]]
-        tie_level = snap(upper + max(heights) + UPPER_TAP_GAP)
+        heights = {name: transistor_height(part["w"] / part["ng"]) for name, part in rows["p"]}
+        tie_level = snap(upper + max(heights.values()) + NARROW_REACH + UPPER_TAP_GAP)
         segments = []
         for name, part in rows["p"]:
             if not segments or segments[-1][0] != part["nets"]["b"]:
@@ -158,15 +170,17 @@ class Layout:
             start = cursor - 0.3
             for name, part in members:
                 finger = part["w"] / part["ng"]
-                scratch = gdstk.Cell("scratch")
+                mirror = upper + heights[name]
                 while True:
-                    right, found = draw_transistor(scratch, cursor, upper, "p", finger, part["l"],
-                                                   part["ng"], part["nets"])
+                    device = gdstk.Cell(f"bootsw_{name.lower()}")
+                    right, found = draw_transistor(device, cursor, 0.0, "p", finger, part["l"], part["ng"],
+                                                   self.nets(name, part))
+                    found = [(x, mirror - y, net) for x, y, net in found]
                     if all(clear(x, net) for x, _, net in found):
                         break
                     cursor = snap(cursor + SLIDE)
-                    scratch = gdstk.Cell("scratch")
-                right, found = draw_transistor(cell, cursor, upper, "p", finger, part["l"], part["ng"], part["nets"])
+                self.library.add(device)
+                cell.add(gdstk.Reference(device, (0, mirror), x_reflection=True))
                 upper_stubs += found
                 cursor = right + BLOCK_GAP
             while not clear(cursor, bulk):
@@ -174,8 +188,7 @@ class Layout:
             end = cursor + 0.3
             stub, middle = draw_tap(cell, "p", start, end, tie_level)
             upper_stubs.append((stub, middle, bulk))
-            box(cell, "NWell", start - 0.5, upper - 0.8, end + 0.5, tie_level + TAP + 0.5)
-            right_end = max(right_end, end)
+            box(cell, "NWell", start - 0.5, upper - 0.5, end + 0.5, tie_level + TAP + 0.5)
             cursor = end + SEGMENT_GAP
 
         # Metal4 from each PMOS stub down to its track
