@@ -10,16 +10,20 @@ Vphb phb_source 0 pulse({vdd} 0 25n 150p 150p 23.85n 50n)
 Rph ph_source ph 50
 Rphb phb_source phb 50
 
-* 10 mV across the switch at vdd/2 + 0.3 V
+* Two switches from vdd/2 + 0.3 V, with 10 mV across each in opposite directions. The
+* difference of their currents leaves out the leakage into their outputs, which flows the same
+* way in both and outweighs the channel of a switch that is off.
 Vin in 0 {vdd/2+0.3}
-Vout out 0 {vdd/2+0.31}
-Xdut in out ph phb vdd 0 bootsw
+Vhigh high 0 {vdd/2+0.31}
+Vlow low 0 {vdd/2+0.29}
+Xhigh in high ph phb vdd 0 bootsw
+Xlow in low ph phb vdd 0 bootsw
 
 .control
 set wr_singlescale
 set wr_vecnames
-save ph in out i(vout)
+save ph high low i(vhigh) i(vlow)
 tran 5p 100n 0 20p
-wrdata ron.txt v(ph) v(in) v(out) i(vout)
+wrdata ron.txt v(ph) v(high) v(low) i(vhigh) i(vlow)
 .endc
 .end

@@ -5,8 +5,8 @@
 XMS in gate out vss sg13_lv_nmos w=48u l=0.13u ng=8  ; Ron*W 1.2 kohm*um at Vgs 0.95 (bootstrapped, body effect at mid-scale): about 25 ohm, and under 50 at the top of the range at ss, 1.08 V, 85 C
 
 * bootstrap capacitor and its recharge
-XCB boost bottom cap_cmim w=16.3u l=16.3u  ; 0.4 pF, ten times the gate net (about 40 fF), so the gate reaches about 0.9 vdd
-XMC boost gate vdd boost sg13_lv_pmos w=1u l=0.13u  ; Ron*W 2.3 kohm*um: 0.4 pF recharged in about 1 ns of the 24 ns off phase
+XCB boost bottom cap_cmim w=18.3u l=18.3u  ; 0.5 pF, four times the gate net with its drawn wiring (about 130 fF), so the gate rises about 0.8 vdd above the input
+XMC boost gate vdd boost sg13_lv_pmos w=1u l=0.13u  ; Ron*W 2.3 kohm*um: 0.5 pF recharged in about 1.2 ns of the 24 ns off phase
 XMB bottom release vss vss sg13_lv_nmos w=6u l=0.13u  ; Ron*W 0.74 kohm*um: 120 ohm; wider grounds the plate faster than the gate can follow it through XMT
 
 * bottom-plate release, an inverter of ph that rises fast and falls slowly

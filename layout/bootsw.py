@@ -48,7 +48,8 @@ CLEAR = PAD + 0.21
 
 # capacitor tabs: via stacks left of the rows, then the Metal5 plate over the rows
 BOTTOM_STACK = -1.0
-PLATE_STACK = -3.0
+PLATE_STACK = -3.5
+TOP_TAB = 0.82
 ISLAND = 0.7
 
 
@@ -199,21 +200,30 @@ class Layout:
             via(cell, x, level[net], 2, 4)
             stubs.append((x, y, net, "down", None))
 
-        # bootstrap capacitor over the rows, its plates tabbed out to stacks at the left
+        # Bootstrap capacitor over the rows, centred between its two tracks. Each plate's tab runs
+        # to a stack left of the rows, and turns toward its track there when the plate is too
+        # short to reach it straight.
         device = self.device(CAPACITOR)
         plate, bottom = device["nodes"]
         w = snap(parse_value(device["params"]["w"]) * 1e6)
         l = snap(parse_value(device["params"]["l"]) * 1e6)
+        if min(w, l) < 2 * TOP_TAB:
+            raise LayoutError(f"{CAPACITOR} is too small for its TopMetal1 tab")
         tab = level[plate] + 1.8
         y = snap((level[bottom] + tab - l) / 2)
-        if not (y - 0.6 <= level[bottom] - 0.5 and level[bottom] + 0.5 <= y + l + 0.6
-                and y <= tab - 0.82 and tab + 0.82 <= y + l):
-            raise LayoutError(f"{CAPACITOR} cannot reach the tracks of {plate} and {bottom}")
         x = 0.6
         draw_mim(cell, x, y, w, l)
-        box(cell, "Metal5", BOTTOM_STACK - PAD / 2, level[bottom] - 0.5, x, level[bottom] + 0.5)
+
+        low = snap(min(max(level[bottom], y + 0.5), y + l - 0.5))
+        box(cell, "Metal5", BOTTOM_STACK - 0.5, min(low, level[bottom]) - 0.5,
+            BOTTOM_STACK + 0.5, max(low, level[bottom]) + 0.5)
+        box(cell, "Metal5", BOTTOM_STACK, low - 0.5, x, low + 0.5)
         via(cell, BOTTOM_STACK, level[bottom], 2, 5)
-        box(cell, "TopMetal1", PLATE_STACK - ISLAND, tab - 0.82, x, tab + 0.82)
+
+        high = snap(min(max(tab, y + TOP_TAB), y + l - TOP_TAB))
+        box(cell, "TopMetal1", PLATE_STACK - TOP_TAB, min(high, tab) - TOP_TAB,
+            PLATE_STACK + TOP_TAB, max(high, tab) + TOP_TAB)
+        box(cell, "TopMetal1", PLATE_STACK, high - TOP_TAB, x, high + TOP_TAB)
         box(cell, "Metal5", PLATE_STACK - ISLAND, tab - 2.5, PLATE_STACK + ISLAND, tab + 0.7)
         square(cell, "TopVia1", PLATE_STACK, tab, 0.42)
         via(cell, PLATE_STACK, level[plate], 2, 5)

@@ -3,6 +3,8 @@
 from measure import edges
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
+COLUMNS = ["time", "v(ph)", "v(high)", "v(low)", "i(vhigh)", "i(vlow)"]
+
 # the 8 ns before the last 1 ns of the phase, as in the block bench
 WINDOW = 8e-9
 BEFORE_FALL = 1e-9
@@ -42,19 +44,19 @@ def average(time, values, start, end):
 
 
 def on_resistance(table, vdd):
-    """Voltage across the switch over the current through it from out to in. The source at out
-    delivers that current, so ngspice gives it as negative."""
+    """Voltage between the two outputs over the difference of the currents that their sources
+    deliver into the switches. ngspice gives a delivered current as negative."""
     time = table["time"]
     start, end = late_window(time, table["v(ph)"], vdd / 2)
-    across = [out - into for out, into in zip(table["v(out)"], table["v(in)"])]
-    current = -average(time, table["i(vout)"], start, end)
-    if current == 0:
-        raise MeasureError("no current through the switch")
-    return average(time, across, start, end) / current
+    across = average(time, [high - low for high, low in zip(table["v(high)"], table["v(low)"])], start, end)
+    current = average(time, [low - high for high, low in zip(table["i(vhigh)"], table["i(vlow)"])], start, end)
+    if across == 0 or current / across <= 0:
+        raise MeasureError(f"the switches pass {current:.3g} A between outputs {across:.3g} V apart")
+    return across / current
 
 
 def main():
-    table = read(run_folder() / "ron.txt", ["time", "v(ph)", "v(in)", "v(out)", "i(vout)"])
+    table = read(run_folder() / "ron.txt", COLUMNS)
     figure("ron_ohm", on_resistance(table, supply_voltage()))
 
 

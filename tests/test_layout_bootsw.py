@@ -51,9 +51,9 @@ def test_switch_size_reaches_the_drawing(tmp_path):
 def test_capacitor_size_reaches_the_drawing(tmp_path):
     def mim(library):
         return [(round(high[0] - low[0], 3), round(high[1] - low[1], 3)) for low, high in boxes(library, LAYER["MIM"])]
-    assert mim(bootsw.Layout(NETLIST).draw()) == [(16.3, 16.3)]
-    larger = edited(tmp_path, line("XCB"), line("XCB").replace("w=16.3u l=16.3u", "w=18u l=17u"))
-    assert mim(bootsw.Layout(larger).draw()) == [(18.0, 17.0)]
+    assert mim(bootsw.Layout(NETLIST).draw()) == [(18.3, 18.3)]
+    larger = edited(tmp_path, line("XCB"), line("XCB").replace("w=18.3u l=18.3u", "w=20u l=19u"))
+    assert mim(bootsw.Layout(larger).draw()) == [(20.0, 19.0)]
 
 
 @pytest.mark.parametrize("finger,source,drain", [(0.5, -0.45, 0.25), (1.0, 0.2, 0.8), (6.0, 0.2, 5.8)])

@@ -39,7 +39,7 @@ signoff/pending lists every row that is not met.
 | cmfb1 | circuits/cmfb1.spice | switched-capacitor CMFB of stage 1, two refresh sets that swap every phase |
 | cmfb23 | circuits/cmfb23.spice | switched-capacitor CMFB of the outputs acting on the stage-2 loads through one inversion |
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
-| bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.4 pF bootstrap capacitor, keeper pulled to the bottom plate |
+| bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.5 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
 | fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), two 1 pF cap_cmim, two PMOS summing-node resets |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
