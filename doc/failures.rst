@@ -1023,3 +1023,63 @@ only the fixed units' nodes joined kept it (10.25 against 11.70 ns, 88.8 against
 decks of that run, OTA extracted). The operating points agree to 0.4 uV; the two steps part by up
 to 0.26 mV while the output slews and then come together, so the shared nodes act during slewing.
 Which device in the units carries it was not traced.
+
+Bootstrapped switch over 50 ohm once drawn
+------------------------------------------
+
+What failed: the first extraction of the drawn switch (layout/bootsw.py on 08d91e8) gave 51.5
+ohm at the top of the input range at ss_hot, in its own bench (`signoff sim signoff/bootsw.toml
+bootsw_ron --corner ss_hot`, which then drove one switch with 10 mV across it). The XMS comment
+promises under 50 ohm there. The schematic gave 42.7 ohm in the same bench and corner.
+
+Cause: the bootstrap capacitor shares its charge with everything on the gate and boost nets. A
+scratch copy of the bench that probed the gate found it 0.849 V above the input on the schematic
+and 0.807 V extracted (ss_hot). The XCB comment took the gate net as about 40 fF and the gate as
+reaching 0.9 vdd, but the schematic reaches only 0.79 vdd at ss_hot, which by charge sharing puts
+the devices' own load near 110 fF. The drawn wiring added 21.9 fF on the gate and 15.0 fF on the
+boost net (3.1 fF of it between the two). Near the top of the range the gate has little
+overdrive to spare, so 42 mV less of it raised the resistance by a fifth.
+
+Attempts on the layout, extracted, with the on-resistance from the probed copy of the bench at
+ss_hot:
+
+1. 0.8 um of space around the gate and boost tracks, on the first layout. The longer stubs gave
+   the gate net 22.5 fF against 21.9 fF. Not kept.
+2. NMOS tops in line under the channel, and the PMOS row drawn upside down with its gates toward
+   the channel, so that the parallel stubs of each device's gate, drain and source are short
+   (bd590b1). The gate net fell to 18.5 fF and the switch to 50.1 ohm. Kept.
+3. The capacitor moved right, off the gate wiring. The gate lost 2.8 fF of coupling into the
+   bottom plate, but the boost net lost 2.5 fF into it as well, which had acted as part of the
+   bootstrap capacitor: 50.3 ohm. Not kept.
+
+Fix: XCB is 18.3 um a side in place of 16.3 um (0.5 pF in place of 0.4 pF). The table gives the
+final bench (below) at each corner, with the layout of 830bc71. For the 0.4 pF columns the old
+capacitor was put back in a scratch copy, redrawn and re-extracted; blank cells were not run.
+
+========  ==============  ==============  ==============  ==============
+corner    0.4 pF, schem.  0.4 pF, extr.   0.5 pF, schem.  0.5 pF, extr.
+========  ==============  ==============  ==============  ==============
+tt                                        24.6            26.8
+ss_cold   44.3            54.0            36.4            42.2
+ss_hot    41.8            48.9            35.9            40.4
+ff_cold                                   18.9            20.2
+ff_hot                                    21.1            22.2
+========  ==============  ==============  ==============  ==============
+
+With the final bench the old capacitor would pass at ss_hot by 1.1 ohm but not at ss_cold, and
+the corner of the XMS comment would hang on every later change to the wiring, so the capacitor
+was enlarged. Note that ss_cold reads higher than ss_hot with either capacitor, while the row is
+judged at ss_hot alone.
+
+The block bench (schematic, with clkbuf, ss_hot_bcs) moved as follows: ron_hi from 48.9 to 40.5
+ohm, turn_on_ps from 297 to 284, turn_off_ps from 250 to 263, injection_mv from -47.7 to -53.1,
+and stress_max stayed at 1.13 V. The hold bench at tt (bootsw from its schematic, OTA extracted)
+moved error_pct from 0.0222 to 0.0224% and settling_ns from 12.31 to 12.33. The bootstrap
+fault's patch now cuts the new capacitor to a tenth (5.8 um a side).
+
+The bench changed on the way. With the capacitor at a tenth, the single switch passed 42 nA
+against the 10 mV across it, because leakage into its output outweighed a channel that never
+turned on, and the figure came out negative, not large. The bench now drives two switches from
+one input with 10 mV across each in opposite directions and divides by the difference of their
+currents, so the leakage cancels. With the capacitor at a tenth it reads 6.0e7 ohm, and with
+XMS cut to one finger 221.9 ohm (both faults of signoff/bootsw.toml).
