@@ -9,6 +9,7 @@ import gdstk
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout import rules
 from layout.draw import (LAYER, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
                          measure, parse_value, read_netlist, snap, square, transistor, transistor_height, via)
 
@@ -49,6 +50,7 @@ CLEAR = PAD + 0.21
 # capacitor tabs: via stacks left of the rows, then the Metal5 plate over the rows
 BOTTOM_STACK = -1.0
 PLATE_STACK = -3.5
+# half the least width of TopMetal1
 TOP_TAB = 0.82
 ISLAND = 0.7
 
@@ -103,7 +105,7 @@ class Layout:
                     weight[net] = weight.get(net, 0) + sign
         for net, sign in (("vss", -1), ("vdd", 1)):
             weight[net] = weight.get(net, 0) + 10 * sign
-        for net in self.circuit["devices"][CAPACITOR]["nodes"]:
+        for net in self.device(CAPACITOR)["nodes"]:
             weight.setdefault(net, 0)
         order = sorted(weight, key=lambda net: (weight[net], net))
         offsets, level = {}, 0.0
@@ -123,27 +125,27 @@ class Layout:
         # every gate stub lies next to it
         heights = [transistor_height(part["w"] / part["ng"]) for _, part in rows["n"]]
         top = TAP + TAP_GAP + max(heights)
-        if top - TAP > 20.0 - 2.0:
+        if top - TAP > rules.TIE_REACH_UM - 2.0:
             raise LayoutError("the NMOS fingers are too tall for one tie strip")
         cursor = 0.0
         for (name, part), height in zip(rows["n"], heights):
             right, found = draw_transistor(cell, cursor, top - height, "n", part["w"] / part["ng"], part["l"],
                                            part["ng"], self.nets(name, part))
-            stubs += [(x, y, net, "up", name) for x, y, net in found]
+            stubs += [(x, y, net, name) for x, y, net in found]
             cursor = right + BLOCK_GAP
         buses = {part["nets"]["b"] for _, part in rows["n"]}
         if len(buses) != 1:
             raise LayoutError(f"the NMOS share one bulk net, not {' '.join(sorted(buses))}")
         bulk = buses.pop()
         stub, middle = draw_tap(cell, "n", -0.3, cursor + 0.3, 0.0)
-        stubs.append((stub, middle, bulk, "up", "tie"))
+        stubs.append((stub, middle, bulk, None))
 
         channel = top + CHANNEL_GAP
         level = {net: channel + offset for net, offset in offsets.items()}
 
         # Metal3 from each NMOS stub up to its track
         rising = []
-        for x, y, net, _, _ in stubs:
+        for x, y, net, _ in stubs:
             box(cell, "Metal3", x - PAD / 2, y, x + PAD / 2, level[net])
             via(cell, x, level[net], 2, 3)
             rising.append((x, level[net]))
@@ -198,7 +200,7 @@ class Layout:
             via(cell, x, y, 2, 4)
             box(cell, "Metal4", x - PAD / 2, level[net], x + PAD / 2, y)
             via(cell, x, level[net], 2, 4)
-            stubs.append((x, y, net, "down", None))
+            stubs.append((x, y, net, None))
 
         # Bootstrap capacitor over the rows, centred between its two tracks. Each plate's tab runs
         # to a stack left of the rows, and turns toward its track there when the plate is too
@@ -227,11 +229,11 @@ class Layout:
         box(cell, "Metal5", PLATE_STACK - ISLAND, tab - 2.5, PLATE_STACK + ISLAND, tab + 0.7)
         square(cell, "TopVia1", PLATE_STACK, tab, 0.42)
         via(cell, PLATE_STACK, level[plate], 2, 5)
-        stubs += [(BOTTOM_STACK, level[bottom], bottom, "cap", None), (PLATE_STACK, level[plate], plate, "cap", None)]
+        stubs += [(BOTTOM_STACK, level[bottom], bottom, None), (PLATE_STACK, level[plate], plate, None)]
 
         # the tracks, each from its first stub to its last
         ends = {}
-        for x, _, net, _, _ in stubs:
+        for x, _, net, _ in stubs:
             low, high = ends.get(net, (x, x))
             ends[net] = (min(low, x), max(high, x))
         for net, (low, high) in ends.items():
@@ -242,7 +244,7 @@ class Layout:
         # ports: in and out on the main switch's own stubs, the rest at the left end of their tracks
         main = ROWS[0][1].split()[0]
         for port in self.circuit["ports"]:
-            found = [(x, y) for x, y, net, _, name in stubs if net == port and name == main]
+            found = [(x, y) for x, y, net, name in stubs if net == port and name == main]
             if found and port not in SUPPLIES:
                 self.top.add(gdstk.Label(port, found[0], layer=LAYER["Metal3"][0], texttype=TEXT))
             elif port in ends:
