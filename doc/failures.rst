@@ -1073,8 +1073,9 @@ judged at ss_hot alone.
 
 The block bench (schematic, with clkbuf, ss_hot_bcs) moved as follows: ron_hi from 48.9 to 40.5
 ohm, turn_on_ps from 297 to 284, turn_off_ps from 250 to 263, injection_mv from -47.7 to -53.1,
-and stress_max stayed at 1.13 V. The hold bench at tt (bootsw from its schematic, OTA extracted)
-moved error_pct from 0.0222 to 0.0224% and settling_ns from 12.31 to 12.33. The bootstrap
+and stress_max stayed at 1.13 V. In the hold bench (bootsw from its schematic, OTA extracted)
+error_pct went from 0.0222 to 0.0224% at tt and from 0.0319 to 0.0312% at ss_hot, and
+settling_ns from 12.31 to 12.33 ns at tt and from 18.045 to 18.052 ns at ss_hot. The bootstrap
 fault's patch now cuts the new capacitor to a tenth (5.8 um a side).
 
 The bench changed on the way. With the capacitor at a tenth, the single switch passed 42 nA
