@@ -72,13 +72,20 @@ def bench_text(name):
     return netlist + "\n"
 
 
-def block_line(name):
-    """Model and sizes of one device of circuits/fa.spice."""
-    found = [line.split(";")[0].split() for line in (ROOT / "circuits" / "fa.spice").read_text().splitlines()
-             if line.split() and line.split()[0] == name]
+CAPS_PORTS = ("sump", "sumn", "platep", "platen", "vcmi", "p1ab", "vss")
+
+
+def caps_instance(name, cells, **nets):
+    """An instance of the fa_caps leaf, its nets given by port name and placed in the port order
+    of the subcircuit that signoff simulates (schematic or extracted)."""
+    found = [line.split()[2:] for line in cells.splitlines()
+             if [word.lower() for word in line.split()[:2]] == [".subckt", "fa_caps"]]
     if len(found) != 1:
-        raise MeasureError(f"circuits/fa.spice has {len(found)} devices {name}")
-    return found[0]
+        raise MeasureError(f"the simulated netlist has {len(found)} subcircuits fa_caps")
+    ports = [port.lower() for port in found[0]]
+    if sorted(ports) != sorted(CAPS_PORTS) or sorted(nets) != sorted(CAPS_PORTS):
+        raise MeasureError(f"fa_caps has the ports {' '.join(ports)}, and the bench joins {' '.join(sorted(nets))}")
+    return f"{name} {' '.join(nets[port] for port in ports)} fa_caps"
 
 
 # switch run
@@ -89,12 +96,7 @@ def level_name(offset):
     return f"cm_{'plus' if offset > 0 else 'minus'}_{abs(offset):.2f}".replace(".", "p") + "v"
 
 
-def switch_body():
-    capacitor = " ".join(block_line("XCSP")[3:])
-    reset = block_line("XRSP")
-    if len(reset) < 6 or reset[2] != "p1ab":
-        raise MeasureError("circuits/fa.spice: XRSP is no reset device gated by p1ab")
-    reset_device = " ".join(reset[5:])
+def switch_body(cells):
     probes = [f"v{side}{k}" for k in range(len(LEVELS)) for side, _ in SIDES]
     probes += [f"v{kind}{side}" for kind in ("flip", "reset") for side, _ in SIDES]
     lines = [
@@ -134,17 +136,21 @@ def switch_body():
                   f"xflip{side} plate flip{side} p2 p2b vdd 0 bootsw"]
     lines += [
         "",
-        "* summing-node resets, 10 mV either side of vcmi",
+        "* summing-node resets, 10 mV above vcmi on the p side and below it on the n side, each",
+        "* plate tied to its summing node so that the capacitors carry no current",
         "ereference reference 0 vcmi 0 1",
     ]
     for side, sign in SIDES:
-        lines += [f"vreset{side} reset{side} reference {sign * ACROSS}",
-                  f"xreset{side} reset{side} p1ab reference reference {reset_device}"]
+        lines.append(f"vreset{side} reset{side} reference {sign * ACROSS}")
     lines += [
+        caps_instance("xreset", cells, sump="resetforward", sumn="resetreverse", platep="resetforward",
+                      platen="resetreverse", vcmi="reference", p1ab="p1ab", vss="0"),
         "",
-        "* sampling capacitor on a voltage ramp",
+        "* p-side sampling capacitor on a voltage ramp at its plate, every other port grounded",
+        "* The reset gates stay off the clock, whose edges a second load would move.",
         "vramp ramp 0 pwl(0 {vdd/2-0.3} 10n {vdd/2-0.3} 90n {vdd/2+0.3})",
-        f"xsample ramp 0 {capacitor}",
+        caps_instance("xsample", cells, sump="0", sumn="0", platep="ramp", platen="0", vcmi="0",
+                      p1ab="0", vss="0"),
         ".option method=gear reltol=1e-4",
         "",
         ".control",
@@ -162,7 +168,8 @@ def switch_body():
 
 
 def switches(folder, vdd):
-    spice.run(deck(switch_body(), code=CODE), folder / "switches", name="switches", timeout=1800)
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    spice.run(deck(switch_body(cells), code=CODE), folder / "switches", name="switches", timeout=1800)
     names = ["v(ph2)", "v(ramp)", "ramp_current"]
     names += [f"{side}{k}" for k in range(len(LEVELS)) for side, _ in SIDES]
     names += [f"{kind}{side}" for kind in ("flip", "reset") for side, _ in SIDES]

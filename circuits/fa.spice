@@ -18,16 +18,13 @@ Xflipn platen outn p2 p2b vdd vss bootsw
 Xequalp outp outn p1 p1b vdd vss bootsw
 Xequaln outn outp p1 p1b vdd vss bootsw
 
-* sampling capacitors, bottom plate on the driven side
-XCSP sump platep cap_cmim w=25.8u l=25.8u  ; 1.0 pF
-XCSN sumn platen cap_cmim w=25.8u l=25.8u  ; 1.0 pF
-
-* summing-node reset to vcmi, opened by p1a ahead of the input switches
-* The n-wells sit on vcmi, not vdd, so the reset devices have no body effect at the 0.75 V source.
-XRSP sump p1ab vcmi vcmi sg13_lv_pmos w=40u l=0.13u ng=8  ; Ron*W 14 kohm*um at |Vgs| 0.65 (ss_cold tables less 70 mV): 350 ohm, 0.35 ns with 1 pF
-XRSN sumn p1ab vcmi vcmi sg13_lv_pmos w=40u l=0.13u ng=8  ; as XRSP
+* sampling capacitors and summing-node resets, a drawn leaf of their own
+Xcaps sump sumn platep platen vcmi p1ab vss fa_caps
 
 * estimated wire loads
+* The plate tabs and the summing nodes' run from the reset drains to the top plates lie inside
+* fa_caps. The rest of these routes (to the switches and the OTA, and the outputs whole) are fa's
+* own, so the estimates stay until fa is drawn.
 XWPP platep vss cparasitic c=20f
 XWPN platen vss cparasitic c=20f
 XWSP sump vss cparasitic c=10f

@@ -96,3 +96,38 @@ def test_deck_edits_refuse_a_changed_bench():
         module.replace_once("op\nop\n", r"^op$", "", "deck")
     with pytest.raises(MeasureError):
         module.replace_once("ac dec 20 1 1g\n", module.loop_figures.HOLD_CHECK, "", "deck")
+
+
+CAPS_SCHEMATIC = """.subckt fa_caps sump sumn platep platen vcmi p1ab vss
+XCSP sump platep cap_cmim w=25.8u l=25.8u
+.ends fa_caps
+"""
+NETS = dict(sump="a", sumn="b", platep="c", platen="d", vcmi="e", p1ab="f", vss="0")
+
+
+def test_caps_instance_follows_the_simulated_port_order():
+    module = bench()
+    assert module.caps_instance("x1", CAPS_SCHEMATIC, **NETS) == "x1 a b c d e f 0 fa_caps"
+    extracted = "* fa_caps, extracted\n.SUBCKT fa_caps vss p1ab vcmi platen platep sumn sump\n.ENDS\n"
+    assert module.caps_instance("x1", extracted, **NETS) == "x1 0 f e d c b a fa_caps"
+
+
+def test_caps_instance_refuses_a_missing_or_changed_leaf():
+    module = bench()
+    with pytest.raises(MeasureError):
+        module.caps_instance("x1", ".subckt bootsw in out ph phb vdd vss\n.ends\n", **NETS)
+    with pytest.raises(MeasureError):
+        module.caps_instance("x1", CAPS_SCHEMATIC + CAPS_SCHEMATIC, **NETS)
+    with pytest.raises(MeasureError):
+        module.caps_instance("x1", CAPS_SCHEMATIC.replace(" vss\n", "\n", 1), **NETS)
+    with pytest.raises(MeasureError):
+        module.caps_instance("x1", CAPS_SCHEMATIC, **{**NETS, "vdd": "g"})
+
+
+def test_switch_deck_measures_the_leaf_resets_and_capacitor():
+    body = bench().switch_body(CAPS_SCHEMATIC)
+    assert "xreset resetforward resetreverse resetforward resetreverse reference p1ab 0 fa_caps" in body
+    assert "xsample 0 0 ramp 0 0 0 0 fa_caps" in body
+    assert "vresetforward resetforward reference 0.01" in body
+    assert "vresetreverse resetreverse reference -0.01" in body
+    assert "cap_cmim" not in body and "sg13_lv_pmos" not in body

@@ -41,7 +41,8 @@ signoff/pending lists every row that is not met.
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
 | bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.4 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
-| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), two 1 pF cap_cmim, two PMOS summing-node resets |
+| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back) and fa_caps |
+| fa_caps | circuits/fa_caps.spice | the two 1 pF sampling cap_cmim and the two PMOS summing-node resets, a leaf of its own so that it can be drawn (layout/fa_caps.py) |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
 | ota layout | layout/ota.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips, Cm1 and Cm2 as cap_cmim over the device rows |
 
