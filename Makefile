@@ -34,13 +34,16 @@ test: gmid extract unit signoff
 # rebuilt every time: it takes a second, and a patched copy of the script must never meet an old GDS
 layout: venv
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
+	$(PYTHON) layout/fa_caps.py --out build/gds/fa_caps.gds
 
 # the extracted OTA that sha.toml simulates, its fingers merged back into multi-finger devices,
-# and a report of its wiring capacitance per side
+# and a report of its wiring capacitance per side; then the same merge for the drawn fa_caps
 extract: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 	$(PYTHON) layout/symmetry.py build/extracted/ota.spice
+	signoff extract signoff/fa_caps.toml fa_caps
+	$(PYTHON) layout/merge_fingers.py build/extracted/fa_caps.spice build/extracted/fa_caps_merged.spice
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -226,11 +226,16 @@ def measure(library):
         (ties if inside else nplus).append(rect)
     well_polygons = [gdstk.rectangle(r[:2], r[2:]) for r in wells]
     ties = [r for r in ties if not gdstk.boolean([gdstk.rectangle(r[:2], r[2:])], well_polygons, "and")]
-    uncovered, farthest = rules.tie_distance(nplus, ties, wells)
-    print(f"LU.b: {len(nplus)} N+ shapes, {len(ties)} ties, farthest corner {farthest:.2f} um, "
-          f"{uncovered:.4f} um2 beyond {rules.TIE_REACH_UM:g} um")
-    if uncovered > 1e-6:
-        failures.append(f"LU.b: {uncovered:.4f} um2 of N+ lies farther than {rules.TIE_REACH_UM:g} um from a tie")
+    outside = [r for r in nplus if gdstk.boolean([gdstk.rectangle(r[:2], r[2:])], well_polygons, "not")]
+    if not outside:
+        # a block of PMOS alone: its only N+ is the well ties
+        print(f"LU.b: {len(nplus)} N+ shapes, every one in a well, {len(ties)} ties")
+    else:
+        uncovered, farthest = rules.tie_distance(nplus, ties, wells)
+        print(f"LU.b: {len(nplus)} N+ shapes, {len(ties)} ties, farthest corner {farthest:.2f} um, "
+              f"{uncovered:.4f} um2 beyond {rules.TIE_REACH_UM:g} um")
+        if uncovered > 1e-6:
+            failures.append(f"LU.b: {uncovered:.4f} um2 of N+ lies farther than {rules.TIE_REACH_UM:g} um from a tie")
 
     for layer in rules.WIDE_SPACING:
         shapes = rectangles(flat, LAYER[layer])
