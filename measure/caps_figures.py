@@ -24,7 +24,7 @@ def capacitance(table, column):
         raise MeasureError(f"{column}: no points")
     low, high = min(values), max(values)
     if low <= 0:
-        raise MeasureError(f"{column}: negative capacitance {low:g} F")
+        raise MeasureError(f"{column}: {low:g} F, not a positive capacitance")
     if high - low > SPREAD * high:
         raise MeasureError(f"{column}: {low:g} to {high:g} F over the run, not one capacitance")
     return sum(values) / len(values)
