@@ -1023,3 +1023,54 @@ only the fixed units' nodes joined kept it (10.25 against 11.70 ns, 88.8 against
 decks of that run, OTA extracted). The operating points agree to 0.4 uV; the two steps part by up
 to 0.26 mV while the output slews and then come together, so the shared nodes act during slewing.
 Which device in the units carries it was not traced.
+
+fa_caps: Metal3 area of the unused stubs
+----------------------------------------
+
+What failed: the first `signoff run signoff/fa_caps.toml` failed DRC with four M3.d errors (Metal3
+area under 0.144 um2) on the drawn layout.
+
+Cause: draw_transistor brings every terminal out as a 0.3 by 0.3 um Metal3 stub. The reset gate
+crosses the axis on its Metal1 bar, so nothing joined its stub, and the substrate tie's stub was
+not used either.
+
+Fix: the gate stub's pad is grown to 0.3 by 0.5 um and the substrate tie is drawn without a stub
+(layout/fa_caps.py). The next run had no DRC error.
+
+Model bench: a second load on p1ab moved the switch figures
+-----------------------------------------------------------
+
+What failed: when the model bench first took its sampling capacitor from the fa_caps leaf, the
+capacitor's instance had its reset gates on the clock p1ab, and the switch run's figures moved:
+sfdr_db from 95.1125 to 95.1101, flip_ohms from 27.5768 to 27.5738, hold_delay_ps from 626.674 to
+627.74 and switch_ohms_max from 28.8705 to 28.8779 (model bench, tt, OTA extracted, fa_caps from
+its schematic). The reset and the capacitance figures kept their digits.
+
+Cause: the two extra reset gates loaded the clock buffer that also drives the switches' phases.
+
+Fix: that instance's gates are grounded, since the capacitance run only needs the plate ramp.
+Every figure then agreed with the run before the change to its printed digits.
+
+fa_caps: a clock coupling limit set from the schematic missed a broken shield
+-----------------------------------------------------------------------------
+
+What failed: the row caps_clock_coupling was first set at 15 fF, the reset device alone on the
+schematic (13.6 to 14.0 fF over the five corners) and 1 fF for the wiring. The extracted leaf read
+12.9 to 13.2 fF, below the schematic. A trial layout with p1ab brought down beside the summing
+node's Metal3, with no vcmi line between, read 13.49 fF at tt and 13.61 fF at ff_cold and passed
+(caps bench, extracted layout).
+
+Cause: the extracted reset devices give less gate coupling than the schematic's. signoff's
+extraction sets pre_layout=0, which shortens the kit's overlap length (lov), and splits the device
+into eight single-finger devices. With the wiring capacitors taken out of the extracted netlist the
+reset alone gives 12.51 to 12.78 fF over the corners, against 13.59 to 13.99 fF on the schematic
+(scratch runs of the caps bench).
+
+Fix: the limit is now that extracted device's 12.8 fF and 0.6 fF for the wiring, 13.4 fF, which the
+trial misses at tt and ff_cold and the drawn leaf meets (13.20 fF at ff_cold).
+
+Note that the figure holds only against signoff's own extraction. The finger-merged netlist of
+`make extract` (build/extracted/fa_caps_merged.spice) gives 9.57 fF at tt and 9.43 to 9.69 fF over
+the corners with the same wiring, since one eight-finger device couples less than eight
+single-finger ones. The kit's parameters divide the fringe term cfrw by ng, which is the likely
+reason. It was not traced further. A row moved to the merged netlist needs a new limit.

@@ -98,6 +98,27 @@ extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/p
 
 ![OTA core layout](doc/ota_layout.png)
 
+layout/fa_caps.py draws the sampling capacitors and summing-node resets (circuits/fa_caps.spice) the
+same way: the p half right of the axis and its mirror image as the n half. Each 1 pF cap_cmim has
+its top plate (TopMetal1) on the summing node and its bottom plate (Metal5) on the plate net, and
+its reset device sits just above it. The reset's summing-node strips are joined by its lower Metal2
+bar and its gate by a Metal1 bar on top, which crosses the axis to the other half, so the vcmi bar
+lies between p1ab and every summing-node wire. `make layout` writes build/gds/fa_caps.gds and
+`make extract` its merged extraction, build/extracted/fa_caps_merged.spice. signoff/fa_caps.toml
+signs the leaf off alone: DRC, LVS, extraction and each summing node's capacitance to p1ab
+(benches/fa_caps.spice, row caps_clock_coupling). The rows of signoff/sha.toml still simulate its
+schematic, and fa keeps its estimated wire loads until fa itself is drawn.
+
+The extracted wiring of the p half, summed per pair of nets from `signoff extract` of the layout at
+commit e57a850 (the n half gives the same to the last digit, since the halves are mirror images):
+
+| Net | vss | vcmi | p1ab | own plate or summing node | other side's plate | other side's summing node |
+|---|---|---|---|---|---|---|
+| sump | 3.74 fF | 4.93 fF | 0.43 fF | 2.28 fF | 0.09 fF | 1.35 fF |
+| platep | 7.49 fF | 0.01 fF | 0.004 fF | 2.28 fF | 0.79 fF | 0.09 fF |
+
+![Sampling capacitors and resets](doc/fa_caps_layout.png)
+
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
@@ -218,6 +239,6 @@ arguments writes the PNG files in doc/ (the layout picture comes from layout/png
 | benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
 | sizing/ | gm/ID sweeps and look-ups |
-| signoff/ | sha.toml and ota.toml, the locked limits and the open list |
+| signoff/ | sha.toml, ota.toml and fa_caps.toml, the locked limits and the open list |
 | doc/ | the datasheet with its table generator and plot scripts (doc/plots/), the design review table, the design failures met so far and the crossings |
 | tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for the planted faults |
