@@ -1074,3 +1074,19 @@ Note that the figure holds only against signoff's own extraction. The finger-mer
 the corners with the same wiring, since one eight-finger device couples less than eight
 single-finger ones. The kit's parameters divide the fringe term cfrw by ng, which is the likely
 reason. It was not traced further. A row moved to the merged netlist needs a new limit.
+
+Model bench: the drawn plate's load counted as sampling capacitance
+-------------------------------------------------------------------
+
+What failed: with the drawn fa_caps in place of its schematic (a scratch copy of signoff/sha.toml
+with a layout key for fa_caps and the finger-merged extraction, model bench at tt, OTA extracted),
+the model bench read a sampling capacitance of 1.01326 pF against 1.00259 pF on the schematic.
+
+Cause: the bench took the current from the source that ramps the plate, so the plate's own
+capacitance to the substrate (7.49 fF extracted) and to the other nets counted as sampling
+capacitance. That load is driven by the switches and holds no charge that reaches the output.
+
+Fix: the current is now taken where it leaves the summing node. The same scratch run then read
+1.00487 pF, the capacitor and the 2.28 fF of wiring between plate and summing node. On the
+schematic every figure of the model bench kept its printed digits (tt, with the OTA extracted and
+with every block from its schematic).

@@ -127,7 +127,8 @@ def test_caps_instance_refuses_a_missing_or_changed_leaf():
 def test_switch_deck_measures_the_leaf_resets_and_capacitor():
     body = bench().switch_body(CAPS_SCHEMATIC)
     assert "xreset resetforward resetreverse resetforward resetreverse reference p1ab 0 fa_caps" in body
-    assert "xsample 0 0 ramp 0 0 0 0 fa_caps" in body
+    assert "xsample sense 0 ramp 0 0 0 0 fa_caps" in body
+    assert "let ramp_current = i(vsense)" in body
     assert "vresetforward resetforward reference 0.01" in body
     assert "vresetreverse resetreverse reference -0.01" in body
     assert "cap_cmim" not in body and "sg13_lv_pmos" not in body
