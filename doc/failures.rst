@@ -1067,7 +1067,9 @@ reset alone gives 12.51 to 12.78 fF over the corners, against 13.59 to 13.99 fF 
 (scratch runs of the caps bench).
 
 Fix: the limit is now that extracted device's 12.8 fF and 0.6 fF for the wiring, 13.4 fF, which the
-trial misses at tt and ff_cold and the drawn leaf meets (13.20 fF at ff_cold).
+drawn leaf meets (13.20 fF at ff_cold). The trial is kept as the fault
+tests/faults/fa_caps_shield.patch, which reads 13.34 to 13.61 fF and fails the row at every corner
+but ss_hot.
 
 Note that the figure holds only against signoff's own extraction. The finger-merged netlist of
 `make extract` (build/extracted/fa_caps_merged.spice) gives 9.57 fF at tt and 9.43 to 9.69 fF over
