@@ -9,7 +9,7 @@ import gdstk
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from layout.draw import (LAYER, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
+from layout.draw import (LAYER, MOS, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
                          measure, parse_value, read_netlist, snap, square, transistor, via)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The p half is drawn right of the axis x = 0 and placed again mirrored as the n half. From the
 # bottom: the capacitor, its top-plate via stack, the reset device, the n-well tie on vcmi and
 # the substrate tie. The reset's summing-node strips are brought out on its lower bar and its
-# gate on top, so the vcmi bar lies between them and p1ab never runs beside a summing-node wire.
+# gate on top, so the vcmi bar lies between them. p1ab meets a summing-node wire only inside the
+# device, where its gate bar passes over the ends of the strips.
 # The gate bar, both tie strips and the n-well cross the axis and meet their mirror images.
 
 # distances (um)
@@ -57,7 +58,7 @@ class Layout:
     def half_devices(self):
         """The p half's capacitor and reset device, each checked against its n mirror image."""
         capacitors = {name: device for name, device in self.devices.items() if device["model"] == "cap_cmim"}
-        resets = {name: device for name, device in self.devices.items() if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")}
+        resets = {name: device for name, device in self.devices.items() if device["model"] in MOS}
         others = set(self.devices) - set(capacitors) - set(resets)
         if others:
             raise LayoutError(f"fa_caps holds {' '.join(sorted(others))}, which this script does not draw")

@@ -103,11 +103,12 @@ same way: the p half right of the axis and its mirror image as the n half. Each 
 its top plate (TopMetal1) on the summing node and its bottom plate (Metal5) on the plate net, and
 its reset device sits just above it. The reset's summing-node strips are joined by its lower Metal2
 bar and its gate by a Metal1 bar on top, which crosses the axis to the other half, so the vcmi bar
-lies between p1ab and every summing-node wire. `make layout` writes build/gds/fa_caps.gds and
+lies between p1ab and the summing-node wiring. `make layout` writes build/gds/fa_caps.gds and
 `make extract` its merged extraction, build/extracted/fa_caps_merged.spice. signoff/fa_caps.toml
 signs the leaf off alone: DRC, LVS, extraction and each summing node's capacitance to p1ab
-(benches/fa_caps.spice, row caps_clock_coupling). The rows of signoff/sha.toml still simulate its
-schematic, and fa keeps its estimated wire loads until fa itself is drawn.
+(benches/fa_caps.spice, row caps_clock_coupling), which a planted fault that routes p1ab beside the
+summing node must fail. The rows of signoff/sha.toml still simulate its schematic, and fa keeps its
+estimated wire loads until fa itself is drawn.
 
 The extracted wiring of the p half, summed per pair of nets from `signoff extract` of the layout at
 commit e57a850 (the n half gives the same to the last digit, since the halves are mirror images):
