@@ -1091,4 +1091,9 @@ capacitance. That load is driven by the switches and holds no charge that reache
 Fix: the current is now taken where it leaves the summing node. The same scratch run then read
 1.00487 pF, the capacitor and the 2.28 fF of wiring between plate and summing node. On the
 schematic every figure of the model bench kept its printed digits (tt, with the OTA extracted and
-with every block from its schematic).
+with every block from its schematic), and so did every figure at ss_hot, ff_cold and ff_hot (OTA
+extracted). At ss_cold the input switch's resistances moved by up to 0.012% and sfdr_db from
+89.3096 to 89.3086 dB. That is the transient's time-step control: with reltol at 3e-5 in place of
+1e-4 the switch runs before and after the change (scratch copies of their decks) gave the same
+seven resistances to six digits, while the run before the change alone moved by 0.03% from its
+figure at 1e-4.
