@@ -108,7 +108,9 @@ lies between p1ab and the summing-node wiring. `make layout` writes build/gds/fa
 signs the leaf off alone: DRC, LVS, extraction and each summing node's capacitance to p1ab
 (benches/fa_caps.spice, row caps_clock_coupling), which a planted fault that routes p1ab beside the
 summing node must fail. The rows of signoff/sha.toml still simulate its schematic, and fa keeps its
-estimated wire loads until fa itself is drawn.
+estimated wire loads until fa itself is drawn. On commit 86abc47, `signoff run signoff/fa_caps.toml`
+ended SIGNOFF PASS in 8 s: the leaf covers 2344 um2 with 44.8 fF of wiring, its row reads 12.94 to
+13.20 fF against at most 13.4 over the five corners, and the fault reads 13.34 to 13.61 fF.
 
 The extracted wiring of the p half, summed per pair of nets from `signoff extract` of the layout at
 commit e57a850 (the n half gives the same to the last digit, since the halves are mirror images):
