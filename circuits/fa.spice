@@ -22,9 +22,9 @@ Xequaln outn outp p1 p1b vdd vss bootsw
 Xcaps sump sumn platep platen vcmi p1ab vss fa_caps
 
 * estimated wire loads
-* The plate tabs and the summing nodes' run from the reset drains to the top plates lie inside
-* fa_caps. The rest of these routes (to the switches and the OTA, and the outputs whole) are fa's
-* own, so the estimates stay until fa is drawn.
+* Of these routes only the summing nodes' short run from the reset drains to the top plates lies
+* inside the drawn fa_caps. The plates' routes to the switches, the summing nodes' to the OTA and
+* the outputs are fa's own, so every estimate stays until fa is drawn.
 XWPP platep vss cparasitic c=20f
 XWPN platen vss cparasitic c=20f
 XWSP sump vss cparasitic c=10f
