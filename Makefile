@@ -35,15 +35,18 @@ test: gmid extract unit signoff
 layout: venv
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds
 	$(PYTHON) layout/bootsw.py --out build/gds/bootsw.gds
+	$(PYTHON) layout/fa_caps.py --out build/gds/fa_caps.gds
 
-# the extracted OTA and bootstrapped switch, their fingers merged back into multi-finger devices,
-# and a report of the OTA's wiring capacitance per side
+# the extracted OTA, bootstrapped switch and sampling capacitors, their fingers merged back into
+# multi-finger devices, and a report of the OTA's wiring capacitance per side
 extract: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 	$(PYTHON) layout/symmetry.py build/extracted/ota.spice
 	signoff extract signoff/bootsw.toml bootsw
 	$(PYTHON) layout/merge_fingers.py build/extracted/bootsw.spice build/extracted/bootsw_merged.spice
+	signoff extract signoff/fa_caps.toml fa_caps
+	$(PYTHON) layout/merge_fingers.py build/extracted/fa_caps.spice build/extracted/fa_caps_merged.spice
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -1059,7 +1059,7 @@ Fix: XCB is 18.3 um a side in place of 16.3 um (0.5 pF in place of 0.4 pF). The 
 final bench (below) at each corner, with the layout of 830bc71. For the 0.4 pF columns the old
 capacitor was put back in a scratch copy, redrawn and re-extracted; blank cells were not run.
 
-========  ==============  ==============  ==============  ==============
+========  ==============  ==============  ==============  =======
 corner    0.4 pF, schem.  0.4 pF, extr.   0.5 pF, schem.  0.5 pF, extr.
 ========  ==============  ==============  ==============  ==============
 tt                                        24.6            26.8
@@ -1087,3 +1087,78 @@ turned on, and the figure came out negative, not large. The bench now drives two
 one input with 10 mV across each in opposite directions and divides by the difference of their
 currents, so the leakage cancels. With the capacitor at a tenth it reads 6.0e7 ohm, and with
 XMS cut to one finger 221.9 ohm (both faults of signoff/bootsw.toml).
+=======
+
+fa_caps: Metal3 area of the unused stubs
+----------------------------------------
+
+What failed: the first `signoff run signoff/fa_caps.toml` failed DRC with four M3.d errors (Metal3
+area under 0.144 um2) on the drawn layout.
+
+Cause: draw_transistor brings every terminal out as a 0.3 by 0.3 um Metal3 stub. The reset gate
+crosses the axis on its Metal1 bar, so nothing joined its stub, and the substrate tie's stub was
+not used either.
+
+Fix: the gate stub's pad is grown to 0.3 by 0.5 um and the substrate tie is drawn without a stub
+(layout/fa_caps.py). The next run had no DRC error.
+
+Model bench: a second load on p1ab moved the switch figures
+-----------------------------------------------------------
+
+What failed: when the model bench first took its sampling capacitor from the fa_caps leaf, the
+capacitor's instance had its reset gates on the clock p1ab, and the switch run's figures moved:
+sfdr_db from 95.1125 to 95.1101, flip_ohms from 27.5768 to 27.5738, hold_delay_ps from 626.674 to
+627.74 and switch_ohms_max from 28.8705 to 28.8779 (model bench, tt, OTA extracted, fa_caps from
+its schematic). The reset and the capacitance figures kept their digits.
+
+Cause: the two extra reset gates loaded the clock buffer that also drives the switches' phases.
+
+Fix: that instance's gates are grounded, since the capacitance run only needs the plate ramp.
+Every figure then agreed with the run before the change to its printed digits.
+
+fa_caps: a clock coupling limit set from the schematic missed a broken shield
+-----------------------------------------------------------------------------
+
+What failed: the row caps_clock_coupling was first set at 15 fF, the reset device alone on the
+schematic (13.6 to 14.0 fF over the five corners) and 1 fF for the wiring. The extracted leaf read
+12.9 to 13.2 fF, below the schematic. A trial layout with p1ab brought down beside the summing
+node's Metal3, with no vcmi line between, read 13.49 fF at tt and 13.61 fF at ff_cold and passed
+(caps bench, extracted layout).
+
+Cause: the extracted reset devices give less gate coupling than the schematic's. signoff's
+extraction sets pre_layout=0, which shortens the kit's overlap length (lov), and splits the device
+into eight single-finger devices. With the wiring capacitors taken out of the extracted netlist the
+reset alone gives 12.51 to 12.78 fF over the corners, against 13.59 to 13.99 fF on the schematic
+(scratch runs of the caps bench).
+
+Fix: the limit is now that extracted device's 12.8 fF and 0.6 fF for the wiring, 13.4 fF, which the
+drawn leaf meets (13.20 fF at ff_cold). The trial is kept as the fault
+tests/faults/fa_caps_shield.patch, which reads 13.34 to 13.61 fF and fails the row at every corner
+but ss_hot.
+
+Note that the figure holds only against signoff's own extraction. The finger-merged netlist of
+`make extract` (build/extracted/fa_caps_merged.spice) gives 9.57 fF at tt and 9.43 to 9.69 fF over
+the corners with the same wiring, since one eight-finger device couples less than eight
+single-finger ones. The kit's parameters divide the fringe term cfrw by ng, which is the likely
+reason. It was not traced further. A row moved to the merged netlist needs a new limit.
+
+Model bench: the drawn plate's load counted as sampling capacitance
+-------------------------------------------------------------------
+
+What failed: with the drawn fa_caps in place of its schematic (a scratch copy of signoff/sha.toml
+with a layout key for fa_caps and the finger-merged extraction, model bench at tt, OTA extracted),
+the model bench read a sampling capacitance of 1.01326 pF against 1.00259 pF on the schematic.
+
+Cause: the bench took the current from the source that ramps the plate, so the plate's own
+capacitance to the substrate (7.49 fF extracted) and to the other nets counted as sampling
+capacitance. That load is driven by the switches and holds no charge that reaches the output.
+
+Fix: the current is now taken where it leaves the summing node. The same scratch run then read
+1.00487 pF, the capacitor and the 2.28 fF of wiring between plate and summing node. On the
+schematic every figure of the model bench kept its printed digits (tt, with the OTA extracted and
+with every block from its schematic), and so did every figure at ss_hot, ff_cold and ff_hot (OTA
+extracted). At ss_cold the input switch's resistances moved by up to 0.012% and sfdr_db from
+89.3096 to 89.3086 dB. That is the transient's time-step control: with reltol at 3e-5 in place of
+1e-4 the switch runs before and after the change (scratch copies of their decks) gave the same
+seven resistances to six digits, while the run before the change alone moved by 0.03% from its
+figure at 1e-4.

@@ -41,7 +41,8 @@ signoff/pending lists every row that is not met.
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
 | bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.5 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
-| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), two 1 pF cap_cmim, two PMOS summing-node resets |
+| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back) and fa_caps |
+| fa_caps | circuits/fa_caps.spice | the two 1 pF sampling cap_cmim and the two PMOS summing-node resets, a leaf of its own so that it can be drawn (layout/fa_caps.py) |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
 | ota layout | layout/ota.py, layout/draw.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips and, within an enable group, the nodes between devices and switches, Cm1 and Cm2 as cap_cmim over the device rows; layout/draw.py holds the drawing primitives and the measured rules |
 
@@ -98,6 +99,30 @@ OTA as 73 devices in place of 265; that halved the time of every transient in CI
 extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/png.py).
 
 ![OTA core layout](doc/ota_layout.png)
+
+layout/fa_caps.py draws the sampling capacitors and summing-node resets (circuits/fa_caps.spice) the
+same way: the p half right of the axis and its mirror image as the n half. Each 1 pF cap_cmim has
+its top plate (TopMetal1) on the summing node and its bottom plate (Metal5) on the plate net, and
+its reset device sits just above it. The reset's summing-node strips are joined by its lower Metal2
+bar and its gate by a Metal1 bar on top, which crosses the axis to the other half, so the vcmi bar
+lies between p1ab and the summing-node wiring. `make layout` writes build/gds/fa_caps.gds and
+`make extract` its merged extraction, build/extracted/fa_caps_merged.spice. signoff/fa_caps.toml
+signs the leaf off alone: DRC, LVS, extraction and each summing node's capacitance to p1ab
+(benches/fa_caps.spice, row caps_clock_coupling), which a planted fault that routes p1ab beside the
+summing node must fail. The rows of signoff/sha.toml still simulate its schematic, and fa keeps its
+estimated wire loads until fa itself is drawn. On commit 86abc47, `signoff run signoff/fa_caps.toml`
+ended SIGNOFF PASS in 8 s: the leaf covers 2344 um2 with 44.8 fF of wiring, its row reads 12.94 to
+13.20 fF against at most 13.4 over the five corners, and the fault reads 13.34 to 13.61 fF.
+
+The extracted wiring of the p half, summed per pair of nets from `signoff extract` of the layout at
+commit e57a850 (the n half gives the same to the last digit, since the halves are mirror images):
+
+| Net | vss | vcmi | p1ab | own plate or summing node | other side's plate | other side's summing node |
+|---|---|---|---|---|---|---|
+| sump | 3.74 fF | 4.93 fF | 0.43 fF | 2.28 fF | 0.09 fF | 1.35 fF |
+| platep | 7.49 fF | 0.01 fF | 0.004 fF | 2.28 fF | 0.79 fF | 0.09 fF |
+
+![Sampling capacitors and resets](doc/fa_caps_layout.png)
 
 ## Results
 
@@ -212,6 +237,6 @@ arguments writes the PNG files in doc/ (the layout picture comes from layout/png
 | benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
 | sizing/ | gm/ID sweeps and look-ups |
-| signoff/ | sha.toml and ota.toml, the locked limits and the open list |
+| signoff/ | sha.toml, ota.toml and fa_caps.toml, the locked limits and the open list |
 | doc/ | the datasheet with its table generator and plot scripts (doc/plots/), the design review table, the design failures met so far and the crossings |
 | tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for the planted faults |
