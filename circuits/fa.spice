@@ -21,15 +21,18 @@ Xequaln outn outp p1 p1b vdd vss bootsw
 * sampling capacitors and summing-node resets, a drawn leaf of their own
 Xcaps sump sumn platep platen vcmi p1ab vss fa_caps
 
-* estimated wire loads
-* Of these routes only the summing nodes' short run from the reset drains to the top plates lies
-* inside the drawn fa_caps. The plates' routes to the switches, the summing nodes' to the OTA and
-* the outputs are fa's own, so every estimate stays until fa is drawn.
-XWPP platep vss cparasitic c=20f
-XWPN platen vss cparasitic c=20f
-XWSP sump vss cparasitic c=10f
-XWSN sumn vss cparasitic c=10f
-XWOP outp vss cparasitic c=30f
-XWON outn vss cparasitic c=30f
+* estimated wire loads of fa's own routes between its drawn leaves
+* The floorplan puts fa_caps (55.8 x 42.0 um) under the OTA's input pair on the axis, the input
+* and flip switches (bootsw, 38.2 x 28.7 um) beside it on either side, and the equalisers at the
+* OTA's outputs. At 0.15 fF/um for Metal3 with its neighbours, 0.2 fF/um for a shielded run: each
+* plate about 60 um from its two switches to the bottom plate, each summing node about 40 um
+* shielded to the OTA's input, each output about 120 um from the OTA to its flip switch and
+* equaliser. What lies inside the drawn leaves comes from their extraction.
+XWPP platep vss cparasitic c=10f
+XWPN platen vss cparasitic c=10f
+XWSP sump vss cparasitic c=8f
+XWSN sumn vss cparasitic c=8f
+XWOP outp vss cparasitic c=20f
+XWON outn vss cparasitic c=20f
 
 .ends fa
