@@ -490,34 +490,60 @@ def device_area(cells, name, skip=()):
     return mim, other
 
 
-def area_section(run, clone, top="sha", drawn="ota"):
-    report = read_report(run / drawn / "report.json")
-    try:
-        area = report["checks"]["lvs"]["figures"][f"{drawn}.area_um2"]["value"]
-        drc = report["checks"]["drc"]["items"][0]["text"]
-        lvs = report["checks"]["lvs"]["items"][0]["text"]
-    except (KeyError, IndexError, TypeError):
-        raise DatasheetError(f"{run / drawn / 'report.json'}: no area, DRC or LVS result") from None
+def instances(cells, name, cell):
+    """How many times cell is placed under the subcircuit name."""
+    count = 0
+    for fields in cells[name]:
+        model = [field for field in fields if "=" not in field][-1]
+        if model == cell:
+            count += 1
+        elif model in cells:
+            count += instances(cells, model, cell)
+    return count
+
+
+DRAWN = ("ota", "bootsw", "fa_caps")
+
+
+def area_section(run, clone, top="sha", drawn=DRAWN):
     cells = subcircuits(clone / "circuits")
-    if top not in cells or drawn not in cells:
-        raise DatasheetError(f"circuits: no subcircuit {top} or {drawn}")
-    core_mim, core_devices = device_area(cells, drawn)
-    rest_mim, rest_devices = device_area(cells, top, skip=(drawn,))
-    if core_devices <= 0 or area <= core_mim:
-        raise DatasheetError("the drawn core's area or devices cannot scale an estimate")
-    rest = rest_mim + (area - core_mim) * rest_devices / core_devices
-    rows = [
-        [f"{drawn.upper()} core, drawn (DRC: {drc}; LVS: {lvs})", number(round(area)), "signoff run, drawn layout"],
+    for name in (top,) + tuple(drawn):
+        if name not in cells:
+            raise DatasheetError(f"circuits: no subcircuit {name}")
+    rows = []
+    total, beside, devices = 0.0, 0.0, 0.0
+    for name in drawn:
+        count = instances(cells, top, name)
+        if count < 1:
+            raise DatasheetError(f"{top} places no {name}")
+        report = read_report(run / name / "report.json")
+        try:
+            area = report["checks"]["lvs"]["figures"][f"{name}.area_um2"]["value"]
+            drc = report["checks"]["drc"]["items"][0]["text"]
+            lvs = report["checks"]["lvs"]["items"][0]["text"]
+        except (KeyError, IndexError, TypeError):
+            raise DatasheetError(f"{run / name / 'report.json'}: no area, DRC or LVS result") from None
+        mim, own = device_area(cells, name)
+        if own <= 0 or area <= mim:
+            raise DatasheetError(f"the drawn {name}'s area or devices cannot scale an estimate")
+        beside += area - mim
+        devices += own
+        total += count * area
+        rows.append([f"{name}, drawn (DRC: {drc}; LVS: {lvs})", str(count), number(round(area)),
+                     number(round(count * area)), "signoff run, drawn layout"])
+    rest_mim, rest_devices = device_area(cells, top, skip=tuple(drawn))
+    density = beside / devices
+    rest = rest_mim + density * rest_devices
+    rows += [
         [f"Rest of the macro: MIM plates {number(round(rest_mim))} um2, transistors and resistors "
-         f"{number(round(rest_devices))} um2 (W L)", number(round(rest, -2)),
-         f"estimate from circuits/, at the drawn core's density"],
-        ["Whole macro", number(round(area + rest, -2)), "estimate"],
+         f"{number(round(rest_devices))} um2 (W L)", "", "", number(round(rest, -2)),
+         "estimate from circuits/, at the drawn blocks' density"],
+        ["Whole macro, without the routes between blocks", "", "", number(round(total + rest, -2)), "estimate"],
     ]
-    lines = list_table(["Part", "Area (um2)", "Source"], rows, [60, 12, 28])
+    lines = list_table(["Part", "Placed", "Area each (um2)", "Area (um2)", "Source"], rows, [44, 8, 12, 12, 24])
     lines += [f"The estimate counts the MIM plates at their own area and gives the transistors and resistors "
-              f"the room that the drawn {drawn.upper()} core takes beside its own MIM plates per um2 of its devices' "
-              f"W L ({number((area - core_mim) / core_devices)} um2 per um2; its MIM plates are "
-              f"{number(round(core_mim))} um2, its devices {number(round(core_devices))} um2).", ""]
+              f"the room that the drawn blocks take beside their own MIM plates per um2 of their devices' "
+              f"W L ({number(density)} um2 per um2, one of each drawn block).", ""]
     return lines
 
 

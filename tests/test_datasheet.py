@@ -185,23 +185,42 @@ def test_trim_without_a_figure_or_with_a_garbled_line_fails(tmp_path):
         tables.trim_section(tmp_path, ["tt"])
 
 
-def test_area_counts_the_plates_and_scales_the_devices_by_the_drawn_core(tmp_path):
+def test_area_counts_the_plates_and_scales_the_devices_by_the_drawn_blocks(tmp_path):
     circuits = tmp_path / "circuits"
     circuits.mkdir()
     (circuits / "parts.spice").write_text(
         ".subckt ota a b\nXC a b cap_cmim w=10u l=10u\nXM a b b b sg13_lv_nmos w=10u l=1u\n.ends ota\n"
-        ".subckt sha a b\nxota a b ota\nXC a b cap_cmim w=20u l=20u\nXM a b b b sg13_lv_pmos w=2u l=1u\n"
+        ".subckt sw a b\nXM a b b b sg13_lv_nmos w=5u l=2u\n.ends sw\n"
+        ".subckt fa a b\nx1 a b sw\nx2 a b sw\nx3 b a sw\n.ends fa\n"
+        ".subckt sha a b\nxota a b ota\nxfa a b fa\nXC a b cap_cmim w=20u l=20u\nXM a b b b sg13_lv_pmos w=2u l=1u\n"
         "XR a b b rppd w=0.5u l=6u\nXW a b cparasitic c=10f\n.ends sha\n")
-    report = {"verdict": "PASS", "checks": {
-        "spec": {"items": [], "notes": []},
-        "drc": {"items": [{"text": "no violation"}]},
-        "lvs": {"items": [{"text": "2 devices match"}], "figures": {"ota.area_um2": {"value": 1100.0}}}}}
-    (tmp_path / "ota").mkdir()
-    (tmp_path / "ota" / "report.json").write_text(json.dumps(report))
-    assert tables.device_area(tables.subcircuits(circuits), "sha", skip=("ota",)) == pytest.approx((400.0, 5.0))
-    text = "\n".join(tables.area_section(tmp_path, tmp_path))
-    # core: 100 um2 of plates, 1000 um2 beside them for 10 um2 of devices; the rest: 400 + 5 * 100
-    assert "     - 1100\n" in text and "     - 900\n" in text and "     - 2000\n" in text
+
+    def report(name, area):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {
+            "spec": {"items": [], "notes": []},
+            "drc": {"items": [{"text": "no violation"}]},
+            "lvs": {"items": [{"text": "devices match"}], "figures": {f"{name}.area_um2": {"value": area}}}}}))
+
+    report("ota", 1100.0)
+    report("sw", 300.0)
+    cells = tables.subcircuits(circuits)
+    assert tables.instances(cells, "sha", "sw") == 3
+    assert tables.device_area(cells, "sha", skip=("ota", "sw")) == pytest.approx((400.0, 5.0))
+    text = "\n".join(tables.area_section(tmp_path, tmp_path, drawn=("ota", "sw")))
+    # drawn: 1100 + 3 * 300; beside their plates 1000 + 300 um2 for 10 + 10 um2 of devices, 65 um2
+    # per um2; the rest: 400 + 5 * 65 = 725, rounded to 700; the whole: 2000 + 725 = 2725
+    assert "     - 1100\n" in text and "     - 900\n" in text and "     - 700\n" in text
+    assert "     - 2700\n" in text and "     - 3\n" in text
+
+
+def test_area_fails_without_a_drawn_block(tmp_path):
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    (circuits / "parts.spice").write_text(".subckt sha a b\nXM a b b b sg13_lv_pmos w=2u l=1u\n.ends sha\n"
+                                          ".subckt sw a b\nXM a b b b sg13_lv_nmos w=5u l=2u\n.ends sw\n")
+    with pytest.raises(tables.DatasheetError, match="places no sw"):
+        tables.area_section(tmp_path, tmp_path, drawn=("sw",))
 
 
 def test_area_fails_on_an_unknown_device(tmp_path):
