@@ -12,8 +12,10 @@ the code.
 The main figure is the error at the end of hold for a 1 V differential step (from -0.5 V to
 +0.5 V, each held level's error divided by 0.5 V), at most 0.1% at every corner after trim.
 
-The OTA core is drawn by a script (layout/ota.py) and its extraction is simulated in every row of
-signoff/sha.toml; the other blocks are simulated from their schematics with estimated wire loads.
+The OTA core, the bootstrapped switch and the sampling capacitors with their resets are drawn by
+scripts (layout/), and their extractions are simulated in every row of signoff/sha.toml; the
+clock buffer, the bias and the common-mode loops are simulated from their schematics, and the
+routes between blocks carry estimated wire loads.
 A Python model of the settling and the sampling switch (model/) takes its parameters from block
 simulations at each corner and gives the SFDR near Nyquist. The datasheet is doc/datasheet.rst;
 signoff/pending lists every row that is not met.
@@ -44,7 +46,7 @@ signoff/pending lists every row that is not met.
 | fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back) and fa_caps |
 | fa_caps | circuits/fa_caps.spice | the two 1 pF sampling cap_cmim and the two PMOS summing-node resets, a leaf of its own so that it can be drawn (layout/fa_caps.py) |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
-| ota layout | layout/ota.py, layout/draw.py | gdstk script of the OTA core: one half drawn and placed again mirrored about the axis, common-centroid input pair with dummies, the DFC units in rows sharing their tie strips and, within an enable group, the nodes between devices and switches, Cm1 and Cm2 as cap_cmim over the device rows; layout/draw.py holds the drawing primitives and the measured rules |
+| layouts | layout/ota.py, layout/bootsw.py, layout/fa_caps.py, layout/draw.py | gdstk scripts of the three drawn leaves (see Layout); layout/draw.py holds their drawing primitives and measured rules |
 
 Every size comes from the gm/ID tables that `sizing/gmid.py` builds from ngspice sweeps of the kit's
 devices; the comment beside each device gives its reason.
@@ -86,41 +88,43 @@ difference, the pick, and its distance to the code of least 20 MS/s error in an 
 
 ## Layout
 
-layout/ota.py draws the OTA core with gdstk, reading every device's w, l and ng from
-circuits/ota.spice, so a change of size reaches the layout without an edit; an added device needs
-one entry in the script's placement table. It also measures two of the kit's rules on its own shapes
-and fails on a violation: every point of an N+ area outside an n-well within 20 um of a substrate tie
-(LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` writes
-build/gds/ota.gds, `make extract` extracts it through signoff and merges the fingers that Magic
-writes one by one back into multi-finger devices (layout/merge_fingers.py), which the rows of
-signoff/sha.toml simulate. The DFC units of one enable group that lie in one row share the nodes
-between their devices and switches, so each group extracts as one device and one switch, and the
-OTA as 73 devices in place of 265; that halved the time of every transient in CI. signoff/ota.toml signs off the drawn core alone: DRC, LVS, its
-extraction and its open-loop gain. doc/ota_layout.png shows it (made by layout/png.py).
+Three leaf blocks are drawn with gdstk scripts that share their primitives and measured rules
+(layout/draw.py): the OTA core (layout/ota.py), the bootstrapped switch (layout/bootsw.py) and
+the sampling capacitors with their summing-node resets (layout/fa_caps.py). Each script reads
+every device's w, l and ng from its netlist in circuits/, so a change of size reaches the layout
+without an edit, and each measures two of the kit's rules on its own shapes and fails on a
+violation: every point of an N+ area outside an n-well within 20 um of a substrate tie (LU.b), and
+the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. `make layout` writes the GDS files
+in build/gds, and `make extract` extracts each through signoff and merges the fingers that Magic
+writes one by one back into multi-finger devices (layout/merge_fingers.py). Every row of
+signoff/sha.toml simulates the three extractions. The routes between the blocks are not drawn, so
+fa and sha keep estimated wire loads for them, taken from the drawn blocks' sizes (circuits/fa.spice
+gives the floorplan behind them).
+
+Each drawn block has a configuration of its own with DRC, LVS, its extraction and one row on the
+block alone:
+
+| Block | Script | Configuration | Own row |
+|---|---|---|---|
+| ota | layout/ota.py | signoff/ota.toml | open-loop DC gain of the extracted core, and an area goal of 16 000 um2 |
+| bootsw | layout/bootsw.py | signoff/bootsw.toml | on-resistance at vdd/2 + 0.3 V with its clock running, at most 50 ohm at ss_hot (benches/bootsw_ron.spice) |
+| fa_caps | layout/fa_caps.py | signoff/fa_caps.toml | each summing node's capacitance to the reset clock p1ab, at most 13.4 fF (benches/fa_caps.spice) |
+
+The OTA is one half drawn and placed again mirrored about the axis, with a common-centroid input
+pair with dummies, the DFC units in rows that share their tie strips and, within an enable group,
+the nodes between devices and switches (so each group extracts as one device and one switch, and
+the OTA as 73 devices in place of 265, which halved the time of every transient in CI), and Cm1
+and Cm2 as cap_cmim over the device rows. The bootstrapped switch has its main switch at one end
+with the input and output pins on its own stubs, the devices on the gate net beside it and the
+bootstrap capacitor over the rows with its top plate on the boost net. fa_caps draws the p half
+right of the axis and its mirror image as the n half: each 1 pF cap_cmim with its top plate on the
+summing node and its bottom plate on the plate net, and its reset device just above it, whose gate
+bar on p1ab lies beyond a vcmi bar from the summing-node wiring. The pictures are made by
+layout/png.py.
 
 ![OTA core layout](doc/ota_layout.png)
 
-layout/fa_caps.py draws the sampling capacitors and summing-node resets (circuits/fa_caps.spice) the
-same way: the p half right of the axis and its mirror image as the n half. Each 1 pF cap_cmim has
-its top plate (TopMetal1) on the summing node and its bottom plate (Metal5) on the plate net, and
-its reset device sits just above it. The reset's summing-node strips are joined by its lower Metal2
-bar and its gate by a Metal1 bar on top, which crosses the axis to the other half, so the vcmi bar
-lies between p1ab and the summing-node wiring. `make layout` writes build/gds/fa_caps.gds and
-`make extract` its merged extraction, build/extracted/fa_caps_merged.spice. signoff/fa_caps.toml
-signs the leaf off alone: DRC, LVS, extraction and each summing node's capacitance to p1ab
-(benches/fa_caps.spice, row caps_clock_coupling), which a planted fault that routes p1ab beside the
-summing node must fail. The rows of signoff/sha.toml still simulate its schematic, and fa keeps its
-estimated wire loads until fa itself is drawn. On commit 86abc47, `signoff run signoff/fa_caps.toml`
-ended SIGNOFF PASS in 8 s: the leaf covers 2344 um2 with 44.8 fF of wiring, its row reads 12.94 to
-13.20 fF against at most 13.4 over the five corners, and the fault reads 13.34 to 13.61 fF.
-
-The extracted wiring of the p half, summed per pair of nets from `signoff extract` of the layout at
-commit e57a850 (the n half gives the same to the last digit, since the halves are mirror images):
-
-| Net | vss | vcmi | p1ab | own plate or summing node | other side's plate | other side's summing node |
-|---|---|---|---|---|---|---|
-| sump | 3.74 fF | 4.93 fF | 0.43 fF | 2.28 fF | 0.09 fF | 1.35 fF |
-| platep | 7.49 fF | 0.01 fF | 0.004 fF | 2.28 fF | 0.79 fF | 0.09 fF |
+![Bootstrapped switch](doc/bootsw_layout.png)
 
 ![Sampling capacitors and resets](doc/fa_caps_layout.png)
 
@@ -237,6 +241,6 @@ arguments writes the PNG files in doc/ (the layout picture comes from layout/png
 | benches/blocks/ | block testbenches and crossings.toml, their configuration outside CI |
 | measure/ | the measurements that turn the benches' waveforms into figures |
 | sizing/ | gm/ID sweeps and look-ups |
-| signoff/ | sha.toml, ota.toml and fa_caps.toml, the locked limits and the open list |
+| signoff/ | sha.toml, and ota.toml, bootsw.toml and fa_caps.toml for the drawn leaves, the locked limits and the open list |
 | doc/ | the datasheet with its table generator and plot scripts (doc/plots/), the design review table, the design failures met so far and the crossings |
 | tests/ | unit tests, with tests/cases/ for inputs we write and tests/faults/ for the planted faults |
