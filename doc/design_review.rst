@@ -227,14 +227,20 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - Drawing the sampling capacitors breaks a model bench that copies their lines from
        circuits/fa.spice, and the bootstrap fault then edits a schematic that no row simulates.
      - high
-     - Applies when the sampling network is drawn, which lies beyond the specification.
-     - Not yet covered: the sampling network is not drawn.
+     - The model bench instantiates the fa_caps leaf from the netlist that signoff simulates, and
+       the bootstrap fault's entry in signoff/sha.toml redraws and re-extracts bootsw (build
+       `make extract`).
+     - tests/test_model_bench.py (the leaf missing or its ports changed fails); the bootstrap
+       fault in signoff/sha.toml, which must fail sfdr at every corner on the drawn switch.
    * - R30
      - Dropping fa's estimated wire loads when its leaves are drawn would remove the routes
        between leaves, which stay in undrawn parents.
      - medium
      - Keep the estimates of the routes between leaves and drop only those inside a drawn leaf.
-     - Not yet covered: the sampling network is not drawn.
+       fa's plate, summing-node and output estimates are taken again from the drawn leaves' sizes
+       (10, 8 and 20 fF in place of 20, 10 and 30 fF); sha's stay as they were.
+     - circuits/fa.spice gives the floorplan behind each estimate; every row of signoff/sha.toml
+       runs with the three drawn leaves extracted.
    * - R31
      - The model's amplifier had one gain at every output level, and its static error was
        1/(A beta) alone, half of what the transistors held.
@@ -270,3 +276,22 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        The model bench runs its transistor runs side by side.
      - CI run of 6161fde (17 min 38 s, README); signoff/ota.toml LVS of the shared nodes;
        tests/test_layout_ota.py (a group split in its row or spread over two rows fails).
+   * - R35
+     - The drawn bootsw missed its own promise of under 50 ohm at the top of the input range at
+       ss_hot (51.5 ohm): the extracted gate and boost wiring (18.5 and 16.2 fF) took more of the
+       bootstrap charge than the schematic's estimate of the gate net.
+     - medium
+     - The bootstrap capacitor went from 0.4 to 0.5 pF; the on-resistance is 40.4 ohm at ss_hot
+       on the extraction.
+     - Row bootsw_on_resistance in signoff/bootsw.toml, with two faults (bootstrap capacitor at a
+       tenth, main switch at one finger) that must fail it; doc/failures.rst.
+   * - R36
+     - The extracted fa_caps reset's gate coupling to the summing node depends on how its fingers
+       are written: 12.66 fF with signoff's eight single-finger devices, 9.14 fF merged into one
+       eight-finger device, and 13.81 fF on the schematic (tt). The kit scales a fringe term with
+       the finger count, and pre_layout=0 shortens the overlap.
+     - low
+     - The rows of signoff/sha.toml simulate the merged netlist, as for the OTA; the leaf's own
+       row, on signoff's split extraction, has its limit set from that extraction.
+     - Row caps_clock_coupling in signoff/fa_caps.toml and its planted fault; the difference
+       itself is not covered by a test.
