@@ -100,6 +100,10 @@ def coupling_table(pairs):
 
 
 def report(pairs):
+    known = {net for key in pairs for net in key}
+    missing = [net for pair in NODES + VICTIMS for net in pair if net not in known]
+    if missing:
+        raise ExtractionError(f"no capacitor on {', '.join(missing)}: not an extraction of the OTA")
     lines = ["Wiring capacitance per side (fF; ground is the substrate, vss)", "",
              f"{'net':<11}{'total':>9}{'ground':>9}{'other':>9}"]
     for p, n, figures in side_table(pairs):
@@ -117,10 +121,9 @@ def main(argv):
     if len(argv) != 2:
         sys.exit(f"usage: {argv[0]} EXTRACTED")
     try:
-        pairs = couplings(Path(argv[1]).read_text())
+        print(report(couplings(Path(argv[1]).read_text())))
     except (OSError, ExtractionError) as error:
         sys.exit(f"symmetry: {error}")
-    print(report(pairs))
 
 
 if __name__ == "__main__":

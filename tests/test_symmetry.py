@@ -55,3 +55,10 @@ def test_missing_file_stops_the_report(tmp_path):
     with pytest.raises(SystemExit) as stop:
         symmetry.main(["symmetry.py", str(tmp_path / "ota.spice")])
     assert stop.value.code != 0
+
+
+def test_report_fails_on_a_netlist_without_the_otas_nodes(pairs):
+    # an extraction of another cell, with no o2n at all, must not print zeros for it
+    lacking = {key: value for key, value in pairs.items() if "o2n" not in key}
+    with pytest.raises(symmetry.ExtractionError, match="o2n"):
+        symmetry.report(lacking)

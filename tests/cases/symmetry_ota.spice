@@ -13,6 +13,9 @@ C9 vss o2n 20f
 C10 o1p vss 2f
 C11 itail1 inn 4f
 C12 o1p o1p 9f
+C13 n4p vss 6f
+C14 n4n vss 6f
+C15 inp vss 0.7f
 .ends ota
 .subckt other a vss
 C1 a vss 1p
