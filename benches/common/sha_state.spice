@@ -22,9 +22,10 @@ rcm1state cm1state xdut.cm1 3.3meg noisy=0
 ectlstate ctlstate 0 vol='(v(outp)+v(outn))/2 + v(xdut.vb23) - v(xdut.vcmo)'
 rctlstate ctlstate xdut.xcmfb23.ctl 3.3meg noisy=0
 
-* flip switches, gates bootstrapped about 0.9 vdd above their plates
+* flip switches, gates bootstrapped about 0.84 vdd above their plates (the extracted bootsw's
+* block bench gives 0.82 to 0.86 vdd at a 0.6 V input over tt, the crossings and ff)
 * The path opens when the DC state is the track one (track=1).
-egatepstate gatepstate 0 vol='v(xdut.xfa.platep) + 0.9*vdd'
+egatepstate gatepstate 0 vol='v(xdut.xfa.platep) + 0.84*vdd'
 rgatepstate gatepstate xdut.xfa.xflipp.gate {3.3e6+track*1e15} noisy=0
-egatenstate gatenstate 0 vol='v(xdut.xfa.platen) + 0.9*vdd'
+egatenstate gatenstate 0 vol='v(xdut.xfa.platen) + 0.84*vdd'
 rgatenstate gatenstate xdut.xfa.xflipn.gate {3.3e6+track*1e15} noisy=0
