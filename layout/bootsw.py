@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # side. The main switch comes first, at the left end, and the devices on its gate follow it in both
 # rows, so the gate net stays short. PMOS on another bulk net get a well of their own.
 ROWS = [
-    ("n", "XMS XMI XMK XMF XMN XKN XMB XRN"),
-    ("p", "XMC XMT XMP XKQ XKP XRP"),
+    ("n", "XMS XMI XMK XMF XMN XKN XMB XRN XRD"),
+    ("p", "XMC XMT XMP XKQ XKP XRP XRE"),
 ]
 CAPACITOR = "XCB"
 
