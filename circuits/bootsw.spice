@@ -16,11 +16,6 @@ XMB bottom release vss vss sg13_lv_nmos w=6u l=0.13u  ; Ron*W 0.74 kohm*um: 120 
 XRN release ph vss vss sg13_lv_nmos w=0.5u l=0.4u  ; weak on purpose: release falls about 100 ps after ph rises
 XRP release ph vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives the 6 um XMB gate (about 6 fF) up within about 30 ps
 
-* ph kicks release about 60 mV past a rail through XRN, XRP and their wiring, since XRN holds it
-* weakly. The channels of these two dummies take an opposite charge from phb at each edge.
-XRD release phb release vss sg13_lv_nmos w=1u l=0.5u  ; channel forms as phb rises with release low (ph falling)
-XRE release phb release vdd sg13_lv_pmos w=1u l=0.5u  ; channel forms as phb falls with release high (ph rising)
-
 * on phase: bottom plate to the input, top plate to the gate
 XMI in gate bottom vss sg13_lv_nmos w=4u l=0.13u  ; Ron*W 0.87 kohm*um: 220 ohm, bottom net of about 50 fF tracks in 11 ps
 XMT gate pgate boost boost sg13_lv_pmos w=4u l=0.13u  ; Ron*W 2.3 kohm*um: 580 ohm into the 40 fF gate net, so the gate keeps up with the plate at turn-off

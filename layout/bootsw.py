@@ -19,13 +19,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # side. The main switch comes first, at the left end, and the devices on its gate follow it in both
 # rows, so the gate net stays short. PMOS on another bulk net get a well of their own.
 ROWS = [
-    ("n", "XMS XMI XMK XMF XMN XKN XMB XRN XRD"),
-    ("p", "XMC XMT XMP XKQ XKP XRP XRE"),
+    ("n", "XMS XMI XMK XMF XMN XKN XMB XRN"),
+    ("p", "XMC XMT XMP XKQ XKP XRP"),
 ]
 CAPACITOR = "XCB"
 
-# devices drawn with source and drain exchanged, to bring the boosted net nearer the channel
-SWAPPED = ("XMP",)
+# Devices drawn with source and drain exchanged. XMP brings the boosted net nearer the channel.
+# The stubs run source, drain, gate from the device, so on the devices driven by ph the drain stub
+# would run beside the gate stub up to the channel. Swapped, the stub of the supply or the bottom
+# plate lies between them and shields the drain, which ph would otherwise kick past a rail.
+SWAPPED = ("XMP", "XMN", "XRN", "XRP")
 
 # drawing grid and a few distances (um)
 TRACK = 0.3

@@ -130,10 +130,9 @@ set devices = ( $devices rn release p1 vss vss rp release p1 vdd vdd mi inft gat
 set devices = ( $devices mt gate pgate boost boost mn pgate p1 bottom vss mf pgate gate bottom vss )
 set devices = ( $devices mp pgate gate boost boost mk gate vdd keep vss kn keep p1b bottom vss )
 set devices = ( $devices kp keep p1b vdd vdd kq keep p1 bottom vdd )
-set devices = ( $devices rd release p1b release vss re release p1b release vdd )
 let stress_max = 0
 let k = 0
-repeat 16
+repeat 14
   let base = 5*k
   let index = base+1
   set name = $devices[$&index]
