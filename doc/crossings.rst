@@ -74,18 +74,18 @@ inputs through 50 ohm with 150 ps edges, and loads each output with the stage th
        analysis cannot run the switched-capacitor CMFBs), gm4 at codes 0, 3 and 7, and a closed-loop
        1 V step into 2 pF
 
-Every figure below comes from the schematic; the block benches do not use the drawn OTA. The
-bias, ota, clkbuf, cmfb1, cmfb23 and fa tables come from runs on commit 5f15e7e, with the output
+Every figure below but those of bootsw comes from the schematic; the block benches do not use the
+drawn OTA. The bias, ota, clkbuf, cmfb1, cmfb23 and fa tables come from runs on commit 5f15e7e, with the output
 equaliser as two bootsw back to back, the o2 equaliser at 24 um and the quieter OTA (Cm1 2 pF, DFC
 units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff sim
 benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
 The bias figures are the same as in the runs on commit 35a4228: the bench holds the OTA in its
 hold state, where neither equaliser acts. The ota table comes from a run on the work tree of
 6161fde, where the DFC units of one enable group in one row share their inner nodes; every figure
-but one is the same as on 5f15e7e to the digits shown. The bootsw table comes from runs on
-commit 7f5ddc6, one corner at a time; the block has not changed since, and its rows at 573f05f
-gave the same worst figures (48.9 ohm, 297 ps, 250 ps, 1.375 V); it was not rerun with the sixth
-bootsw on the clocks. The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
+but one is the same as on 5f15e7e to the digits shown. The bootsw table comes from the extracted
+bootsw, drawn with XMN, XRN and XRP's source and drain exchanged, in one run of `signoff sim
+benches/blocks/crossings.toml bootsw --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_cold,ff_hot`
+on commit e554ed2, with clkbuf from its schematic. The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
 come from what the sample-and-hold needs (each row's about gives the reason).
 
 Results
@@ -172,74 +172,74 @@ bootsw
      - ff_cold_wcs
    * - On-resistance at 0.3 V (ohm)
      - 
-     - 19.8
-     - 15.8
-     - 25.1
-     - 31.3
-     - 14.3
+     - 17.6
+     - 14.1
+     - 22.3
+     - 27.1
+     - 13.1
    * - On-resistance at vdd/2 (ohm)
      - 
-     - 23.4
-     - 19.0
-     - 29.0
-     - 37.8
-     - 16.6
+     - 20.3
+     - 16.5
+     - 25.1
+     - 31.5
+     - 14.8
    * - On-resistance at vdd/2 + 0.3 V (ohm)
      - 
-     - 28.0
-     - 22.4
-     - 35.3
-     - 48.9
+     - 23.5
      - 19.0
+     - 29.3
+     - 38.8
+     - 16.5
    * - Worst on-resistance (ohm)
      - at most 50
-     - 28.0
-     - 22.4
-     - 35.3
-     - 48.9
+     - 23.5
      - 19.0
+     - 29.3
+     - 38.8
+     - 16.5
    * - Turn-on, mid-scale (ps)
      - at most 500
-     - 175
-     - 157
-     - 190
-     - 297
-     - 109
+     - 183
+     - 168
+     - 192
+     - 310
+     - 114
    * - Turn-off, mid-scale (ps)
      - at most 400
-     - 171
-     - 170
-     - 158
-     - 250
-     - 123
+     - 195
+     - 195
+     - 183
+     - 296
+     - 137
    * - Largest gate-source, gate-drain or drain-source voltage (V)
      - at most 1.32
-     - 1.25
-     - 1.37
-     - 1.12
-     - 1.13
-     - 1.37
+     - 1.230
+     - 1.358
+     - 1.108
+     - 1.119
+     - 1.352
    * - The same, keeper cascode XMK (V)
      - 
-     - 1.23
-     - 1.34
-     - 1.11
-     - 1.11
-     - 1.34
+     - 1.221
+     - 1.337
+     - 1.108
+     - 1.106
+     - 1.339
    * - Held step on 1 pF at turn-off, top of the range (mV)
      - 
-     - -68.2
-     - -78.6
-     - -57.4
-     - -47.7
-     - -90.4
+     - -62.1
+     - -71.6
+     - -52.0
+     - -42.5
+     - -82.4
    * - Leakage of the held 1 pF in the off phase (nA)
      - 
-     - 0.150
-     - 0.130
-     - 0.280
-     - 0.670
-     - 0.045
+     - 0.355
+     - 0.305
+     - 0.455
+     - 1.14
+     - 0.095
 
 clkbuf
 ~~~~~~
@@ -546,12 +546,17 @@ Three rows are missed at the crossings.
   common-mode loops are the real switched-capacitor ones, held at ss_cold (CI run of 6161fde).
   The row stays listed in signoff/pending.
 
-- bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.37 V at
-  ss_cold_high and ff_cold_wcs (1.32 V supply), against 1.32 V. It is edge coupling of up to 55 mV
-  beyond the rails for tens of picoseconds, not the boosted gate: the release node dips 55 mV below
-  vss when ph falls (XRP, 1.37 V from vdd), the clkbuf outputs ring 22 mV beyond the rails, and the
-  input step of the off phase pulls the held-off gate about 20 mV below vss (XMK, 1.34 V). The next
-  section has the figures before and after the keeper was changed.
+- bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.358 V at
+  ss_cold_high against 1.32 V, and 1.352, 1.352 and 1.350 V at ff_cold_wcs, ff_cold and ff_hot
+  (extracted bootsw, run on e554ed2). It is edge coupling of up to 44 mV beyond the rails for tens
+  of picoseconds. Before the drain stubs of XMN, XRN and XRP were shielded from the ph stub it was
+  1.379 V at ss_cold_high, with the release node 59 mV under vss as ph fell (XRP, drain to source).
+  At ss_cold_high the release node now dips 36 mV (XRP, 1.356 V), the bottom plate dips 44 mV as
+  the gate takes its charge at turn-on (XMN and XKQ, 1.358 V), the gate stands 1.357 V over the
+  plate at turn-off (XMI and XMF), and p1b overshoots to 1.357 V before p1 moves, kicked through
+  clkbuf's output inverter by its input (XKN, 1.356 V). That last one sets a floor that the switch
+  cannot move. doc/failures.rst has the analysis and the attempts. The next section has the
+  figures before and after the keeper was changed, on the schematic.
 
 - cmfb1_settling: 14.5 to 24.0% of a common-mode kick into the stage-1 outputs is left at the end
   of the kicked hold (worst at tt), against 5%. It held (0.35 to 3.5%) with the earlier OTA, and
@@ -564,7 +569,7 @@ Three rows are missed at the crossings.
   rows). The row stays listed in signoff/pending.
 
 Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
-where the worst on-resistance is 48.9 ohm (limit 50), turn-on 297 ps and turn-off 250 ps. The OTA
+where the worst on-resistance is 38.8 ohm (limit 50), turn-on 310 ps and turn-off 296 ps. The OTA
 keeps at least 76.3 dB of gain (ff_hot_low) and 71.4 degrees of loop phase margin (ff_cold_wcs),
 and the output common mode stays within 24.4 mV of vcmo (ss_cold_high).
 

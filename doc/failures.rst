@@ -1162,3 +1162,79 @@ extracted). At ss_cold the input switch's resistances moved by up to 0.012% and 
 1e-4 the switch runs before and after the change (scratch copies of their decks) gave the same
 seven resistances to six digits, while the run before the change alone moved by 0.03% from its
 figure at 1e-4.
+
+bootsw: stress beyond the rails at 1.32 V on the extracted switch
+-----------------------------------------------------------------
+
+What failed: with the drawn bootsw extracted, the block bench's row bootsw_stress read 1.379 V at
+ss_cold_high against 1.32 V, and 1.371, 1.371 and 1.368 V at ff_cold_wcs, ff_cold and ff_hot
+(`signoff sim benches/blocks/crossings.toml bootsw --corner
+tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_cold,ff_hot` on e8f9fe9, extracted bootsw,
+clkbuf from its schematic). The worst device was XRP at every one of those corners.
+
+Cause: we saved the waveforms in a scratch copy of the bench deck (same cells, ss_cold_high) and
+took each device's three voltages apart. XRP's 1.379 V is drain to source. The release node dips
+59 mV below vss at the falling edge of ph (49.32 ns), while ph falls from 1.32 to about 0.75 V. In
+that window XRP is not yet on and only the weak XRN (0.5/0.4 um) holds release, so the charge
+that ph pushes through the gate-drain overlap of XRN and XRP and through the wiring pulls it under
+vss. At the rising edge the same path lifts release 39 mV above vdd (XMB and XRN, 1.359 V), and it
+lifts pgate, held by the 0.5 um XMP, 35 mV above vdd through XMN (XMT, XMF and XMP, 1.366 V).
+
+The extraction put 1.63 fF between ph and release and 1.11 fF between ph and pgate. The release
+and ph tracks are not neighbours (3.9 and 5.85 um up the channel). The coupling comes from the
+stubs: the drawing brings out source, drain and gate in that order, so the drain stub of XRN, XRP
+and XMN runs beside the ph stub all the way to the channel. Deleting the 1.63 fF from the scratch
+netlist took the dip from 59 to 34 mV, so the wiring gave about 40% of it and the overlaps the
+rest. An ideal 3 fF from phb to release took it to 11 mV.
+
+The clocks themselves leave the rails too. p1b rises to 1.357 V at 75.22 ns, while p1 has not yet
+moved: its input (ph1_mid in clkbuf) is rising and kicks it through the output inverter's
+overlap. p1 dips 23 mV under vss after its falling edge. These alone put XKN at 1.356 V and XRP's
+gate to source at 1.343 V, whatever the switch does.
+
+Attempts, each on the extracted switch with the command above:
+
+1. Two dummies on release with phb on their gates and source and drain both on release, an NMOS
+   and a PMOS of 1/0.5 um, whose channels take an opposite charge from phb at each edge (114ddfc).
+   XRP fell to 1.345 V at ss_cold_high and the row to 1.360 V there, but the worst became 1.363 V
+   at ff_hot (XKN and XKP, keep 26 mV over vdd at turn-on while p1b was 17 mV under vss, from scratch
+   waveforms). The
+   added load on release slowed the switch at ss_hot_bcs: turn-on from 312 to 356 ps and the
+   worst on-resistance from 38.3 to 41.0 ohm. signoff/bootsw.toml passed (40.4 ohm at ss_hot).
+   Scratch variants showed that the PMOS dummy added nothing and that an NMOS dummy alone of
+   0.5/0.5 um reached 1.366 V at ss_cold_high (pgate) with a turn-on of 330 ps at ss_hot_bcs. Not
+   kept.
+2. No new device. XMN, XRN and XRP are drawn with source and drain exchanged, so that the stub of
+   vss, vdd or the bottom plate lies between each drain stub and the ph stub (e554ed2). The
+   extraction then gives 0.53 fF from ph to release and 0.31 fF from ph to pgate. Kept.
+
+The kept layout, from the command above (extracted bootsw):
+
+============  ===========  ==========  ==============  =============  ==============
+corner        stress (V)   worst       on-resistance   turn-on (ps)   turn-off (ps)
+              before       after       before, after   before, after  before, after
+============  ===========  ==========  ==============  =============  ==============
+tt            1.252        1.230       23.3, 23.5      185, 183       206, 195
+ss_cold_high  1.379        1.358       18.8, 19.0      170, 168       205, 195
+ff_hot_low    1.123        1.108       29.0, 29.3      195, 192       193, 183
+ss_hot_bcs    1.134        1.119       38.3, 38.8      312, 310       313, 296
+ff_cold_wcs   1.371        1.352       16.4, 16.5      115, 114       144, 137
+ff_cold       1.371        1.352       17.7, 17.8      117, 116       139, 132
+ff_hot        1.368        1.350       20.1, 20.2      128, 126       143, 136
+============  ===========  ==========  ==============  =============  ==============
+
+The stress figures before the change at corners other than ss_cold_high come from the scratch
+copy of the deck with the extraction of e8f9fe9, which gave the command's 1.379 V at ss_cold_high
+to the digit. signoff/bootsw.toml still ends SIGNOFF PASS, with 40.5 ohm at ss_hot, and the cell's
+area is unchanged at 1096 um2.
+
+The sample-and-hold barely moves (`signoff sim signoff/sha.toml hold --corner tt`, OTA, bootsw and
+fa_caps extracted): error_pct from 0.024442 to 0.024397%, offset_uv from 6.8979 to 6.9427 uV and
+settling_ns from 13.453 to 13.431 ns.
+
+The row is still missed. At ss_cold_high the release node now dips 36 mV (XRP 1.356 V), and four
+other paths sit within 3 mV of it: the bottom plate 44 mV under vss at turn-on while the gate
+draws its charge from the capacitor and XMB, its release already falling, holds the plate loosely
+(XMN and XKQ, 1.358 V), the gate 1.357 V over the plate at turn-off (XMI and XMF), and p1b's own
+overshoot (XKN, 1.356 V). That last one is set by clkbuf and not by the switch, so the row cannot
+go below about 1.356 V at ss_cold_high while the clocks overshoot as they do.
