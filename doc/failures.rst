@@ -1170,7 +1170,8 @@ What failed: with the drawn bootsw extracted, the block bench's row bootsw_stres
 ss_cold_high against 1.32 V, and 1.371, 1.371 and 1.368 V at ff_cold_wcs, ff_cold and ff_hot
 (`signoff sim benches/blocks/crossings.toml bootsw --corner
 tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_cold,ff_hot` on e8f9fe9, extracted bootsw,
-clkbuf from its schematic). The worst device was XRP at every one of those corners.
+clkbuf from its schematic). The worst device was XRP at every one of those corners (the scratch
+copy of the deck below).
 
 Cause: we saved the waveforms in a scratch copy of the bench deck (same cells, ss_cold_high) and
 took each device's three voltages apart. XRP's 1.379 V is drain to source. The release node dips
@@ -1197,13 +1198,12 @@ Attempts, each on the extracted switch with the command above:
 1. Two dummies on release with phb on their gates and source and drain both on release, an NMOS
    and a PMOS of 1/0.5 um, whose channels take an opposite charge from phb at each edge (114ddfc).
    XRP fell to 1.345 V at ss_cold_high and the row to 1.360 V there, but the worst became 1.363 V
-   at ff_hot (XKN and XKP, keep 26 mV over vdd at turn-on while p1b was 17 mV under vss, from scratch
-   waveforms). The
-   added load on release slowed the switch at ss_hot_bcs: turn-on from 312 to 356 ps and the
-   worst on-resistance from 38.3 to 41.0 ohm. signoff/bootsw.toml passed (40.4 ohm at ss_hot).
-   Scratch variants showed that the PMOS dummy added nothing and that an NMOS dummy alone of
-   0.5/0.5 um reached 1.366 V at ss_cold_high (pgate) with a turn-on of 330 ps at ss_hot_bcs. Not
-   kept.
+   at ff_hot (XKN and XKP, keep 26 mV over vdd at turn-on while p1b was 17 mV under vss, from
+   scratch waveforms). The added load on release slowed the switch at ss_hot_bcs: turn-on from 312
+   to 356 ps and the worst on-resistance from 38.3 to 41.0 ohm. signoff/bootsw.toml passed (40.4
+   ohm at ss_hot). Scratch variants showed that the PMOS dummy added nothing and that an NMOS
+   dummy alone of 0.5/0.5 um reached 1.366 V at ss_cold_high (pgate) with a turn-on of 330 ps at
+   ss_hot_bcs. Not kept.
 2. No new device. XMN, XRN and XRP are drawn with source and drain exchanged, so that the stub of
    vss, vdd or the bottom plate lies between each drain stub and the ph stub (e554ed2). The
    extraction then gives 0.53 fF from ph to release and 0.31 fF from ph to pgate. Kept.
@@ -1232,7 +1232,7 @@ The sample-and-hold barely moves (`signoff sim signoff/sha.toml hold --corner tt
 fa_caps extracted): error_pct from 0.024442 to 0.024397%, offset_uv from 6.8979 to 6.9427 uV and
 settling_ns from 13.453 to 13.431 ns.
 
-The row is still missed. At ss_cold_high the release node now dips 36 mV (XRP 1.356 V), and four
+The row is still missed. At ss_cold_high the release node now dips 36 mV (XRP 1.356 V), and three
 other paths sit within 3 mV of it: the bottom plate 44 mV under vss at turn-on while the gate
 draws its charge from the capacitor and XMB, its release already falling, holds the plate loosely
 (XMN and XKQ, 1.358 V), the gate 1.357 V over the plate at turn-off (XMI and XMF), and p1b's own
