@@ -177,7 +177,9 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The bootstrap keeper cascode saw 1.44 to 1.49 V for tens of ps.
      - medium
      - The keeper is pulled to the bottom plate and the plate is grounded first at turn-off.
-       The keeper holds 1.34 V; edge coupling leaves 1.375 V on XRP, which is listed.
+       The keeper holds 1.34 V on the schematic. On the drawn switch, the drain stubs shielded
+       from the ph stub took XRP from 1.379 to 1.356 V; the clock p1b's own overshoot from clkbuf
+       (1.357 V at ss_cold_high) leaves the row at 1.358 V, which is listed.
      - bootsw block bench prints stress_* for every device; row bootsw_stress in
        benches/blocks/crossings.toml, listed in signoff/pending.
    * - R24
