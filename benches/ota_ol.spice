@@ -2,6 +2,7 @@ ota_ol: open-loop differential gain of the OTA alone in hold, its neighbours as 
 .include $ROOT/circuits/clkbuf.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/bootsw.spice
+.include $ROOT/circuits/fa_caps.spice
 .include $ROOT/circuits/fa.spice
 .include $ROOT/circuits/cmfb1.spice
 .include $ROOT/circuits/cmfb23.spice
