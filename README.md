@@ -132,46 +132,43 @@ layout/png.py.
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
 procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
-6161fde on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "OTA extracted"
-means schematic blocks with the OTA core's extracted layout, which signoff labels "schematic";
+49f4821 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "drawn blocks
+extracted" means the OTA core, bootsw and fa_caps simulated from their extracted layouts and the
+other blocks from their schematics, which signoff labels "schematic";
 "model" means the Python model with its parameters from block simulations of the same netlists at
 the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.015% | 0.031% at ff_hot | OTA extracted | met |
-| The same at code 3 (function_typical) | at most 0.1% at tt | 0.022% | | OTA extracted | met |
-| The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.011% | 0.025% at ss_hot | OTA extracted | met |
-| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0085% | 0.026% at ss_hot | OTA extracted | met |
-| Open-loop DC gain | at least 72 dB | 82.8 dB | 76.0 dB at ss_hot | OTA extracted | met |
-| Loop phase margin at the tester's code | at least 55 deg | 72.0 deg | 69.7 deg at ff_cold | OTA extracted | met |
-| Loop phase margin, least over the eight codes | at least 35 deg | 69.9 deg | 67.2 deg at ff_cold | OTA extracted | met |
-| Stage-1 and output common-mode loop phase margins | at least 45 deg | 66.4, 58.5 deg | 56.2, 49.9 deg at ss_cold | OTA extracted | met |
-| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.36 mV | (tt only) | OTA extracted | met |
-| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 228.6 uVrms | 242.7 uVrms at ff_cold and ff_hot | OTA extracted | met |
-| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.01 mW | | OTA extracted | met |
-| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 1 at ss_hot | OTA extracted | met |
-| SFDR near Nyquist, full scale | at least 66 dB | 95.1 dB | 89.3 dB at ss_cold | model | met |
-| Model 0.1% settling time against the transistors | at most 10% | 21.3% | 21.3% at tt (17.0 at ss_cold, 0.5 at ss_hot, 17.5 at ff_cold, 4.1 at ff_hot) | model and OTA extracted | not met |
-| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.015% | 0.031% at ff_hot | OTA extracted | met |
-| Stretch: 40 MS/s error | at most 0.1% | 0.043% | 0.78% at ss_hot | OTA extracted | not met (gates nothing) |
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.017% | 0.032% at ff_hot | drawn blocks extracted | met |
+| The same at code 3 (function_typical) | at most 0.1% at tt | 0.024% | | drawn blocks extracted | met |
+| The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.012% | 0.025% at ss_hot | drawn blocks extracted | met |
+| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0099% | 0.026% at ss_hot | drawn blocks extracted | met |
+| Open-loop DC gain | at least 72 dB | 82.8 dB | 76.0 dB at ss_hot | drawn blocks extracted | met |
+| Loop phase margin at the tester's code | at least 55 deg | 71.9 deg | 69.6 deg at ss_cold and ff_cold | drawn blocks extracted | met |
+| Loop phase margin, least over the eight codes | at least 35 deg | 69.8 deg | 67.1 deg at ff_cold | drawn blocks extracted | met |
+| Stage-1 and output common-mode loop phase margins | at least 45 deg | 66.4, 58.5 deg | 56.2, 49.9 deg at ss_cold | drawn blocks extracted | met |
+| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.38 mV | (tt only) | drawn blocks extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 227.8 uVrms | 240.9 uVrms at ff_cold and ff_hot | drawn blocks extracted | met |
+| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.02 mW | | drawn blocks extracted | met |
+| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 0 at every corner | drawn blocks extracted | met |
+| SFDR near Nyquist, full scale | at least 66 dB | 95.5 dB | 90.5 dB at ss_hot | model | met |
+| Model 0.1% settling time against the transistors | at most 10% | 13.8% | 42.7% at ss_cold (0.9 at ss_hot, 13.3 at ff_cold, 3.5 at ff_hot) | model and drawn blocks extracted | not met |
+| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.017% | 0.032% at ff_hot | drawn blocks extracted | met |
+| Stretch: 40 MS/s error | at most 0.1% | 0.057% | 0.83% at ss_hot | drawn blocks extracted | not met (gates nothing) |
 
 Our own rows all hold in the same run except trim_pick: the tester picks code 0 at four corners
-and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.6 to 8.5 uV
-(row held_offset, at most 15 uV). The datasheet lists every own row. The drawn OTA core is
-15 236 um2 as signoff reports it, against a goal of 16 000 um2, with 0 DRC errors and an LVS
-match, and signoff/ota.toml ends SIGNOFF PASS.
+and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.4 to 8.5 uV
+(row held_offset, at most 15 uV). The datasheet lists every own row. Each drawn block passes its
+own configuration in the same run: the OTA core (15 236 um2 against a goal of 16 000 um2, open-loop
+gain), the bootstrapped switch (1096 um2, 40.5 ohm at ss_hot against 50) and fa_caps (2344 um2,
+each summing node 12.9 to 13.2 fF from p1ab against 13.4), each with 0 DRC errors, an LVS match and
+its planted faults caught.
 
-The planted faults: a swapped cmfb23 polarity fails startup_common_mode, a broken common-centroid
-connection fails LVS, and a bootstrap capacitor cut to a tenth takes the model's SFDR to 5.5 to
-26.1 dB at all five corners (sfdr row).
-
-Sharing the DFC nodes moved the transistors' step by a few microvolts at the end of the hold: at
-tt the 0.1% settling time went from 10.3 to 12.3 ns, and the model's agreement from 38.2 to 21.3%
-at tt and from 81.6 to 17.5% at ff_cold, but from 4.2 to 17.0% at ss_cold (doc/failures.rst, "CI
-over 30 minutes with the drawn OTA"). The offset sigma went from 2.54 to 2.36 mV because each
-shared stack now draws its mismatch once on its summed area.
+The planted faults of signoff/sha.toml: a swapped cmfb23 polarity fails startup_common_mode, and a
+bootstrap capacitor cut to a tenth, drawn and extracted into the switch, takes the model's SFDR to
+0.1 to 36.1 dB at all five corners (sfdr row).
 
 The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC units doubled with
 16 fixed and 2, 4 and 8 switched, and the input pair got shorter. The o2 track equaliser went from
@@ -179,10 +176,16 @@ The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC uni
 outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
 outp alone, kicked the outputs apart by 2.8 mV at every hold edge (model bench's offset
 transient at tt on commit 220a040, OTA extracted), and the loop settled that through the slow
-node-4 mode. Without the kick the loop settles to 0.1% in 12.3 ns at tt and
-18.0 ns at ss_hot, in a 24 ns hold (model bench, CI run of 6161fde, OTA extracted). The mirrored layout brought the held offset from 54 uV to a
-few microvolts. The model's agreement and the trim pick's place in its range stay open, and
-doc/failures.rst gives their analysis and attempts.
+node-4 mode. The mirrored OTA layout brought the held offset from 54 uV to a few microvolts.
+
+Each change of the drawn netlists moves the transistors' step by a few microvolts at the end of the
+hold, and the 0.1% settling time, which the step reaches on a shallow tail, by a nanosecond or two.
+Sharing the DFC nodes took it at tt from 10.3 to 12.3 ns (CI run of 6161fde), and drawing the
+switches and the sampling capacitors to 13.5 ns (this run), in a 24 ns hold. The model's agreement
+moved with it, from 38.2 to 21.3 and then 13.8% at tt, but from 4.2 to 17.0 and then 42.7% at
+ss_cold (doc/failures.rst). The bootstrap capacitor went from 0.4 to 0.5 pF, because the drawn
+gate wiring took the switch over its 50 ohm at ss_hot. The model's agreement and the trim pick's
+place in its range stay open, and doc/failures.rst gives their analysis and attempts.
 
 ## Running it
 
@@ -211,15 +214,19 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 (`CORNER=ss_cold_high make blocks` for another corner), and `make crossings` runs every one at the
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
-`.ci/run` installs what the project uses and calls `make test`. On a clean clone of commit
-6161fde on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 17 min 38 s
-(125 min of CPU): signoff/ota.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF OPEN, with
-every failing row in signoff/pending and both of its planted faults caught. Its spec rows took
-837 s and the faults 160 s, with signoff/ota.toml beside them. Before the DFC nodes were shared,
-the same work took 38 min 36 s (commit 2934511) and 41 min 30 s (commit d94fbc6) on this machine,
-whose speed varied during the day by up to a third (the model bench alone at tt took 1 min 58 s in
-the morning and 2 min 16 s to 2 min 36 s later, on the same netlists). A 2-core machine was not
-tried.
+`.ci/run` installs what the project uses and calls `make test`, which runs `signoff run` on each
+configuration in signoff/ side by side. On a clean clone of commit 49f4821 in a fresh temporary
+folder on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 17 min 26 s (122
+min of CPU): signoff/ota.toml, signoff/bootsw.toml and signoff/fa_caps.toml ended SIGNOFF PASS and
+signoff/sha.toml SIGNOFF OPEN, with every failing row in signoff/pending and both of its planted
+faults caught. Its spec rows took 806 s and the faults 165 s, with the other three configurations
+beside them. That folder has no copy of the locked rows beside it, so signoff's lock check was not
+applicable there; in the run of commit ad2fb67, cloned beside them, it passed in every
+configuration (that run failed on the OTA's own bench, which did not yet include fa_caps; commit
+49f4821 mends it). Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
+and 41 min 30 s (commit d94fbc6) on this machine, whose speed varied during the day by up to a
+third (the model bench alone at tt took 1 min 58 s in the morning and 2 min 16 s to 2 min 36 s
+later, on the same netlists). A 2-core machine was not tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, with no
 build/ and no PYTHON_EXE, `make hold` built its venv with the system's Python 3.13, drew and
