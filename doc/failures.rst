@@ -1238,3 +1238,20 @@ draws its charge from the capacitor and XMB, its release already falling, holds 
 (XMN and XKQ, 1.358 V), the gate 1.357 V over the plate at turn-off (XMI and XMF), and p1b's own
 overshoot (XKN, 1.356 V). That last one is set by clkbuf and not by the switch, so the row cannot
 go below about 1.356 V at ss_cold_high while the clocks overshoot as they do.
+
+Model agreement with the switches and capacitors drawn
+------------------------------------------------------
+
+What failed: model_agreement in the CI run of 49f4821 (OTA, bootsw and fa_caps extracted): the
+model's 0.1% settling time is 13.8% long at tt (15.34 against 13.48 ns), 42.7% at ss_cold (12.71
+against 8.90 ns) and 13.3% at ff_cold (13.00 against 11.47 ns), and within 0.9% at ss_hot and
+3.5% at ff_hot.
+
+Cause: as in the entries above. Both steps reach the 0.5 mV band on the slow tail of the DFC
+doublet, where a few microvolts move the crossing by nanoseconds. At ss_cold the transistors'
+step now enters the band early (8.90 ns, from 8.82 ns in the CI run of 6161fde), while the
+model's, from the frozen hold state, moved from 10.32 to 12.71 ns with the drawn switches and the
+larger bootstrap capacitor. Each netlist change moves the figure by several percent at some
+corner, in either direction.
+
+Not fixed: no new model attempt was made. The row stays in signoff/pending with these figures.
