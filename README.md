@@ -230,7 +230,8 @@ later, on the same netlists). A 2-core machine was not tried.
 
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, with no
 build/ and no PYTHON_EXE, `make hold` built its venv with the system's Python 3.13, drew and
-extracted the OTA and printed error_pct = 0.0222% at tt (commit 71cc86c, 2 min 32 s).
+extracted the OTA, the switch and the capacitors and printed error_pct = 0.0244% at tt (commit
+7791d23, 2 min 58 s).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
