@@ -2,6 +2,7 @@
 stacked vias, transistors, MIM capacitors and tie strips, a reader for the circuits' netlists,
 and the two rules that the scripts measure on their own shapes (LU.b and wide-metal spacing)."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -257,3 +258,32 @@ def measure(library):
         if len(found) > 5:
             failures.append(f"{layer}: {len(found) - 5} more")
     return failures
+
+
+def script_main(layout, cell):
+    """A layout script's command: draw the cell from its netlist, write the GDS, measure its rules
+    and remove the GDS on a violation, so that a failed drawing never meets signoff."""
+    root = Path(__file__).resolve().parent.parent
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(root / "circuits" / f"{cell}.spice"))
+    parser.add_argument("--out", default=str(root / "build" / "gds" / f"{cell}.gds"))
+    options = parser.parse_args()
+
+    library = layout(options.netlist).draw()
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+
+    try:
+        failures = measure(gdstk.read_gds(out))
+    except Exception:
+        out.unlink()
+        raise
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    if failures:
+        out.unlink()
+        return 1
+    return 0

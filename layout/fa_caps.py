@@ -1,7 +1,6 @@
 """Sampling capacitors and summing-node resets (gdstk), sized from circuits/fa_caps.spice and drawn
 as two mirror-image halves, checked against LU.b and wide-metal spacing."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import gdstk
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.draw import script_main
 from layout.draw import (LAYER, MOS, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
                          measure, parse_value, read_netlist, snap, square, transistor, via)
 
@@ -183,29 +183,7 @@ class Layout:
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(ROOT / "circuits" / "fa_caps.spice"))
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "fa_caps.gds"))
-    options = parser.parse_args()
-
-    library = Layout(options.netlist).draw()
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
-
-    try:
-        failures = measure(gdstk.read_gds(out))
-    except Exception:
-        out.unlink()
-        raise
-    for failure in failures:
-        print(f"FAIL {failure}", file=sys.stderr)
-    if failures:
-        out.unlink()
-        return 1
-    return 0
+    return script_main(Layout, "fa_caps")
 
 
 if __name__ == "__main__":

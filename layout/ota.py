@@ -1,7 +1,6 @@
 """OTA core layout (gdstk), sized from circuits/ota.spice and drawn as two mirror-image halves,
 checked against LU.b and wide-metal spacing."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import gdstk
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout import rules
+from layout.draw import script_main
 from layout.draw import (CUT, DIFF_PITCH, LAYER, MOS, PAD, TAP, TEXT, LayoutError, box,  # noqa: F401
                          draw_mim, draw_strip, draw_tap, draw_transistor, measure, parse_value,
                          read_netlist, snap, square, transistor, transistor_height, via)
@@ -757,33 +757,8 @@ class Layout:
             via(self.half, sx, level, 2, 3)
 
 
-# measurements on the drawn shapes
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(ROOT / "circuits" / "ota.spice"))
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ota.gds"))
-    options = parser.parse_args()
-
-    library = Layout(options.netlist).draw()
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    print(f"{out}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
-
-    try:
-        failures = measure(gdstk.read_gds(out))
-    except Exception:
-        out.unlink()
-        raise
-    for failure in failures:
-        print(f"FAIL {failure}", file=sys.stderr)
-    if failures:
-        out.unlink()
-        return 1
-    return 0
+    return script_main(Layout, "ota")
 
 
 if __name__ == "__main__":

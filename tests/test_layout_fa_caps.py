@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from layout import fa_caps
+from layout import draw, fa_caps
 
 NETLIST = fa_caps.ROOT / "circuits" / "fa_caps.spice"
 
@@ -122,5 +122,5 @@ def test_script_writes_no_file_on_a_violation(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["fa_caps.py", "--out", str(out)])
     assert fa_caps.main() == 0 and out.is_file()
     assert gdstk.read_gds(out).top_level()[0].name == "fa_caps"
-    monkeypatch.setattr(fa_caps, "measure", lambda library: ["Metal5: space 0.2 um"])
+    monkeypatch.setattr(draw, "measure", lambda library: ["Metal5: space 0.2 um"])
     assert fa_caps.main() == 1 and not out.exists()
