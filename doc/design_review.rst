@@ -283,8 +283,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        ss_hot (51.5 ohm): the extracted gate and boost wiring (18.5 and 16.2 fF) took more of the
        bootstrap charge than the schematic's estimate of the gate net.
      - medium
-     - The bootstrap capacitor went from 0.4 to 0.5 pF; the on-resistance is 40.4 ohm at ss_hot
-       on the extraction.
+     - The bootstrap capacitor went from 0.4 to 0.5 pF; the on-resistance is 40.5 ohm at ss_hot
+       on the extraction (CI run of 49f4821).
      - Row bootsw_on_resistance in signoff/bootsw.toml, with two faults (bootstrap capacitor at a
        tenth, main switch at one finger) that must fail it; doc/failures.rst.
    * - R36
