@@ -223,7 +223,9 @@ faults caught. Its spec rows took 806 s and the faults 165 s, with the other thr
 beside them. That folder has no copy of the locked rows beside it, so signoff's lock check was not
 applicable there; in the run of commit ad2fb67, cloned beside them, it passed in every
 configuration (that run failed on the OTA's own bench, which did not yet include fa_caps; commit
-49f4821 mends it). Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
+49f4821 mends it). A last run on commit 947a377 (one command for the three layout scripts, docs),
+also in a fresh temporary folder, exited 0 after 18 min 10 s with every figure the same as in the
+run of 49f4821. Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
 and 41 min 30 s (commit d94fbc6) on this machine, whose speed varied during the day by up to a
 third (the model bench alone at tt took 1 min 58 s in the morning and 2 min 16 s to 2 min 36 s
 later, on the same netlists). A 2-core machine was not tried.
