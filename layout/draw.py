@@ -34,6 +34,15 @@ class LayoutError(RuntimeError):
     """The netlist or the placement table cannot be drawn."""
 
 
+def mirror(net):
+    """The n net of a p net and the other way round; a net without the suffix is shared."""
+    if net.endswith("p"):
+        return net[:-1] + "n"
+    if net.endswith("n"):
+        return net[:-1] + "p"
+    return net
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 

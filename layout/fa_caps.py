@@ -8,7 +8,7 @@ import gdstk
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from layout.draw import script_main
+from layout.draw import mirror, script_main
 from layout.draw import (LAYER, MOS, PAD, TAP, TEXT, LayoutError, box, draw_mim, draw_tap, draw_transistor,
                          measure, parse_value, read_netlist, snap, square, transistor, via)
 
@@ -35,15 +35,6 @@ TAB = 1.64
 ISLAND = 1.4
 TOP_VIA = 0.42
 VIA4_RISE = 1.8
-
-
-def mirrored(net):
-    """The n net of a p net and the other way round; shared nets stay."""
-    if net.endswith("p"):
-        return net[:-1] + "n"
-    if net.endswith("n"):
-        return net[:-1] + "p"
-    return net
 
 
 class Layout:
@@ -74,10 +65,10 @@ class Layout:
             return found[0]
 
         summing = [name for name in self.ports if name.startswith("sum") and name.endswith("p")]
-        if len(summing) != 1 or mirrored(summing[0]) not in self.ports:
+        if len(summing) != 1 or mirror(summing[0]) not in self.ports:
             raise LayoutError("fa_caps needs one pair of summing-node ports, such as sump and sumn")
         placed = []
-        for net in (summing[0], mirrored(summing[0])):
+        for net in (summing[0], mirror(summing[0])):
             capacitor = side(capacitors, net)
             if capacitors[capacitor]["nodes"][0] != net:
                 raise LayoutError(f"{capacitor} has its bottom plate on the summing node {net}")
@@ -88,7 +79,7 @@ class Layout:
         capacitor, reset, other_capacitor, other_reset = placed
         for name, other, devices in ((capacitor, other_capacitor, capacitors), (reset, other_reset, resets)):
             one, two = devices[name], devices[other]
-            nodes = [mirrored(net) for net in one["nodes"]]
+            nodes = [mirror(net) for net in one["nodes"]]
             exchanged = [nodes[2], nodes[1], nodes[0], nodes[3]] if len(nodes) == 4 else None
             if one["params"] != two["params"] or two["nodes"] not in (nodes, exchanged):
                 raise LayoutError(f"{name} and {other} are not mirror images")
@@ -166,12 +157,12 @@ class Layout:
         # pins: the shared nets on the axis, each side's own on its half
         shared = {nets["g"]: (0, gate_y, 1), nets["s"]: (0, tie_y, 1)}
         ground = [port for port in self.ports if port not in (*shared, capacitor["top"], capacitor["bottom"],
-                                                                mirrored(capacitor["top"]), mirrored(capacitor["bottom"]))]
+                                                                mirror(capacitor["top"]), mirror(capacitor["bottom"]))]
         if len(ground) != 1:
             raise LayoutError(f"fa_caps has the ports {' '.join(self.ports)}: one substrate port is drawn")
         shared[ground[0]] = (0, substrate_y, 1)
         pins = dict(shared)
-        for sign, flip in ((1, lambda net: net), (-1, mirrored)):
+        for sign, flip in ((1, lambda net: net), (-1, mirror)):
             pins[flip(capacitor["top"])] = (sign * summing_x, (via4 + y) / 2, 3)
             pins[flip(capacitor["bottom"])] = (sign * (CAP_INSET + w + 0.3), l / 2, 5)
         for port in self.ports:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.draw import mirror
 from layout.merge_fingers import MergeError, number
 
 # the substrate, which Magic names after the ground port
@@ -72,14 +73,6 @@ def totals(pairs, net):
     total = sum(value for key, value in pairs.items() if net in key)
     ground = between(pairs, net, GROUND)
     return total, ground, total - ground
-
-
-def mirror(net):
-    if net.endswith("p"):
-        return net[:-1] + "n"
-    if net.endswith("n"):
-        return net[:-1] + "p"
-    return net
 
 
 def side_table(pairs):

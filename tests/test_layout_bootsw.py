@@ -6,6 +6,8 @@ import pytest
 from layout import bootsw
 from layout.draw import LAYER, PAD, LayoutError, draw_transistor, measure
 
+import netlists
+
 NETLIST = bootsw.ROOT / "circuits" / "bootsw.spice"
 
 
@@ -18,11 +20,7 @@ def boxes(library, layer):
 
 
 def edited(tmp_path, old, new):
-    text = NETLIST.read_text()
-    assert old in text
-    path = tmp_path / "bootsw.spice"
-    path.write_text(text.replace(old, new))
-    return path
+    return netlists.edited(NETLIST, tmp_path, (old, new))
 
 
 def line(name):

@@ -3,6 +3,8 @@ import pytest
 
 from layout import draw, fa_caps
 
+import netlists
+
 NETLIST = fa_caps.ROOT / "circuits" / "fa_caps.spice"
 
 
@@ -16,13 +18,7 @@ def boxes(library, layer):
 
 
 def edited(tmp_path, *changes):
-    text = NETLIST.read_text()
-    for old, new in changes:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / "fa_caps.spice"
-    path.write_text(text)
-    return path
+    return netlists.edited(NETLIST, tmp_path, *changes)
 
 
 def labels(library):

@@ -5,6 +5,8 @@ import pytest
 
 from layout import ota
 
+import netlists
+
 NETLIST = ota.ROOT / "circuits" / "ota.spice"
 
 
@@ -18,13 +20,7 @@ def widths(library, layer, height_below):
 
 
 def edited(tmp_path, *changes):
-    text = NETLIST.read_text()
-    for old, new in changes:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / "ota.spice"
-    path.write_text(text)
-    return path
+    return netlists.edited(NETLIST, tmp_path, *changes)
 
 
 def line(name):
