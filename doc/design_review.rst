@@ -280,7 +280,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        tests/test_layout_ota.py (a group split in its row or spread over two rows fails).
    * - R35
      - The drawn bootsw missed its own promise of under 50 ohm at the top of the input range at
-       ss_hot (51.5 ohm): the extracted gate and boost wiring (18.5 and 16.2 fF) took more of the
+       ss_hot (51.5 ohm, its own bench on the first extraction, commit 08d91e8): the extracted gate
+       and boost wiring (18.5 and 16.2 fF, `signoff extract` of the kept layout) took more of the
        bootstrap charge than the schematic's estimate of the gate net.
      - medium
      - The bootstrap capacitor went from 0.4 to 0.5 pF; the on-resistance is 40.5 ohm at ss_hot
@@ -290,7 +291,8 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
    * - R36
      - The extracted fa_caps reset's gate coupling to the summing node depends on how its fingers
        are written: 12.66 fF with signoff's eight single-finger devices, 9.14 fF merged into one
-       eight-finger device, and 13.81 fF on the schematic (tt). The kit scales a fringe term with
+       eight-finger device, and 13.81 fF on the schematic (fa_caps bench at tt on commit 86abc47,
+       extracted and schematic). The kit scales a fringe term with
        the finger count, and pre_layout=0 shortens the overlap.
      - low
      - The rows of signoff/sha.toml simulate the merged netlist, as for the OTA; the leaf's own

@@ -176,7 +176,8 @@ The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC uni
 outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
 outp alone, kicked the outputs apart by 2.8 mV at every hold edge (model bench's offset
 transient at tt on commit 220a040, OTA extracted), and the loop settled that through the slow
-node-4 mode. The mirrored OTA layout brought the held offset from 54 uV to a few microvolts.
+node-4 mode. The mirrored OTA layout brought the held offset from 54 uV (trim bench's static
+error on the first, unequal layout, doc/failures.rst) to the few microvolts above.
 
 Each change of the drawn netlists moves the transistors' step by a few microvolts at the end of the
 hold, and the 0.1% settling time, which the step reaches on a shallow tail, by a nanosecond or two.
