@@ -1,6 +1,7 @@
 """On-resistance of the bootstrapped switch, late in the last on phase of the bench's clock."""
 
 from measure import edges
+from measure.supply import average
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage
 
 COLUMNS = ["time", "v(ph)", "v(high)", "v(low)", "i(vhigh)", "i(vlow)"]
@@ -24,23 +25,6 @@ def late_window(time, clock, level):
     if start < rise + SETTLE:
         raise MeasureError(f"the on phase from {rise:.4g} to {fall:.4g} s is too short to measure late in it")
     return start, end
-
-
-def average(time, values, start, end):
-    """Time average over [start, end] by the trapezoid rule on the simulator's own points."""
-    total, span = 0.0, 0.0
-    for k in range(1, len(time)):
-        low, high = max(time[k - 1], start), min(time[k], end)
-        if high <= low:
-            continue
-        slope = (values[k] - values[k - 1]) / (time[k] - time[k - 1])
-        first = values[k - 1] + slope * (low - time[k - 1])
-        last = values[k - 1] + slope * (high - time[k - 1])
-        total += (first + last) / 2 * (high - low)
-        span += high - low
-    if span < (end - start) * (1 - 1e-9):
-        raise MeasureError(f"the record does not cover {start:.4g} to {end:.4g} s")
-    return total / span
 
 
 def on_resistance(table, vdd):

@@ -4,12 +4,21 @@ from measure.wave import MeasureError
 
 
 def average(time, values, start, end):
-    """Time average of a waveform between start and end, by the trapezoid rule."""
-    points = [(t, v) for t, v in zip(time, values) if start <= t <= end]
-    if len(points) < 2 or points[-1][0] <= points[0][0]:
-        raise MeasureError("no waveform points inside the averaging window")
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (points[-1][0] - points[0][0])
+    """Time average over [start, end] by the trapezoid rule on the simulator's own points, the
+    window's ends interpolated. A record that does not cover the whole window fails."""
+    total, span = 0.0, 0.0
+    for k in range(1, len(time)):
+        low, high = max(time[k - 1], start), min(time[k], end)
+        if high <= low:
+            continue
+        slope = (values[k] - values[k - 1]) / (time[k] - time[k - 1])
+        first = values[k - 1] + slope * (low - time[k - 1])
+        last = values[k - 1] + slope * (high - time[k - 1])
+        total += (first + last) / 2 * (high - low)
+        span += high - low
+    if not end > start or span < (end - start) * (1 - 1e-9):
+        raise MeasureError(f"the record does not cover {start:.4g} to {end:.4g} s")
+    return total / span
 
 
 def supply_power(time, source_current, vdd, start, end):

@@ -23,3 +23,15 @@ def test_reversed_current_sign_fails():
 def test_empty_window_fails():
     with pytest.raises(MeasureError):
         average([0, 1, 2], [1, 1, 1], 5, 6)
+
+
+def test_average_interpolates_the_window_ends():
+    # a ramp from 0 to 10 over 10 s: its mean from 2.5 to 7.5 s is 5, which points alone miss
+    time = [0, 5, 10]
+    assert average(time, [0, 5, 10], 2.5, 7.5) == pytest.approx(5.0)
+    assert average(time, [0, 5, 10], 2.5, 5.0) == pytest.approx(3.75)
+
+
+def test_window_beyond_the_record_fails():
+    with pytest.raises(MeasureError):
+        average([0, 1, 2], [1, 1, 1], 1, 3)
