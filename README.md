@@ -224,9 +224,11 @@ faults caught. Its spec rows took 806 s and the faults 165 s, with the other thr
 beside them. That folder has no copy of the locked rows beside it, so signoff's lock check was not
 applicable there; in the run of commit ad2fb67, cloned beside them, it passed in every
 configuration (that run failed on the OTA's own bench, which did not yet include fa_caps; commit
-49f4821 mends it). A last run on commit 947a377 (one command for the three layout scripts, docs),
-also in a fresh temporary folder, exited 0 after 18 min 10 s with every figure the same as in the
-run of 49f4821. Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
+49f4821 mends it). Two later runs, each in a fresh temporary folder, exited 0: on commit 947a377
+(one command for the three layout scripts, docs) after 18 min 10 s with every figure the same as in
+the run of 49f4821, and on commit e833b04 (one shared time average for the measurements) after
+17 min 44 s, where only the sixth digit of three figures moved (power 7.01959 mW, sfdr 99.6362 dB
+at ff_cold, model_agreement 3.48574% at ff_hot). Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
 and 41 min 30 s (commit d94fbc6) on this machine, whose speed varied during the day by up to a
 third (the model bench alone at tt took 1 min 58 s in the morning and 2 min 16 s to 2 min 36 s
 later, on the same netlists). A 2-core machine was not tried.
@@ -234,7 +236,7 @@ later, on the same netlists). A 2-core machine was not tried.
 On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, with no
 build/ and no PYTHON_EXE, `make hold` built its venv with the system's Python 3.13, drew and
 extracted the OTA, the switch and the capacitors and printed error_pct = 0.0244% at tt (commit
-7791d23, 2 min 58 s).
+e833b04, 2 min 28 s).
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
