@@ -81,7 +81,7 @@ crossings: venv
 RUN ?= build/signoff
 COMMIT ?= $(shell git -C $(RUN)/../.. rev-parse --short HEAD)
 ABOUT ?= signoff run in $(RUN)
-PLOTS := held_step loop_gain noise_density model_spectrum
+PLOTS := held_step loop_gain noise_density model_spectrum trim_curve
 
 .PHONY: datasheet plots
 datasheet: venv

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet_tables as tables  # noqa: E402
-from plots import held_step, model_spectrum  # noqa: E402
+from plots import held_step, model_spectrum, trim_curve  # noqa: E402
 from test_figures import write_hold_table  # noqa: E402
 
 CORNERS = [{"name": "tt", "vdd": 1.2}, {"name": "ss_hot", "vdd": 1.08}]
@@ -324,3 +324,41 @@ def test_noise_bench_code_lines_read_as_figures_and_garbled_ones_fail(tmp_path):
     log.write_text("code 1: many uVrms\ncode = 1\n")
     with pytest.raises(tables.DatasheetError, match="cannot read"):
         tables.read_figures(log)
+
+
+def test_trim_curve_reads_each_code_in_uv_with_the_pick_and_the_best(tmp_path):
+    folder = tmp_path / "tt"
+    write_trim(folder, [0.8, 0.6, 0.4, 0.2, 0.1, 0.05, 0.3, 0.5], [0.2, 0.1] + [0.3] * 6, 5, 1)
+    differences, errors, pick, best = trim_curve.trim_curve(folder / "command.log")
+    assert differences[5] == pytest.approx(50.0) and differences[0] == pytest.approx(800.0)
+    assert errors[1] == pytest.approx(100.0) and errors[7] == pytest.approx(300.0)
+    assert (pick, best) == (5, 1)
+
+
+def test_trim_curve_plot_of_every_corner(tmp_path):
+    run = tmp_path / "build" / "signoff"
+    for index, corner in enumerate(trim_curve.corner_names(ROOT)):
+        write_trim(run / "sha" / "spec" / "trim" / corner, [0.1 * (c + 1) for c in range(8)],
+                   [0.05 * (8 - c) for c in range(8)], index, 7 - index)
+    out = tmp_path / "trim.png"
+    code = trim_curve.main([str(run), "--clone", str(ROOT), "--commit", "abc1234", "--about", "synthetic",
+                            "--out", str(out)])
+    assert code == 0
+    with Image.open(out) as picture:
+        assert picture.size == (700, 450)
+
+
+def test_trim_curve_fails_without_a_corner_or_with_a_garbled_or_outside_code(tmp_path):
+    run = tmp_path / "signoff"
+    arguments = [str(run), "--clone", str(ROOT), "--commit", "abc1234", "--about", "synthetic",
+                 "--out", str(tmp_path / "trim.png")]
+    for corner in trim_curve.corner_names(ROOT)[1:]:
+        write_trim(run / "sha" / "spec" / "trim" / corner, [0.1] * 8, [0.1] * 8, 3, 3)
+    assert trim_curve.main(arguments) == 1
+    first = run / "sha" / "spec" / "trim" / trim_curve.corner_names(ROOT)[0]
+    write_trim(first, [0.1] * 8, [0.1] * 8, 9, 3)
+    assert trim_curve.main(arguments) == 1
+    log = first / "command.log"
+    log.write_text(log.read_text().replace("code = 9", "code = 3") + "diff_code2_mv = garbled\n")
+    assert trim_curve.main(arguments) == 1
+    assert not (tmp_path / "trim.png").exists()
