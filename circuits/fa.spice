@@ -18,6 +18,23 @@ Xflipn platen outn p2 p2b vdd vss bootsw
 Xequalp outp outn p1 p1b vdd vss bootsw
 Xequaln outn outp p1 p1b vdd vss bootsw
 
+* hold-edge kick cancel
+* The input switches' turn-off puts about 30 fC on each plate while the plate and its floating
+* summing node form an island of about 0.2 pF, so both summing nodes fell by about 150 mV before
+* the flip switches closed and the stage-1 tail reference wound up by 55 to 130 mV. A copy of p1b,
+* delayed past the turn-off by three inverters, returns the same charge through 28 fF on each
+* plate, and like the switch's own charge it scales with vdd. The summing nodes float all the
+* while, so the sampled charge and the held value do not change. At the start of track the
+* falling edge comes after the input switches have closed, and its charge goes to the source.
+XKA1N kick_a p1 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small load on p1
+XKA1P kick_a p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; three times XKA1N
+XKA2N kick_b kick_a vss vss sg13_lv_nmos w=0.5u l=0.5u  ; long, for the delay
+XKA2P kick_b kick_a vdd vdd sg13_lv_pmos w=1.5u l=0.5u  ; long, for the delay
+XKA3N kick kick_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; drives the two cancel capacitors
+XKA3P kick kick_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; three times XKA3N
+XKCP platep kick cap_cmim w=4.3u l=4.3u  ; 28 fF: 1.2 V returns about 30 fC to the plate island
+XKCN platen kick cap_cmim w=4.3u l=4.3u  ; as XKCP
+
 * sampling capacitors and summing-node resets, a drawn leaf of their own
 Xcaps sump sumn platep platen vcmi p1ab vss fa_caps
 
@@ -34,5 +51,6 @@ XWSP sump vss cparasitic c=8f
 XWSN sumn vss cparasitic c=8f
 XWOP outp vss cparasitic c=20f
 XWON outn vss cparasitic c=20f
+XWK kick vss cparasitic c=6f  ; 40 um from the cancel's inverters beside fa_caps to both of its capacitors
 
 .ends fa
