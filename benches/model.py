@@ -15,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 import trim  # noqa: E402
-from measure import hold_figures, loop_figures, loopgain, model_inputs  # noqa: E402
+from measure import amplifier, hold_figures, loop_figures, loopgain, model_inputs  # noqa: E402
 from measure.noise import integrate_rms  # noqa: E402
-from measure.wave import MeasureError, figure, read, replace_once, run_folder, supply_voltage  # noqa: E402
+from measure.wave import MeasureError, figure, read, read_values, replace_once, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
 
 CODE = trim.DEFAULT_CODE
@@ -238,6 +238,7 @@ let vout = v(outp) - v(outn)
 let vid = v(ampp) - v(ampn)
 wrdata static.txt vout vid
 destroy all
+$AMPLIFIER
 alterparam close = 0
 
 * slewing: the clocks held in hold for 99 ns
@@ -261,8 +262,31 @@ def open_loop_body():
     return body + OPEN_LOOP_CONTROL
 
 
-def open_loop(folder):
-    spice.run(deck(open_loop_body(), code=CODE), folder / "ol", name="ol", timeout=1800)
+# The amplifier's half circuits are taken where the step settles, at the held level of the
+# positive step, and the two halves averaged, since one sits 0.25 V above the common mode and the
+# other as far below it.
+PROBES_PER_LINE = 40
+
+
+def amplifier_control(text):
+    """Control lines for the operating point at the held level, printing every value that the
+    half-circuit figures read, and the netlist and names to read them with."""
+    netlist = amplifier.flatten(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    nets, prefix = amplifier.instance_path(text, ["xdut", "xota"])
+    names = amplifier.probes(netlist, nets, prefix)
+    lines = ["reset", f"alter vlevel dc = {STEP}", "op"]
+    for start in range(0, len(names), PROBES_PER_LINE):
+        lines.append(f"print {' '.join(names[start:start + PROBES_PER_LINE])} {'>' if start == 0 else '>>'} amplifier.txt")
+    lines.append("destroy all")
+    return "\n".join(lines), netlist, nets, prefix
+
+
+def open_loop(folder, vdd):
+    text = deck(open_loop_body(), code=CODE)
+    control, netlist, nets, prefix = amplifier_control(text)
+    spice.run(text.replace("$AMPLIFIER", control), folder / "ol", name="ol", timeout=1800)
+    values = read_values(folder / "ol" / "amplifier.txt")
+    half = amplifier.mean([amplifier.half_circuit(netlist, nets, prefix, values, side, vdd) for side in ("p", "n")])
     table = read(folder / "ol" / "ol.txt", ["frequency", "gain", "gain.imag"])
     gain = [complex(real, imag) for real, imag in zip(table["gain"], table["gain.imag"])]
 
@@ -278,7 +302,78 @@ def open_loop(folder):
         raise MeasureError("the open-loop gain is negative, so the DC sweep's loop is positive")
     static = read(folder / "ol" / "static.txt", ["v-sweep", "vout", "vid"])
     curve = model_inputs.static_curve(static["v-sweep"], static["vout"], static["vid"], STATIC_MISS)
-    return table["frequency"], gain, rates, curve
+    return table["frequency"], gain, rates, curve, half
+
+
+# The neighbours' load on the outputs and on the stage-1 outputs in hold, with the amplifier left
+# out: each pair driven differentially at its hold level, the summing nodes held at vcmi. The
+# output's figure holds all of Cs, of which the loop sees (1 - beta) Cs in series with the summing
+# node, so beta Cs comes off it later.
+LOAD_FREQUENCY = 100e6
+LOAD_BODY = """
+.include $ROOT/circuits/fa.spice
+.include $ROOT/circuits/sha.spice
+.include $ROOT/benches/common/supply.spice
+.include $ROOT/benches/common/sha_fixture.spice
+xclock ph1 ph1a ph2 p1 p1b p1a p1ab p2 p2b vdd 0 clkbuf
+xbias iref trim0 trim1 trim2 itail1 itail2 en1 en1b en2 en2b en4 en4b vcmi vref1 vcmo vb1 vb23 vdd 0 bias
+rtail1 itail1 0 20k
+rtail2 vdd itail2 20k
+xfa inp inn sump sumn outp outn vcmi p1 p1b p1a p1ab p2 p2b vdd 0 fa
+xcmfb1 o1p o1n cm1 vref1 vb1 p1 p1b p2 p2b vdd 0 cmfb1
+xcmfb23 outp outn cm23 vcmo vb23 p1 p1b p2 p2b vdd 0 cmfb23
+xwires o1p o1n cm1 cm23 p1 p1b p1a p1ab p2 p2b vcmi vref1 vcmo itail1 itail2 0 sha_wires
+
+* pairs driven at their levels, summing nodes held
+eoutputs outputs 0 vcmo 0 1
+voutp outp outputs dc 0 ac {0.5*drive_out}
+voutn outn outputs dc 0 ac {-0.5*drive_out}
+efirst first 0 vref1 0 1
+vfirstp o1p first dc 0 ac {0.5*drive_first}
+vfirstn o1n first dc 0 ac {-0.5*drive_first}
+esump sump 0 vcmi 0 1
+esumn sumn 0 vcmi 0 1
+
+* control nodes and flip-switch gates at their hold levels, as benches/common/sha_state.spice
+ecm1state cm1state 0 vol='(v(o1p)+v(o1n))/2 + v(vb1) - v(vref1)'
+rcm1state cm1state cm1 3.3meg noisy=0
+ectlstate ctlstate 0 vol='(v(outp)+v(outn))/2 + v(vb23) - v(vcmo)'
+rctlstate ctlstate xcmfb23.ctl 3.3meg noisy=0
+egatepstate gatepstate 0 vol='v(xfa.platep) + 0.84*vdd'
+rgatepstate gatepstate xfa.xflipp.gate 3.3meg noisy=0
+egatenstate gatenstate 0 vol='v(xfa.platen) + 0.84*vdd'
+rgatenstate gatenstate xfa.xflipn.gate 3.3meg noisy=0
+.param drive_out=1 drive_first=0
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam vstep = 0
+reset
+ac lin 1 $FREQUENCY $FREQUENCY
+let output = imag(i(voutn) - i(voutp)) / (2*pi*frequency)
+wrdata load_output.txt output
+destroy all
+alterparam drive_out = 0
+alterparam drive_first = 1
+reset
+ac lin 1 $FREQUENCY $FREQUENCY
+let first = imag(i(vfirstn) - i(vfirstp)) / (2*pi*frequency)
+wrdata load_first.txt first
+.endc
+"""
+
+
+def loads(folder):
+    """Capacitance per side that the neighbours put on the outputs and on the stage-1 outputs."""
+    body = LOAD_BODY.replace("$FREQUENCY", f"{LOAD_FREQUENCY:g}")
+    spice.run(deck(body, code=CODE), folder / "load", name="load", timeout=1800)
+    output = read(folder / "load" / "load_output.txt", ["frequency", "output"], rows=1)["output"][0]
+    first = read(folder / "load" / "load_first.txt", ["frequency", "first"], rows=1)["first"][0]
+    if not output > 0 or not first > 0:
+        raise MeasureError(f"the neighbours' load is {output:.4g} F on the outputs and {first:.4g} F on o1")
+    return output, first
 
 
 NOISE_CONTROL = """
@@ -358,25 +453,22 @@ def transistor_offset(folder):
 
 UNITS = {
     "vdd": "V", "temperature": "C", "code": "1", "sampling_capacitance": "F", "feedback_factor": "1",
-    "dc_gain": "V/V", "slew_rate": "V/s", "ota_noise": "Vrms", "source_resistance": "ohm",
+    "dc_gain": "V/V", "ota_noise": "Vrms", "source_resistance": "ohm",
     "reset_resistance": "ohm", "period": "s", "hold_time": "s", "hold_delay": "s",
-    "settling_time": "s", "sfdr_db": "dB", "zeta": "1", "natural_frequency": "Hz",
-    "unity_gain_frequency": "Hz", "doublet_pole": "Hz", "doublet_zero": "Hz", "zero_ratio": "1",
-    "static_gain_error": "1", "full_scale_gain_error": "1", "held_error": "V", "slewing_time": "s",
-    "sampled_noise": "Vrms",
-    "total_noise": "Vrms", "output_offset": "V", "fit_worst_db": "dB", "fit_worst_deg": "deg",
-    "fit_lowest_frequency": "Hz", "fit_highest_frequency": "Hz",
+    "gm_input": "S", "gm_second": "S", "gm_third": "S", "gm_pullup": "S", "gm_dfc": "S",
+    "g_first": "S", "g_second": "S", "g_dfc": "S", "g_output": "S",
+    "c_first": "F", "c_second": "F", "c_dfc": "F", "c_output": "F", "miller_first": "F",
+    "miller_second": "F", "tail_current": "A", "first_load": "F", "output_load": "F",
+    "settling_time": "s", "sfdr_db": "dB", "static_gain_error": "1", "full_scale_gain_error": "1",
+    "held_error": "V", "slewing_time": "s", "sampled_noise": "Vrms", "total_noise": "Vrms",
+    "output_offset": "V", "slew_rate": "V/s", "unity_gain_frequency": "Hz", "zeta": "1",
+    "natural_frequency": "Hz", "zeta_eq8": "1", "natural_frequency_eq9": "Hz", "doublet_zero": "Hz",
+    "doublet_pole": "Hz", "equation_dc_gain": "V/V", "loop_error_db": "dB", "loop_error_deg": "deg",
 }
 
 # model figure: printed name and scale
 PRINTED = {
     "settling_time": ("ts_model_ns", 1e9),
-    "zeta": ("zeta", 1),
-    "natural_frequency": ("natural_frequency_mhz", 1e-6),
-    "unity_gain_frequency": ("unity_gain_frequency_mhz", 1e-6),
-    "doublet_pole": ("doublet_pole_mhz", 1e-6),
-    "doublet_zero": ("doublet_zero_mhz", 1e-6),
-    "zero_ratio": ("zero_ratio", 1),
     "static_gain_error": ("static_gain_error_pct", 100),
     "full_scale_gain_error": ("full_scale_gain_error_pct", 100),
     "held_error": ("held_error_uv", 1e6),
@@ -384,10 +476,17 @@ PRINTED = {
     "sampled_noise": ("sampled_noise_uvrms", 1e6),
     "total_noise": ("total_noise_uvrms", 1e6),
     "output_offset": ("output_offset_uv", 1e6),
-    "fit_worst_db": ("fit_worst_db", 1),
-    "fit_worst_deg": ("fit_worst_deg", 1),
-    "fit_lowest_frequency": ("fit_lowest_mhz", 1e-6),
-    "fit_highest_frequency": ("fit_highest_mhz", 1e-6),
+    "slew_rate": ("model_slew_rate_v_per_us", 1e-6),
+    "unity_gain_frequency": ("unity_gain_frequency_mhz", 1e-6),
+    "zeta": ("zeta", 1),
+    "natural_frequency": ("natural_frequency_mhz", 1e-6),
+    "zeta_eq8": ("zeta_eq8", 1),
+    "natural_frequency_eq9": ("natural_frequency_eq9_mhz", 1e-6),
+    "doublet_zero": ("doublet_zero_mhz", 1e-6),
+    "doublet_pole": ("doublet_pole_mhz", 1e-6),
+    "equation_dc_gain": ("equation_dc_gain", 1),
+    "loop_error_db": ("loop_error_db", 1),
+    "loop_error_deg": ("loop_error_deg", 1),
 }
 
 
@@ -433,13 +532,15 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         step_job = pool.submit(transistor_step, folder)
         offset_job = pool.submit(transistor_offset, folder)
-        open_job = pool.submit(open_loop, folder)
+        open_job = pool.submit(open_loop, folder, vdd)
+        load_job = pool.submit(loads, folder)
         switch_job = pool.submit(switches, folder, vdd)
         loop_job = pool.submit(loop, folder)
         noise_job = pool.submit(hold_noise, folder)
         levels, resistance, reset, flip, delay, capacitance = switch_job.result()
         margin, loop_frequency, loop_gain = loop_job.result()
-        open_frequency, open_gain, rates, (static_output, static_input) = open_job.result()
+        open_frequency, open_gain, rates, (static_output, static_input), half = open_job.result()
+        output_neighbours, first_neighbours = load_job.result()
         noise = noise_job.result()
         step, offset_table = step_job.result(), offset_job.result()
 
@@ -457,7 +558,6 @@ def main():
         "sampling_capacitance": capacitance,
         "feedback_factor": beta,
         "dc_gain": abs(open_gain[0]),
-        "slew_rate": min(rates.values()),
         "ota_noise": noise,
         "source_resistance": SOURCE_OHMS,
         "reset_resistance": reset,
@@ -473,6 +573,9 @@ def main():
         "offset_time": offset_time,
         "offset_output": offset_output,
     }
+    inputs.update(half.__dict__)
+    inputs["first_load"] = first_neighbours
+    inputs["output_load"] = output_neighbours - beta * capacitance
     try:
         results = model.evaluate(model.inputs_from(inputs))
     except MeasureError:
@@ -481,8 +584,6 @@ def main():
                 print(f"model input {name} = {value!r}", file=sys.stderr)
         raise
     figures = results.figures()
-    if results.fit is None:
-        print("model: the eq. 7 fit does not follow the loop gain, so its figures are left out", file=sys.stderr)
 
     # the locked SFDR row first, so that a late failure still leaves it
     figure("sfdr_db", figures["sfdr_db"])
@@ -504,6 +605,8 @@ def main():
     figure("source_ohms", SOURCE_OHMS)
     figure("reset_ohms", reset)
     figure("flip_ohms", flip)
+    figure("output_neighbours_pf", 1e12 * output_neighbours)
+    figure("first_neighbours_pf", 1e12 * first_neighbours)
     figure("period_ns", 1e9 * PERIOD)
     figure("hold_time_ns", 1e9 * hold_time)
     figure("hold_delay_ps", 1e12 * delay)

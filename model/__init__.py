@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import fit, noise, ota, settling, switch
-from model.inputs import Inputs, ModelError, inputs_from
+from model import noise, ota, settling, switch
+from model.inputs import AMPLIFIER, Inputs, ModelError, inputs_from
 from model.spline import spline
 
 LEVEL = 0.5
@@ -22,8 +22,7 @@ __all__ = ["Inputs", "ModelError", "Results", "evaluate", "inputs_from", "spectr
 @dataclass(frozen=True)
 class Results:
     inputs: Inputs
-    fit: "fit.Fit | None"
-    step: settling.MeasuredStep
+    step: settling.LinearStep
     settling_time: float
     slewing_time: float
     held_error: float
@@ -33,33 +32,59 @@ class Results:
     record: np.ndarray
 
     def figures(self):
-        figures = {
+        inputs = self.inputs
+        amplifier = amplifier_of(inputs)
+        beta = inputs.feedback_factor
+        zeta, natural = ota.pair(amplifier)
+        zero, pole = ota.doublet(amplifier)
+        inner = amplifier.c_second + amplifier.c_dfc
+        error_db, error_deg = loop_error(inputs)
+        return {
             "settling_time": self.settling_time,
             "sfdr_db": self.sfdr_db,
-            "static_gain_error": ota.static_gain_error(self.inputs.feedback_factor, self.inputs.dc_gain),
-            "full_scale_gain_error": 1 - static_level(self.inputs, LEVEL) / LEVEL,
+            "static_gain_error": ota.static_gain_error(beta, inputs.dc_gain),
+            "full_scale_gain_error": 1 - static_level(inputs, LEVEL) / LEVEL,
             "held_error": self.held_error,
             "slewing_time": self.slewing_time,
             "sampled_noise": self.sampled_noise,
             "total_noise": self.total_noise,
-            "output_offset": offset_at(self.inputs, self.inputs.hold_time),
+            "output_offset": offset_at(inputs, inputs.hold_time),
+            "slew_rate": ota.slew_rate(amplifier.tail_current, amplifier.miller_first),
+            "unity_gain_frequency": ota.unity_gain(amplifier, beta) / (2 * math.pi),
+            "zeta": zeta,
+            "natural_frequency": natural / (2 * math.pi),
+            "zeta_eq8": ota.damping_factor(amplifier.gm_second, amplifier.gm_third, amplifier.gm_dfc,
+                                           amplifier.load, inner),
+            "natural_frequency_eq9": ota.natural_frequency(amplifier.gm_second, amplifier.gm_third,
+                                                           amplifier.load, inner) / (2 * math.pi),
+            "doublet_zero": zero / (2 * math.pi),
+            "doublet_pole": pole / (2 * math.pi),
+            "equation_dc_gain": ota.gain_at_dc(amplifier),
+            "loop_error_db": error_db,
+            "loop_error_deg": error_deg,
         }
-        if self.fit is None:
-            return figures
-        loop = self.fit.loop
-        figures.update({
-            "zeta": loop.zeta,
-            "natural_frequency": loop.natural / (2 * math.pi),
-            "unity_gain_frequency": loop.unity_gain / (2 * math.pi),
-            "doublet_pole": loop.doublet_pole / (2 * math.pi),
-            "doublet_zero": loop.doublet_zero / (2 * math.pi),
-            "zero_ratio": loop.zero_ratio,
-            "fit_worst_db": self.fit.worst_db,
-            "fit_worst_deg": self.fit.worst_deg,
-            "fit_lowest_frequency": self.fit.band[0],
-            "fit_highest_frequency": self.fit.band[1],
-        })
-        return figures
+
+
+def amplifier_of(inputs):
+    return ota.Amplifier(**{name: getattr(inputs, name) for name in AMPLIFIER})
+
+
+def loop_error(inputs):
+    """beta A of the equations over the loop bench's loop gain where the latter crosses 1: a check
+    of the equations against the block run, in dB and degrees."""
+    magnitude = np.abs(inputs.loop_gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size or below[0] == 0:
+        raise ModelError("the measured loop gain does not cross 1")
+    k = below[0]
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossover = math.exp((1 - share) * math.log(inputs.loop_frequency[k - 1])
+                         + share * math.log(inputs.loop_frequency[k]))
+    phase = np.unwrap(np.angle(inputs.loop_gain))
+    measured = math.exp((1 - share) * math.log(magnitude[k - 1]) + share * math.log(magnitude[k])) * np.exp(
+        1j * ((1 - share) * phase[k - 1] + share * phase[k]))
+    ratio = inputs.feedback_factor * ota.gain(amplifier_of(inputs), crossover) / measured
+    return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
 
 
 def static_level(inputs, level):
@@ -80,12 +105,13 @@ def offset_at(inputs, times):
 
 
 def _held(inputs, step, level, times):
-    """Differential output from the hold edge for a sampled level: the measured loop's step,
-    slewing at the amplifier's rate toward the static level, on top of what the hold does with
+    """Differential output from the hold edge for a sampled level: slewing at Itail1/(2 Cm1) per
+    side toward the static level, then the closed loop's step, on top of what the hold does with
     no input (clock feedthrough and charge injection, which settle on their own time)."""
     times = np.asarray(times, dtype=float)
-    output, slewing = settling.held_output(step, static_level(inputs, level), 2 * inputs.slew_rate,
-                                           inputs.hold_delay, times, inputs.hold_time)
+    rate = 2 * ota.slew_rate(inputs.tail_current, inputs.miller_first)
+    output, slewing = settling.held_output(step, static_level(inputs, level), rate, inputs.hold_delay, times,
+                                           inputs.hold_time)
     return output + offset_at(inputs, times), slewing
 
 
@@ -124,15 +150,7 @@ def sfdr_db(record):
 def evaluate(inputs, record=True):
     if not isinstance(inputs, Inputs):
         inputs = inputs_from(inputs)
-    # The eq. 7 fit gives the printed loop figures alone, so a loop it cannot follow (a redesigned
-    # amplifier, say) leaves those figures out and the settling and SFDR stand.
-    try:
-        fitted = fit.fit_loop(inputs.loop_frequency, inputs.loop_gain, inputs.feedback_factor,
-                              inputs.dc_gain)
-    except ModelError:
-        fitted = None
-    # the linear part starts where its slope falls to the slew rate, so it runs past the hold
-    step = settling.MeasuredStep(inputs.loop_frequency, inputs.loop_gain, 2 * inputs.hold_time)
+    step = ota.held_step(amplifier_of(inputs), inputs.feedback_factor)
 
     # both signs, as the transistor step is measured, since the offset favours one
     settling_time = max(_settling_time(inputs, step, level) for level in (LEVEL, -LEVEL))
@@ -140,7 +158,7 @@ def evaluate(inputs, record=True):
     held_error = float(_held(inputs, step, LEVEL, np.array([inputs.hold_time]))[0][0] - LEVEL)
     record = _record(inputs, step) if record else np.zeros(RECORD)
     sampled = noise.sampled_noise(inputs.sampling_capacitance, inputs.temperature)
-    return Results(inputs, fitted, step, settling_time, slewing_time, held_error,
+    return Results(inputs, step, settling_time, slewing_time, held_error,
                    sfdr_db(record) if record is not False and np.any(record) else math.nan,
                    sampled, noise.total_noise(sampled, inputs.ota_noise), record)
 

@@ -20,7 +20,6 @@ class Inputs:
     sampling_capacitance: float
     feedback_factor: float
     dc_gain: float
-    slew_rate: float
     ota_noise: float
     source_resistance: float
     reset_resistance: float
@@ -35,6 +34,24 @@ class Inputs:
     static_input: np.ndarray
     offset_time: np.ndarray
     offset_output: np.ndarray
+    gm_input: float
+    gm_second: float
+    gm_third: float
+    gm_pullup: float
+    gm_dfc: float
+    g_first: float
+    g_second: float
+    g_dfc: float
+    g_output: float
+    c_first: float
+    c_second: float
+    c_dfc: float
+    c_output: float
+    miller_first: float
+    miller_second: float
+    tail_current: float
+    first_load: float
+    output_load: float
 
 
 SCALARS = {
@@ -45,14 +62,35 @@ SCALARS = {
     "sampling_capacitance": (0.0, 1e-6, False, True),
     "feedback_factor": (0.0, 1.0, False, False),
     "dc_gain": (1.0, 1e12, False, True),
-    "slew_rate": (0.0, 1e15, False, True),
     "ota_noise": (0.0, 10.0, True, True),
     "source_resistance": (0.0, 1e9, True, True),
     "reset_resistance": (0.0, 1e9, True, True),
     "period": (0.0, 1.0, False, True),
     "hold_time": (0.0, 1.0, False, True),
     "hold_delay": (0.0, 1.0, True, True),
+    # the amplifier's half circuit at the held level, with its neighbours' loads
+    "gm_input": (0.0, 10.0, False, True),
+    "gm_second": (0.0, 10.0, False, True),
+    "gm_third": (0.0, 10.0, False, True),
+    "gm_pullup": (0.0, 10.0, True, True),
+    "gm_dfc": (0.0, 10.0, False, True),
+    "g_first": (0.0, 1.0, False, True),
+    "g_second": (0.0, 1.0, False, True),
+    "g_dfc": (0.0, 1.0, False, True),
+    "g_output": (0.0, 1.0, False, True),
+    "c_first": (0.0, 1e-9, False, True),
+    "c_second": (0.0, 1e-9, False, True),
+    "c_dfc": (0.0, 1e-9, False, True),
+    "c_output": (0.0, 1e-9, False, True),
+    "miller_first": (0.0, 1e-9, False, True),
+    "miller_second": (0.0, 1e-9, False, True),
+    "tail_current": (0.0, 1.0, False, True),
+    "first_load": (0.0, 1e-9, True, True),
+    "output_load": (0.0, 1e-9, True, True),
 }
+AMPLIFIER = ("gm_input", "gm_second", "gm_third", "gm_pullup", "gm_dfc", "g_first", "g_second", "g_dfc",
+             "g_output", "c_first", "c_second", "c_dfc", "c_output", "miller_first", "miller_second",
+             "tail_current", "first_load", "output_load")
 ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain", "static_output",
           "static_input", "offset_time", "offset_output")
 SWITCH_POINTS = 5

@@ -1,11 +1,13 @@
 """The DFCFC OTA in the flip-around loop: slew rate, eqs. 7 to 9 and the DFC doublet, from
 "High-Speed Three-Stage Operational Transconductance Amplifiers for Switched-Capacitor Circuits",
-Sections III.A and III.B."""
+Sections III.A and III.B, with the feedforward of the push-pull stage's pull-ups added."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from model.settling import LinearStep
 
 
 def slew_rate(tail_current, miller_capacitance):
@@ -24,52 +26,121 @@ def natural_frequency(gm2, gm3, load_capacitance, inner_capacitance):
 
 
 @dataclass(frozen=True)
-class Loop:
-    """Loop gain T = beta A(s) of the flip-around circuit in hold. Angular frequencies in rad/s.
-
-    dc_gain is beta A0 and unity_gain the product of beta A0 with the dominant pole. zero_ratio is
-    Cm1/CL, which places the zeros of eq. 7 at 1 - (Cm1/CL)(2 zeta s/wn + s^2/wn^2)."""
-    feedback_factor: float
-    dc_gain: float
-    unity_gain: float
-    zeta: float
-    natural: float
-    zero_ratio: float
-    doublet_pole: float
-    doublet_zero: float
+class Amplifier:
+    """One half of the OTA in hold as four nodes: the stage-1 output (1), the stage-2 output (2),
+    node 4 of the DFC (4) and the output (L). Each node's conductance and capacitance are to AC
+    ground, the two Miller capacitors Cm1 (1 to the other output) and Cm2 (2 to 4) apart.
+    gm_pullup is the push-pull stage's pull-up, driven from the other stage-1 output, so it adds
+    to the path through o2. first_load and output_load are what the neighbours put on nodes 1
+    and L, the flip-around network's share of the output included."""
+    gm_input: float
+    gm_second: float
+    gm_third: float
+    gm_pullup: float
+    gm_dfc: float
+    g_first: float
+    g_second: float
+    g_dfc: float
+    g_output: float
+    c_first: float
+    c_second: float
+    c_dfc: float
+    c_output: float
+    miller_first: float
+    miller_second: float
+    tail_current: float
+    first_load: float
+    output_load: float
 
     @property
-    def dominant_pole(self):
-        return self.unity_gain / self.dc_gain
+    def c1(self):
+        return self.c_first + self.first_load
 
-    def polynomials(self, scale):
-        """Numerator and denominator of T in x = s/scale, highest power first."""
-        wn = self.natural / scale
-        pair = np.array([1 / wn ** 2, 2 * self.zeta / wn, 1.0])
-        zeros = np.array([-self.zero_ratio / wn ** 2, -self.zero_ratio * 2 * self.zeta / wn, 1.0])
-        numerator = self.dc_gain * np.polymul(zeros, [scale / self.doublet_zero, 1.0])
-        denominator = np.polymul(np.polymul([scale / self.dominant_pole, 1.0], pair),
-                                 [scale / self.doublet_pole, 1.0])
-        return numerator, denominator
+    @property
+    def load(self):
+        return self.c_output + self.output_load
 
-    def loop_gain(self, frequency):
-        """T at frequencies in Hz."""
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        pair = 1 + 2 * self.zeta * s / self.natural + (s / self.natural) ** 2
-        zeros = 1 - self.zero_ratio * (pair - 1)
-        doublet = (1 + s / self.doublet_zero) / (1 + s / self.doublet_pole)
-        return self.dc_gain * zeros * doublet / ((1 + s / self.dominant_pole) * pair)
 
-    def closed_loop(self, scale):
-        """H = (1/beta) T/(1 + T) as numerator and denominator in x = s/scale."""
-        numerator, denominator = self.polynomials(scale)
-        return numerator / self.feedback_factor, np.polyadd(denominator, numerator)
+def open_loop(amplifier):
+    """A(s) from the nodal equations of the half circuit, as numerator and denominator in s,
+    highest power first:
 
-    def held_gain(self, scale):
-        """From the sampled input to the output. The sampled charge reaches the summing node
-        divided by Cs + Cp, so the input enters H scaled by beta and the ideal gain is one."""
-        numerator, denominator = self.closed_loop(scale)
-        return numerator * self.feedback_factor, denominator
+        node 4: (G4 + s(C4 + Cm2)) v4 - s Cm2 v2 + gm4 v2 = 0
+        node 2: (G2 + s(C2 + Cm2)) v2 - s Cm2 v4 + gm2 v1 = 0
+        node L: (GL + s(CL + Cm1)) vo + s Cm1 v1 + gm3 v2 - gmp v1 = 0
+        node 1: (G1 + s(C1 + Cm1)) v1 + s Cm1 vo = -gm1 vi
+
+    With gmp, G1, G2, G4, C1 at zero and C4 small against Cm2 this is eq. 7 with its DFC
+    doublet near 1/(ro4 (Cm2 + C4))."""
+    a = amplifier
+    node4 = np.array([a.c_dfc + a.miller_second, a.g_dfc])
+    node2 = np.polyadd(np.polymul([a.c_second, a.g_second], node4),
+                       np.polymul([a.miller_second, 0.0], [a.c_dfc, a.g_dfc + a.gm_dfc]))
+    through = np.polyadd(np.polymul([-a.miller_first, a.gm_pullup], node2), a.gm_second * a.gm_third * node4)
+    denominator = np.polyadd(np.polymul(np.polymul([a.c1 + a.miller_first, a.g_first], node2),
+                                        [a.load + a.miller_first, a.g_output]),
+                             np.polymul([a.miller_first, 0.0], through))
+    return a.gm_input * through, denominator
+
+
+def gain(amplifier, frequency):
+    """A at frequencies in Hz."""
+    numerator, denominator = open_loop(amplifier)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+
+def gain_at_dc(amplifier):
+    numerator, denominator = open_loop(amplifier)
+    return numerator[-1] / denominator[-1]
+
+
+def unity_gain(amplifier, feedback_factor):
+    """Loop unity-gain frequency beta gm1/Cm1 in rad/s."""
+    return feedback_factor * amplifier.gm_input / amplifier.miller_first
+
+
+def pair(amplifier):
+    """Damping factor and natural frequency (rad/s) of the non-dominant pair above the DFC's
+    corner, where node 4 passes gm4 Cm2/(Cm2 + C4) of damping to o2. The pull-up adds gmp times
+    that damping to gm2 gm3, and C1 takes part through Ceq = C1 CL + C1 Cm1 + CL Cm1:
+
+        wn^2 = Cm1 K / (C2' Ceq),  2 zeta/wn = (G2' Ceq + Cm1 gmp C2') / (Cm1 K)
+        K = gm2 gm3 + gmp G2',  G2' = gm4 Cm2/(Cm2 + C4),  C2' = C2 + C4 Cm2/(C4 + Cm2)
+
+    With gmp and C1 at zero and C4 small against Cm2 these are eqs. 8 and 9."""
+    a = amplifier
+    share = a.miller_second / (a.miller_second + a.c_dfc)
+    damping = a.gm_dfc * share
+    inner = a.c_second + a.c_dfc * share
+    product = a.gm_second * a.gm_third + a.gm_pullup * damping
+    equivalent = a.c1 * a.load + a.c1 * a.miller_first + a.load * a.miller_first
+    natural = math.sqrt(a.miller_first * product / (inner * equivalent))
+    zeta = natural * (damping * equivalent + a.miller_first * a.gm_pullup * inner) / (2 * a.miller_first * product)
+    return zeta, natural
+
+
+def doublet(amplifier):
+    """Zero and pole (rad/s) of the doublet below crossover. Below the DFC's corner node 4
+    makes Cm2 a Miller capacitance Cm2 (1 + gm4 ro4) at o2, so the path through o2 falls to the
+    pull-up's at gm2 gm3/(gmp Cm2 (1 + gm4 ro4)); the output pole (gds3 + gdsp)/(CL + Cm1) lies
+    beside it. The loop pairs the two, and how far apart they lie sets the slow tail."""
+    a = amplifier
+    zero = a.gm_second * a.gm_third / (a.gm_pullup * a.miller_second * (1 + a.gm_dfc / a.g_dfc))
+    pole = a.g_output / (a.load + a.miller_first)
+    return zero, pole
+
+
+def held_step(amplifier, feedback_factor):
+    """Unit step of the held gain T/(1 + T) with T = beta A, normalised to its final value, since
+    the static level is set elsewhere."""
+    numerator, denominator = open_loop(amplifier)
+    scale = unity_gain(amplifier, feedback_factor)
+    order = len(denominator) - 1
+    powers = scale ** np.arange(order, -1, -1)
+    loop = feedback_factor * np.concatenate([np.zeros(order + 1 - len(numerator)), numerator]) * powers
+    closed = np.polyadd(denominator * powers, loop)
+    return LinearStep(loop * closed[-1] / loop[-1], closed, scale)
 
 
 def static_gain_error(feedback_factor, dc_gain):

@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 from model.inputs import ModelError
-from model.spline import spline
 
 CLUSTER = 1e-6
 
@@ -157,74 +156,3 @@ def settling_time(response, target, tolerance, end, points=20001):
         else:
             high = middle
     return (low + high) / 2
-
-
-def _sine_integral_small(x):
-    """Si(x) for small x, from its power series."""
-    return x - x ** 3 / 18 + x ** 5 / 600
-
-
-def _sine_integral_tail(x):
-    """pi/2 - Si(x) for large x, from the leading terms of its asymptotic series."""
-    return np.cos(x) / x * (1 - 2 / x ** 2) + np.sin(x) / x ** 2
-
-
-class MeasuredStep:
-    """Unit step of the held gain H = T/(1 + T) taken from the measured loop gain itself, by the
-    sine transform of a causal response, s(t) = (2/pi) int_0^inf Re H(w) sin(wt)/w dw. T is a
-    cubic spline of log |T| and phase on log frequency between the measured points. Re H/w is taken
-    as linear between the points of a dense grid, where sin(wt) is integrated exactly (Filon's
-    rule), so a long horizon needs no finer grid. Below the first point Re H stays at its first
-    value and above the last at its last, both integrated in closed form. The step is normalised
-    to its final value, so the static level is set elsewhere."""
-
-    POINTS = 4000
-    GRID = 10e-12
-
-    def __init__(self, frequency, loop_gain, horizon):
-        frequency = np.asarray(frequency, dtype=float)
-        loop_gain = np.asarray(loop_gain, dtype=complex)
-        if frequency.size < 4 or np.any(np.diff(frequency) <= 0) or np.any(loop_gain == 0):
-            raise ModelError("the loop gain needs four rising frequencies and no zero value")
-        if not horizon > 0:
-            raise ModelError("the step needs a positive horizon")
-
-        dense = np.geomspace(frequency[0], frequency[-1], self.POINTS)
-        logs = np.log(frequency)
-        magnitude = spline(logs, np.log(np.abs(loop_gain)))(np.log(dense))
-        phase = spline(logs, np.unwrap(np.angle(loop_gain)))(np.log(dense))
-        loop = np.exp(magnitude + 1j * phase)
-        real = (loop / (1 + loop)).real
-        w = 2 * np.pi * dense
-        g = real / w
-        slope = np.diff(g) / np.diff(w)
-
-        self.grid = np.arange(0.0, horizon + 2 * self.GRID, self.GRID)
-        t = self.grid[1:]
-        values = np.zeros(self.grid.size)
-        for chunk in np.array_split(np.arange(t.size), max(1, t.size // 200)):
-            sines = np.sin(np.outer(t[chunk], w))
-            inside = (-(g[-1] * np.cos(w[-1] * t[chunk]) - g[0] * np.cos(w[0] * t[chunk])) / t[chunk]
-                      + np.diff(sines, axis=1) @ slope / t[chunk] ** 2)
-            below = real[0] * _sine_integral_small(w[0] * t[chunk])
-            above = real[-1] * _sine_integral_tail(w[-1] * t[chunk])
-            values[chunk + 1] = 2 / np.pi * (inside + below + above)
-        self.final = float(real[0])
-        if not self.final > 0:
-            raise ModelError("the measured loop gives no positive held gain at DC")
-        self.values = values / self.final
-        self.slopes = np.gradient(self.values, self.grid)
-        self.horizon = horizon
-
-    def value(self, times):
-        times = np.asarray(times, dtype=float)
-        if np.any(times > self.grid[-1]):
-            raise ModelError("the step is asked beyond its horizon")
-        return np.interp(times, self.grid, self.values)
-
-    def slope(self, times):
-        return np.interp(np.asarray(times, dtype=float), self.grid, self.slopes)
-
-    def slope_grid(self, horizon):
-        inside = self.grid <= horizon
-        return self.grid[inside], np.abs(self.slopes[inside])

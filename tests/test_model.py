@@ -4,31 +4,38 @@ import numpy as np
 import pytest
 
 import model
-from model import fit, ota, settling, switch
-from model.ota import Loop
+from model import ota, settling, switch
 
-LOOP = Loop(feedback_factor=0.8, dc_gain=0.8 * 15000, unity_gain=8.7e8, zeta=0.9, natural=3.9e9,
-            zero_ratio=0.18, doublet_pole=1.0e8, doublet_zero=0.95e8)
+# one half of the OTA near its tt values, in SI units
+AMPLIFIER = dict(gm_input=1.7e-3, gm_second=1.7e-3, gm_third=12e-3, gm_pullup=6.8e-3, gm_dfc=11.7e-3,
+                 g_first=91e-6, g_second=43e-6, g_dfc=780e-6, g_output=810e-6, c_first=0.51e-12,
+                 c_second=0.64e-12, c_dfc=0.21e-12, c_output=0.14e-12, miller_first=2.04e-12,
+                 miller_second=0.77e-12, tail_current=375e-6, first_load=0.14e-12, output_load=2.52e-12)
+BETA = 0.88
 FREQUENCY = np.geomspace(1e4, 2e10, 128)
 STATIC_OUTPUT = np.linspace(-0.65, 0.65, 27)
+
+
+def amplifier(**changes):
+    return ota.Amplifier(**dict(AMPLIFIER, **changes))
 
 
 def mapping(**changes):
     vdd = 1.2
     levels = vdd / 2 + np.linspace(-0.3, 0.3, 7)
-    values = dict(vdd=vdd, temperature=27.0, code=3, sampling_capacitance=1e-12, feedback_factor=0.8,
-                  dc_gain=15000.0, slew_rate=125e6, ota_noise=250e-6, source_resistance=50.0,
+    values = dict(vdd=vdd, temperature=27.0, code=3, sampling_capacitance=1e-12, feedback_factor=BETA,
+                  dc_gain=15000.0, ota_noise=250e-6, source_resistance=50.0,
                   reset_resistance=350.0, period=50e-9, hold_time=24e-9, hold_delay=0.5e-9,
                   switch_levels=levels,
                   switch_resistance=25 * (1 + 0.5 * (levels - vdd / 2) ** 2),
-                  loop_frequency=FREQUENCY, loop_gain=LOOP.loop_gain(FREQUENCY),
+                  loop_frequency=FREQUENCY, loop_gain=BETA * ota.gain(amplifier(), FREQUENCY),
                   static_output=STATIC_OUTPUT, static_input=STATIC_OUTPUT / 15000,
-                  offset_time=np.array([0.0, 1e-6]), offset_output=np.zeros(2))
+                  offset_time=np.array([0.0, 1e-6]), offset_output=np.zeros(2), **AMPLIFIER)
     values.update(changes)
     return values
 
 
-# slew rate and eqs. 8 and 9
+# slew rate and eqs. 7 to 9
 
 def test_slew_rate_is_per_side():
     assert ota.slew_rate(250e-6, 1e-12) == pytest.approx(125e6)
@@ -45,16 +52,87 @@ def test_natural_frequency_eq9():
     assert ota.natural_frequency(1e-3, 4e-3, 4e-12, 0.25e-12) == pytest.approx(2e9)
 
 
-def test_loop_zeros_follow_eq7():
-    s = 2j * np.pi * 1e9
-    pair = 1 + 2 * LOOP.zeta * s / LOOP.natural + (s / LOOP.natural) ** 2
-    expected = (LOOP.dc_gain * (1 - LOOP.zero_ratio * (2 * LOOP.zeta * s / LOOP.natural + (s / LOOP.natural) ** 2))
-                * (1 + s / LOOP.doublet_zero) / (1 + s / LOOP.doublet_pole)
-                / ((1 + s / LOOP.dominant_pole) * pair))
-    assert LOOP.loop_gain(1e9) == pytest.approx(expected)
-    numerator, denominator = LOOP.polynomials(LOOP.unity_gain)
-    x = s / LOOP.unity_gain
-    assert np.polyval(numerator, x) / np.polyval(denominator, x) == pytest.approx(expected)
+# the paper's amplifier: no pull-up feedforward, no stage-1 load, node 4 far smaller than Cm2 and
+# every output conductance negligible
+PAPER = dict(gmp=0.0, c1=0.0, c4=1e-18, g=1e-9)
+
+
+def paper_amplifier():
+    return amplifier(gm_pullup=PAPER["gmp"], c_first=PAPER["c1"], first_load=0.0, c_dfc=PAPER["c4"],
+                     g_first=PAPER["g"], g_second=PAPER["g"], g_dfc=PAPER["g"], g_output=PAPER["g"])
+
+
+def test_open_loop_is_eq7_for_the_papers_amplifier():
+    a = paper_amplifier()
+    gm2, gm3, gm4 = a.gm_second, a.gm_third, a.gm_dfc
+    inner, load, cm1 = a.c_second + a.c_dfc, a.load, a.miller_first
+    for frequency in (20e6, 200e6, 1e9):
+        s = 2j * np.pi * frequency
+        eq7 = (a.gm_input / (s * cm1) * (1 - cm1 * gm4 / (gm2 * gm3) * s - cm1 * inner / (gm2 * gm3) * s ** 2)
+               / (1 + s * load * gm4 / (gm2 * gm3) + s ** 2 * inner * load / (gm2 * gm3)))
+        assert ota.gain(a, frequency) == pytest.approx(eq7, rel=2e-3)
+
+
+def test_pair_is_eqs8_and_9_for_the_papers_amplifier():
+    a = paper_amplifier()
+    zeta, natural = ota.pair(a)
+    inner = a.c_second + a.c_dfc
+    assert zeta == pytest.approx(ota.damping_factor(a.gm_second, a.gm_third, a.gm_dfc, a.load, inner), rel=1e-5)
+    assert natural == pytest.approx(ota.natural_frequency(a.gm_second, a.gm_third, a.load, inner), rel=1e-5)
+
+
+def test_pair_follows_the_fast_poles_with_the_pullup():
+    # the two poles above crossover of the exact denominator against 2 zeta wn and wn^2, which
+    # leave out the conductances and the DFC corner: within a fifth
+    a = amplifier()
+    zeta, natural = ota.pair(a)
+    poles = sorted(np.roots(ota.open_loop(a)[1]), key=abs)[-2:]
+    assert -sum(poles).real == pytest.approx(2 * zeta * natural, rel=0.2)
+    assert (poles[0] * poles[1]).real == pytest.approx(natural ** 2, rel=0.2)
+    # the pull-up raises the pair: without it wn falls by more than a factor of 1.5
+    assert ota.pair(amplifier(gm_pullup=0.0))[1] < natural / 1.5
+
+
+def test_doublet_of_the_pullup_and_the_output_pole():
+    a = amplifier(gm_second=1e-3, gm_third=1e-2, gm_pullup=5e-3, miller_second=1e-12, gm_dfc=1e-2,
+                  g_dfc=1e-3, g_output=1e-3, c_output=0.5e-12, output_load=2.5e-12, miller_first=2e-12)
+    zero, pole = ota.doublet(a)
+    assert zero == pytest.approx(1e-5 / (5e-3 * 1e-12 * 11))
+    assert pole == pytest.approx(1e-3 / 5e-12)
+    # the exact open loop has a real zero and a real pole near each
+    numerator, denominator = ota.open_loop(a)
+    zeros, poles = np.roots(numerator), np.roots(denominator)
+    assert min(abs(abs(zeros) - zero)) < 0.3 * zero
+    assert min(abs(abs(poles) - pole)) < 0.4 * pole
+
+
+def test_dc_gain_of_the_nodal_equations():
+    a = amplifier()
+    expected = a.gm_input / a.g_first * (a.gm_pullup + a.gm_second * a.gm_third / a.g_second) / a.g_output
+    assert ota.gain_at_dc(a) == pytest.approx(expected, rel=1e-9)
+    assert ota.gain(a, 1e-3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_held_step_of_a_fast_amplifier_is_one_pole_at_beta_gm1_over_cm1():
+    # inner stages a hundred times faster: T = beta gm1/(s Cm1), the step exp(-t/tau)
+    a = amplifier(gm_second=0.17, gm_third=1.2, gm_pullup=0.68, gm_dfc=1.17, c_first=1e-16, first_load=0.0,
+                  c_second=1e-16, c_dfc=1e-16, c_output=1e-16, output_load=1e-16)
+    step = ota.held_step(a, BETA)
+    tau = a.miller_first / (BETA * a.gm_input)
+    times = np.array([0.5, 1.0, 3.0]) * tau
+    assert step.value(times) == pytest.approx(1 - np.exp(-times / tau), abs=2e-3)
+    assert step.value(np.array([50 * tau]))[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_loop_error_against_the_measured_loop():
+    results = model.evaluate(model.inputs_from(mapping()), record=False).figures()
+    assert results["loop_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert results["loop_error_deg"] == pytest.approx(0.0, abs=0.05)
+    # a measured loop at half the gain and 10 degrees more lag: the equations read 6 dB high and 10 degrees ahead
+    shifted = mapping(loop_gain=0.5 * np.exp(-1j * math.radians(10)) * BETA * ota.gain(amplifier(), FREQUENCY))
+    figures = model.evaluate(model.inputs_from(shifted), record=False).figures()
+    assert figures["loop_error_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert figures["loop_error_deg"] == pytest.approx(10.0, abs=0.5)
 
 
 # linear settling with known answers
@@ -93,7 +171,7 @@ def test_pure_slew_takes_step_over_rate():
 
 
 def test_slewing_runs_at_the_per_side_rate():
-    inputs = model.inputs_from(mapping(slew_rate=ota.slew_rate(250e-6, 1e-12), hold_delay=0.0))
+    inputs = model.inputs_from(mapping(tail_current=250e-6, miller_first=1e-12, hold_delay=0.0))
     results = model.evaluate(inputs, record=False)
     times = np.array([0.3e-9, 0.5e-9])
     output = model.step_response(results, times)
@@ -113,7 +191,7 @@ def test_settling_time_agrees_with_the_transient_measurement():
 
 def test_static_gain_error():
     results = model.evaluate(model.inputs_from(mapping(hold_time=400e-9, period=800e-9)), record=False)
-    expected = 1 / (1 + 0.8 * 15000)
+    expected = 1 / (1 + BETA * 15000)
     assert results.figures()["static_gain_error"] == pytest.approx(expected, rel=1e-9)
     assert results.held_error == pytest.approx(-0.5 * expected, rel=0.05)
 
@@ -131,54 +209,19 @@ def test_offset_response_adds_as_it_evolves():
     assert difference == pytest.approx([-1e-3, 0.5e-3], abs=1e-9)
 
 
+FAST = dict(gm_input=1e-3, miller_first=1e-12, tail_current=1.0, gm_second=0.17, gm_third=1.2, gm_pullup=0.68,
+            gm_dfc=1.17, c_first=1e-16, first_load=0.0, c_second=1e-16, c_dfc=1e-16, c_output=1e-16,
+            output_load=1e-16)
+
+
 def test_settling_takes_the_worse_sign():
-    # one pole: the loop settles as exp(-t/tau); an offset of +0.3 mV leaves the falling level
-    # 0.2 mV of the band and the rising one 0.8 mV
-    pole, gain = 2 * np.pi * 1e4, 1e4
-    loop = gain / (1 + 1j * FREQUENCY / 1e4)
-    tau = 1 / (pole * (1 + gain))
-    inputs = mapping(loop_gain=loop, slew_rate=1e15, hold_delay=0.0, dc_gain=gain / 0.8,
-                     static_input=STATIC_OUTPUT / (gain / 0.8) * 1e-6,
-                     offset_output=np.full(2, 0.3e-3))
+    # one pole, no slewing: the loop settles as exp(-t/tau); an offset of +0.3 mV leaves the
+    # falling level 0.2 mV of the band and the rising one 0.8 mV
+    tau = FAST["miller_first"] / (BETA * FAST["gm_input"])
+    inputs = mapping(hold_delay=0.0, static_input=STATIC_OUTPUT / 15000 * 1e-6,
+                     offset_output=np.full(2, 0.3e-3), **FAST)
     results = model.evaluate(model.inputs_from(inputs), record=False)
-    assert results.settling_time == pytest.approx(tau * math.log(0.5 / 0.2e-3), rel=2e-3)
-
-
-# measured loop
-
-def test_measured_step_agrees_with_the_poles_and_residues():
-    step = settling.MeasuredStep(FREQUENCY, LOOP.loop_gain(FREQUENCY), 24e-9)
-    numerator, denominator = LOOP.held_gain(LOOP.unity_gain)
-    exact = settling.LinearStep(numerator, denominator, LOOP.unity_gain)
-    times = np.linspace(0.2e-9, 24e-9, 50)
-    assert np.max(np.abs(step.value(times) - exact.value(times) / exact.final)) < 3e-5
-    assert step.slope(times[:10]) == pytest.approx(exact.slope(times[:10]) / exact.final, rel=1e-3, abs=1e5)
-
-
-def test_measured_step_keeps_the_doublet_tail():
-    # A doublet at 20 MHz with its zero 2% above its pole leaves a tail of the order of
-    # (wz - wp)/wu that decays with the zero. At twice the spread the tail doubles.
-    tails = []
-    for spread in (1.02, 1.04):
-        zero = 2 * np.pi * 20e6 * spread
-        loop = Loop(feedback_factor=0.8, dc_gain=0.8 * 15000, unity_gain=8.7e8, zeta=0.9, natural=3.9e9,
-                    zero_ratio=0.18, doublet_pole=2 * np.pi * 20e6, doublet_zero=zero)
-        step = settling.MeasuredStep(FREQUENCY, loop.loop_gain(FREQUENCY), 30e-9)
-        tail = 1 - step.value(np.array([20e-9, 30e-9]))
-        assert tail[0] / tail[1] == pytest.approx(math.exp(zero * 10e-9), rel=0.02)
-        assert -tail[0] == pytest.approx((zero - 2 * np.pi * 20e6) / 8.7e8 * math.exp(-zero * 20e-9), rel=0.35)
-        tails.append(tail[0])
-    assert tails[1] / tails[0] == pytest.approx(2, rel=0.05)
-
-
-def test_measured_step_refuses_garbled_tables():
-    with pytest.raises(model.ModelError):
-        settling.MeasuredStep(FREQUENCY[::-1], LOOP.loop_gain(FREQUENCY), 24e-9)
-    with pytest.raises(model.ModelError):
-        settling.MeasuredStep(FREQUENCY, np.zeros(FREQUENCY.size), 24e-9)
-    step = settling.MeasuredStep(FREQUENCY, LOOP.loop_gain(FREQUENCY), 24e-9)
-    with pytest.raises(model.ModelError):
-        step.value(np.array([30e-9]))
+    assert results.settling_time == pytest.approx(tau * math.log(0.5 / 0.2e-3), rel=1e-2)
 
 
 # static level from the DC sweep
@@ -192,11 +235,11 @@ def test_static_level_falls_short_by_the_needed_input_over_beta():
 
     for level in (0.5, -0.5, 0.2):
         held = model.static_level(inputs, level)
-        assert held + needed(held) / 0.8 == pytest.approx(level, abs=1e-12)
-        assert held == pytest.approx(level - needed(level) / 0.8, abs=1e-7)
+        assert held + needed(held) / BETA == pytest.approx(level, abs=1e-12)
+        assert held == pytest.approx(level - needed(level) / BETA, abs=1e-7)
     assert model.static_level(inputs, 0.0) == pytest.approx(0.0, abs=1e-12)
     figures = model.evaluate(inputs, record=False).figures()
-    assert figures["full_scale_gain_error"] == pytest.approx(needed(0.5) / 0.8 / 0.5, rel=1e-3)
+    assert figures["full_scale_gain_error"] == pytest.approx(needed(0.5) / BETA / 0.5, rel=1e-3)
 
 
 def test_sfdr_of_the_amplifier_alone():
@@ -206,42 +249,8 @@ def test_sfdr_of_the_amplifier_alone():
     inputs = mapping(static_input=STATIC_OUTPUT / 15000 + cubic * STATIC_OUTPUT ** 3,
                      switch_resistance=np.full(7, 1e-3), source_resistance=0.0, reset_resistance=0.0)
     results = model.evaluate(model.inputs_from(inputs))
-    expected = 20 * math.log10(amplitude / (cubic * amplitude ** 3 / (4 * 0.8)))
+    expected = 20 * math.log10(amplitude / (cubic * amplitude ** 3 / (4 * BETA)))
     assert results.sfdr_db == pytest.approx(expected, abs=0.3)
-
-
-# loop fit
-
-def test_fit_recovers_the_structure():
-    found = fit.fit_loop(FREQUENCY, LOOP.loop_gain(FREQUENCY), 0.8, 15000).loop
-    for name in ("unity_gain", "zeta", "natural", "zero_ratio"):
-        assert getattr(found, name) == pytest.approx(getattr(LOOP, name), rel=1e-3), name
-    assert found.doublet_pole == pytest.approx(LOOP.doublet_pole, rel=1e-2)
-    assert found.doublet_zero == pytest.approx(LOOP.doublet_zero, rel=1e-2)
-
-
-def test_fit_fails_loudly_on_a_foreign_structure():
-    # a third pole near crossover that eq. 7 cannot follow
-    extra = LOOP.loop_gain(FREQUENCY) / (1 + 1j * FREQUENCY / 1.5e8) ** 2
-    with pytest.raises(model.ModelError):
-        fit.fit_loop(FREQUENCY, extra, 0.8, 15000)
-
-
-def test_a_loop_the_fit_cannot_follow_still_settles():
-    extra = LOOP.loop_gain(FREQUENCY) / (1 + 1j * FREQUENCY / 6e8)
-    results = model.evaluate(model.inputs_from(mapping(loop_gain=extra)), record=False)
-    assert results.fit is None
-    figures = results.figures()
-    assert "zeta" not in figures and math.isfinite(figures["settling_time"])
-    # the settling follows the loop as measured, extra pole included
-    base = model.evaluate(model.inputs_from(mapping()), record=False)
-    assert abs(results.settling_time - base.settling_time) > 0.1e-9
-
-
-def test_fit_is_deterministic():
-    first = fit.fit_loop(FREQUENCY, LOOP.loop_gain(FREQUENCY), 0.8, 15000)
-    second = fit.fit_loop(FREQUENCY, LOOP.loop_gain(FREQUENCY), 0.8, 15000)
-    assert first == second
 
 
 # switch and distortion
@@ -333,9 +342,9 @@ def test_sampled_noise_is_two_kt_over_c():
 
 def test_figures_hold_the_contract_names():
     figures = model.evaluate(model.inputs_from(mapping())).figures()
-    for name in ("settling_time", "sfdr_db", "zeta", "natural_frequency", "unity_gain_frequency",
-                 "doublet_pole", "doublet_zero", "static_gain_error", "held_error", "slewing_time",
-                 "sampled_noise", "total_noise", "fit_worst_db", "fit_worst_deg"):
+    for name in ("settling_time", "sfdr_db", "zeta", "natural_frequency", "zeta_eq8", "natural_frequency_eq9",
+                 "unity_gain_frequency", "doublet_pole", "doublet_zero", "static_gain_error", "held_error",
+                 "slewing_time", "slew_rate", "sampled_noise", "total_noise", "loop_error_db", "loop_error_deg"):
         assert math.isfinite(figures[name]), name
 
 
@@ -343,7 +352,10 @@ def test_figures_hold_the_contract_names():
 
 @pytest.mark.parametrize("changes", [
     {"dc_gain": "high"},
-    {"slew_rate": float("nan")},
+    {"tail_current": float("nan")},
+    {"gm_dfc": -1e-3},
+    {"miller_first": 0.0},
+    {"output_load": "2p"},
     {"offset_output": np.array([0.0, float("inf")])},
     {"offset_time": np.array([0.0, 10e-9])},
     {"offset_time": np.array([1e-9, 1e-6])},
@@ -360,7 +372,7 @@ def test_figures_hold_the_contract_names():
     {"switch_levels": np.linspace(0.5, 0.7, 7)},
     {"loop_gain": np.ones(10)},
     {"loop_frequency": np.geomspace(1e4, 2e10, 127)},
-    {"loop_gain": np.where(FREQUENCY > 1e8, np.nan, LOOP.loop_gain(FREQUENCY))},
+    {"loop_gain": np.where(FREQUENCY > 1e8, np.nan, BETA * ota.gain(amplifier(), FREQUENCY))},
     {"switch_levels": "0.3 0.4 0.5"},
     {"ota_noise": True},
 ])
@@ -371,8 +383,8 @@ def test_garbled_inputs_fail(changes):
 
 def test_missing_and_unknown_inputs_fail():
     values = mapping()
-    del values["slew_rate"]
-    with pytest.raises(model.ModelError, match="slew_rate"):
+    del values["gm_pullup"]
+    with pytest.raises(model.ModelError, match="gm_pullup"):
         model.inputs_from(values)
     with pytest.raises(model.ModelError, match="gain_margin"):
         model.inputs_from(mapping(gain_margin=1.0))

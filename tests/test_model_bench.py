@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import model
-from model.ota import Loop
+from model import ota
 from measure.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,22 +21,24 @@ def bench():
 
 
 def synthetic_inputs():
-    """A loop of 140 MHz unity-gain frequency and zeta 0.9 at beta 0.8, a 25 ohm switch."""
-    loop = Loop(feedback_factor=0.8, dc_gain=0.8 * 1.5e4, unity_gain=2 * np.pi * 140e6, zeta=0.9,
-                natural=2 * np.pi * 630e6, zero_ratio=0.2, doublet_pole=2 * np.pi * 11e6,
-                doublet_zero=2 * np.pi * 10.9e6)
+    """The OTA's half circuit near its tt values at beta 0.8, a 25 ohm switch."""
+    half = dict(gm_input=1.7e-3, gm_second=1.7e-3, gm_third=12e-3, gm_pullup=6.8e-3, gm_dfc=11.7e-3,
+                g_first=91e-6, g_second=43e-6, g_dfc=780e-6, g_output=810e-6, c_first=0.51e-12,
+                c_second=0.64e-12, c_dfc=0.21e-12, c_output=0.14e-12, miller_first=2.04e-12,
+                miller_second=0.77e-12, tail_current=375e-6, first_load=0.14e-12, output_load=2.52e-12)
     frequency = np.array([10 ** (4 + k / 20) for k in range(127)])
     levels = 0.6 + np.array([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3])
     return {
         "vdd": 1.2, "temperature": 27.0, "code": 3, "sampling_capacitance": 1e-12,
-        "feedback_factor": 0.8, "dc_gain": 1.5e4, "slew_rate": 140e6,
+        "feedback_factor": 0.8, "dc_gain": 1.5e4,
         "ota_noise": 250e-6, "source_resistance": 50.0, "reset_resistance": 260.0, "period": 50e-9,
         "hold_time": 24e-9, "hold_delay": 0.4e-9,
         "switch_levels": levels,
         "switch_resistance": 24 + 15 * (levels - 0.6), "loop_frequency": frequency,
-        "loop_gain": loop.loop_gain(frequency),
+        "loop_gain": 0.8 * ota.gain(ota.Amplifier(**half), frequency),
         "static_output": np.linspace(-0.65, 0.65, 27), "static_input": np.linspace(-0.65, 0.65, 27) / 1.5e4,
         "offset_time": np.array([0.0, 24e-9]), "offset_output": np.array([50e-6, 50e-6]),
+        **half,
     }
 
 
