@@ -288,17 +288,24 @@ Model
 model/ is a Python model of the settling and of the sampling switch. Its parameters come from
 block simulations at the same corner, made by the model bench (benches/model.py) at the default
 code: the loop gain in hold (Middlebrook double injection), the OTA's open-loop gain and the
-feedback factor from the two, the slew rate per side from a large-step transient of the OTA, a DC
-sweep of the amplifier's held output against level in the hold state, the hold .noise, the
+feedback factor from the two, a DC sweep of the amplifier's held output against level in the hold
+state, an operating point of that sweep at the held level of the step, the load that the
+neighbours put on the outputs and the stage-1 outputs with the OTA left out, the hold .noise, the
 offset as the hold's own response with no input, Cs, the reset switch, the delay from the hold
 edge to the flip switch's turn-on, and the input switch's on-resistance at seven levels from a
-short transient with clkbuf running (a DC sweep would leave the bootstrap capacitor open). The held
-step is slewing at the measured rate followed by the linear closed-loop step computed from the
-measured loop gain itself, with the held level from the DC sweep and the offset's response added,
-and the worse of the two signs is taken. The loop gain is also fitted to eq. 7 of "High-Speed
+short transient with clkbuf running (a DC sweep would leave the bootstrap capacitor open).
+
+The operating point gives each half of the OTA as the four nodes of eq. 7 of "High-Speed
 Three-Stage Operational Transconductance Amplifiers for Switched-Capacitor Circuits" (Section
-III.A) with the DFC doublet, which gives the damping factor and natural frequency of eqs. 8 and 9
-that the bench prints.
+III.A): the stage-1 output, o2, node 4 of the DFC and the output, each with its transconductance,
+conductance and capacitance, and the push-pull stage's pull-up, whose feedforward from the other
+stage-1 output eq. 7 leaves out. The held step slews at Itail1/(2 Cm1) per side and then follows
+the closed loop of these equations with beta, which carries the dominant pole (beta gm1/Cm1), the
+non-dominant pair of eqs. 8 and 9 and the DFC doublet. The held level comes from the DC sweep, the
+offset's response is added, and the worse of the two signs is taken. The bench prints the pair's
+damping factor and natural frequency with the pull-up included and as eqs. 8 and 9 give them, the
+doublet's zero gm2 gm3/(gmp Cm2 (1 + gm4 ro4)) and the output pole beside it, and how far beta A
+lies from the measured loop gain at its crossover.
 
 The SFDR comes from a coherent 4096-point record at 20 MS/s of a full-scale (1.2 Vpp) sine at bin
 2047, each side sampled through the input switch's level-dependent on-resistance, each held value

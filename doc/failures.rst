@@ -1087,7 +1087,6 @@ turned on, and the figure came out negative, not large. The bench now drives two
 one input with 10 mV across each in opposite directions and divides by the difference of their
 currents, so the leakage cancels. With the capacitor at a tenth it reads 6.0e7 ohm, and with
 XMS cut to one finger 221.9 ohm (both faults of signoff/bootsw.toml).
-=======
 
 fa_caps: Metal3 area of the unused stubs
 ----------------------------------------
@@ -1255,3 +1254,93 @@ larger bootstrap capacitor. Each netlist change moves the figure by several perc
 corner, in either direction.
 
 Not fixed: no new model attempt was made. The row stays in signoff/pending with these figures.
+
+Model agreement with stage 1 at 1.5 times its current
+-----------------------------------------------------
+
+What failed: model_agreement at two corners once stage 1 ran at 1.5 times its current (gm1
+1.73 mS into the same 2 pF of Cm1) and Cm2 was 0.71 pF (commit 5fa7d17). The model bench with
+the model of that commit, which took its linear step from the loop bench's measured loop gain,
+gave the first pair of columns below; the model of this entry gives the second. Every run is
+`signoff sim signoff/sha.toml model --corner CORNER` in the work tree, OTA, bootsw and fa_caps
+extracted, the other blocks from their schematics.
+
+========  =====================  =====================  ===========================
+Corner    Model before (ns)      Model now (ns)         Transistors (ns)
+========  =====================  =====================  ===========================
+tt        9.19 (18.7%)           9.04 (16.7%)           7.74
+ss_cold   7.90 (15.5%)           9.69 (3.6%)            9.36
+ss_hot    9.72 (2.6%)            9.68 (2.9%)            9.97
+ff_cold   7.69 (6.6%)            7.77 (7.8%)            7.21
+ff_hot    8.99 (27.6%)           9.66 (37.2%)           7.04
+========  =====================  =====================  ===========================
+
+What changed: the model's linear step now comes from the OTA's own equations instead of the
+measured loop gain. The bench prints the OTA's devices at an operating point of the open-loop
+deck with its DC loop holding the output at +0.5 V, where the step settles, and measure/amplifier.py
+reads them by connectivity into the four nodes of eq. 7 of "High-Speed Three-Stage Operational
+Transconductance Amplifiers for Switched-Capacitor Circuits" (Section III.A): the stage-1 output,
+o2, node 4 and the output, each with its gm, conductance and capacitance (wiring included), the
+two halves averaged. The pull-up XM12/XM13 is driven from the other stage-1 output, so its
+transconductance (about 7 mS) adds to the path through o2; eq. 7 leaves it out. A second run
+measures what the neighbours put on the outputs and on o1 with the OTA left out (3.40 and 0.145 pF
+per side at tt, with the summing nodes held, so beta Cs comes off the first). Slewing runs at
+Itail1/(2 Cm1) from the same operating point (91.8 V/us at tt against 96.5 V/us from the slew run).
+The equations reproduce the block runs: their DC gain lies within 0.5% of the ol bench's at every
+corner (mid-scale), and beta A lies within 0.05 dB and 1 degree of the loop bench's loop gain at its
+crossover at every corner (loop_error_db, loop_error_deg).
+
+The equations also explain the slow term that the loop carries. Below the DFC's corner (127 MHz
+at tt) node 4 makes Cm2 a Miller capacitance of 12.2 pF at o2, and the path through o2 falls to
+the pull-up's at gm2 gm3/(gmp Cm2 (1 + gm4 ro4)), 38 to 41 MHz at the five corners. The output
+pole (gds10 + gds12)/(CL + Cm1) lies at 27 to 30 MHz. The loop pairs them: at the held level the
+exact open loop holds a zero at 27.68 MHz and a pole at 27.70 MHz at tt (30.09 and 30.42 MHz at
+ff_hot), and the closed loop a pole at 27.67 MHz, so the doublet nearly cancels and its tail hangs
+on how far apart the two lie (20 kHz at tt, 330 kHz at ff_hot).
+
+Cause: the model follows the frozen hold state, and the real step settles differently in three
+ways that no block run shows.
+
+1. Overshoot after slewing. At tt the transistors overshoot by 10.8 mV at 5.2 ns and come back
+   to +0.16 mV at 8 ns. The model, slewing and then following the linear step from the point
+   where its slope falls to the slew rate, overshoots by 17.4 mV at 4.5 ns and undershoots to
+   -0.68 mV at 8 ns. The frozen state's own small-signal step does the same (3.8% and
+   -1.3e-3 of the step), so the difference lies in how the real step leaves slewing. The
+   transistors' slope falls steadily from 205 V/us (differential) at 1.25 ns, when the error is
+   still large. The stage-1 tail is not constant while it slews: the tail node rises from 113 to
+   180 mV at 1.5 ns with XMT1 below its Vdsat, and its reference itail1 goes from 435 to 503 mV
+   at 0.6 ns and to 423 mV at 2 ns (scratch copy of the step deck with those nodes saved).
+2. Memory of the previous level at ss_cold. There the o2 equaliser measures 1.41 kohm in the
+   track state (82 ohm at tt), and with the DFC's Miller capacitance o2 keeps a 10 ns time
+   constant in track. The end of track still holds -11.5 mV on o2 and +229 mV on node 4 from
+   the previous level (scratch copy of the step deck with those nodes saved). The transistors'
+   20 mV step has a tail of 2.5e-3 of the step at 10 ns that the frozen state lacks, and the
+   1 V step a tail that peaks at +0.451 mV, 49 uV inside the band.
+3. The hold edge's common-mode transient at ff_hot. The frozen state's small-signal step has a
+   tail of -0.3e-3 of the step at 12 ns, and so has the model (-0.43 mV at 10 ns), but the
+   transistors' 20 mV and 1 V steps have none. In the real hold the outputs' common mode falls
+   by 14 mV from 4 to 24 ns and node 4's by 28 mV from 3 to 12 ns, with the halves 0.25 V apart,
+   which is where a term proportional to the level can come from (the same scratch deck at
+   ff_hot). It was not traced further.
+
+Attempts (replays on the runs' tables, in scratch scripts that were not kept):
+
+1. The same equations at mid-scale instead of the held level: 11.2, 17.6, 9.6, 6.1 and 33.7% at
+   tt, ss_cold, ss_hot, ff_cold and ff_hot (before the o1 load was counted).
+2. Stage 1 as tanh(2 gm1 vid/Itail1) inside the nodal equations, integrated in time, so that
+   slewing and its end come out of the pair's saturation: started at the hold delay the step
+   is about 1 ns late, since o1 must first move by about 80 mV, which the transistors do while
+   the flip switch turns on. Started at the hold edge: 2.9, 13.2, 6.4, 12.9 and 40.9%. The
+   start is a choice and not a block figure; the flip switch's conductance from the switch run,
+   with 10 mV across it, starts the step 0.3 ns later than the transistors' switch with 0.25 V.
+3. The memory of cause 2 carried as an initial state of the nodal equations at ss_cold, from the
+   saved end-of-track values: a tail of +0.85 mV at 10 ns against +0.39 mV, and 13.5 against
+   9.36 ns.
+
+Still open: the row stays in signoff/pending. The model of this entry is kept, since it reads as
+its equations and takes every figure from a block run at the corner, and it misses at two corners
+where the old one missed at three. What would close it lies in the circuit: a hold that starts in
+its steady state (the tail reference and the common modes of the outputs and node 4), an o2
+equaliser that clears o2 at ss_cold against the DFC's Miller capacitance, and a doublet whose tail
+sits well inside the band at every corner, so that the transistors' figure stops hanging on tens of
+microvolts.

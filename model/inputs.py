@@ -184,7 +184,7 @@ def inputs_from(mapping):
     if len(frequency) != len(loop):
         raise ModelError(f"{len(frequency)} loop_frequency against {len(loop)} loop_gain values")
     if len(frequency) < LOOP_POINTS:
-        raise ModelError(f"the loop fit needs at least {LOOP_POINTS} points, got {len(frequency)}")
+        raise ModelError(f"the loop gain needs at least {LOOP_POINTS} points, got {len(frequency)}")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ModelError("loop_frequency is not positive and rising")
 
