@@ -6,8 +6,8 @@
 * stays near vb23 (0.3 to 0.7 V) and uses a lone NMOS.
 
 * sense
-XCSP ctl outp cap_cmim w=8u l=8u  ; 97 fF, 5% of the 2 pF load
-XCSN ctl outn cap_cmim w=8u l=8u  ; 97 fF, matched to XCSP
+XCSP ctl outp cap_cmim w=12u l=12u  ; 97 fF, 5% of the 2 pF load
+XCSN ctl outn cap_cmim w=12u l=12u  ; 97 fF, matched to XCSP
 
 * set a: refresh in ph1, share in ph2
 XCAP control_ap level_ap cap_cmim w=5.7u l=5.7u  ; 50 fF: one third of the Cs error removed per share

@@ -23,18 +23,18 @@ XSP sourcep enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; 6 mV drop, degenerate
 * follows tail1 and the 4:10 ratio holds even where the tail runs out of Vds at a low input
 * common mode. The replica loop must follow a common-mode step of the summing nodes within a
 * few ns: at 25 uA it rang near 18 MHz and held the output common-mode loop to 35 degrees.
-XMT1D ref1 itail1 vss vss sg13_lv_nmos w=16u l=0.5u ng=4  ; 100 uA reference, four fingers of XMT1
-XMT1 tail1 itail1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10  ; 250 uA tail, gm/ID 10, may run below Vdsat: XMT1D follows it
-XMR1P itail1 inp ref1 vss sg13_lv_nmos w=5.6u l=0.7u ng=4  ; four fingers of XM1 at the pair's current density
-XMR1N itail1 inn ref1 vss sg13_lv_nmos w=5.6u l=0.7u ng=4  ; as XMR1P
+XMT1D ref1 itail1 vss vss sg13_lv_nmos w=20u l=0.5u ng=8  ; 150 uA reference, eight of XMT1's twenty fingers (4:10)
+XMT1 tail1 itail1 vss vss sg13_lv_nmos w=50u l=0.5u ng=20  ; 375 uA tail, 1.5 times the 250 uA of 7c3aadf at the same density, may run below Vdsat: XMT1D follows it
+XMR1P itail1 inp ref1 vss sg13_lv_nmos w=5.2u l=0.5u ng=4  ; 75 uA at the pair's current density, 0.4 of XM1
+XMR1N itail1 inn ref1 vss sg13_lv_nmos w=5.2u l=0.5u ng=4  ; as XMR1P
 
 * stage 1
 * A short pair with a small gate: its gate leakage noise builds up on the summing nodes and its
 * capacitance lowers the feedback factor, so a larger pair gave more output noise, not less.
-XM1 o1n inp tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; gm1 1.15 mS at 125 uA, gm/ID 9.2 keeps Vdsat under Vds at ss_hot
-XM2 o1p inn tail1 vss sg13_lv_nmos w=14u l=0.7u ng=10  ; as XM1
-XM3 o1n cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; 125 uA load, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
-XM4 o1p cm1 vdd vdd sg13_lv_pmos w=30u l=1u ng=4  ; as XM3
+XM1 o1n inp tail1 vss sg13_lv_nmos w=13u l=0.5u ng=10  ; gm1 1.73 mS at 187.5 uA for 1.5 times the crossover at the same Cm1, gm/ID 9.2 keeps Vdsat under Vds at ss_hot, L 0.5 um for 50 fF of gate in place of 97
+XM2 o1p inn tail1 vss sg13_lv_nmos w=13u l=0.5u ng=10  ; as XM1
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=37.5u l=1u ng=5  ; 187.5 uA load, six fingers at XR3's 31.25 uA, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
+XM4 o1p cm1 vdd vdd sg13_lv_pmos w=37.5u l=1u ng=5  ; as XM3
 
 * stage-2 tail
 * A plain diode reference: one gated by stage 1, as stage 1's is by the inputs, has a DC state
@@ -126,7 +126,11 @@ XUN26 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN27 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN28 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN29 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
-XCM2P o2p n4p cap_cmim w=20u l=20u  ; Cm2 0.6 pF, so more of gm4 damps o2 (gm4 Cm2/(Cm2 + C4))
+* Cm2 also sets the zero that the pull-ups XM12/XM13 make with the path through o2, at
+* gm2 gm3/(gm12 Cm2 (1 + gm4 ro4)). It is sized to lie on the output pole, (gds10 + gds12)/(CL + Cm1),
+* because the pair left apart settles the held step on a slow tail of about 1/z + Cm1/(beta gm1).
+* At 0.6 pF it was 1.1% of the step at 5.7 ns and took 0.1% settling to 13.4 ns at tt.
+XCM2P o2p n4p cap_cmim w=20u l=20u  ; Cm2 0.71 pF, and more of gm4 damps o2 (gm4 Cm2/(Cm2 + C4))
 XCM2N o2n n4n cap_cmim w=20u l=20u  ; as XCM2P
 
 * track-phase equalisers
@@ -134,5 +138,6 @@ XEQ1N o1p eq o1n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 um: at 1 um the last le
 XEQ1P o1p eqb o1n vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; as XEQ1N
 XEQ2N o2p eq o2n vss sg13_lv_nmos w=24u l=0.13u ng=4  ; 24 um: o2 sits where both devices have little drive at ss_cold, and with Cm1 at 2 pF a 12 um one left 5 mV of the last level on the outputs there
 XEQ2P o2p eqb o2n vdd sg13_lv_pmos w=24u l=0.13u ng=4  ; as XEQ2N
+XEQ4N n4p eq n4n vss sg13_lv_nmos w=6u l=0.13u ng=4  ; node 4 carried 229 mV of the last level into the hold at ss_cold; a few kohm clears it within the track phase, so no PMOS
 
 .ends ota

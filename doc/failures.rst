@@ -1344,3 +1344,52 @@ its steady state (the tail reference and the common modes of the outputs and nod
 equaliser that clears o2 at ss_cold against the DFC's Miller capacitance, and a doublet whose tail
 sits well inside the band at every corner, so that the transistors' figure stops hanging on tens of
 microvolts.
+
+The slow tail of the held step
+------------------------------
+
+What failed: the held step reached the 0.1% band on a slow tail. At tt it was still -0.7 mV
+after 10 ns and crept into the band at 13.4 ns (CI run of 7c3aadf, OTA extracted), and the
+model's loop fit put a pole-zero pair at 9.6 to 24.8 MHz, 0.5 to 2% apart. It was not the DFC
+doublet of the paper: ro4 is about 1.3 kohm at code 3, which puts 1/(ro4 (Cm2 + C4)) near
+150 MHz, above the loop crossover.
+
+How it was traced: one path of the hold loop broken at a time, on the work tree of e60fcef with
+stage 1 at 1.5 times its current and Cm2 at 0.71 pF, where the tail is clearest. Hold bench at
+tt, every cell from its schematic (`--schematic`), scratch copies of the work tree. The error of
+the +0.5 V held step against its end-of-hold value, in mV:
+
+==================================================  ======  ======  ======  ======  ======
+Variant                                             8 ns    10 ns   12 ns   16 ns   20 ns
+==================================================  ======  ======  ======  ======  ======
+as built (Cm2 0.71 pF)                              +0.145  +0.164  +0.247  +0.106  +0.037
+10 kohm across o2p and o2n (o2's conductance)       -0.025  +0.021  +0.146  +0.060  +0.021
+DFC units' NMOS gated by o2's common mode           -1.968  -0.642  -0.213  -0.024  -0.002
+Cm2 0.85 pF                                         +0.772  +0.481  +0.480  +0.228  +0.084
+Cm2 0.6 pF                                          -0.606  -0.206  -0.003  -0.006  -0.001
+stage-3 pull-ups gated by vref1 (no feedforward)    the loop oscillates
+==================================================  ======  ======  ======  ======  ======
+
+With the DFC units' NMOS gated by o2's common mode, gm4 no longer acts on the differential
+signal, and the step becomes a single exponential of 1.7 ns with no tail (the ratio of its error
+over each 2 ns is 3.0 to 3.3 throughout). More conductance at o2 leaves the tail as it was, and
+the tail's size and sign follow Cm2.
+
+Cause: below its corner 1/(ro4 (Cm2 + C4)), about 150 MHz, the DFC stage does not damp o2. It
+multiplies Cm2 by its own gain, and o2 sees about Cm2 (1 + gm4 ro4), near 10 pF. gm4 ro4 is one
+unit's intrinsic gain, so that capacitance is the same at every code. The stage-3 pull-ups carry
+the stage-1 signal straight to the output (gmp about 7 mS), and with the slow path through o2
+they give the stage 2-3 transfer a zero at gm2 gm3/(gmp Cm2 (1 + gm4 ro4)), 35 to 50 MHz, below
+the loop crossover. The closed loop puts a pole beside that zero, and the pair settles as a tail
+whose size and sign are set by how far apart they lie. The trim's damping conductance gm4 Cm2/(Cm2 +
+C4) only acts above the DFC's corner, which is why the code moved the step so little.
+
+Fix: the pair is placed on itself rather than removed. With stage 1 faster (the loop crossover up
+from 76 to about 100 MHz at tt), the pole moves up to the zero at Cm2 = 0.6 pF, so Cm2 stays at
+0.6 pF. The schematic step at tt then has -0.003 mV left at 12 ns. The cancellation tracks the
+bias, because the zero and the pole both follow gm over the same bias currents, but not exactly:
+at ss_hot the schematic step at Cm2 0.6 pF still has -0.67 mV at 12 ns and decays with about
+2 ns. Taking the pair out altogether needs the DFC's corner well below the crossover, so that
+gm4 acts as a conductance across the loop's band, with the gain of the DFC from o2 kept at or
+below stage 3's (node 4 must stay in saturation at full swing). That is a new design of the DFC
+stage, not made here.

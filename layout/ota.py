@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # holds DFC units side by side, whose own Metal2 rails run through the row, and may mix enable
 # groups. Neighbouring unit rows share a tie strip, so every second one is drawn upside down.
 ROWS = [
-    ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2", "XEQ1N"),
+    ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2 XEQ4N:1/2", "XEQ1N"),
     ("n", "XM2:1/2 DUMMY:XM2 XMR1P", ""),
     ("p", "XM12", "XEQ1P"),
     ("p", "XM3 XMT2:1/2 XMT2D:1/2 XEQ2P:1/2 XM6", ""),
