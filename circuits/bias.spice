@@ -32,14 +32,14 @@ XS0 vdd iref cascode vss sg13_lv_nmos w=0.5u l=1u  ; start-up, weak on purpose
 
 * PMOS sources
 XP0 mirror mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA diode, gm/ID 10, Vdsat 0.19 V, gm/gds 138
-XP1 itail1 mirror vdd vdd sg13_lv_pmos w=92.5u l=1u ng=50  ; 150 uA into the stage-1 tail reference, which must follow the input common mode fast
+XP1 itail1 mirror vdd vdd sg13_lv_pmos w=92.5u l=1u ng=50  ; 125 uA into the stage-1 tail reference, which must follow the input common mode fast
 XP2 vcmi mirror vdd vdd sg13_lv_pmos w=9.25u l=1u ng=5  ; 12.5 uA for the input-pair replica, 0.3 V of Vsd left at ss_cold
 XP3 cascode mirror vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4  ; 10 uA for the cascode bias
 
 * replica references
 XR1 vb23 vb23 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; 20 uA, the density cmfb23's inverter copies
 XR2 vref1 vref1 vdd vdd sg13_lv_pmos w=2.5u l=0.3u  ; one of the 40 fingers of the stage-3 pull-up at 1 mA/40
-XR3 vb1 vb1 vdd vdd sg13_lv_pmos w=7.5u l=1u  ; one of the 6 fingers of the stage-1 load at 187.5 uA/6
+XR3 vb1 vb1 vdd vdd sg13_lv_pmos w=7.5u l=1u  ; one of the 5 fingers of the stage-1 load at 156 uA/5
 XR4 vcmi vcmi shift vss sg13_lv_nmos w=1.04u l=0.5u  ; 12.5 uA at the input device's 12 uA/um, body on vss like the pair
 XR5 shift vss vss rppd w=0.5u l=18.6u  ; 9.6 kohm: 0.12 V under the replica; more takes the pair out of saturation at ss_hot
 

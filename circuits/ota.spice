@@ -23,17 +23,17 @@ XSP sourcep enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; 6 mV drop, degenerate
 * follows tail1 and the 4:10 ratio holds even where the tail runs out of Vds at a low input
 * common mode. The replica loop must follow a common-mode step of the summing nodes within a
 * few ns: at 25 uA it rang near 18 MHz and held the output common-mode loop to 35 degrees.
-XMT1D ref1 itail1 vss vss sg13_lv_nmos w=20u l=0.5u ng=8  ; 150 uA reference, eight of XMT1's twenty fingers (4:10)
-XMT1 tail1 itail1 vss vss sg13_lv_nmos w=50u l=0.5u ng=20  ; 375 uA tail, 1.5 times the 250 uA of 7c3aadf at the same density, may run below Vdsat: XMT1D follows it
-XMR1P itail1 inp ref1 vss sg13_lv_nmos w=5.2u l=0.5u ng=4  ; 75 uA at the pair's current density, 0.4 of XM1
+XMT1D ref1 itail1 vss vss sg13_lv_nmos w=20u l=0.5u ng=8  ; 125 uA reference, eight of XMT1's twenty fingers (4:10)
+XMT1 tail1 itail1 vss vss sg13_lv_nmos w=50u l=0.5u ng=20  ; 312.5 uA tail, gm/ID 10, may run below Vdsat: XMT1D follows it
+XMR1P itail1 inp ref1 vss sg13_lv_nmos w=5.2u l=0.5u ng=4  ; 62.5 uA at the pair's current density, 0.4 of XM1
 XMR1N itail1 inn ref1 vss sg13_lv_nmos w=5.2u l=0.5u ng=4  ; as XMR1P
 
 * stage 1
 * A short pair with a small gate: its gate leakage noise builds up on the summing nodes and its
 * capacitance lowers the feedback factor, so a larger pair gave more output noise, not less.
-XM1 o1n inp tail1 vss sg13_lv_nmos w=13u l=0.5u ng=10  ; gm1 1.73 mS at 187.5 uA for 1.5 times the crossover at the same Cm1, gm/ID 9.2 keeps Vdsat under Vds at ss_hot, L 0.5 um for 50 fF of gate in place of 97
+XM1 o1n inp tail1 vss sg13_lv_nmos w=13u l=0.5u ng=10  ; gm1 1.44 mS at 156 uA, gm/ID 9.2 keeps Vdsat under Vds at ss_hot, L 0.5 um for a third less gate than at 0.7 um
 XM2 o1p inn tail1 vss sg13_lv_nmos w=13u l=0.5u ng=10  ; as XM1
-XM3 o1n cm1 vdd vdd sg13_lv_pmos w=37.5u l=1u ng=5  ; 187.5 uA load, six fingers at XR3's 31.25 uA, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=37.5u l=1u ng=5  ; 156 uA load, five fingers at XR3's 31.25 uA, gm/ID 6, gm/gds 90 so the pair alone sets the stage gain
 XM4 o1p cm1 vdd vdd sg13_lv_pmos w=37.5u l=1u ng=5  ; as XM3
 
 * stage-2 tail
@@ -57,7 +57,7 @@ XM12 outp o1n vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; 1 mA at Vsg = Vsg(XM6)
 XM13 outn o1p vdd vdd sg13_lv_pmos w=100u l=0.3u ng=40  ; as XM12
 
 * Miller capacitors, top plate on the stage-1 output
-XCM1P o1n outp cap_cmim w=36.5u l=36.5u  ; Cm1 2.0 pF, gm1/(2 pi Cm1) = 92 MHz: the stage-1 noise falls with Cm1, and 0.1% settling takes about 18 ns at ss_hot
+XCM1P o1n outp cap_cmim w=36.5u l=36.5u  ; Cm1 2.0 pF, gm1/(2 pi Cm1) = 115 MHz: the stage-1 noise goes as kT/(beta Cm1), so speed comes from gm1
 XCM1N o1p outn cap_cmim w=36.5u l=36.5u  ; as XCM1P
 
 * damping-factor control, gm4 = (16 + 2 code) units per side, 0.58 mS each
@@ -126,12 +126,12 @@ XUN26 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN27 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN28 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
 XUN29 o2n n4n vref1 en4 en4b srcn6n srcp6n vdd vss ota_dfc_unit
-* Cm2 also sets the zero that the pull-ups XM12/XM13 make with the path through o2, at
-* gm2 gm3/(gm12 Cm2 (1 + gm4 ro4)). It is sized to lie on the output pole, (gds10 + gds12)/(CL + Cm1),
-* because the pair left apart settles the held step on a slow tail of about 1/z + Cm1/(beta gm1).
-* At 0.6 pF it was 1.1% of the step at 5.7 ns and took 0.1% settling to 13.4 ns at tt.
-XCM2P o2p n4p cap_cmim w=20u l=20u  ; Cm2 0.71 pF, and more of gm4 damps o2 (gm4 Cm2/(Cm2 + C4))
-XCM2N o2n n4n cap_cmim w=20u l=20u  ; as XCM2P
+* Below the DFC's corner, 1/(ro4 (Cm2 + C4)) near 150 MHz, the units multiply Cm2 by their own gain
+* and o2 sees about 10 pF. With the pull-ups' feedforward this puts a zero near
+* gm2 gm3/(gm12 Cm2 (1 + gm4 ro4)) below the crossover, and the closed loop puts a pole beside it.
+* Cm2 is chosen where the two nearly meet at this stage-1 current.
+XCM2P o2p n4p cap_cmim w=21.4u l=21.4u  ; Cm2 0.69 pF: 0.6 and 0.65 pF left -0.47 and -0.25 mV at 12 ns at tt, 0.73 pF +0.04 mV of the other sign
+XCM2N o2n n4n cap_cmim w=21.4u l=21.4u  ; as XCM2P
 
 * track-phase equalisers
 XEQ1N o1p eq o1n vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 4 um: at 1 um the last level's charge was still 4 mV at the end of track, and the next hold settled it as a slow tail

@@ -299,3 +299,69 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
        row, on signoff's split extraction, has its limit set from that extraction.
      - Row caps_clock_coupling in signoff/fa_caps.toml and its planted fault; the difference
        itself is not covered by a test.
+   * - R37
+     - The loop is over-damped, with its non-dominant pair far above the crossover: the model's fit
+       at code 3 gave zeta 1.38 to 1.51 and 0.85 to 1.08 GHz against a crossover of 56 to 103 MHz
+       (CI run of 7c3aadf), so the damping hardly moves the step and the trim has little to act
+       on. A pair only twice above the crossover fails the other way at ff_cold.
+     - high
+     - The crossover is raised with stage-1 current at the same Cm1 (1.25 times, limited by the
+       output common-mode loop at code 7, doc/failures.rst). The DFC's damping only acts above its
+       corner near 150 MHz (doc/failures.rst, the slow tail), so zeta was not re-chosen from eq. 8;
+       that needs a new DFC stage.
+     - pm_trimmed and pm_every_code at every corner; the model bench prints zeta and the natural
+       frequency of eqs. 8 and 9 and with the pull-ups included.
+   * - R38
+     - gm4 is not small: 16 to 30 units of 0.58 mS per side against gm3 of 12 mS. At code 7 the DFC
+       units draw about 2.8 mA of the 5.85 mA at tt, and less damping has cost noise in this
+       topology.
+     - high
+     - Not changed. The noise at o2 was not cut, so gm4 stays where the noise row allows; the trim
+       range stays at 16 + 2 code units.
+     - noise_hot at every corner at code 1; power at tt; signoff/pending (trim_pick).
+   * - R39
+     - The slow tail is not the paper's doublet (ro4 of about 1.3 kohm puts 1/(ro4 (Cm2 + C4)) near
+       150 MHz), and raising ro4 would swing node 4 out of saturation at full scale.
+     - high
+     - Traced by breaking one path at a time: below its corner the DFC multiplies Cm2 by its own
+       gain, and with the pull-ups' feedforward that puts a zero below the crossover, which the
+       loop pairs with a pole. Cm2 (0.69 pF) is set where the pair cancels at the new stage-1
+       current; a node-4 equaliser removes the track memory that gave ss_cold its tail.
+     - doc/failures.rst (The slow tail of the held step; Node 4 carried the last level into the
+       hold at ss_cold); row dfc_headroom on the DFC devices' margin at +0.6 and -0.6 V, which
+       stays in signoff/pending.
+   * - R40
+     - The hold does not start in its steady state: the stage-1 tail reference's replica follows
+       the summing nodes' kick at the hold edge by up to 120 mV. A fast loop on node 4's common
+       mode would raise o2's common-mode impedance near the output common-mode loop's crossover.
+     - high
+     - A delayed copy of p1 returns the input switches' turn-off charge onto each plate while the
+       plates and summing nodes float, so the sampled charge does not change and the kick the
+       replica sees falls to a fifth. Node 4's common mode is left without a loop.
+     - Row hold_edge_tail_reference (bench hold_edge) at every corner; cmloop at every code.
+   * - R41
+     - The picks at the ends of the range are not a drift of the damping with temperature: at
+       ss_hot the step outlasted the 32 MS/s hold, and at ss_cold every residue was positive.
+     - high
+     - The step settles within the 32 MS/s hold at every corner, and the ss_cold residue was node
+       4's track memory, now equalised. The tester still picks the least damped code where the
+       residue falls with less gm4 (signoff/pending, trim_pick).
+     - trim_code at every corner; trim_pick in signoff/pending; the trim table in the datasheet.
+   * - R42
+     - Stage 1 alone sets the speed (1.15 mS into 2 pF); the 40 MS/s stretch gave 0.63% at ss_cold
+       and 0.83% at ss_hot.
+     - medium
+     - Stage 1 at 1.25 times its current at the same Cm1, and node 4 equalised in track.
+     - settling_40ms_stretch, printed at every corner.
+   * - R43
+     - The OTA's closed-loop block bench at ss_cold_high started with both outputs at 1.27 V and
+       stage 2 cut off, a state a power-up could find.
+     - medium
+     - The sample-and-hold's start-up bench is run at ss_cold_high and ff_hot_low.
+     - doc/crossings.rst; benches/blocks/crossings.toml.
+   * - R44
+     - bootsw_stress has a floor of 1.356 V at ss_cold_high set by p1b's overshoot out of clkbuf's
+       output inverter.
+     - medium
+     - Belongs to clkbuf's drawn output stage, not yet drawn.
+     - signoff/pending (crossings:spec:bootsw_stress).

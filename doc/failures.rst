@@ -1384,12 +1384,107 @@ the loop crossover. The closed loop puts a pole beside that zero, and the pair s
 whose size and sign are set by how far apart they lie. The trim's damping conductance gm4 Cm2/(Cm2 +
 C4) only acts above the DFC's corner, which is why the code moved the step so little.
 
-Fix: the pair is placed on itself rather than removed. With stage 1 faster (the loop crossover up
-from 76 to about 100 MHz at tt), the pole moves up to the zero at Cm2 = 0.6 pF, so Cm2 stays at
-0.6 pF. The schematic step at tt then has -0.003 mV left at 12 ns. The cancellation tracks the
-bias, because the zero and the pole both follow gm over the same bias currents, but not exactly:
-at ss_hot the schematic step at Cm2 0.6 pF still has -0.67 mV at 12 ns and decays with about
-2 ns. Taking the pair out altogether needs the DFC's corner well below the crossover, so that
-gm4 acts as a conductance across the loop's band, with the gain of the DFC from o2 kept at or
-below stage 3's (node 4 must stay in saturation at full swing). That is a new design of the DFC
-stage, not made here.
+Fix: the pair is cancelled rather than removed. Stage 1 now runs at 1.25 times its current
+(gm1 about 1.44 mS into the same 2 pF), which moves the closed-loop pole up toward the zero, and
+Cm2 is set where the two meet. Hold bench at tt on the work tree of b704e30 with node 4's
+equaliser drawn beside stage 2 (OTA, bootsw and fa_caps extracted), error at 12 and 20 ns in mV:
+
+=========  ======  ======  ===========
+Cm2 (pF)   12 ns   20 ns   0.1% (ns)
+=========  ======  ======  ===========
+0.6        -0.466  -0.050  12.53
+0.65       -0.253  -0.027  8.87
+0.69       -0.101  -0.007  9.19
+0.73       +0.041  +0.013  9.54
+=========  ======  ======  ===========
+
+Cm2 is 0.69 pF. At ss_hot the step then has -0.068 mV left at 14 ns and settles to 0.1% in
+10.4 ns (same work tree, extracted). The cancellation follows the bias currents, since the zero
+and the pole both scale with the devices' gm, but it is a cancellation: taking the pair out
+altogether needs the DFC's corner well below the crossover, so that gm4 acts as a conductance
+across the loop's band, with the gain of the DFC from o2 kept at or below stage 3's so that node 4
+stays in saturation at full swing. That is a new design of the DFC stage, not made here.
+
+Node 4 carried the last level into the hold at ss_cold
+------------------------------------------------------
+
+What failed: at ss_cold every code's 20 MS/s residue was positive and shrank as units were added,
+the tester picked code 7, and the 40 MS/s stretch row gave 0.63%. The model bench's operating
+point at ss_cold showed o2 and node 4 still holding the previous level at the end of track
+(-11.5 mV on o2 and +229 mV on node 4, model bench on the work tree of 5fa7d17, OTA extracted).
+
+Cause: node 4 had no equaliser. Its level only decays through ro4 into Cm2 and o2, and at ss_cold
+the o2 equaliser itself is weak (1.41 kohm against 82 ohm at tt), so each hold started from a step
+on node 4 that the loop then settled as a slow tail through Cm2.
+
+Fix: an NMOS equaliser across node 4 in track (XEQ4N, 6/0.13 um). A few kilohms clear node 4
+within the 23 ns of track, so it needs no PMOS. The trim bench at ss_cold on the schematic (work
+tree of b704e30 with a 12 um NMOS and PMOS pair) went from a pick of 7 and a 40 MS/s error of
+0.32% without it to a pick of 2 and 0.036% with it; the tester then sees an inside minimum of its
+worst difference over the codes.
+
+Node 4's equaliser drawn beside the input pair
+----------------------------------------------
+
+What failed: with XEQ4N drawn in the first row, beside the input pair, the held step lost 0.2% of
+its gain at every corner (trim bench error 0.14 to 0.15% against 0.1, and the hold bench's step
+never entered the 0.1% band), while the schematic held 0.016% at tt (hold bench, work tree of
+b704e30, extracted and `--schematic`).
+
+Cause: node 4's tracks then ran beside the inputs, and the extraction gave 1.35 fF from inp to
+n4p and from inn to n4n. Node 4 swings at the DFC's gain times o2, so that capacitance is a second
+feedback path into the summing node and moves the closed-loop gain.
+
+Fix: XEQ4N sits on the axis of the stage-2 load row, next to the DFC rows where node 4's rails
+already run. The extraction has no capacitance left between node 4 and the inputs, 0.29 fF to o1
+and 1.7 fF to the output of the same side. The core is 115.5 by 136.7 um (15 789 um2).
+
+Output common-mode margin at code 7 with a faster stage 1
+---------------------------------------------------------
+
+What failed: with cmloop judged at every code, cm_pm_stage23 at ss_cold fell to 43.2 degrees at
+code 7 once stage 1 ran at 1.5 times its current (46.9 at 7c3aadf's current), against 45.
+
+Cause: the output loop's phase falls through 180 degrees between 1 and 10 MHz and then stays near
+-125 degrees up to 100 MHz, so its margin grows with its crossover (about 20 to 25 MHz). The faster
+stage 1 costs phase in that loop, by a path that was not traced, and each code adds DFC units at
+o2 and costs about 0.8 degrees.
+
+Attempts (cmloop at ss_cold, OTA extracted, scratch copies of the work tree; the older runs judged
+code 3 alone):
+
+=================================================================  ====  ==========
+Change                                                             Code  pm23 (deg)
+=================================================================  ====  ==========
+stage 1 at 1.5 times                                               3     43.2
+the same with cmfb23's inverter at 1.5 times its current           3     40.6
+stage 1 at 1.25 times                                              3     47.0
+1.25 times with the stage-3 pull-ups widened                       7     43.3
+the same with the stage-1 tail reference at 156 uA, not 125        7     43.1
+the same with the sense capacitors at 10 by 10 um                  7     46.0
+1.25 times with the sense capacitors at 12 by 12 um                7     48.6
+=================================================================  ====  ==========
+
+Fix: stage 1 at 1.25 times its current and cmfb23's sense capacitors at 12 by 12 um (about 220 fF
+by their area, 11% of the 2 pF load). With node 4's equaliser the row gives 49.4 degrees at ss_cold and 47.7 at
+ss_hot (work tree of b704e30, extracted).
+
+DFC devices out of saturation at full swing
+-------------------------------------------
+
+What failed: the own row dfc_headroom (least Vds - Vdsat of the conducting DFC devices while the
+output holds +0.6 V or -0.6 V, default code and code 7). On the work tree of b704e30 (extracted)
+it gives -30.7 mV at ss_cold, -60.2 mV at ss_hot and -8.2 mV at ff_hot, with 66.8 at tt and 104.4
+at ff_cold. Stage 3's own pull-ups are 47.6 mV into triode at ss_hot.
+
+Cause: at 1.08 V each output swings to 0.84 V, which leaves 0.24 V for the pull-ups, designed at
+gm/ID 7 (about 0.27 V of Vdsat), and the DFC PMOS on the high side of node 4 has the same density.
+
+Attempt: the pull-ups XM12/XM13 at 140 um (gm/ID about 9), the DFC units' XMP at 7 um and the
+vref1 replica at 3.5 um, the same densities. The DFC margin rose to 26.8 mV at ss_cold and 11.3
+mV at ss_hot, but fell to -35.9 mV at ff_hot, where node 4 sits about 250 mV under the output
+level. The wider pull-ups also moved the doublet of the held step (a larger gmp lowers its zero):
+the hold bench's 0.1% settling at ss_cold went from 9.35 to 15.1 ns, and the trim's exhaustive best
+moved away from the tester's pick at tt (6 against 0). Not kept; the row stays in signoff/pending.
+Closing it needs node 4's level set by a replica of its own, as well as the wider devices, and a
+new placement of Cm2 for the new gmp.

@@ -28,11 +28,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # holds DFC units side by side, whose own Metal2 rails run through the row, and may mix enable
 # groups. Neighbouring unit rows share a tie strip, so every second one is drawn upside down.
 ROWS = [
-    ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2 XEQ4N:1/2", "XEQ1N"),
+    ("n", "XM1:0/2 DUMMY:XM1 XMT1:1/2 XMT1D:1/2", "XEQ1N"),
     ("n", "XM2:1/2 DUMMY:XM2 XMR1P", ""),
     ("p", "XM12", "XEQ1P"),
     ("p", "XM3 XMT2:1/2 XMT2D:1/2 XEQ2P:1/2 XM6", ""),
-    ("n", "XM8 XM8S XEQ2N:1/2 XM10", ""),
+    ("n", "XM8 XM8S XEQ2N:1/2 XM10", "XEQ4N"),
     ("unit", "XUP0 XUP1 XUP2 XUP3 XUP4 XUP5 XUP6 XUP7 XUP8 XUP9"),
     ("unit", "XUP10 XUP11 XUP12 XUP13 XUP14 XUP15 XUP16 XUP17 XUP18 XUP19"),
     ("unit", "XUP20 XUP21 XUP22 XUP23 XUP24 XUP25 XUP26 XUP27 XUP28 XUP29"),
