@@ -1488,3 +1488,35 @@ the hold bench's 0.1% settling at ss_cold went from 9.35 to 15.1 ns, and the tri
 moved away from the tester's pick at tt (6 against 0). Not kept; the row stays in signoff/pending.
 Closing it needs node 4's level set by a replica of its own, as well as the wider devices, and a
 new placement of Cm2 for the new gmp.
+
+Trim pick against the exhaustive sweep once the tester sees damping
+-------------------------------------------------------------------
+
+What failed: with stage 1 faster and node 4 equalised, the tester's worst difference has an
+inside minimum at tt (code 3) and ss_hot (code 2), but trim_code misses at tt: the exhaustive best
+is code 0, three steps away. At ss_cold the tester still picks 7 and at ff_cold and ff_hot 0
+(trim bench on 2f88162, OTA, bootsw and fa_caps extracted).
+
+Cause: the exhaustive sweep judges each code's 20 MS/s error against the ideal input, which holds
+the static error of the held level: -73 uV at +0.6 V and +58 uV at -0.6 V at tt, a gain error of
+about 0.011% that 1/(A beta) sets. The 20 MS/s residue at tt falls from +29.5 uV at code 0 to
+-25.9 uV at code 7, 4 to 14 uV a code, so the least damped code always cancels the most of the
+static error and wins, while the tester, which compares with its own 5 MS/s level, picks the code
+whose residue is smallest. The two meet only when the static error is small against the residue's
+change per code, or when every code's 20 MS/s error lies within the tie band (11.5 uV at tt).
+
+Attempts (trim bench at tt, scratch copies of 2f88162, extracted):
+
+=======================================  ===========  ==============  ========
+Change                                   Tester pick  Exhaustive best  Distance
+=======================================  ===========  ==============  ========
+as built (Cm2 0.69 pF)                   3            0               3
+Cm2 0.73 pF                              6            0               6
+node-4 equaliser at 12 um                3            0               3
+=======================================  ===========  ==============  ========
+
+Without node 4's equaliser (a scratch copy with stage 1 at 1.25 times and the larger cmfb23
+sense capacitors) the tester picked 0 at tt, ss_hot, ff_cold and ff_hot, where the exhaustive best
+was 0 too, and 7 at ss_cold against an exhaustive best of 2. Closing the row with the tester inside
+the range needs a static error about six times smaller (some 16 dB more DC gain), or a 20 MS/s
+residue that is settled at every code to within the tie band.
