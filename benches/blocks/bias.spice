@@ -41,7 +41,7 @@ let itail2_op = i(vmeter2)
 let vcmi_op = v(vcmi)
 let vcmo_op = v(vcmo)
 let supply_current = -i(vsupply)
-let itail1_share_pct = (itail1_op/100u - 1)*100
+let itail1_share_pct = (itail1_op/125u - 1)*100
 let itail2_share_pct = (itail2_op/30u - 1)*100
 let vcmo_share_pct = (vcmo_op/(v(vdd)/2) - 1)*100
 let ota_current_ma = -i(vload_supply)*1e3
