@@ -73,20 +73,28 @@ inputs through 50 ohm with 150 ps edges, and loads each output with the stage th
      - open loop into 2.35 pF per side with real bias blocks and stand-in common-mode loops (an AC
        analysis cannot run the switched-capacitor CMFBs), gm4 at codes 0, 3 and 7, and a closed-loop
        1 V step into 2 pF
+   * - startup
+     - the sample-and-hold's own start-up bench (benches/startup.spice with its post script, as in
+       signoff/sha.toml): the supply and iref ramp from zero over 200 ns, then the 1 V step at
+       5 MS/s, run at ss_cold_high and ff_hot_low
 
-Every figure below but those of bootsw comes from the schematic; the block benches do not use the
-drawn OTA. The bias, ota, clkbuf, cmfb1, cmfb23 and fa tables come from runs on commit 5f15e7e, with the output
-equaliser as two bootsw back to back, the o2 equaliser at 24 um and the quieter OTA (Cm1 2 pF, DFC
-units of two fingers, 16 fixed plus 2, 4 and 8 switched, a shorter input pair), with `signoff sim
-benches/blocks/crossings.toml BENCH --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs`.
-The bias figures are the same as in the runs on commit 35a4228: the bench holds the OTA in its
-hold state, where neither equaliser acts. The ota table comes from a run on the work tree of
-6161fde, where the DFC units of one enable group in one row share their inner nodes; every figure
-but one is the same as on 5f15e7e to the digits shown. The bootsw table comes from the extracted
-bootsw, drawn with XMN, XRN and XRP's source and drain exchanged, in one run of `signoff sim
-benches/blocks/crossings.toml bootsw --corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_cold,ff_hot`
-on commit e554ed2, with clkbuf from its schematic. The figures were copied from each run's log. The rows are those of crossings.toml, whose limits
-come from what the sample-and-hold needs (each row's about gives the reason).
+The blocks are simulated from their schematics, except bootsw, which is the extracted switch
+(build/extracted/bootsw_merged.spice from `make extract`) in every bench that holds one. The block
+benches do not use the drawn OTA. The bias, cmfb1, cmfb23, fa, ota and startup tables come from runs
+on the work tree of b704e30 with the bench changes of commit ad709ce, one bench at one corner a
+run, as `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER`. That circuit runs stage 1
+at 1.25 times its earlier current (a 312.5 uA tail from a 125 uA reference, Cm1 still 2 pF), has
+the node-4 track equaliser XEQ4N, cmfb23's sense capacitors at 12 by 12 um, the bias replicas XR3
+and XR4 resized with the stage-1 load and pair, and fa's hold-edge kick cancel. The bias bench now
+judges the stage-1 tail reference against its 125 uA. The clkbuf table comes from runs on commit
+5f15e7e and was not rerun, although XEQ4N's gate and the kick cancel's first inverter now add a
+little load to p1. The bootsw table comes from the extracted bootsw, drawn with XMN, XRN and XRP's
+source and drain exchanged, in one run of `signoff sim benches/blocks/crossings.toml bootsw
+--corner tt,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs,ff_cold,ff_hot` on commit e554ed2, with
+clkbuf from its schematic. The figures were copied from each run's log. The rows are those of
+crossings.toml, whose limits come from what the sample-and-hold needs (each row's about gives the
+reason). The two startup rows carry the limits of the sample-and-hold's rows startup and
+startup_common_mode.
 
 Results
 -------
@@ -96,6 +104,8 @@ one applies.
 
 bias
 ~~~~
+
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -107,13 +117,13 @@ bias
      - ff_hot_low
      - ss_hot_bcs
      - ff_cold_wcs
-   * - Stage-1 tail current against 100 uA (%)
+   * - Stage-1 tail current against 125 uA (%)
      - -10 to 10
-     - -0.848
-     - -2.32
-     - 1.46
-     - -2.86
-     - 0.651
+     - -0.891
+     - -2.37
+     - 1.42
+     - -2.91
+     - 0.615
    * - Stage-2 tail current against 30 uA (%)
      - -10 to 10
      - -2.36
@@ -130,18 +140,18 @@ bias
      - -1.0e-04
    * - Stage-1 tail after start-up against the operating point (%)
      - -2 to 2
-     - -5.0e-05
-     - -4.1e-05
-     - 0
-     - -3.1e-05
-     - 9.9e-05
+     - 3.2e-04
+     - 1.6e-04
+     - 2.4e-04
+     - -2.5e-04
+     - 8.0e-05
    * - vcmi (V)
      - 
-     - 0.592
-     - 0.663
-     - 0.526
-     - 0.616
-     - 0.570
+     - 0.611
+     - 0.688
+     - 0.539
+     - 0.636
+     - 0.589
    * - vref1 (V)
      - 
      - 0.556
@@ -151,14 +161,18 @@ bias
      - 0.719
    * - OTA supply current, code 3, track (mA)
      - 
-     - 4.66
-     - 4.54
-     - 4.82
-     - 4.42
-     - 4.81
+     - 4.72
+     - 4.60
+     - 4.88
+     - 4.47
+     - 4.87
 
 bootsw
 ~~~~~~
+
+Run on commit e554ed2, bootsw extracted and clkbuf from its schematic. The same bench on the work
+tree of b704e30 gave the same figures to the digits shown at tt, the four crossings, ff_cold and
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +258,8 @@ bootsw
 clkbuf
 ~~~~~~
 
+Runs on commit 5f15e7e, every block from its schematic, not rerun on b704e30.
+
 .. list-table::
    :header-rows: 1
 
@@ -307,6 +323,9 @@ clkbuf
 cmfb1
 ~~~~~
 
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic but bootsw,
+which is extracted.
+
 .. list-table::
    :header-rows: 1
 
@@ -319,42 +338,45 @@ cmfb1
      - ff_cold_wcs
    * - o1 common mode less vref1, end of hold (mV)
      - -20 to 20
-     - -7.01
-     - -3.18
-     - -13.3
-     - -5.29
-     - -8.07
+     - -6.69
+     - -2.89
+     - -13.0
+     - -4.81
+     - -7.31
    * - Common-mode kick (mV)
      - 
-     - 17.1
-     - 18.3
-     - 19.8
-     - 26.0
-     - 18.7
+     - 22.7
+     - 22.2
+     - 23.9
+     - 23.7
+     - 21.4
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 24.0
-     - 20.9
-     - 20.8
+     - 14.1
+     - 13.5
+     - 12.2
+     - 10.5
      - 14.5
-     - 20.9
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 0.168
-     - 0.125
-     - 0.360
-     - 0.423
-     - 0.139
+     - 0.246
+     - 0.097
+     - 0.489
+     - 0.442
+     - 0.162
    * - Common-mode swing over a period (mV pp)
      - 
-     - 64.4
-     - 78.7
-     - 54.2
-     - 49.3
-     - 73.9
+     - 64.2
+     - 80.9
+     - 55.2
+     - 50.1
+     - 72.5
 
 cmfb23
 ~~~~~~
+
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic but bootsw,
+which is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -368,42 +390,45 @@ cmfb23
      - ff_cold_wcs
    * - Output common mode less vcmo, end of hold (mV)
      - -30 to 30
-     - 14.6
-     - 24.4
-     - 2.22
-     - 4.34
-     - 19.7
+     - 13.9
+     - 23.4
+     - 2.16
+     - 2.96
+     - 19.4
    * - Common-mode kick (mV)
      - 
-     - 14.9
-     - 13.1
-     - 18.8
-     - 14.8
-     - 22.9
+     - 33.1
+     - 29.5
+     - 37.4
+     - 30.8
+     - 32.6
    * - Left at the end of the kicked hold (% of the kick)
      - at most 5
-     - 1.36
-     - 1.51
-     - 0.411
-     - 1.45
-     - 0.316
+     - 0.130
+     - 0.054
+     - 0.642
+     - 0.387
+     - 0.300
    * - Left at the end of the third and fourth holds (mV)
      - 
-     - 0.436
-     - 0.552
-     - 0.469
-     - 0.361
-     - 0.593
+     - 0.720
+     - 0.776
+     - 0.729
+     - 0.567
+     - 0.794
    * - Common-mode swing over a period (mV pp)
      - 
-     - 51.8
-     - 85.7
-     - 42.0
-     - 39.8
-     - 69.6
+     - 49.8
+     - 85.4
+     - 46.3
+     - 49.5
+     - 69.4
 
 fa
 ~~
+
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic but bootsw,
+which is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -417,42 +442,44 @@ fa
      - ff_cold_wcs
    * - Worst held error of five samples (%)
      - at most 0.03
-     - 9.7e-03
-     - 0.0106
-     - 7.9e-03
-     - 8.4e-03
-     - 0.0101
+     - 9.5e-03
+     - 0.0104
+     - 7.7e-03
+     - 8.1e-03
+     - 9.9e-03
    * - Summing-node excursion in hold (mV)
      - 
-     - 419
-     - 487
-     - 392
-     - 405
-     - 432
+     - 402
+     - 463
+     - 334
+     - 396
+     - 332
    * - Summing-node reset on-resistance (ohm)
      - at most 1000
-     - 258
-     - 334
-     - 201
-     - 317
-     - 185
+     - 230
+     - 272
+     - 180
+     - 278
+     - 153
    * - Output equaliser on-resistance (ohm)
      - 
-     - 11.5
-     - 9.39
-     - 14.3
-     - 18.5
-     - 8.24
+     - 9.98
+     - 8.15
+     - 12.4
+     - 15.4
+     - 7.33
    * - vcmi in track (V)
      - 
-     - 0.574
-     - 0.639
-     - 0.512
-     - 0.595
-     - 0.576
+     - 0.591
+     - 0.663
+     - 0.532
+     - 0.615
+     - 0.607
 
 ota
 ~~~
+
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -466,39 +493,39 @@ ota
      - ff_cold_wcs
    * - DC gain (dB)
      - at least 72
-     - 82.9
-     - 86.7
-     - 76.3
-     - 76.9
-     - 87.3
+     - 82.1
+     - 86.0
+     - 75.4
+     - 75.9
+     - 86.6
    * - Unity-gain frequency (MHz)
      - 
-     - 87.6
-     - 93.4
-     - 85.2
-     - 78.5
-     - 98.8
+     - 108
+     - 113
+     - 105
+     - 96.7
+     - 120
    * - Phase margin, open loop (deg)
      - 
-     - 69.0
-     - 69.2
-     - 68.8
-     - 69.4
-     - 68.7
+     - 64.7
+     - 65.3
+     - 64.4
+     - 65.2
+     - 64.6
    * - Phase margin at 0.87 of the open-loop gain (deg)
      - at least 55
-     - 71.7
-     - 71.9
-     - 71.5
-     - 72.1
-     - 71.4
+     - 67.8
+     - 68.4
+     - 67.6
+     - 68.3
+     - 67.7
    * - 0.1% settling of a 1 V closed-loop step (ns)
      - at most 12.5
-     - 15.6
-     - 37.2
-     - 15.9
-     - 17.7
+     - 10.4
+     - 10.8
+     - 12.52
      - 14.4
+     - 10.0
    * - gm4 at code 3 (mS)
      - 
      - 12.3
@@ -508,11 +535,11 @@ ota
      - 14.8
    * - Supply current at code 3 (mA)
      - 
-     - 4.48
-     - 4.41
-     - 4.58
-     - 4.32
-     - 4.58
+     - 4.54
+     - 4.47
+     - 4.65
+     - 4.38
+     - 4.64
    * - Output common mode (V)
      - 
      - 0.601
@@ -528,50 +555,113 @@ ota
      - 0.403
      - 0.719
 
+startup
+~~~~~~~
+
+Runs on the work tree of b704e30 with commit ad709ce, every block from its schematic but bootsw,
+which is extracted. At ss_cold_high the common mode is still rising at the end of the sixth hold
+(130 mV under vcmo at the end of the first hold, 14 mV under it at the end of the fifth), so its
+small figure marks a crossing of vcmo and not a settled loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_cold_high
+     - ff_hot_low
+   * - Error of the sixth held sample at 5 MS/s (%)
+     - at most 0.1
+     - 5.3e-03
+     - 0.0169
+   * - Output common mode against vcmo, end of the sixth hold (mV)
+     - at most 30
+     - 0.25
+     - 22.7
+   * - Output common mode against vcmo, end of the first hold (mV)
+     - 
+     - -130
+     - -184
+   * - Highest output common mode after the ramp, against vcmo (mV)
+     - 
+     - 590
+     - -21
+
 Misses
 ------
 
 Three rows are missed at the crossings.
 
-- ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 to 17.7 ns at tt
-  and three crossings, against the 12.5 ns of the first loop budget. The quieter OTA is slowed on
-  purpose, because the stage-1 noise falls with Cm1, and the sample-and-hold's 20 MS/s error still
-  holds with margin (hold and trim benches). At ss_cold_high the figure went from 15.3 to 37.2 ns
-  when the DFC units shared their inner nodes: the bench's closed-loop instance now starts from an
-  operating point with both outputs at 1.27 V and stage 2 cut off (its stand-in common-mode loop
-  holds them there at DC), and the step settles only as it leaves that state. A .nodeset and an
-  .ic of the outputs at their hold level did not move it (scratch decks of that run). The
-  switched units' inner nodes float while the units are off, and the state found changed when
-  they were joined; the mechanism was not traced further. The sample-and-hold's rows, whose
-  common-mode loops are the real switched-capacitor ones, held at ss_cold (CI run of 6161fde).
-  The row stays listed in signoff/pending.
+- ota_settling: the OTA's 0.1% settling time of a 1 V closed-loop step is 14.4 ns at ss_hot_bcs
+  and 12.52 ns at ff_hot_low, against the 12.5 ns of the first loop budget. At tt and the other two
+  crossings it is 10.0 to 10.8 ns. Stage 1 at 1.25 times its current (gm1 up by about as much, Cm1
+  still 2 pF) took 3.3 to 5.2 ns off tt and those three crossings. Over tt and the crossings the
+  unity-gain frequency went from 78.5 to 98.8 MHz to 96.7 to 120 MHz, and the loop phase margin
+  fell by about 4 degrees to 67.6 to 68.4 degrees.
+  At ss_cold_high the step no longer starts with both outputs at 1.27 V (37.2 ns on the work tree
+  of 6161fde). That state belonged to the bench's stand-in for cmfb23, as the section after this
+  one shows. The sample-and-hold's own rows were not rerun on this circuit. The row stays listed in
+  signoff/pending.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.358 V at
   ss_cold_high against 1.32 V, and 1.352, 1.352 and 1.350 V at ff_cold_wcs, ff_cold and ff_hot
-  (extracted bootsw, run on e554ed2). It is edge coupling of up to 44 mV beyond the rails for tens
-  of picoseconds. Before the drain stubs of XMN, XRN and XRP were shielded from the ph stub it was
-  1.379 V at ss_cold_high, with the release node 59 mV under vss as ph fell (XRP, drain to source).
-  At ss_cold_high the release node now dips 36 mV (XRP, 1.356 V), the bottom plate dips 44 mV as
-  the gate takes its charge at turn-on (XMN and XKQ, 1.358 V), the gate stands 1.357 V over the
-  plate at turn-off (XMI and XMF), and p1b overshoots to 1.357 V before p1 moves, kicked through
-  clkbuf's output inverter by its input (XKN, 1.356 V). That last one sets a floor that the switch
-  cannot move. doc/failures.rst has the analysis and the attempts. The next section has the
-  figures before and after the keeper was changed, on the schematic.
+  (extracted bootsw, run on e554ed2 and again on the work tree of b704e30). It is edge coupling of
+  up to 44 mV beyond the rails for tens of picoseconds. Before the drain stubs of XMN, XRN and XRP
+  were shielded from the ph stub it was 1.379 V at ss_cold_high, with the release node 59 mV under
+  vss as ph fell (XRP, drain to source). At ss_cold_high the release node now dips 36 mV (XRP,
+  1.356 V), the bottom plate dips 44 mV as the gate takes its charge at turn-on (XMN and XKQ,
+  1.358 V), the gate stands 1.357 V over the plate at turn-off (XMI and XMF), and p1b overshoots
+  to 1.357 V before p1 moves, kicked through clkbuf's output inverter by its input (XKN, 1.356 V).
+  That last one sets a floor that the switch cannot move. doc/failures.rst has the analysis and
+  the attempts. The last section has the figures before and after the keeper was changed, on the
+  schematic.
 
-- cmfb1_settling: 14.5 to 24.0% of a common-mode kick into the stage-1 outputs is left at the end
-  of the kicked hold (worst at tt), against 5%. It held (0.35 to 3.5%) with the earlier OTA, and
-  the tables of cmfb1 were not rerun when Cm1 went from 1 to 2 pF: Cm1 ties o1 to the outputs, so
-  it doubles the capacitance that the stage-1 common-mode loop moves. The kick is 16 to 26 mV and
-  the figure left by the third and fourth holds is 0.13 to 0.42 mV. Larger sense and share
-  capacitors in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8% at three times their area and
-  6.5% at five times, where each sense capacitor adds about 0.5 pF to o1, so they were not kept.
-  The sample-and-hold's own common-mode rows hold (cm_pm_stage1 at every corner, the start-up
-  rows). The row stays listed in signoff/pending.
+- cmfb1_settling: 10.5 to 14.5% of a common-mode kick into the stage-1 outputs is left at the end
+  of the kicked hold (worst at ff_cold_wcs), against 5%. It held (0.35 to 3.5%) with the earlier
+  OTA and went to 14.5 to 24.0% when Cm1 went from 1 to 2 pF (commit 5f15e7e): Cm1 ties o1 to the
+  outputs, so it doubles the capacitance that the stage-1 common-mode loop moves. The stage-1
+  loads grew with the current (five fingers in place of four), which speeds that loop by about as
+  much, and the figure fell to where it is now. The kick is 21 to 24 mV and the figure left
+  by the third and fourth holds is 0.10 to 0.49 mV. On 5f15e7e, larger sense and share capacitors
+  in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8% at three times their area and 6.5% at five
+  times, where each sense capacitor adds about 0.5 pF to o1, so they were not kept. The row stays
+  listed in signoff/pending.
 
-Every other row holds at every crossing. The slowest combination for the switches is ss_hot_bcs,
-where the worst on-resistance is 38.8 ohm (limit 50), turn-on 310 ps and turn-off 296 ps. The OTA
-keeps at least 76.3 dB of gain (ff_hot_low) and 71.4 degrees of loop phase margin (ff_cold_wcs),
-and the output common mode stays within 24.4 mV of vcmo (ss_cold_high).
+Every other row holds at every crossing, and the start-up rows hold at both crossings where they
+were run. The slowest combination for the switches is ss_hot_bcs, where the worst on-resistance is
+38.8 ohm (limit 50), turn-on 310 ps and turn-off 296 ps. The OTA keeps at least 75.4 dB of gain and
+67.6 degrees of loop phase margin (both at ff_hot_low), and the output common mode stays within
+23.4 mV of vcmo (ss_cold_high).
+
+Power-up and the state with both outputs high
+---------------------------------------------
+
+On the work tree of 6161fde the ota bench at ss_cold_high started its closed-loop step from an
+operating point with both outputs at 1.27 V and stage 2 cut off. We traced it with the ota and bias
+schematics of 6161fde in the present bench (scratch decks, ss_cold_high, operating point only). The
+state came back with the outputs at 1.271 V, and the bench's stand-in for cmfb23 drove cm23 to
+-11.6 V. That source is twenty times the output common-mode error with no bound, so with the
+outputs 0.61 V over vcmo it held the gates of the stage-2 loads XM8 and XM9 nearly 12 V under vss,
+and stage 2 carried no current. With the same source clamped between the rails, as the bias bench
+already has it, the old circuit's operating point was the normal one (outputs at 0.661 V), also
+from a .nodeset at the high state. The state therefore needs cm23 far below vss, which cmfb23
+cannot give. The present circuit finds the normal state in the unclamped bench, even from that
+.nodeset, but the stand-in is still unbounded and could find such a state again after another
+netlist change.
+
+The start-up bench powers the whole sample-and-hold, with its switched-capacitor common-mode loops,
+from discharged capacitors. At ff_hot_low the output common mode stays under vcmo from the end of
+the ramp on. At ss_cold_high the first hold edge lifts both outputs to 1.08 V, 0.59 V over vcmo, for
+about 10 ns. At that point vcmi is still charging (0.53 V against 0.69 V settled) and the summing
+nodes sit near it. The replica under the stage-1 tail reference, gated by the summing nodes, then
+leaves the reference XMT1D little drain voltage, so itail1 stands at 1.27 V and tail1 at a few mV.
+When the flip lifts the summing nodes, stage 1 runs far above its current, o1 falls and the
+stage-3 pull-ups XM12 and XM13 lift both outputs, which lift the summing nodes further (to 1.05 V).
+Stage 2 stays on throughout (cm23 between 0.30 and 0.64 V, o2 rising to 0.86 V), XM10 and XM11
+pull the outputs back within 13 ns of the hold edge, and the common mode then approaches vcmo from
+below for the rest of the run. The power-up does not reach the state at either crossing. Since the
+state needs cm23 far below vss, we do not expect it at other corners either, although only these
+two were run.
 
 Bootstrap switch stress at 1.32 V
 ---------------------------------
