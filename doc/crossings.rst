@@ -618,14 +618,14 @@ Three rows are missed at the crossings.
 
 - cmfb1_settling: 10.5 to 14.5% of a common-mode kick into the stage-1 outputs is left at the end
   of the kicked hold (worst at ff_cold_wcs), against 5%. It held (0.35 to 3.5%) with the earlier
-  OTA and went to 14.5 to 24.0% when Cm1 went from 1 to 2 pF (commit 5f15e7e): Cm1 ties o1 to the
-  outputs, so it doubles the capacitance that the stage-1 common-mode loop moves. The stage-1
-  loads grew with the current (five fingers in place of four), which speeds that loop by about as
-  much, and the figure fell to where it is now. The kick is 21 to 24 mV and the figure left
-  by the third and fourth holds is 0.10 to 0.49 mV. On 5f15e7e, larger sense and share capacitors
-  in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8% at three times their area and 6.5% at five
-  times, where each sense capacitor adds about 0.5 pF to o1, so they were not kept. The row stays
-  listed in signoff/pending.
+  OTA and went to 14.5 to 24.0% when Cm1 went from 1 to 2 pF (commit 5f15e7e), because Cm1 ties o1
+  to the outputs and doubles the capacitance that the stage-1 common-mode loop moves. Several
+  changes since then act on it, among them the stage-1 loads grown with the current (five fingers
+  in place of four) and cmfb23's larger sense capacitors. Their shares were not separated. The
+  kick is 21 to 24 mV and the figure left by the third and fourth holds is 0.10 to 0.49 mV. On
+  5f15e7e, larger sense and share capacitors in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8%
+  at three times their area and 6.5% at five times, where each sense capacitor adds about 0.5 pF
+  to o1, so they were not kept. The row stays listed in signoff/pending.
 
 Every other row holds at every crossing, and the start-up rows hold at both crossings where they
 were run. The slowest combination for the switches is ss_hot_bcs, where the worst on-resistance is
