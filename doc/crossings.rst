@@ -597,11 +597,10 @@ Three rows are missed at the crossings.
   crossings it is 10.0 to 10.8 ns. Stage 1 at 1.25 times its current (gm1 up by about as much, Cm1
   still 2 pF) took 3.3 to 5.2 ns off tt and those three crossings. Over tt and the crossings the
   unity-gain frequency went from 78.5 to 98.8 MHz to 96.7 to 120 MHz, and the loop phase margin
-  fell by about 4 degrees to 67.6 to 68.4 degrees.
-  At ss_cold_high the step no longer starts with both outputs at 1.27 V (37.2 ns on the work tree
-  of 6161fde). That state belonged to the bench's stand-in for cmfb23, as the section after this
-  one shows. The sample-and-hold's own rows were not rerun on this circuit. The row stays listed in
-  signoff/pending.
+  fell by about 4 degrees to 67.6 to 68.4 degrees. At ss_cold_high the step no longer starts with
+  both outputs at 1.27 V (37.2 ns on the work tree of 6161fde). That state belonged to the bench's
+  stand-in for cmfb23, as the section after this one shows. The sample-and-hold's rows are not
+  covered by these runs. The row stays listed in signoff/pending.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.358 V at
   ss_cold_high against 1.32 V, and 1.352, 1.352 and 1.350 V at ff_cold_wcs, ff_cold and ff_hot
