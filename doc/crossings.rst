@@ -597,11 +597,10 @@ Three rows are missed at the crossings.
   crossings it is 10.0 to 10.8 ns. Stage 1 at 1.25 times its current (gm1 up by about as much, Cm1
   still 2 pF) took 3.3 to 5.2 ns off tt and those three crossings. Over tt and the crossings the
   unity-gain frequency went from 78.5 to 98.8 MHz to 96.7 to 120 MHz, and the loop phase margin
-  fell by about 4 degrees to 67.6 to 68.4 degrees.
-  At ss_cold_high the step no longer starts with both outputs at 1.27 V (37.2 ns on the work tree
-  of 6161fde). That state belonged to the bench's stand-in for cmfb23, as the section after this
-  one shows. The sample-and-hold's own rows were not rerun on this circuit. The row stays listed in
-  signoff/pending.
+  fell by about 4 degrees to 67.6 to 68.4 degrees. At ss_cold_high the step no longer starts with
+  both outputs at 1.27 V (37.2 ns on the work tree of 6161fde). That state belonged to the bench's
+  stand-in for cmfb23, as the section after this one shows. The sample-and-hold's rows are not
+  covered by these runs. The row stays listed in signoff/pending.
 
 - bootsw_stress: the largest voltage across two terminals of a bootsw device is 1.358 V at
   ss_cold_high against 1.32 V, and 1.352, 1.352 and 1.350 V at ff_cold_wcs, ff_cold and ff_hot
@@ -618,14 +617,14 @@ Three rows are missed at the crossings.
 
 - cmfb1_settling: 10.5 to 14.5% of a common-mode kick into the stage-1 outputs is left at the end
   of the kicked hold (worst at ff_cold_wcs), against 5%. It held (0.35 to 3.5%) with the earlier
-  OTA and went to 14.5 to 24.0% when Cm1 went from 1 to 2 pF (commit 5f15e7e): Cm1 ties o1 to the
-  outputs, so it doubles the capacitance that the stage-1 common-mode loop moves. The stage-1
-  loads grew with the current (five fingers in place of four), which speeds that loop by about as
-  much, and the figure fell to where it is now. The kick is 21 to 24 mV and the figure left
-  by the third and fourth holds is 0.10 to 0.49 mV. On 5f15e7e, larger sense and share capacitors
-  in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8% at three times their area and 6.5% at five
-  times, where each sense capacitor adds about 0.5 pF to o1, so they were not kept. The row stays
-  listed in signoff/pending.
+  OTA and went to 14.5 to 24.0% when Cm1 went from 1 to 2 pF (commit 5f15e7e), because Cm1 ties o1
+  to the outputs and doubles the capacitance that the stage-1 common-mode loop moves. Several
+  changes since then act on it, among them the stage-1 loads grown with the current (five fingers
+  in place of four) and cmfb23's larger sense capacitors. Their shares were not separated. The
+  kick is 21 to 24 mV and the figure left by the third and fourth holds is 0.10 to 0.49 mV. On
+  5f15e7e, larger sense and share capacitors in cmfb1 (cmfb1 bench at tt, scratch edits) left 9.8%
+  at three times their area and 6.5% at five times, where each sense capacitor adds about 0.5 pF
+  to o1, so they were not kept. The row stays listed in signoff/pending.
 
 Every other row holds at every crossing, and the start-up rows hold at both crossings where they
 were run. The slowest combination for the switches is ss_hot_bcs, where the worst on-resistance is
