@@ -7,11 +7,11 @@
 
 * sense
 XCSP ctl outp cap_cmim w=12u l=12u  ; about 220 fF, 11% of the 2 pF load: at 97 fF the loop had 43 degrees at ss_cold, code 7
-XCSN ctl outn cap_cmim w=12u l=12u  ; 97 fF, matched to XCSP
+XCSN ctl outn cap_cmim w=12u l=12u  ; matched to XCSP
 
 * set a: refresh in ph1, share in ph2
-XCAP control_ap level_ap cap_cmim w=5.7u l=5.7u  ; 50 fF: one third of the Cs error removed per share
-XCAN control_an level_an cap_cmim w=5.7u l=5.7u  ; 50 fF, matched to XCAP
+XCAP control_ap level_ap cap_cmim w=7.2u l=7.2u  ; about 80 fF, a quarter of the Cs error removed per share: at 50 fF the output common mode was still 32 mV off after six holds at ss_hot
+XCAN control_an level_an cap_cmim w=7.2u l=7.2u  ; matched to XCAP
 XM1 level_ap ph1 vcmo vss sg13_lv_nmos w=2u l=0.13u  ; with XM2 46 kohm at 0.54 V ss_cold, the worst point
 XM2 level_ap ph1b vcmo vdd sg13_lv_pmos w=4u l=0.13u  ; PMOS 1.5 times weaker than NMOS there
 XM3 level_an ph1 vcmo vss sg13_lv_nmos w=2u l=0.13u  ; same as XM1
@@ -26,8 +26,8 @@ XM11 control_ap ph2 ctl vss sg13_lv_nmos w=1u l=0.13u  ; same as XM5
 XM12 control_an ph2 ctl vss sg13_lv_nmos w=1u l=0.13u  ; same as XM5
 
 * set b: refresh in ph2, share in ph1
-XCBP control_bp level_bp cap_cmim w=5.7u l=5.7u  ; 50 fF, same as set a
-XCBN control_bn level_bn cap_cmim w=5.7u l=5.7u  ; 50 fF, same as set a
+XCBP control_bp level_bp cap_cmim w=7.2u l=7.2u  ; same as set a
+XCBN control_bn level_bn cap_cmim w=7.2u l=7.2u  ; same as set a
 XM13 level_bp ph2 vcmo vss sg13_lv_nmos w=2u l=0.13u  ; same as XM1
 XM14 level_bp ph2b vcmo vdd sg13_lv_pmos w=4u l=0.13u  ; same as XM2
 XM15 level_bn ph2 vcmo vss sg13_lv_nmos w=2u l=0.13u  ; same as XM1

@@ -1337,6 +1337,11 @@ Attempts (replays on the runs' tables, in scratch scripts that were not kept):
    saved end-of-track values: a tail of +0.85 mV at 10 ns against +0.39 mV, and 13.5 against
    9.36 ns.
 
+On the design of 2f88162 (stage 1 at 1.25 times its current, Cm2 0.69 pF, node 4 equalised in
+track) the same model gives 8.09 against 9.18 ns at tt (11.9%), 10.79 against 10.42 at ss_cold
+(3.6%), 10.08 against 10.39 at ss_hot (3.0%), 9.33 against 8.86 at ff_cold (5.4%) and 12.35
+against 11.19 at ff_hot (10.4%), model bench at each corner, extracted.
+
 Still open: the row stays in signoff/pending. The model of this entry is kept, since it reads as
 its equations and takes every figure from a block run at the corner, and it misses at two corners
 where the old one missed at three. What would close it lies in the circuit: a hold that starts in

@@ -37,13 +37,13 @@ signoff/pending lists every row that is not met.
 
 | Block | File | What it is |
 |---|---|---|
-| ota | circuits/ota.spice | NMOS input pair with a replica-referenced tail, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 2 pF, DFC of 16 fixed and 2, 4, 8 switched units, each two fingers of the stage-3 half circuit, with Cm2 0.6 pF |
+| ota | circuits/ota.spice | NMOS input pair at 156 uA a side with a replica-referenced tail, PMOS second stage, tail-less push-pull third stage with PMOS pull-ups fed forward from stage 1, Cm1 2 pF, DFC of 16 fixed and 2, 4, 8 switched units, each two fingers of the stage-3 half circuit, with Cm2 0.69 pF; track-phase equalisers on o1, o2 and node 4 |
 | cmfb1 | circuits/cmfb1.spice | switched-capacitor CMFB of stage 1, two refresh sets that swap every phase |
 | cmfb23 | circuits/cmfb23.spice | switched-capacitor CMFB of the outputs acting on the stage-2 loads through one inversion |
 | bias | circuits/bias.spice | mirrors from iref, replica references, vcmo divider, trim buffers |
 | bootsw | circuits/bootsw.spice | bootstrapped NMOS switch, 48/0.13 um, 0.5 pF bootstrap capacitor, keeper pulled to the bottom plate |
 | clkbuf | circuits/clkbuf.spice | matched inverter chains for the three phases and their complements |
-| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back) and fa_caps |
+| fa | circuits/fa.spice | flip-around network: six bootsw (input and flip switches per side, and the output equaliser as two back to back), fa_caps, and the hold-edge kick cancel (a delayed copy of p1 into 28 fF on each plate) |
 | fa_caps | circuits/fa_caps.spice | the two 1 pF sampling cap_cmim and the two PMOS summing-node resets, a leaf of its own so that it can be drawn (layout/fa_caps.py) |
 | sha | circuits/sha.spice | top level, with estimated wire loads between the blocks |
 | layouts | layout/ota.py, layout/bootsw.py, layout/fa_caps.py, layout/draw.py | gdstk scripts of the three drawn leaves (see Layout); layout/draw.py holds their drawing primitives and measured rules |
