@@ -1498,30 +1498,47 @@ Trim pick against the exhaustive sweep once the tester sees damping
 -------------------------------------------------------------------
 
 What failed: with stage 1 faster and node 4 equalised, the tester's worst difference has an
-inside minimum at tt (code 3) and ss_hot (code 2), but trim_code misses at tt: the exhaustive best
-is code 0, three steps away. At ss_cold the tester still picks 7 and at ff_cold and ff_hot 0
-(trim bench on 2f88162, OTA, bootsw and fa_caps extracted).
+inside minimum at tt and ss_hot (code 2 at both), but trim_code misses at tt: the exhaustive best
+is code 0, two steps away. At ss_cold the tester still picks 7 and at ff_cold and ff_hot 0
+(trim bench on a36864a, OTA, bootsw and fa_caps extracted).
 
 Cause: the exhaustive sweep judges each code's 20 MS/s error against the ideal input, which holds
 the static error of the held level: -73 uV at +0.6 V and +58 uV at -0.6 V at tt, a gain error of
-about 0.011% that 1/(A beta) sets. The 20 MS/s residue at tt falls from +29.5 uV at code 0 to
--25.9 uV at code 7, 4 to 14 uV a code, so the least damped code always cancels the most of the
+about 0.011% that 1/(A beta) sets. The 20 MS/s residue at tt falls from +25.9 uV at code 0 to
+-29.5 uV at code 7, 4 to 14 uV a code, so the least damped code always cancels the most of the
 static error and wins, while the tester, which compares with its own 5 MS/s level, picks the code
 whose residue is smallest. The two meet only when the static error is small against the residue's
 change per code, or when every code's 20 MS/s error lies within the tie band (11.5 uV at tt).
 
-Attempts (trim bench at tt, scratch copies of 2f88162, extracted):
+Attempts (trim bench at tt, extracted; the first three on 2f88162 and scratch copies of it):
 
-=======================================  ===========  ==============  ========
-Change                                   Tester pick  Exhaustive best  Distance
-=======================================  ===========  ==============  ========
-as built (Cm2 0.69 pF)                   3            0               3
-Cm2 0.73 pF                              6            0               6
-node-4 equaliser at 12 um                3            0               3
-=======================================  ===========  ==============  ========
+==============================================  ===========  ===============  ========
+Change                                          Tester pick  Exhaustive best  Distance
+==============================================  ===========  ===============  ========
+Cm2 0.69 pF, cmfb23 share capacitors 50 fF      3            0                3
+Cm2 0.73 pF                                     6            0                6
+node-4 equaliser at 12 um                       3            0                3
+as built: share capacitors 80 fF (a36864a)      2            0                2
+==============================================  ===========  ===============  ========
 
 Without node 4's equaliser (a scratch copy with stage 1 at 1.25 times and the larger cmfb23
 sense capacitors) the tester picked 0 at tt, ss_hot, ff_cold and ff_hot, where the exhaustive best
 was 0 too, and 7 at ss_cold against an exhaustive best of 2. Closing the row with the tester inside
 the range needs a static error about six times smaller (some 16 dB more DC gain), or a 20 MS/s
 residue that is settled at every code to within the tie band.
+
+Output common mode after power-up with the larger sense capacitors
+------------------------------------------------------------------
+
+What failed: with cmfb23's sense capacitors at 12 by 12 um and the share capacitors left at 50 fF,
+startup_common_mode gave 32.1 mV at ss_hot against 30 (startup bench on 2f88162, OTA, bootsw and
+fa_caps extracted; 17.1 mV at ss_cold).
+
+Cause: each share moves the control node by the share capacitor's part of the charge on the sense
+capacitors. At 50 fF against about 220 fF a share removes about a fifth of the error, where 50 fF
+against 97 fF removed a third, so the switched-capacitor loop needs more holds after power-up.
+
+Fix: the share capacitors at 7.2 by 7.2 um (about 80 fF), which removes about a quarter per share
+and keeps most of the larger sense capacitors' gain in the hold state's loop. In scratch runs on
+a copy of the work tree the row gave 8.8 mV at ss_hot and 5.9 mV at ss_cold, and cm_pm_stage23 47.3
+degrees at ss_cold and 46.6 at ss_hot (code 7, against 48.0 and 46.5 before).
