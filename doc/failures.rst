@@ -1342,9 +1342,14 @@ track) the same model gives 8.09 against 9.18 ns at tt (11.9%), 10.79 against 10
 (3.6%), 10.08 against 10.39 at ss_hot (3.0%), 9.33 against 8.86 at ff_cold (5.4%) and 12.35
 against 11.19 at ff_hot (10.4%), model bench at each corner, extracted.
 
-Still open: the row stays in signoff/pending. The model of this entry is kept, since it reads as
-its equations and takes every figure from a block run at the corner, and it misses at two corners
-where the old one missed at three. What would close it lies in the circuit: a hold that starts in
+With cmfb23's share capacitors at 80 fF (f9f134f, CI run on a clean clone, OTA, bootsw and fa_caps
+extracted) the row is met at every corner: 9.99 against 9.20 ns at tt (8.5%), 10.69 against 10.48
+at ss_cold (2.1%), 10.08 against 10.66 at ss_hot (5.5%), 9.41 against 9.01 at ff_cold (4.4%) and
+12.51 against 11.55 at ff_hot (8.2%). The model's own figure moved more than the transistors'
+with the share capacitors (at tt from 8.09 to 9.99 ns, against 9.18 to 9.20 ns), and that move was
+not traced, so the row is met without a margin we can explain. The model of this entry is kept,
+since it reads as its equations and takes every figure from a block run at the corner. What would
+make the agreement robust lies in the circuit: a hold that starts in
 its steady state (the tail reference and the common modes of the outputs and node 4), an o2
 equaliser that clears o2 at ss_cold against the DFC's Miller capacitance, and a doublet whose tail
 sits well inside the band at every corner, so that the transistors' figure stops hanging on tens of
