@@ -86,7 +86,10 @@ run, as `signoff sim benches/blocks/crossings.toml BENCH --corner CORNER`. That 
 at 1.25 times its earlier current (a 312.5 uA tail from a 125 uA reference, Cm1 still 2 pF), has
 the node-4 track equaliser XEQ4N, cmfb23's sense capacitors at 12 by 12 um, the bias replicas XR3
 and XR4 resized with the stage-1 load and pair, and fa's hold-edge kick cancel. The bias bench now
-judges the stage-1 tail reference against its 125 uA. The clkbuf table comes from runs on commit
+judges the stage-1 tail reference against its 125 uA. Two later changes were not rerun at the crossings:
+Cm2 went from 0.6 to 0.69 pF (commit 2f88162, which also moved XEQ4N in the OTA layout), and
+cmfb23's share capacitors from 50 to about 80 fF (commit a36864a); the signed-off corners of
+signoff/sha.toml carry both. The clkbuf table comes from runs on commit
 5f15e7e and was not rerun, although XEQ4N's gate and the kick cancel's first inverter now add a
 little load to p1. The bootsw table comes from the extracted bootsw, drawn with XMN, XRN and XRP's
 source and drain exchanged, in one run of `signoff sim benches/blocks/crossings.toml bootsw

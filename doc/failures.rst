@@ -1483,9 +1483,9 @@ DFC devices out of saturation at full swing
 -------------------------------------------
 
 What failed: the own row dfc_headroom (least Vds - Vdsat of the conducting DFC devices while the
-output holds +0.6 V or -0.6 V, default code and code 7). On the work tree of b704e30 (extracted)
-it gives -30.7 mV at ss_cold, -60.2 mV at ss_hot and -8.2 mV at ff_hot, with 66.8 at tt and 104.4
-at ff_cold. Stage 3's own pull-ups are 47.6 mV into triode at ss_hot.
+output holds +0.6 V or -0.6 V, default code and code 7). In the CI run of ad7d2f3 (OTA, bootsw and
+fa_caps extracted) it gives -20.5 mV at ss_cold and -53.9 mV at ss_hot, with 81.0 at tt, 120.2 at
+ff_cold and 9.4 at ff_hot. Stage 3's own pull-ups are 50.2 mV into triode at ss_hot.
 
 Cause: at 1.08 V each output swings to 0.84 V, which leaves 0.24 V for the pull-ups, designed at
 gm/ID 7 (about 0.27 V of Vdsat), and the DFC PMOS on the high side of node 4 has the same density.

@@ -113,7 +113,7 @@ block alone:
 The OTA is one half drawn and placed again mirrored about the axis, with a common-centroid input
 pair with dummies, the DFC units in rows that share their tie strips and, within an enable group,
 the nodes between devices and switches (so each group extracts as one device and one switch, and
-the OTA as 73 devices in place of 265, which halved the time of every transient in CI), and Cm1
+the OTA as 75 devices in place of 267, which halved the time of every transient in CI), and Cm1
 and Cm2 as cap_cmim over the device rows. The bootstrapped switch has its main switch at one end
 with the input and output pins on its own stubs, the devices on the gate net beside it and the
 bootstrap capacitor over the rows with its top plate on the boost net. fa_caps draws the p half
@@ -132,61 +132,66 @@ layout/png.py.
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its source, the trim
 procedure, power, noise, area and the main plots. The figures below come from the CI run of commit
-49f4821 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml). "drawn blocks
-extracted" means the OTA core, bootsw and fa_caps simulated from their extracted layouts and the
-other blocks from their schematics, which signoff labels "schematic";
-"model" means the Python model with its parameters from block simulations of the same netlists at
-the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
+ad7d2f3 on a clean clone (`signoff run` on signoff/sha.toml and signoff/ota.toml), which took
+18 min 17 s on this 8-core machine. "drawn blocks extracted" means the OTA core, bootsw and fa_caps
+simulated from their extracted layouts and the other blocks from their schematics, which signoff
+labels "schematic"; "model" means the Python model with its parameters from block simulations of
+the same netlists at the same corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.017% | 0.032% at ff_hot | drawn blocks extracted | met |
-| The same at code 3 (function_typical) | at most 0.1% at tt | 0.024% | | drawn blocks extracted | met |
-| The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.012% | 0.025% at ss_hot | drawn blocks extracted | met |
-| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.0099% | 0.026% at ss_hot | drawn blocks extracted | met |
-| Open-loop DC gain | at least 72 dB | 82.8 dB | 76.0 dB at ss_hot | drawn blocks extracted | met |
-| Loop phase margin at the tester's code | at least 55 deg | 71.9 deg | 69.6 deg at ss_cold and ff_cold | drawn blocks extracted | met |
-| Loop phase margin, least over the eight codes | at least 35 deg | 69.8 deg | 67.1 deg at ff_cold | drawn blocks extracted | met |
-| Stage-1 and output common-mode loop phase margins | at least 45 deg | 66.4, 58.5 deg | 56.2, 49.9 deg at ss_cold | drawn blocks extracted | met |
-| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.38 mV | (tt only) | drawn blocks extracted | met |
-| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 227.8 uVrms | 240.9 uVrms at ff_cold and ff_hot | drawn blocks extracted | met |
-| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.02 mW | | drawn blocks extracted | met |
-| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 0 | 0 at every corner | drawn blocks extracted | met |
-| SFDR near Nyquist, full scale | at least 66 dB | 95.5 dB | 90.5 dB at ss_hot | model | met |
-| Model 0.1% settling time against the transistors | at most 10% | 13.8% | 42.7% at ss_cold (0.9 at ss_hot, 13.3 at ff_cold, 3.5 at ff_hot) | model and drawn blocks extracted | not met |
-| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.017% | 0.032% at ff_hot | drawn blocks extracted | met |
-| Stretch: 40 MS/s error | at most 0.1% | 0.057% | 0.83% at ss_hot | drawn blocks extracted | not met (gates nothing) |
+| Error at the end of hold, 1 V step, 20 MS/s, tester's code | at most 0.1% | 0.013% | 0.019% at ff_hot | drawn blocks extracted | met |
+| The same at code 3 (function_typical) | at most 0.1% at tt | 0.015% | | drawn blocks extracted | met |
+| The same at 5 MS/s, code 3 (function_corners) | at most 0.1% | 0.012% | 0.026% at ss_hot | drawn blocks extracted | met |
+| Sixth held sample after power-up, 5 MS/s | at most 0.1% | 0.010% | 0.029% at ss_hot | drawn blocks extracted | met |
+| Open-loop DC gain | at least 72 dB | 82.0 dB | 75.0 dB at ss_hot | drawn blocks extracted | met |
+| Loop phase margin at the tester's code | at least 55 deg | 66.0 deg | 64.6 deg at ff_cold | drawn blocks extracted | met |
+| Loop phase margin, least over the eight codes | at least 35 deg | 64.4 deg | 61.7 deg at ff_cold | drawn blocks extracted | met |
+| Stage-1 and output common-mode loop phase margins, least over the eight codes | at least 45 deg | 68.6, 55.9 deg | 56.1 deg at ss_cold, 46.6 deg at ss_hot | drawn blocks extracted | met |
+| Input offset sigma, 30 fixed-seed samples | at most 5 mV | 2.35 mV | (tt only) | drawn blocks extracted | met |
+| Output noise in hold at 85 C, estimate from .noise plus sampled noise, noisiest of codes 1 to 6 | at most 250 uVrms | 227.2 uVrms | 239.7 uVrms at ff_cold and ff_hot | drawn blocks extracted | met |
+| Supply power at 20 MS/s, code 7 | at most 8 mW at tt | 7.13 mW (7.02 mW before the faster stage 1) | | drawn blocks extracted | met |
+| Tester's pick against the exhaustive sweep (trim_code) | at most 1 code | 2 | 0 at the other corners | drawn blocks extracted | not met |
+| SFDR near Nyquist, full scale | at least 66 dB | 102.9 dB | 95.4 dB at ss_cold | model | met |
+| Model 0.1% settling time against the transistors | at most 10% | 8.5% | 8.5% at tt (2.1 to 8.2% elsewhere) | model and drawn blocks extracted | met |
+| Stretch: 20 MS/s error at 0.05% | at most 0.05% | 0.013% | 0.019% at ff_hot | drawn blocks extracted | met |
+| Stretch: 40 MS/s error | at most 0.1% | 0.031% | 0.26% at ss_cold (0.063% at ss_hot, 0.011% at ff_cold, 0.024% at ff_hot) | drawn blocks extracted | not met at ss_cold (gates nothing) |
 
-Our own rows all hold in the same run except trim_pick: the tester picks code 0 at four corners
-and code 7 at ss_cold, the ends of the range. The held offset with no mismatch is 5.4 to 8.5 uV
+The 0.1% settling time of the 1 V held step is 9.2 ns at tt and 9.0 to 11.5 ns at the other
+corners (10.7 ns at ss_hot), inside the 14.6 ns hold of the tester's 32 MS/s rate; it was 13.4 ns at
+tt and 18.5 ns at ss_hot before this cut. The 40 MS/s error was 0.63% at ss_cold and 0.83% at
+ss_hot.
+
+Our own rows hold in the same run except trim_pick and dfc_headroom. The tester picks code 2 at tt
+and ss_hot, inside the range, but 7 at ss_cold and 0 at ff_cold and ff_hot. The DFC devices run
+20.5 mV (ss_cold) and 53.9 mV (ss_hot) into triode while the output holds a full-scale level at
+1.08 V. The stage-1 tail reference moves by at most 21.1 mV early in the hold (row
+hold_edge_tail_reference, at most 25 mV), and the held offset with no mismatch is 6.2 to 9.4 uV
 (row held_offset, at most 15 uV). The datasheet lists every own row. Each drawn block passes its
-own configuration in the same run: the OTA core (15 236 um2 against a goal of 16 000 um2, open-loop
-gain), the bootstrapped switch (1096 um2, 40.5 ohm at ss_hot against 50) and fa_caps (2344 um2,
-each summing node 12.9 to 13.2 fF from p1ab against 13.4), each with 0 DRC errors, an LVS match and
-its planted faults caught.
+own configuration in the same run: the OTA core (15 783 um2 against a goal of 16 000 um2, open-loop
+gain), the bootstrapped switch (1096 um2) and fa_caps (2344 um2), each with 0 DRC errors, an LVS
+match and its planted faults caught.
 
 The planted faults of signoff/sha.toml: a swapped cmfb23 polarity fails startup_common_mode, and a
 bootstrap capacitor cut to a tenth, drawn and extracted into the switch, takes the model's SFDR to
-0.1 to 36.1 dB at all five corners (sfdr row).
+0.007 to 36.2 dB at all five corners (sfdr row).
 
-The OTA was made quieter for the noise row: Cm1 went from 1 to 2 pF, the DFC units doubled with
-16 fixed and 2, 4 and 8 switched, and the input pair got shorter. The o2 track equaliser went from
-12 to 24 um, because with the larger Cm1 the narrower one left 5 mV of the previous level on the
-outputs at ss_cold. The output equaliser is two bootsw back to back: one bootsw, bootstrapped from
-outp alone, kicked the outputs apart by 2.8 mV at every hold edge (model bench's offset
-transient at tt on commit 220a040, OTA extracted), and the loop settled that through the slow
-node-4 mode. The mirrored OTA layout brought the held offset from 54 uV (trim bench's static
-error on the first, unequal layout, doc/failures.rst) to the few microvolts above.
+This cut of the hold loop traced the slow tail of the held step (doc/failures.rst): below its
+corner near 150 MHz the DFC stage multiplies Cm2 by its own gain, and with the stage-3 pull-ups'
+feedforward that puts a zero below the loop crossover, which the closed loop pairs with a pole. The
+pair is cancelled, not removed: stage 1 runs at 1.25 times its current (gm1 about 1.44 mS into the
+same 2 pF of Cm1) and Cm2 is 0.69 pF, where the pair meets. Node 4 gained a track-phase equaliser,
+because at ss_cold it carried 229 mV of the previous level into the hold. A delayed copy of p1
+returns the input switches' turn-off charge onto the plates, so the stage-1 tail reference no
+longer follows the summing nodes' kick at the hold edge (89 to 18.5 mV at tt). cmfb23's sense and
+share capacitors grew to keep the output common-mode loop above 45 degrees at code 7 with the
+faster stage 1, and its output common mode after power-up within 30 mV.
 
-Each change of the drawn netlists moves the transistors' step by a few microvolts at the end of the
-hold, and the 0.1% settling time, which the step reaches on a shallow tail, by a nanosecond or two.
-Sharing the DFC nodes took it at tt from 10.3 to 12.3 ns (CI run of 6161fde), and drawing the
-switches and the sampling capacitors to 13.5 ns (this run), in a 24 ns hold. The model's agreement
-moved with it, from 38.2 to 21.3 and then 13.8% at tt, but from 4.2 to 17.0 and then 42.7% at
-ss_cold (doc/failures.rst). The bootstrap capacitor went from 0.4 to 0.5 pF, because the drawn
-gate wiring took the switch over its 50 ohm at ss_hot. The model's agreement and the trim pick's
-place in its range stay open, and doc/failures.rst gives their analysis and attempts.
+Once the tester sees damping, trim_code misses at tt: the exhaustive sweep's best code cancels the
+most of a static error of about 66 uV with its 20 MS/s residue, which is always the least damped
+code. The analysis and the attempts are in doc/failures.rst, and the open items are in
+signoff/pending.
 
 ## Running it
 
@@ -216,27 +221,20 @@ benches/blocks/crossings.toml: `make block-bootsw` runs one at tt, `make blocks`
 four crossings of the supply, temperature and process ranges. doc/crossings.rst gives the results.
 
 `.ci/run` installs what the project uses and calls `make test`, which runs `signoff run` on each
-configuration in signoff/ side by side. On a clean clone of commit 49f4821 in a fresh temporary
-folder on this 8-core machine, with CI=true and an empty HOME, it exited 0 after 17 min 26 s (122
-min of CPU): signoff/ota.toml, signoff/bootsw.toml and signoff/fa_caps.toml ended SIGNOFF PASS and
-signoff/sha.toml SIGNOFF OPEN, with every failing row in signoff/pending and both of its planted
-faults caught. Its spec rows took 806 s and the faults 165 s, with the other three configurations
-beside them. That folder has no copy of the locked rows beside it, so signoff's lock check was not
-applicable there; in the run of commit ad2fb67, cloned beside them, it passed in every
-configuration (that run failed on the OTA's own bench, which did not yet include fa_caps; commit
-49f4821 mends it). Two later runs, each in a fresh temporary folder, exited 0: on commit 947a377
-(one command for the three layout scripts, docs) after 18 min 10 s with every figure the same as in
-the run of 49f4821, and on commit e833b04 (one shared time average for the measurements) after
-17 min 44 s, where only the sixth digit of three figures moved (power 7.01959 mW, sfdr 99.6362 dB
-at ff_cold, model_agreement 3.48574% at ff_hot). Before the DFC nodes were shared, the same work took 38 min 36 s (commit 2934511)
-and 41 min 30 s (commit d94fbc6) on this machine, whose speed varied during the day by up to a
-third (the model bench alone at tt took 1 min 58 s in the morning and 2 min 16 s to 2 min 36 s
-later, on the same netlists). A 2-core machine was not tried.
+configuration in signoff/ side by side. On a clean clone of commit ad7d2f3 in a fresh temporary
+folder on this 8-core machine, with CI=true, an empty HOME and the locked rows beside the clone, it
+exited 0 after 21 min (20 min 59 s for `make test`, 149 min of CPU): signoff/ota.toml,
+signoff/bootsw.toml and signoff/fa_caps.toml ended SIGNOFF PASS and signoff/sha.toml SIGNOFF
+OPEN, with every failing row in signoff/pending, both of its planted faults caught and the lock
+check passed. The run before it, on commit f9f134f, gave the same figures to every digit but
+exited 1 after 18 min 17 s, because model_agreement had come within its limit while it still stood
+in signoff/pending; commit ad7d2f3 only takes that row out of the list and notes it in
+doc/failures.rst. Before the DFC nodes were shared, the same work took 38 to 42 minutes on this
+machine, whose speed varies during the day by up to a third. A 2-core machine was not tried.
 
-On a fresh clone with an empty HOME and only ngspice, signoff and the kit on the path, with no
-build/ and no PYTHON_EXE, `make hold` built its venv with the system's Python 3.13, drew and
-extracted the OTA, the switch and the capacitors and printed error_pct = 0.0244% at tt (commit
-e833b04, 2 min 28 s).
+On a fresh clone of commit ad7d2f3 with an empty HOME and only ngspice, signoff and the kit on the
+path, with no build/ and no PYTHON_EXE, `make hold` built its venv, drew and extracted the OTA, the
+switch and the capacitors and printed error_pct = 0.0146% at tt in 2 min 47 s.
 
 The datasheet's tables and plots are made from a finished run: `make datasheet RUN=clone/build/signoff
 ABOUT="one line on the run"` writes doc/datasheet_results.rst, and `make plots` with the same
