@@ -343,9 +343,10 @@ bench, row or test that now shows it. A row marked "not yet covered" belongs to 
      - The picks at the ends of the range are not a drift of the damping with temperature: at
        ss_hot the step outlasted the 32 MS/s hold, and at ss_cold every residue was positive.
      - high
-     - The step settles within the 32 MS/s hold at every corner, and the ss_cold residue was node
-       4's track memory, now equalised. The tester still picks the least damped code where the
-       residue falls with less gm4 (signoff/pending, trim_pick).
+     - The step settles to 0.1% in 9.0 to 11.5 ns, within the 32 MS/s hold, at every corner (CI
+       run of ad7d2f3), and node 4, which carried the last level into the hold at ss_cold, is
+       equalised in track. The tester now picks code 2 at tt and ss_hot, but still 7 at ss_cold
+       and 0 at ff_cold and ff_hot (signoff/pending, trim_pick).
      - trim_code at every corner; trim_pick in signoff/pending; the trim table in the datasheet.
    * - R42
      - Stage 1 alone sets the speed (1.15 mS into 2 pF); the 40 MS/s stretch gave 0.63% at ss_cold

@@ -113,7 +113,7 @@ block alone:
 The OTA is one half drawn and placed again mirrored about the axis, with a common-centroid input
 pair with dummies, the DFC units in rows that share their tie strips and, within an enable group,
 the nodes between devices and switches (so each group extracts as one device and one switch, and
-the OTA as 75 devices in place of 267, which halved the time of every transient in CI), and Cm1
+the OTA as 75 devices in place of 266, which halved the time of every transient in CI), and Cm1
 and Cm2 as cap_cmim over the device rows. The bootstrapped switch has its main switch at one end
 with the input and output pins on its own stubs, the devices on the gate net beside it and the
 bootstrap capacitor over the rows with its top plate on the boost net. fa_caps draws the p half
