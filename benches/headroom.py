@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import trim  # noqa: E402
-from measure import headroom  # noqa: E402
+from measure import amplifier, headroom  # noqa: E402
 from measure.wave import MeasureError, figure, read, run_folder, supply_voltage  # noqa: E402
 from sizing import spice  # noqa: E402
 
@@ -55,10 +55,10 @@ wrdata {table} v(ph2) vout {' '.join(vectors)}
 
 def devices():
     """The OTA's instance path in the deck and its groups of devices, from the simulated netlist."""
-    circuits = headroom.subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    circuits.update(headroom.subcircuits((ROOT / "circuits" / "sha.spice").read_text()))
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    circuits = amplifier.subcircuits((ROOT / "circuits" / "sha.spice").read_text())
     prefix = f"xdut.{headroom.instance_of(circuits, 'sha', 'ota')}"
-    return prefix, headroom.groups(headroom.flatten(circuits, "ota"))
+    return prefix, headroom.groups(amplifier.flatten(text, "ota").devices)
 
 
 def run(folder, code, prefix, members):

@@ -16,88 +16,27 @@ CONDUCTING = 0.01
 SETTLED = 0.01
 
 
-def statements(text):
-    """Netlist lines with comments dropped and continuations joined, each split into words."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise MeasureError(f"a continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return [line.lower().split() for line in lines]
-
-
-def subcircuits(text):
-    """{name: (ports, [(instance, nodes, model)])} of every subcircuit's X instances."""
-    found = {}
-    current = None
-    for words in statements(text):
-        if words[0] == ".subckt":
-            if len(words) < 2 or words[1] in found:
-                raise MeasureError(f"cannot read {' '.join(words)!r}")
-            current = (words[2:], [])
-            found[words[1]] = current
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) < 2:
-                raise MeasureError(f"cannot read {' '.join(words)!r}")
-            current[1].append((words[0], nodes[:-1], nodes[-1]))
-    return found
-
-
-def flatten(circuits, top):
-    """[(path, model, (drain, gate, source, bulk))] of the kit's MOS devices under subcircuit top,
-    with the nets of nested subcircuits named as path.net and top's own nets by their names."""
-    if top not in circuits:
-        raise MeasureError(f"no subcircuit {top}")
-    devices = []
-
-    def walk(name, prefix, nets):
-        ports, instances = circuits[name]
-        local = dict(zip(ports, nets))
-
-        def net(node):
-            return local.get(node, prefix + node)
-
-        for instance, nodes, model in instances:
-            if model in MOS:
-                if len(nodes) != 4:
-                    raise MeasureError(f"{prefix}{instance}: {len(nodes)} nodes on a MOS device")
-                devices.append((prefix + instance, model, tuple(net(node) for node in nodes)))
-            elif model in circuits:
-                if len(nodes) != len(circuits[model][0]):
-                    raise MeasureError(f"{prefix}{instance}: {len(nodes)} nodes on {model}")
-                walk(model, f"{prefix}{instance}.", [net(node) for node in nodes])
-
-    walk(top, "", circuits[top][0])
-    return devices
-
-
 def instance_of(circuits, parent, child):
-    """Name of the one instance of subcircuit child inside parent."""
+    """Name of the one instance of subcircuit child inside parent, from measure.amplifier's
+    subcircuits()."""
     if parent not in circuits:
         raise MeasureError(f"no subcircuit {parent}")
-    names = [instance for instance, _, model in circuits[parent][1] if model == child]
+    names = [words[0] for words in circuits[parent][1]
+             if words[0].startswith("x") and [word for word in words[1:] if "=" not in word][-1:] == [child]]
     if len(names) != 1:
         raise MeasureError(f"{parent} holds {len(names)} instances of {child}")
     return names[0]
 
 
 def groups(devices):
-    """{group: [(path, model)]}: the DFC devices have a channel terminal on node 4, stage 3's
-    drivers one on an output. Each group must hold both polarities on both sides."""
+    """{group: [(path, model)]} of measure.amplifier Devices: the DFC devices have a channel
+    terminal on node 4, stage 3's drivers one on an output. Each group must hold both polarities
+    on both sides."""
     found = {group: [] for group in GROUPS}
-    for path, model, (drain, _, source, _) in devices:
+    for device in devices:
         for group, nets in GROUPS.items():
-            if drain in nets or source in nets:
-                found[group].append((path, model))
+            if device.drain in nets or device.source in nets:
+                found[group].append((device.path, device.model))
     for group, members in found.items():
         models = {model for _, model in members}
         if models != set(MOS) or len(members) < 4:

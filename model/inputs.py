@@ -6,6 +6,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from measure.wave import MeasureError
+from measure.amplifier import HalfCircuit
 
 
 class ModelError(MeasureError):
@@ -88,9 +89,7 @@ SCALARS = {
     "first_load": (0.0, 1e-9, True, True),
     "output_load": (0.0, 1e-9, True, True),
 }
-AMPLIFIER = ("gm_input", "gm_second", "gm_third", "gm_pullup", "gm_dfc", "g_first", "g_second", "g_dfc",
-             "g_output", "c_first", "c_second", "c_dfc", "c_output", "miller_first", "miller_second",
-             "tail_current", "first_load", "output_load")
+AMPLIFIER = tuple(field.name for field in fields(HalfCircuit)) + ("first_load", "output_load")
 ARRAYS = ("switch_levels", "switch_resistance", "loop_frequency", "loop_gain", "static_output",
           "static_input", "offset_time", "offset_output")
 SWITCH_POINTS = 5

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure.amplifier import HalfCircuit
 from model.settling import LinearStep
 
 
@@ -26,29 +27,12 @@ def natural_frequency(gm2, gm3, load_capacitance, inner_capacitance):
 
 
 @dataclass(frozen=True)
-class Amplifier:
+class Amplifier(HalfCircuit):
     """One half of the OTA in hold as four nodes: the stage-1 output (1), the stage-2 output (2),
-    node 4 of the DFC (4) and the output (L). Each node's conductance and capacitance are to AC
-    ground, the two Miller capacitors Cm1 (1 to the other output) and Cm2 (2 to 4) apart.
-    gm_pullup is the push-pull stage's pull-up, driven from the other stage-1 output, so it adds
-    to the path through o2. first_load and output_load are what the neighbours put on nodes 1
-    and L, the flip-around network's share of the output included."""
-    gm_input: float
-    gm_second: float
-    gm_third: float
-    gm_pullup: float
-    gm_dfc: float
-    g_first: float
-    g_second: float
-    g_dfc: float
-    g_output: float
-    c_first: float
-    c_second: float
-    c_dfc: float
-    c_output: float
-    miller_first: float
-    miller_second: float
-    tail_current: float
+    node 4 of the DFC (4) and the output (L), as the operating point gives them (HalfCircuit), with
+    what the neighbours put on nodes 1 and L, the flip-around network's share of the output
+    included. gm_pullup is the push-pull stage's pull-up, driven from the other stage-1 output, so
+    it adds to the path through o2."""
     first_load: float
     output_load: float
 

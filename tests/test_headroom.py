@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import headroom
+from measure import amplifier, headroom
 from measure.wave import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -17,19 +17,20 @@ VDD = 1.2
 
 
 @pytest.fixture
-def circuits():
-    return headroom.subcircuits((CASES / "headroom_ota.spice").read_text())
+def text():
+    return (CASES / "headroom_ota.spice").read_text()
 
 
-def test_devices_are_found_through_the_hierarchy(circuits):
-    devices = {path: (model, nets) for path, model, nets in headroom.flatten(circuits, "ota")}
+def test_devices_are_found_through_the_hierarchy(text):
+    devices = {device.path: (device.model, (device.drain, device.gate, device.source, device.bulk))
+               for device in amplifier.flatten(text, "ota").devices}
     assert devices["xu1.xsn"] == ("sg13_lv_nmos", ("srcnn", "en", "vss", "vss"))
     assert devices["xu0.xmp"] == ("sg13_lv_pmos", ("n4p", "vref1", "srcpp", "vdd"))
     assert "xc2" not in devices
-    found = headroom.groups(headroom.flatten(circuits, "ota"))
+    found = headroom.groups(amplifier.flatten(text, "ota").devices)
     assert sorted(path for path, _ in found["dfc"]) == ["x11", "xu0.xmn", "xu0.xmp", "xu1.xmn", "xu1.xmp"]
     assert sorted(path for path, _ in found["stage3"]) == ["x10", "x7", "x8", "x9"]
-    assert headroom.instance_of(circuits, "sha", "ota") == "xota"
+    assert headroom.instance_of(amplifier.subcircuits(text), "sha", "ota") == "xota"
 
 
 def test_vector_names_follow_the_kits_subcircuit():
@@ -37,8 +38,8 @@ def test_vector_names_follow_the_kits_subcircuit():
             == "@n.xdut.xota.xup0.xmn.nsg13_lv_nmos[vds]")
 
 
-def test_a_group_without_both_kinds_fails(circuits):
-    devices = [device for device in headroom.flatten(circuits, "ota") if device[1] == "sg13_lv_nmos"]
+def test_a_group_without_both_kinds_fails(text):
+    devices = [device for device in amplifier.flatten(text, "ota").devices if device.model == "sg13_lv_nmos"]
     with pytest.raises(MeasureError):
         headroom.groups(devices)
 
@@ -47,9 +48,16 @@ def test_a_group_without_both_kinds_fails(circuits):
                                   ".subckt sha a\nx1 a ota\nx2 a ota\n.ends sha\n.subckt ota a\n.ends ota\n"])
 def test_unreadable_netlists_fail(text):
     with pytest.raises(MeasureError):
-        circuits = headroom.subcircuits(text)
-        headroom.flatten(circuits, "ota")
-        headroom.instance_of(circuits, "sha", "ota")
+        amplifier.flatten(text, "ota")
+        headroom.instance_of(amplifier.subcircuits(text), "sha", "ota")
+
+
+def test_the_one_instance_is_found_and_two_fail():
+    one = ".subckt sha a\nxw a vss cparasitic c=10f\nxb a ota\n.ends sha\n"
+    assert headroom.instance_of(amplifier.subcircuits(one), "sha", "ota") == "xb"
+    two = ".subckt sha a\nx1 a ota\nx2 a ota\n.ends sha\n"
+    with pytest.raises(MeasureError):
+        headroom.instance_of(amplifier.subcircuits(two), "sha", "ota")
 
 
 def clocks(t):
