@@ -229,7 +229,10 @@ OPEN, with every failing row in signoff/pending, both of its planted faults caug
 check passed. The run before it, on commit f9f134f, gave the same figures to every digit but
 exited 1 after 18 min 17 s, because model_agreement had come within its limit while it still stood
 in signoff/pending; commit ad7d2f3 only takes that row out of the list and notes it in
-doc/failures.rst. Before the DFC nodes were shared, the same work took 38 to 42 minutes on this
+doc/failures.rst. A third run, on commit 2baa5f7 (the model's amplifier built on the measured
+half circuit and one netlist parser for the model and headroom benches, no circuit change), exited
+0 after 26 min 49 s (191 min of CPU) with every figure the same to the last digit as in the run of
+ad7d2f3. Before the DFC nodes were shared, the same work took 38 to 42 minutes on this
 machine, whose speed varies during the day by up to a third. A 2-core machine was not tried.
 
 On a fresh clone of commit ad7d2f3 with an empty HOME and only ngspice, signoff and the kit on the
